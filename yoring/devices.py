@@ -1,0 +1,129 @@
+"""Device primitives: the kit's thin-oxide MOSFETs, well and substrate ties, and the antenna diode.
+
+Each primitive draws into a Drawing at an origin and returns its terminals as Metal1
+rectangles (gates as GatPoly rectangles). A MOSFET's gates run in y, its width is its
+Activ height, and its source and drain columns alternate from the left, source first.
+"""
+
+from dataclasses import dataclass, field
+
+from yoring.rules import rule, snap
+
+CONTACT = rule("Cnt.a")
+
+
+@dataclass
+class Terminals:
+    source: list = field(default_factory=list)
+    drain: list = field(default_factory=list)
+    gate: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
+
+
+def contact_count(length):
+    """Contacts that fit in a row of this length of Activ."""
+    room = length - 2 * rule("Cnt.c")
+    pitch = CONTACT + rule("Cnt.b")
+    return max(1, int((room + rule("Cnt.b")) / pitch + 1e-9))
+
+
+def contact_row(drawing, x, y0, y1, layer_enclosing=None):
+    """Contacts centred on x between y0 and y1, and the Metal1 strap that covers them."""
+    count = contact_count(y1 - y0)
+    pitch = CONTACT + rule("Cnt.b")
+    span = count * CONTACT + (count - 1) * rule("Cnt.b")
+    bottom = snap((y0 + y1 - span) / 2)
+    half = CONTACT / 2
+    for index in range(count):
+        y = bottom + index * pitch
+        drawing.rect("Cont", x - half, y, x + half, y + CONTACT)
+    top = bottom + span
+    endcap = rule("M1.c1")
+    return drawing.rect("Metal1", x - half, bottom - endcap, x + half, top + endcap)
+
+
+def gate_pitch(length):
+    """Distance from a contact column to the next gate's centre."""
+    return rule("Cnt.f") + CONTACT / 2 + length / 2
+
+
+def mosfet(drawing, x, y, w, l, fingers=1, kind="n", first="source"):
+    """A MOSFET whose first contact column is centred on x and whose Activ starts at y."""
+    if w < rule("Act.a"):
+        raise ValueError(f"w {w} is below Act.a")
+    if l < rule("Gat.a"):
+        raise ValueError(f"l {l} is below Gat.a")
+    step = 2 * gate_pitch(l)
+    enclosure = CONTACT / 2 + rule("Cnt.c")
+    last = x + fingers * step
+    drawing.rect("Activ", x - enclosure, y, last + enclosure, y + w)
+
+    terminals = Terminals()
+    names = ("source", "drain") if first == "source" else ("drain", "source")
+    for column in range(fingers + 1):
+        cx = round(x + column * step, 4)
+        strap = contact_row(drawing, cx, y, y + w)
+        getattr(terminals, names[column % 2]).append(strap)
+        terminals.columns.append(cx)
+    for finger in range(fingers):
+        gx = x + finger * step + step / 2
+        gate = drawing.rect("GatPoly", gx - l / 2, y - rule("Gat.c"), gx + l / 2, y + w + rule("Gat.c"))
+        terminals.gate.append(gate)
+
+    if kind == "p":
+        margin = max(rule("pSD.c"), rule("pSD.i"))
+        drawing.rect("pSD", x - enclosure - rule("pSD.c"), y - margin, last + enclosure + rule("pSD.c"), y + w + margin)
+        drawing.rect("NWell", x - enclosure - rule("NW.c"), y - rule("NW.c"), last + enclosure + rule("NW.c"), y + w + rule("NW.c"))
+    return terminals
+
+
+def sg13_lv_nmos(drawing, x, y, w, l, fingers=1, first="source"):
+    return mosfet(drawing, x, y, w, l, fingers, "n", first)
+
+
+def sg13_lv_pmos(drawing, x, y, w, l, fingers=1, first="source"):
+    return mosfet(drawing, x, y, w, l, fingers, "p", first)
+
+
+def tie_contacts(drawing, x0, x1, y):
+    """Tie contacts on the frame's 0.48 grid, at least 0.16 from each end."""
+    site = 0.48
+    half = CONTACT / 2
+    count = int(round((x1 - x0) / site))
+    for index in range(count):
+        cx = x0 + site / 2 + index * site
+        drawing.rect("Cont", cx - half, y - half, cx + half, y + half)
+
+
+def ptap1(drawing, x0, x1, y0, y1):
+    """Substrate tie: p+ Activ under pSD with contacts on the site grid."""
+    drawing.rect("Activ", x0, y0, x1, y1)
+    drawing.rect("pSD", x0 - rule("pSD.c1"), y0 - rule("pSD.c1"), x1 + rule("pSD.c1"), y1 + rule("pSD.c1"))
+    tie_contacts(drawing, x0, x1, (y0 + y1) / 2)
+
+
+def ntap1(drawing, x0, x1, y0, y1):
+    """Well tie: n+ Activ inside NWell with contacts on the site grid."""
+    drawing.rect("Activ", x0, y0, x1, y1)
+    drawing.rect("NWell", x0 - rule("NW.e"), y0 - rule("NW.e"), x1 + rule("NW.e"), y1 + rule("NW.e"))
+    tie_contacts(drawing, x0, x1, (y0 + y1) / 2)
+
+
+def dantenna(drawing, x, y, w, l):
+    """n+ diode to the substrate under the diode marker, with 0.05 of Metal1 around its contacts."""
+    drawing.rect("Activ", x, y, x + w, y + l)
+    drawing.rect("Recog.diode", x, y, x + w, y + l)
+    columns = contact_count(w)
+    pitch = CONTACT + rule("Cnt.b")
+    span = columns * CONTACT + (columns - 1) * rule("Cnt.b")
+    left = snap(x + (w - span) / 2)
+    straps = []
+    for index in range(columns):
+        cx = left + CONTACT / 2 + index * pitch
+        straps.append(contact_row(drawing, cx, y, y + l))
+    endcap = rule("M1.c1")
+    x0 = min(s[0] for s in straps) - endcap
+    x1 = max(s[2] for s in straps) + endcap
+    y0 = min(s[1] for s in straps)
+    y1 = max(s[3] for s in straps)
+    return drawing.rect("Metal1", x0, y0, x1, y1)
