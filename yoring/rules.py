@@ -15,7 +15,7 @@ class Rule:
 
 
 RULES = {
-    "grid": Rule(0.005, "Manufacturing grid", "4"),
+    "grid": Rule(0.005, "All features are on a drawing grid of 5 nm", "3.1 Grid Rules"),
 
     # nwell
     "NW.a": Rule(0.62, "Min. NWell width", "5.1 NWell"),
@@ -70,7 +70,6 @@ RULES = {
     "Mn.a": Rule(0.20, "Min. Metal(n) width", "5.17 Metal(n=2-5)"),
     "Mn.b": Rule(0.21, "Min. Metal(n) space or notch", "5.17 Metal(n=2-5)"),
     "Mn.c": Rule(0.005, "Min. Metal(n) enclosure of Via(n-1)", "5.17 Metal(n=2-5)"),
-    "Mn.c1": Rule(0.05, "Min. Metal(n) endcap enclosure of Via(n-1)", "5.17 Metal(n=2-5)"),
     "Mn.d": Rule(0.144, "Min. Metal(n) area (um2)", "5.17 Metal(n=2-5)"),
 
     # via1

@@ -1,0 +1,74 @@
+# yoring: build every listed cell, extract it, characterise it and write its views
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/yoring.toml
+CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
+CORNERS := tt ss
+
+GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LEF := $(CELLS:%=build/lef/%.lef)
+LIB := $(CORNERS:%=build/lib/yoring_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+export PDK ?= ihp-sg13g2
+
+.PHONY: all venv cells lef extract characterise views test pytest signoff clean
+
+all: $(LEF) $(LIB) $(VERILOG)
+
+venv: $(PY)
+
+$(PY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+cells: $(GDS)
+
+build/gds/%.gds: cells/%/%.py $(wildcard yoring/*.py) | $(PY)
+	$(PY) -m yoring.build $*
+
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/%/%.v cells/%/%.spice yoring/lef.py
+	$(PY) -m yoring.lef $*
+
+extract: $(EXTRACTED)
+
+# signoff extract runs Magic on the drawn layout and matches it to the schematic
+build/extracted/%.spice: build/gds/%.gds cells/%/%.spice
+	signoff extract $(CONFIG) $*
+
+characterise: $(LIB)
+
+build/char/%.json: $(EXTRACTED) yoring/characterise.py yoring/measure.py
+	$(PY) -m yoring.characterise --corner $* --netlist 'build/extracted/{cell}.spice' --out $@ $(CELLS)
+
+build/lib/yoring_%.lib: build/char/%.json yoring/liberty.py
+	$(PY) -m yoring.liberty --corner $* --results $< --out $@
+
+build/verilog/%.v: cells/%/%.v build/lib/yoring_tt.lib yoring/verilog.py
+	$(PY) -m yoring.verilog --liberty build/lib/yoring_tt.lib --out build/verilog $*
+
+# copy the views just built over the committed ones
+views: all
+	mkdir -p lef lib verilog
+	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
+
+test: pytest signoff
+
+pytest: all
+	$(PY) -m pytest -q
+	$(PY) -m yoring.liberty --stale lib/*.lib
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan of the library was reviewed before any cell was drawn. Each finding is
+listed below with the case that showed it, the fix that the architecture now
+carries, and the test, sign-off item or run that covers it. Where the part is not
+built yet, the step of the build order that adds it is named, and the part stands
+in ``signoff/pending`` until then.
+
+First review
+------------
+
+The cases of the first review were worked with short ngspice runs on the kit's
+models, using kit cells and sized stand-ins where yoring's cells did not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 27 27
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - R1
+     - serious
+     - A ring of sg13g2_nand2_1, eight sg13g2_buf_1 and a divider gives 981.7 ps
+       at tt 27 °C. Stages driven by an ideal ramp sum to 896.5 ps (−8.7 %), and
+       the divider's clock pin alone adds 15.5 ps to the last stage.
+     - Each stage is driven through the extracted netlist of the stage before it
+       and loaded with every pin on its net plus the net's extracted wiring. The
+       method is shown first on the dly_inv2_1 ring.
+     - Specification row ring_dly_inv2_1 and a test of the predictor's sum
+       against a hand sum of stage delays. Not built yet: step 4 (ring
+       generator), pending as ``plan:ring:dly_inv2_1``.
+   * - R2
+     - serious
+     - In the dly_nvc_1 ring, tap_1 has no Metal2 track, so each VN track is an
+       island. The extracted ring has eight VN nets against one in its
+       schematic, and seven gates would float.
+     - Taps stand at row ends and between groups of four. The ring generator
+       draws Metal2 straps at the track heights across every tap_1 or kit cell
+       in a row of voltage-controlled cells.
+     - Sign-off's lvs of the dly_nvc_1 ring. Not built yet: dly_nvc_1 comes
+       with step 1's second part, its ring with step 4.
+   * - R3
+     - serious
+     - Yosys's ``opt_clean -purge`` keeps only the delay elements and a
+       ``(* keep *)`` tap_1 of a small top. ``repair_antennas`` adds no diode
+       where no net breaks the rule, fill is placed after routing, and
+       ``buffer_ports`` buffers VN and VP.
+     - ``(* keep *)`` and ``dont_touch`` on every generated instance, tap_1,
+       decap and antenna_1 placed before global placement, fill_1 and fill_2 as
+       the only fill cells, ``DONT_BUFFER_PORTS = 1``, delay elements in
+       ``DONT_USE_CELLS``.
+     - Sign-off's routed check. Not built yet: step 5, pending as
+       ``yoring:routed`` and ``plan:block:yoring_block``.
+   * - R4
+     - serious
+     - A stand-in dly_nvc at ss 27 °C takes 5.2 ns at VN = 0.5 V against
+       0.17 ns at VDD, so a 2 ns window voids the run. The form
+       t = a/(VN − b) + c misses by 22 % at ss 27 °C and 46 % at ss −40 °C,
+       and the uncontrolled edge alone moves by 0.15 ps.
+     - The gated sweep runs from 0.65 V, each window is sized from the previous
+       point's delay, a point that does not trigger fails and names its VN, the
+       monotonic rule holds the mean delay, and the fit uses the alpha-power
+       form within 10 %.
+     - Specification rows nvc_vn_reversals and nvc_vn_range and the fit's
+       test. Not built yet: step 1's second part, pending as
+       ``plan:bench:vn_sweep``.
+   * - R5
+     - serious
+     - sg13g2_nand2_1, eight bare transmission gates and a divider settle at the
+       NAND's trip point (0.61 V) at tt, ss, −40 °C and 150 °C, and the divider
+       never toggles.
+     - Each element of the dly_tg_1 ring is followed by a kit sg13g2_buf_1, and
+       a ring of the buffers alone is simulated beside it. A ring whose output
+       does not toggle fails its bench.
+     - Specification row ring_dly_tg_1 and a bench case on a ring that does not
+       toggle. Not built yet: steps 4 and 6.
+   * - R6
+     - moderate
+     - With 5 fF of load, the charge drawn during the output edge of
+       sg13g2_buf_1 and sg13g2_dlygate4sd3_1 is 1.5 to 7.6 times smaller than
+       the whole event, and the rising figure held the load's C·VDD².
+     - Energy is integrated from the start of the input edge until the supply
+       current is back within 1 % of leakage, less leakage and the load's
+       C·VDD², for both edges and their sum.
+     - The energy tests of ``tests/test_measure.py`` (a hand calculation on a
+       synthetic waveform, both edges, load fitted). The study's own bench
+       comes with the study.
+   * - R7
+     - moderate
+     - A stand-in dly_tg_1 draws ±0.86 fC per edge from its own VDD
+       (+1.0 fJ and −1.0 fJ) while its driver delivers 14.6 fJ.
+     - For dly_tg_1 the study takes the energy from the driver's supply, less
+       that of the same driver with an equal load and no element.
+     - The study's energy test on dly_tg_1. Not built yet: step 6.
+
+Second review
+-------------
+
+The second review read the plan and the specification without simulating. Each
+case was then run where a short simulation could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 27 27
+
+   * - id
+     - held
+     - case
+     - fix
+     - covered by
+   * - S1
+     - yes
+     - A bare transmission gate has no gain, so its driver charges the whole
+       load on X, which a Liberty pin capacitance does not show. Stand-in gate
+       (n and p 0.30/0.13 µm) behind sg13g2_inv_1 into 100 fF at tt 27 °C:
+       892 ps through the real chain, against 682 ps from the driver's delay
+       into a 3 fF pin (30 ps) plus the gate's delay from an ideal ramp
+       (652 ps), 24 % short. The deck is ``tests/cases/tg_driver_case.sp``.
+     - dly_tg_1 gets an output buffer of its own, so that the delay of its
+       driver no longer depends on the load. The bare gate's share is reported
+       by difference, as in its ring.
+     - Not built yet: step 6. The rule stands in the ``plan:cell:dly_tg_1``
+       row.
+   * - S2
+     - yes
+     - The energy definition took the load's C·VDD² off both edges, while VDD
+       supplies that charge only when X rises.
+     - The load's C·VDD² is taken off the rising edge of X only, in the study
+       and in Liberty's internal power.
+     - ``tests/test_measure.py`` checks both edges with a load fitted against a
+       hand calculation.
+   * - S3
+     - yes
+     - The six corners that CI does not characterise could keep delays of an
+       older layout after a cell changes, and every row would still pass.
+     - Every Liberty file carries the sha256 of each cell's extracted netlist,
+       and ``make pytest`` fails when one differs from the netlist just
+       extracted (``python3 -m yoring.liberty --stale``).
+     - The stale check in CI. The six corners of ``make corners`` are not built
+       yet, so today it guards tt and ss.
+   * - S4
+     - yes
+     - Full-width VN and VP tracks join by abutment, so two voltage-controlled
+       cells on different control voltages placed side by side are shorted.
+     - Bias tracks end half a Metal2 space (0.105 µm) inside both sides of the
+       cell. The ring generator straps the gaps, and the block leaves the join
+       to the router.
+     - The frame draws tracks that way. No cell with a track is drawn yet
+       (dly_nvc_1), so no run shows it.
+   * - S5
+     - yes
+     - spare_1 ties its gate inputs inside the cell, so no metal change can
+       reconnect them.
+     - Every gate input of spare_1 is a pin in all views, tied in the block
+       through separate tie_hi and tie_lo instances.
+     - Not built yet: step 3. The rule stands in the ``plan:cell:spare_1``
+       row.

@@ -1,0 +1,55 @@
+# yoring
+
+yoring is a cell library for IHP SG13G2 that shows how the classic CMOS delay elements behave from −40 °C to 150 °C, so that a DLL designer can choose one. It holds the ten delay elements of *Comparison and Analysis of Delay Elements* (Mahapatra, Tareen and Garimella, IEEE 2002), re-sized for the kit's 1.2 V thin-oxide devices, together with the support cells that a test chip needs. Every layout is drawn by Python with gdstk from the project's own device primitives and rule table, on the same row frame as sg13g2_stdcell, so that a yoring cell can be placed in a row beside the kit's cells.
+
+This release holds the first two cells.
+
+| cell | function | width | area |
+|---|---|---|---|
+| dly_inv2_1 | cascaded inverter pair, X = A | 2.88 µm (6 sites) | 10.89 µm² |
+| tap_1 | well and substrate tie | 0.96 µm (2 sites) | 3.63 µm² |
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Python 3.11 with gdstk and numpy | layouts, LEF, characterisation, Liberty and Verilog views |
+| ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib` | characterisation |
+| `signoff` | sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and timing checks, specification rows |
+| Magic, Netgen, KLayout | called by `signoff` |
+| OpenSTA, Yosys, Icarus Verilog | reading the Liberty and Verilog views |
+
+`signoff` is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+
+The kit must lie under `$PDK_ROOT/ihp-sg13g2`.
+
+## Use
+
+On a fresh machine, two commands build and check everything:
+
+    make        # .venv, every listed cell drawn, extracted, characterised at tt and ss, views written to build/
+    make test   # pytest, then signoff run signoff/yoring.toml
+
+Other targets:
+
+| target | does |
+|---|---|
+| `make cells` | the GDS of every listed cell, in `build/gds/` |
+| `make extract` | `signoff extract` of every cell, in `build/extracted/` |
+| `make characterise` | ngspice on the extracted netlists, Liberty in `build/lib/` |
+| `make views` | copies the LEF, Liberty and Verilog just built over the committed ones in `lef/`, `lib/` and `verilog/` |
+
+The cells are those listed in `signoff/yoring.toml`. Sign-off's `rebuilt` check compares the committed views with the ones just built.
+
+## Views
+
+| view | where | made by |
+|---|---|---|
+| schematic | `cells/CELL/CELL.spice` | hand |
+| layout | `build/gds/CELL.gds` | `cells/CELL/CELL.py` |
+| LEF | `lef/CELL.lef` | `yoring/lef.py` |
+| extracted netlist | `build/extracted/CELL.spice` | `signoff extract` |
+| Liberty | `lib/yoring_tt.lib`, `lib/yoring_ss.lib` | `yoring/characterise.py`, `yoring/liberty.py` |
+| Verilog | `verilog/CELL.v` | `yoring/verilog.py`, from `cells/CELL/CELL.v` |
+
+A flow takes `lef/*.lef` and one Liberty file per corner. The LEF uses the kit's site CoreSite and needs the kit's technology LEF.
