@@ -15,6 +15,10 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 export PDK ?= ihp-sg13g2
 
+# a cell's sources sit in cells/CELL/, named after the cell
+.SECONDEXPANSION:
+.SECONDARY:
+
 .PHONY: all venv cells lef extract characterise views test pytest signoff clean
 
 all: $(LEF) $(LIB) $(VERILOG)
@@ -29,18 +33,18 @@ $(PY): pyproject.toml
 
 cells: $(GDS)
 
-build/gds/%.gds: cells/%/%.py $(wildcard yoring/*.py) | $(PY)
+build/gds/%.gds: cells/$$*/$$*.py yoring/devices.py yoring/frame.py yoring/drawing.py yoring/rules.py | $(PY)
 	$(PY) -m yoring.build $*
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/%/%.v cells/%/%.spice yoring/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v cells/$$*/$$*.spice yoring/lef.py
 	$(PY) -m yoring.lef $*
 
 extract: $(EXTRACTED)
 
 # signoff extract runs Magic on the drawn layout and matches it to the schematic
-build/extracted/%.spice: build/gds/%.gds cells/%/%.spice
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	signoff extract $(CONFIG) $*
 
 characterise: $(LIB)
@@ -51,7 +55,7 @@ build/char/%.json: $(EXTRACTED) yoring/characterise.py yoring/measure.py
 build/lib/yoring_%.lib: build/char/%.json yoring/liberty.py
 	$(PY) -m yoring.liberty --corner $* --results $< --out $@
 
-build/verilog/%.v: cells/%/%.v build/lib/yoring_tt.lib yoring/verilog.py
+build/verilog/%.v: cells/$$*/$$*.v build/lib/yoring_tt.lib yoring/verilog.py
 	$(PY) -m yoring.verilog --liberty build/lib/yoring_tt.lib --out build/verilog $*
 
 # copy the views just built over the committed ones

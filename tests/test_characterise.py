@@ -1,0 +1,252 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from yoring import characterise as ch
+from yoring import liberty
+from yoring.characterise import CharError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "yoring.limits.toml"
+SCHEMATIC = str(ROOT / "cells" / "{cell}" / "{cell}.spice")
+VERILOG = str(ROOT / "cells" / "{cell}" / "{cell}.v")
+KIT = "ihp-sg13g2"
+
+
+def corner(name="tt"):
+    return ch.read_corner(ch.read_limits(LIMITS), name)
+
+
+def make_gds(path, cell, width, layer=(189, 0)):
+    import gdstk
+
+    lib = gdstk.Library()
+    c = lib.new_cell(cell)
+    c.add(gdstk.rectangle((0, 0), (width, ch.ROW_HEIGHT_UM), layer=layer[0], datatype=layer[1]))
+    c.add(gdstk.rectangle((0.1, 0.1), (0.3, 0.3), layer=8, datatype=0))
+    lib.write_gds(str(path))
+
+
+# inputs
+
+def test_corners_from_the_limits():
+    assert corner("tt") == ch.Corner("tt", "tt", 1.2, 27.0)
+    assert corner("ss") == ch.Corner("ss", "ss", 1.08, 27.0)
+    with pytest.raises(CharError, match="no corner 'ff'"):
+        corner("ff")
+
+
+def test_ports_in_schematic_order():
+    assert ch.subckt_ports(ROOT / "cells/dly_inv2_1/dly_inv2_1.spice", "dly_inv2_1") == ["A", "X", "VDD", "VSS"]
+    assert ch.subckt_ports(ROOT / "cells/tap_1/tap_1.spice", "tap_1") == ["VDD", "VSS"]
+
+
+def test_ports_over_a_continuation_line():
+    assert ch.subckt_ports(CASES / "continued_ports.spice", "dly_inv2_1") == ["A", "X", "VDD", "VSS"]
+
+
+def test_netlist_without_its_subckt():
+    with pytest.raises(CharError, match=r"no_subckt.spice has no .subckt dly_inv2_1"):
+        ch.subckt_ports(CASES / "no_subckt.spice", "dly_inv2_1")
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(CharError, match="does not exist"):
+        ch.subckt_ports(tmp_path / "dly_inv2_1.spice", "dly_inv2_1")
+
+
+def test_cli_missing_netlist_fails_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "tt.json"
+    rc = ch.main(["--corner", "tt", "--limits", str(LIMITS), "--netlist", str(tmp_path / "{cell}.spice"),
+                  "--out", str(out), "--area", "dly_inv2_1=1", "--work", str(tmp_path / "char"), "dly_inv2_1"])
+    assert rc == 1 and not out.exists()
+    assert "dly_inv2_1.spice does not exist" in capsys.readouterr().err
+
+
+def test_cli_netlist_without_subckt(tmp_path, capsys):
+    rc = ch.main(["--corner", "tt", "--limits", str(LIMITS), "--netlist", str(CASES / "no_subckt.spice"),
+                  "--out", str(tmp_path / "tt.json"), "--area", "dly_inv2_1=1", "dly_inv2_1"])
+    assert rc == 1
+    assert "has no .subckt dly_inv2_1" in capsys.readouterr().err
+
+
+def test_missing_pdk_root():
+    with pytest.raises(CharError, match=r"PDK_ROOT is not set"):
+        ch.kit_dir(KIT, environ={})
+
+
+def test_pdk_root_not_a_folder(tmp_path):
+    with pytest.raises(CharError, match="PDK_ROOT names no folder"):
+        ch.kit_dir(KIT, environ={"PDK_ROOT": str(tmp_path / "absent")})
+
+
+def test_cli_without_pdk_root(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    rc = ch.main(["--corner", "tt", "--limits", str(LIMITS), "--netlist", SCHEMATIC, "--out", str(tmp_path / "t.json"),
+                  "--area", "tap_1=1", "--work", str(tmp_path / "char"), "tap_1"])
+    assert rc == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_wrong_kit_name():
+    with pytest.raises(CharError, match="kit 'nokit' is not installed under \\$PDK_ROOT"):
+        ch.kit_dir("nokit")
+
+
+def test_cli_wrong_kit_name(tmp_path, capsys):
+    rc = ch.main(["--corner", "tt", "--limits", str(LIMITS), "--kit", "nokit", "--netlist", SCHEMATIC,
+                  "--out", str(tmp_path / "t.json"), "--area", "tap_1=1", "--work", str(tmp_path / "char"), "tap_1"])
+    assert rc == 1
+    assert "'nokit'" in capsys.readouterr().err
+
+
+def test_verilog_directions():
+    assert ch.verilog_directions(ROOT / "cells/dly_inv2_1/dly_inv2_1.v", "dly_inv2_1") == {"A": "input",
+                                                                                          "X": "output"}
+    assert ch.verilog_directions(ROOT / "cells/tap_1/tap_1.v", "tap_1") == {}
+
+
+def test_verilog_ports_that_differ_from_the_netlist(tmp_path):
+    v = tmp_path / "dly_inv2_1.v"
+    v.write_text("module dly_inv2_1 (A, Y);\n  input A;\n  output Y;\nendmodule\n")
+    with pytest.raises(CharError, match="differ from the Verilog ports"):
+        ch.characterise(["dly_inv2_1"], corner(), SCHEMATIC, str(v), "", {"dly_inv2_1": 1.0}, tmp_path, KIT)
+
+
+@pytest.mark.parametrize("text", ["dly_inv2_1", "dly_inv2_1=wide"])
+def test_area_option_must_be_cell_and_number(text):
+    with pytest.raises(CharError, match="CELL=UM2"):
+        ch._parse_areas([text])
+
+
+# area from the layout
+
+def test_width_and_area_from_the_boundary(tmp_path):
+    gds = tmp_path / "dly_inv2_1.gds"
+    make_gds(gds, "dly_inv2_1", 1.44)
+    width = ch.cell_width(gds, "dly_inv2_1")
+    assert width == pytest.approx(1.44, abs=1e-9)
+    assert ch.cell_area(width) == pytest.approx(5.4432, abs=1e-9)
+
+
+def test_boundary_on_another_datatype(tmp_path):
+    gds = tmp_path / "dly_inv2_1.gds"
+    make_gds(gds, "dly_inv2_1", 1.44, layer=(189, 4))
+    with pytest.raises(CharError, match=r"no prBoundary on 189/0 \(layer 189 has datatypes \[4\]\)"):
+        ch.cell_width(gds, "dly_inv2_1")
+
+
+def test_layout_without_the_cell_or_file(tmp_path):
+    gds = tmp_path / "x.gds"
+    make_gds(gds, "other", 1.0)
+    with pytest.raises(CharError, match="has no cell dly_inv2_1"):
+        ch.cell_width(gds, "dly_inv2_1")
+    with pytest.raises(CharError, match="does not exist"):
+        ch.cell_width(tmp_path / "none.gds", "dly_inv2_1")
+    bad = tmp_path / "bad.gds"
+    bad.write_text("not a layout")
+    with pytest.raises(CharError, match="cannot be read as GDS"):
+        ch.cell_width(bad, "dly_inv2_1")
+
+
+# decks
+
+def test_ramp_has_the_table_slew_from_20_to_80_percent():
+    deck, times = ch.deck_transient("dly_inv2_1", ["A", "X", "VDD", "VSS"], corner(), "A", "X", 0.18, 0.015, 3.0)
+    pwl = re.search(r"pwl\(([^)]*)\)", deck).group(1).split()
+    t = [float(x.rstrip("n")) for x in pwl[0::2]]
+    v = [float(x) for x in pwl[1::2]]
+    assert v == [0, 0, 1.2, 1.2, 0]
+    assert (t[2] - t[1]) * 0.6 == pytest.approx(0.18, rel=1e-6)
+    assert (t[4] - t[3]) * 0.6 == pytest.approx(0.18, rel=1e-6)
+    assert times["rise"] == pytest.approx(t[1] * 1e-9) and times["fall"] == pytest.approx(t[3] * 1e-9)
+    assert "cX X 0 0.015p" in deck and "set num_threads=1" in deck and ".lib cornerMOSlv.lib mos_tt" in deck
+
+
+def test_ss_deck_uses_its_models_and_supply():
+    deck = ch.deck_leakage("dly_inv2_1", ["A", "X", "VDD", "VSS"], corner("ss"), {"A": 1})
+    assert ".lib cornerMOSlv.lib mos_ss" in deck and "vVDD VDD 0 1.08" in deck and "vA A 0 1.08" in deck
+    assert ".temp 27" in deck
+
+
+# runs of ngspice
+
+def test_cli_tap_cell_gets_leakage_and_area(tmp_path, pdk_root):
+    make_gds(tmp_path / "tap_1.gds", "tap_1", 0.48)
+    out = tmp_path / "tt.json"
+    rc = ch.main(["--corner", "tt", "--limits", str(LIMITS), "--netlist", SCHEMATIC, "--out", str(out),
+                  "--gds", str(tmp_path / "{cell}.gds"), "--work", str(tmp_path / "char"), "tap_1"])
+    assert rc == 0
+    assert out.read_text().splitlines()[0] == '{"generator": "yoring/characterise.py",'
+    tap = json.loads(out.read_text())["cells"]["tap_1"]
+    assert tap["area_um2"] == pytest.approx(0.48 * 3.78)
+    assert "arcs" not in tap and len(tap["leakage"]) == 1
+    assert (tmp_path / "char" / "tt" / "tap_1" / "leak" / ".spiceinit").is_file()
+
+
+def _independent(folder, pdk, netlist, slew_ns, load_pf, vdd=1.2):
+    """Delays, slews and energies of dly_inv2_1 from a plain ngspice deck with .meas, at default options."""
+    folder.mkdir(parents=True)
+    shutil.copyfile(pdk / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    shutil.copyfile(netlist, folder / "cell.spice")
+    r = slew_ns / 0.6
+    half, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    (folder / "deck.sp").write_text(f"""* dly_inv2_1 measured by .meas
+.lib cornerMOSlv.lib mos_tt
+.include cell.spice
+.temp 27
+vVDD VDD 0 {vdd}
+vVSS VSS 0 0
+vA A 0 pwl(0 0 1n 0 {1 + r}n {vdd} 6n {vdd} {6 + r}n 0)
+cX X 0 {load_pf}p
+xdut A X VDD VSS dly_inv2_1
+.tran 1p 11n
+.meas tran tr trig v(a) val={half} rise=1 targ v(x) val={half} rise=1
+.meas tran tf trig v(a) val={half} fall=1 targ v(x) val={half} fall=1
+.meas tran sr trig v(x) val={lo} rise=1 targ v(x) val={hi} rise=1
+.meas tran sf trig v(x) val={hi} fall=1 targ v(x) val={lo} fall=1
+.meas tran qr integ i(vVDD) from=1n to=6n
+.meas tran qf integ i(vVDD) from=6n to=11n
+.meas tran ih avg i(vVDD) from=5n to=6n
+.meas tran il avg i(vVDD) from=10n to=11n
+.control
+set num_threads=1
+run
+.endc
+.end
+""")
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK=KIT))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    m = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M))
+    need = ("tr", "tf", "sr", "sf", "qr", "qf", "ih", "il")
+    assert all(k in m for k in need), proc.stdout
+    v = {k: float(m[k]) for k in need}
+    c = load_pf * 1e-12
+    # supply charge less leakage over the 5 ns window, times VDD; less C*VDD^2 where X rose
+    e_rise = vdd * (-v["qr"] + v["ih"] * 5e-9) - c * vdd ** 2
+    e_fall = vdd * (-v["qf"] + v["il"] * 5e-9)
+    return {"cell_rise": v["tr"] * 1e9, "cell_fall": v["tf"] * 1e9, "rise_transition": v["sr"] * 1e9,
+            "fall_transition": v["sf"] * 1e9, "rise_power": e_rise * 1e12, "fall_power": e_fall * 1e12}
+
+
+def test_ngspice_liberty_against_an_independent_deck(tmp_path, pdk_root):
+    slew, load = 0.06, 0.015
+    data = ch.characterise(["dly_inv2_1"], corner("tt"), SCHEMATIC, VERILOG, "", {"dly_inv2_1": 5.4432},
+                           tmp_path / "char", KIT, slews=(slew,), loads=(load,), log=lambda *a: None)
+    lib = liberty.parse(liberty.write_liberty(data))
+    x = liberty.cells(lib)["dly_inv2_1"].one("pin", "X")
+    got = {k: liberty.smallest_point(x.one("timing").one(k))
+           for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    got.update({k: liberty.smallest_point(x.one("internal_power").one(k)) for k in ("rise_power", "fall_power")})
+    ref = _independent(tmp_path / "independent", pdk_root / KIT, ROOT / "cells/dly_inv2_1/dly_inv2_1.spice", slew, load)
+    for key in got:
+        assert got[key] == pytest.approx(ref[key], rel=0.03), (key, got[key], ref[key])
+    # rise and fall differ by more than the tolerance, so a swap would show
+    assert abs(ref["cell_rise"] - ref["cell_fall"]) > 0.1 * ref["cell_rise"]
