@@ -128,7 +128,10 @@ case was then run where a short simulation could show it.
    * - S2
      - yes
      - The energy definition took the load's C·VDD² off both edges, while VDD
-       supplies that charge only when X rises.
+       supplies that charge only when X rises. dly_inv2_1 at tt with a 0.02 ns
+       input edge and 15 fF of load draws 9.21 fJ from VDD on the falling edge
+       of X, which the old definition would report as −12.39 fJ (characterised
+       by ``yoring/characterise.py`` on the extracted netlist).
      - The load's C·VDD² is taken off the rising edge of X only, in the study
        and in Liberty's internal power.
      - ``tests/test_measure.py`` checks both edges with a load fitted against a

@@ -10,6 +10,7 @@ import pytest
 from yoring import characterise as ch
 from yoring import liberty
 from yoring.characterise import CharError
+from yoring.views import ViewError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -138,20 +139,20 @@ def test_width_and_area_from_the_boundary(tmp_path):
 def test_boundary_on_another_datatype(tmp_path):
     gds = tmp_path / "dly_inv2_1.gds"
     make_gds(gds, "dly_inv2_1", 1.44, layer=(189, 4))
-    with pytest.raises(CharError, match=r"no prBoundary on 189/0 \(layer 189 has datatypes \[4\]\)"):
+    with pytest.raises(ViewError, match=r"no prBoundary on 189/0 \(layer 189 has datatypes \[4\]\)"):
         ch.cell_width(gds, "dly_inv2_1")
 
 
 def test_layout_without_the_cell_or_file(tmp_path):
     gds = tmp_path / "x.gds"
     make_gds(gds, "other", 1.0)
-    with pytest.raises(CharError, match="has no cell dly_inv2_1"):
+    with pytest.raises(ViewError, match="has no cell dly_inv2_1"):
         ch.cell_width(gds, "dly_inv2_1")
-    with pytest.raises(CharError, match="does not exist"):
+    with pytest.raises(ViewError, match="does not exist"):
         ch.cell_width(tmp_path / "none.gds", "dly_inv2_1")
     bad = tmp_path / "bad.gds"
     bad.write_text("not a layout")
-    with pytest.raises(CharError, match="cannot be read as GDS"):
+    with pytest.raises(ViewError, match="cannot be read as GDS"):
         ch.cell_width(bad, "dly_inv2_1")
 
 
@@ -250,3 +251,14 @@ def test_ngspice_liberty_against_an_independent_deck(tmp_path, pdk_root):
         assert got[key] == pytest.approx(ref[key], rel=0.03), (key, got[key], ref[key])
     # rise and fall differ by more than the tolerance, so a swap would show
     assert abs(ref["cell_rise"] - ref["cell_fall"]) > 0.1 * ref["cell_rise"]
+
+
+def test_committed_liberty_against_an_independent_deck(tmp_path, pdk_root):
+    extracted = ROOT / "build/extracted/dly_inv2_1.spice"
+    assert extracted.is_file(), "build/extracted/dly_inv2_1.spice is missing: run make first"
+    timing = liberty.cells(liberty.read(ROOT / "lib/yoring_tt.lib"))["dly_inv2_1"].one("pin", "X").one("timing")
+    ref = _independent(tmp_path / "independent", pdk_root / KIT, extracted, 0.06, 0.015)
+    for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        slews, loads, values = timing.one(key).table()
+        got = values[list(slews).index(0.06)][list(loads).index(0.015)]
+        assert got == pytest.approx(ref[key], rel=0.03), (key, got, ref[key])

@@ -110,6 +110,8 @@ def test_lef_of_the_drawn_cell(tmp_path):
     for pin in ("PIN A", "PIN X", "PIN VDD", "PIN VSS"):
         assert pin in text
     assert "OBS" in text
+    # the first inverter's gates, 0.30 and 0.70 um wide at 0.39 um
+    assert "ANTENNAGATEAREA 0.3900 LAYER Metal1 ;" in text
 
 
 def test_lef_refuses_a_pin_without_a_label(tmp_path):

@@ -31,7 +31,7 @@ def test_missing_pdk_root(monkeypatch):
 
 
 def test_wrong_kit_name():
-    with pytest.raises(kit.KitError, match="no kit nokit"):
+    with pytest.raises(kit.KitError, match="kit .nokit. is not installed"):
         kit.deck_rules("nokit")
 
 

@@ -1,10 +1,7 @@
-"""Characterise cells in ngspice and write the results as JSON.
+"""Characterises cells in ngspice on their extracted netlists and writes the results as JSON.
 
-    python3 -m yoring.characterise --corner tt --netlist build/extracted/{cell}.spice \
-        --out build/char/tt.json dly_inv2_1 tap_1
-
-Each run has a folder of its own under build/char/CORNER/CELL/POINT/. The input is
-a straight ramp whose 20-80 % time is the table slew; the load is an ideal capacitor.
+The input is a straight ramp whose 20-80 % time is the table slew, and the load is an
+ideal capacitor, as sign-off simulates the tables again.
 """
 
 import argparse
@@ -24,12 +21,13 @@ from pathlib import Path
 import numpy as np
 
 from yoring import measure
+from yoring.frame import HEIGHT
+from yoring.kit import KitError, ngspice_setup
+from yoring.views import ViewError, cell_width, verilog_directions
 
 GENERATOR = "yoring/characterise.py"
 SLEWS_NS = (0.02, 0.06, 0.18, 0.5, 1.2)
 LOADS_PF = (0.001, 0.004, 0.015, 0.04, 0.1)
-ROW_HEIGHT_UM = 3.78
-BOUNDARY_LAYER = (189, 0)
 SUPPLIES = ("VDD", "VSS")
 LEAD_NS = 0.1
 MAX_STEP_PS = 1.0
@@ -77,20 +75,10 @@ def read_corner(limits, name):
 
 
 def kit_dir(kit, environ=None):
-    """The kit's folder under $PDK_ROOT, checked for the ngspice set-up."""
-    environ = os.environ if environ is None else environ
-    root = environ.get("PDK_ROOT")
-    if not root:
-        raise CharError("PDK_ROOT is not set: it must name the folder that holds the kit")
-    if not Path(root).is_dir():
-        raise CharError(f"PDK_ROOT names no folder ({root})")
-    d = Path(root) / kit
-    if not d.is_dir():
-        raise CharError(f"kit {kit!r} is not installed under $PDK_ROOT")
-    for need in ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models/cornerMOSlv.lib"):
-        if not (d / need).is_file():
-            raise CharError(f"kit {kit!r} has no {need} under $PDK_ROOT/{kit}")
-    return d
+    try:
+        return ngspice_setup(kit, environ)
+    except KitError as error:
+        raise CharError(str(error)) from None
 
 
 def _spice_lines(text):
@@ -118,53 +106,11 @@ def subckt_ports(netlist, cell):
     raise CharError(f"netlist {netlist} has no .subckt {cell}")
 
 
-def verilog_directions(path, cell):
-    """Map of port name to 'input' or 'output' from module cell in a Verilog file."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharError(f"Verilog model {path} does not exist")
-    text = re.sub(r"//.*", "", path.read_text())
-    m = re.search(r"\bmodule\s+" + re.escape(cell) + r"\b(.*?)\bendmodule\b", text, re.S)
-    if not m:
-        raise CharError(f"{path} has no module {cell}")
-    dirs = {}
-    for kind, names in re.findall(r"\b(input|output|inout)\b([^;]*);", m.group(1)):
-        names = re.sub(r"\b(wire|reg)\b|\[[^\]]*\]", " ", names)
-        for n in re.split(r"[\s,]+", names.strip()):
-            if n:
-                dirs[n] = kind
-    return dirs
-
-
 def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def cell_width(gds, cell, layer=BOUNDARY_LAYER):
-    """Width in um of the cell's prBoundary shapes in a GDS file."""
-    import gdstk
-
-    gds = Path(gds)
-    if not gds.is_file():
-        raise CharError(f"layout {gds} does not exist")
-    try:
-        lib = gdstk.read_gds(str(gds))
-    except Exception as exc:
-        raise CharError(f"{gds} cannot be read as GDS: {exc}") from None
-    cells = {c.name: c for c in lib.cells}
-    if cell not in cells:
-        raise CharError(f"{gds} has no cell {cell}")
-    polys = cells[cell].get_polygons(layer=layer[0], datatype=layer[1], depth=0)
-    if not polys:
-        found = sorted({(p.layer, p.datatype) for p in cells[cell].get_polygons(depth=0) if p.layer == layer[0]})
-        raise CharError(f"{gds}: cell {cell} has no prBoundary on {layer[0]}/{layer[1]}"
-                        + (f" (layer {layer[0]} has datatypes {[d for _, d in found]})" if found else ""))
-    xs = np.concatenate([p.points[:, 0] for p in polys])
-    unit_um = lib.unit / 1e-6
-    return float((xs.max() - xs.min()) * unit_um)
-
-
-def cell_area(width_um, height_um=ROW_HEIGHT_UM):
+def cell_area(width_um, height_um=HEIGHT):
     if not width_um > 0:
         raise CharError(f"cell width {width_um} um is not positive")
     return round(width_um * height_um, 6)
@@ -528,7 +474,7 @@ def main(argv=None):
         corner = read_corner(limits, args.corner)
         result = characterise(args.cells, corner, args.netlist, args.verilog, args.gds, _parse_areas(args.area),
                               args.work, kit, args.workers, args.slews, args.loads)
-    except CharError as exc:
+    except (CharError, ViewError) as exc:
         print(f"characterise: {exc}", file=sys.stderr)
         return 1
     out = Path(args.out)

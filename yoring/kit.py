@@ -11,13 +11,25 @@ class KitError(Exception):
     pass
 
 
-def root(kit=KIT):
-    value = os.environ.get("PDK_ROOT")
+def root(kit=KIT, environ=None):
+    environ = os.environ if environ is None else environ
+    value = environ.get("PDK_ROOT")
     if not value:
-        raise KitError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+        raise KitError("PDK_ROOT is not set: it must name the folder that holds the kit")
+    if not pathlib.Path(value).is_dir():
+        raise KitError(f"PDK_ROOT names no folder ({value})")
     path = pathlib.Path(value) / kit
     if not path.is_dir():
-        raise KitError(f"no kit {kit} under PDK_ROOT ({value})")
+        raise KitError(f"kit {kit!r} is not installed under $PDK_ROOT")
+    return path
+
+
+def ngspice_setup(kit=KIT, environ=None):
+    """The kit's folder, checked for the ngspice start-up file and the MOSFET corners."""
+    path = root(kit, environ)
+    for need in ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models/cornerMOSlv.lib"):
+        if not (path / need).is_file():
+            raise KitError(f"kit {kit!r} has no {need} under $PDK_ROOT/{kit}")
     return path
 
 
@@ -25,5 +37,5 @@ def deck_rules(kit=KIT):
     """Rule values that the kit's KLayout DRC deck reads."""
     path = root(kit) / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
     if not path.exists():
-        raise KitError(f"{kit} has no KLayout rule values at {path}")
+        raise KitError(f"kit {kit!r} has no KLayout rule values at {path}")
     return json.loads(path.read_text())["drc_rules"]

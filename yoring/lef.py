@@ -2,12 +2,12 @@
 
 import argparse
 import pathlib
-import re
 import sys
 
 import gdstk
 
 from yoring.layers import LAYERS
+from yoring.views import ViewError, verilog_directions
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 METALS = ("Metal1", "Metal2")
@@ -72,14 +72,9 @@ def pin_nets(cell, metal):
 
 
 def directions(cell_name):
-    """Port directions from the hand-written Verilog function."""
+    """Port directions from the hand-written Verilog function, as LEF spells them."""
     path = ROOT / "cells" / cell_name / f"{cell_name}.v"
-    text = path.read_text()
-    found = {}
-    for kind, names in re.findall(r"^\s*(input|output|inout)\s+([^;]+);", text, re.M):
-        for name in names.split(","):
-            found[name.strip()] = kind.upper()
-    return found
+    return {name: kind.upper() for name, kind in verilog_directions(path, cell_name).items()}
 
 
 def gate_areas(cell_name):
@@ -185,7 +180,7 @@ def main(argv=None):
     for cell in args.cells:
         try:
             text = lef(pathlib.Path(args.gds) / f"{cell}.gds", cell)
-        except (LefError, OSError) as error:
+        except (LefError, ViewError, OSError) as error:
             raise SystemExit(f"lef: {error}")
         (out / f"{cell}.lef").write_text(text)
 

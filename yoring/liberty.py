@@ -1,10 +1,7 @@
-"""Liberty files from characterisation JSON, a reader for them, and a check for stale cells.
+"""Liberty files from characterisation results, a reader for them, and a check for stale cells.
 
-    python3 -m yoring.liberty --corner tt --results build/char/tt.json --out build/lib/yoring_tt.lib
-    python3 -m yoring.liberty --stale lib/*.lib         names cells whose netlist changed or is missing
-
-Each cell's netlist hash stands in a header comment:
-    /* cell dly_inv2_1 netlist build/extracted/dly_inv2_1.spice sha256 HEX */
+Each cell's netlist hash stands in a header comment, so that a Liberty file of a corner
+that CI does not rebuild still shows when its cell has changed since.
 """
 
 import argparse

@@ -1,9 +1,4 @@
-"""Measurements on sampled waveforms: (time, value) numpy arrays, times in seconds.
-
-Every function that takes a waveform raises MeasureError on empty or unequal arrays,
-times that do not increase, values that are not finite, and crossings or settling
-that do not occur.
-"""
+"""Measurements on sampled waveforms given as (time, value) numpy arrays, in seconds."""
 
 import numpy as np
 

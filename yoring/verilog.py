@@ -1,9 +1,6 @@
-"""Verilog models with specify delays from the typical Liberty file.
+"""Verilog models: the hand-written function with specify delays from the typical Liberty file.
 
-    python3 -m yoring.verilog --liberty build/lib/yoring_tt.lib --out build/verilog dly_inv2_1 tap_1
-
-reads cells/CELL/CELL.v and writes build/verilog/CELL.v. Each arc's delays are the
-Liberty's cell_rise and cell_fall at the least slew and the least load, in ns.
+Each arc's delays are the Liberty's cell_rise and cell_fall at the least slew and load.
 """
 
 import argparse
