@@ -29,7 +29,7 @@ def make_gds(path, cell, width, layer=(189, 0)):
 
     lib = gdstk.Library()
     c = lib.new_cell(cell)
-    c.add(gdstk.rectangle((0, 0), (width, ch.ROW_HEIGHT_UM), layer=layer[0], datatype=layer[1]))
+    c.add(gdstk.rectangle((0, 0), (width, ch.HEIGHT), layer=layer[0], datatype=layer[1]))
     c.add(gdstk.rectangle((0.1, 0.1), (0.3, 0.3), layer=8, datatype=0))
     lib.write_gds(str(path))
 
