@@ -1,0 +1,230 @@
+yoring reference manual
+=======================
+
+yoring cells share the row frame of sg13g2_stdcell, so that they can be placed in
+any row beside the kit's cells. Each layout is drawn by its generator in
+``cells/CELL/CELL.py`` from the device primitives of ``yoring/devices.py`` and the
+rule values of ``yoring/rules.py``. Each rule value is keyed by the kit's rule name
+and cites its section of *SG13G2 Layout Rules*, and a test compares every value
+with the one that the kit's KLayout deck reads.
+
+Row frame
+---------
+
+Coordinates are in µm from the lower left corner of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - height
+     - 3.78, nine Metal1 tracks of 0.42
+   * - site
+     - CoreSite, 0.48 by 3.78
+   * - VSS rail
+     - Metal1, y from −0.22 to 0.22
+   * - VDD rail
+     - Metal1, y from 3.56 to 4.00
+   * - substrate tie
+     - Activ, y from −0.15 to 0.15, under pSD from −0.18 to 0.18 that reaches
+       0.07 past both sides
+   * - well tie
+     - Activ, y from 3.63 to 3.93, in NWell, no pSD
+   * - tie contacts
+     - 0.16 square, centred on x = 0.24 + 0.48 k
+   * - NWell
+     - y from 1.75 to 4.17, 0.24 past both sides
+   * - pSD over the p-devices
+     - y from 1.76 to 3.60, 0.07 past both sides
+   * - VN and VP tracks
+     - Metal2, 0.20 wide, centred on y = 0.84 (VN) and y = 2.94 (VP), ending
+       0.105 inside each side
+   * - pin access points
+     - x = 0.48 k inside the cell, y = 1.26, 1.68, 2.10 or 2.52
+
+Every row cell carries its own ties under both rails, as the kit's cells do, so a
+row needs no tap cells. A signal pin is a Metal1 shape on which a Via1 lands with
+its enclosure at two access points at least. Rails carry the labels VDD and VSS.
+
+The bias tracks stop half a Metal2 space inside each side, so that two
+voltage-controlled cells on different control voltages can sit side by side
+without a short. Cells of one control voltage are joined by Metal2 straps, which
+the ring generator draws and the router adds in a block.
+
+Kit cells put n+ Activ within 0.1 µm of their sides and reach 0.07 µm into the
+neighbour with their pSD. A yoring cell therefore keeps n+ Activ at least 0.25 µm
+from each side below the p-device band.
+
+Cells
+-----
+
+dly_inv2_1
+~~~~~~~~~~
+
+The cascaded inverter pair of section 3.1 of *Comparison and Analysis of Delay
+Elements*. The first inverter sets the delay with a long channel, and the second
+drives X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+     - w (µm)
+     - l (µm)
+   * - xn1
+     - mid
+     - A
+     - VSS
+     - 0.30
+     - 0.39
+   * - xp1
+     - mid
+     - A
+     - VDD
+     - 0.70
+     - 0.39
+   * - xn2
+     - X
+     - mid
+     - VSS
+     - 0.74
+     - 0.13
+   * - xp2
+     - X
+     - mid
+     - VDD
+     - 1.12
+     - 0.13
+
+The L of the first inverter is the shortest on a 0.13 µm step at which the mean
+of the rising and falling delay is at least twice that of sg13g2_buf_1 in the
+paper's set-up, with a kit inverter driving the element and another loading it.
+``benches/l_sweep_dly_inv2_1.sp`` runs that sweep on the schematic at tt, 27 °C.
+
+.. list-table:: L sweep of the first inverter, schematic, tt, 27 °C
+   :header-rows: 1
+
+   * - L (µm)
+     - rise (ps)
+     - fall (ps)
+     - mean over sg13g2_buf_1
+   * - 0.13
+     - 67.2
+     - 55.1
+     - 1.13
+   * - 0.26
+     - 81.3
+     - 93.3
+     - 1.61
+   * - 0.39
+     - 101.4
+     - 129.3
+     - 2.13
+   * - 0.52
+     - 125.1
+     - 168.2
+     - 2.70
+   * - 0.78
+     - 180.3
+     - 254.6
+     - 4.01
+   * - 1.04
+     - 245.1
+     - 350.8
+     - 5.49
+
+sg13g2_buf_1 takes 54.2 ps rising and 54.3 ps falling in the same run.
+
+The cell is six sites (2.88 µm) wide. A is a horizontal Metal1 pin on the track at
+y = 1.68 between the n- and p-devices, over the poly contact of the first gate,
+and covers the access points at x = 0.48 and 0.96. X is a vertical strap 0.21 µm
+wide at x = 2.40 that covers the four access points of that column. The
+first inverter's output reaches the second gate through a poly pad on the same
+track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - LEF
+   * - A
+     - input
+     - Metal1, ANTENNAGATEAREA 0.39 µm²
+   * - X
+     - output
+     - Metal1
+   * - VDD, VSS
+     - supply
+     - Metal1 rails, SHAPE ABUTMENT
+
+tap_1
+~~~~~
+
+A two-site cell (0.96 µm) whose area ties the substrate to VSS and the NWell to
+VDD. It adds ties where substrate noise matters, such as at the ends of a ring
+row. Its substrate tie body keeps its pSD 0.155 µm inside each side, half of
+rule pSD.b, so that two taps side by side keep a full pSD space and a kit
+neighbour's n+ Activ stays clear of it. Its well tie body keeps 0.11 µm from each
+side, clear of a neighbour's pSD band. The LEF class is CORE WELLTAP, and the
+Liberty cell is ``dont_use`` and ``dont_touch``.
+
+Characterisation
+----------------
+
+``yoring/characterise.py`` runs ngspice 45 on the netlist that ``signoff
+extract`` writes from the drawn layout, with the kit's ``.spiceinit`` and the
+``mos_tt`` or ``mos_ss`` section of ``cornerMOSlv.lib``. Each run has its own
+folder and one thread, and runs are spread over as many workers as the machine
+has cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - Liberty file
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 °C
+     - ``lib/yoring_tt.lib``
+   * - ss
+     - ss
+     - 1.08 V
+     - 27 °C
+     - ``lib/yoring_ss.lib``
+
+The input is a straight ramp whose 20 % to 80 % time is the table's input slew,
+and the load is an ideal capacitor. Delays are taken at 50 % and slews from 20 %
+to 80 %, the kit's thresholds, so that OpenSTA can time yoring and kit cells
+together. Tables have five input slews (0.02, 0.06, 0.18, 0.5 and 1.2 ns) and five
+loads (1, 4, 15, 40 and 100 fF).
+
+The energy of a transition is the charge drawn from VDD from the start of the
+input edge until the supply current is back within 1 % of its leakage, times VDD,
+less the leakage over the same window. On the edge where X rises, the load's
+C·VDD² is taken off as well, because VDD charged the load. When X falls the load
+discharges into VSS, and nothing is taken off. Liberty's ``rise_power`` and
+``fall_power`` hold these energies in pJ.
+
+ngspice's default trapezoidal integration leaves the supply current ringing by
+tens of nanoamperes after an edge, far above 1 % of a leakage of tens of
+picoamperes. The runs therefore use ``method=gear``, under which the current
+settles. On the extracted dly_inv2_1 at tt, with a 0.1 ns ramp and 15 fF, the
+delays under the two methods differ by less than 0.01 ps.
+
+Leakage is the power drawn from VDD with the input held at each level. Pin
+capacitance is the charge drawn through the input over its swing, averaged over
+the 25 points of the table, with its spread given as the capacitance range.
+
+Each Liberty file names, in a comment for each cell, the sha256 of the extracted
+netlist that it was characterised from. ``python3 -m yoring.liberty --stale
+lib/*.lib`` fails when a netlist has changed since, which guards the Liberty
+files of corners that CI does not characterise again.

@@ -1,0 +1,106 @@
+Results
+=======
+
+The figures below come from ``lib/yoring_tt.lib`` and ``lib/yoring_ss.lib`` as
+committed, which ``make`` wrote on 2026-12-19 from the extracted netlists, and
+which the run of ``.ci/run`` on a clean clone rebuilt unchanged. The kit's
+figures are read from ``sg13g2_stdcell_typ_1p20V_25C.lib`` and
+``sg13g2_stdcell_slow_1p08V_125C.lib``, the kit's typical and slow Liberty files.
+The kit's slow file is at 125 °C, while yoring's ss corner is at 27 °C, so the
+two slow columns are not at the same temperature.
+
+Smallest table point
+--------------------
+
+yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
+0.0186 ns into 1 fF. Slews are from 20 % to 80 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - area (µm²)
+     - rise delay (ps)
+     - fall delay (ps)
+     - rise slew (ps)
+     - fall slew (ps)
+   * - dly_inv2_1
+     - tt
+     - 10.89
+     - 83.4
+     - 110.1
+     - 22.7
+     - 27.1
+   * - dly_inv2_1
+     - ss
+     - 10.89
+     - 122.7
+     - 157.3
+     - 32.6
+     - 37.8
+   * - sg13g2_buf_1
+     - typ
+     - 7.26
+     - 49.7
+     - 52.7
+     - 14.8
+     - 14.3
+   * - sg13g2_buf_1
+     - slow, 125 °C
+     - 7.26
+     - 74.4
+     - 78.2
+     - 23.3
+     - 22.8
+   * - sg13g2_dlygate4sd1_1
+     - typ
+     - 14.52
+     - 115.1
+     - 135.0
+     - 17.3
+     - 14.0
+   * - sg13g2_dlygate4sd1_1
+     - slow, 125 °C
+     - 14.52
+     - 180.5
+     - 210.5
+     - 27.5
+     - 22.4
+
+dly_inv2_1
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - A capacitance
+     - 4.34 fF
+     - 3.98 fF
+   * - leakage, A low
+     - 173.5 pW
+     - 15.5 pW
+   * - leakage, A high
+     - 44.5 pW
+     - 5.2 pW
+   * - energy, X rising, 0.02 ns and 1 fF
+     - 1.90 fJ
+     - 1.73 fJ
+   * - energy, X falling, 0.02 ns and 1 fF
+     - 8.90 fJ
+     - 6.92 fJ
+
+The energy of the falling edge of X is the larger, because VDD then charges the
+inner node mid, which holds the second inverter's gates.
+
+Sign-off
+--------
+
+``signoff run signoff/yoring.toml`` ends SIGNOFF OPEN. dly_inv2_1 and tap_1 pass
+drc, abutment, lvs, pex, lef and rebuilt, and dly_inv2_1 also passes original,
+logic, liberty and arcs at tt and ss. The check ``routed`` and every
+specification row stand in ``signoff/pending``, because the block, the rings and
+the benches that they need are not built yet.
