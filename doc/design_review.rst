@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed before any cell was drawn. Each finding is
-listed below with the case that showed it, the fix that the architecture now
-carries, and the test, sign-off item or run that covers it. Where the part is not
+The findings below come from two readings of the plan made before any cell was
+drawn. Each is listed with the case that showed it, the fix that the architecture
+now carries, and the test, sign-off item or run that covers it. Where the part is not
 built yet, the step of the build order that adds it is named, and the part stands
 in ``signoff/pending`` until then.
 
@@ -100,8 +100,10 @@ models, using kit cells and sized stand-ins where yoring's cells did not exist.
 Second review
 -------------
 
-The second review read the plan and the specification without simulating. Each
-case was then run where a short simulation could show it.
+The second review read the plan and the specification without simulating. S1
+and S2 were then shown here by short simulations. S3 and S4 follow from the
+build flow and the frame's geometry, and S5 concerns a cell that is not drawn
+yet, so those three were not simulated.
 
 .. list-table::
    :header-rows: 1
