@@ -36,6 +36,18 @@ def waveform(t, v, name="waveform"):
     return t, v
 
 
+def _window(t, v, lo, hi, name):
+    """The record clipped to [lo, hi], its ends interpolated."""
+    if not hi > lo:
+        raise MeasureError(f"{name}: empty window [{lo:.6g}, {hi:.6g}] s")
+    if lo < t[0] or hi > t[-1]:
+        raise MeasureError(
+            f"{name}: window [{lo:.6g}, {hi:.6g}] s reaches past the record [{t[0]:.6g}, {t[-1]:.6g}] s")
+    inside = (t > lo) & (t < hi)
+    tw = np.concatenate(([lo], t[inside], [hi]))
+    return tw, np.interp(tw, t, v)
+
+
 def _direction(direction):
     if direction not in ("rise", "fall"):
         raise MeasureError(f"direction must be 'rise' or 'fall', not {direction!r}")
@@ -52,17 +64,9 @@ def crossing(t, v, level, direction, after=None, before=None, name="waveform"):
     rising = _direction(direction)
     lo = t[0] if after is None else float(after)
     hi = t[-1] if before is None else float(before)
-    if not hi > lo:
-        raise MeasureError(f"{name}: empty search window [{lo:.6g}, {hi:.6g}] s")
     if t.size < 2:
         raise MeasureError(f"{name}: one sample holds no crossing")
-    if lo < t[0] or hi > t[-1]:
-        raise MeasureError(
-            f"{name}: window [{lo:.6g}, {hi:.6g}] s reaches past the record [{t[0]:.6g}, {t[-1]:.6g}] s")
-    # clip the record to the window, interpolating its ends
-    inside = (t > lo) & (t < hi)
-    tw = np.concatenate(([lo], t[inside], [hi]))
-    vw = np.interp(tw, t, v)
+    tw, vw = _window(t, v, lo, hi, name)
     a, b = vw[:-1], vw[1:]
     hits = np.nonzero((a < level) & (b >= level))[0] if rising else np.nonzero((a > level) & (b <= level))[0]
     if hits.size == 0:
@@ -103,14 +107,8 @@ def transition(t, v, vdd, direction, after=None, before=None, name="waveform"):
 def charge(t, i, t_start, t_end, baseline=0.0, name="current"):
     """Integral of (i - baseline) dt over [t_start, t_end], trapezoidal, in coulombs for amperes."""
     t, i = waveform(t, i, name)
-    if not t_end > t_start:
-        raise MeasureError(f"{name}: empty window [{t_start:.6g}, {t_end:.6g}] s")
-    if t_start < t[0] or t_end > t[-1]:
-        raise MeasureError(
-            f"{name}: window [{t_start:.6g}, {t_end:.6g}] s reaches past the record [{t[0]:.6g}, {t[-1]:.6g}] s")
-    inside = (t > t_start) & (t < t_end)
-    tw = np.concatenate(([t_start], t[inside], [t_end]))
-    iw = np.interp(tw, t, i) - baseline
+    tw, iw = _window(t, i, t_start, t_end, name)
+    iw = iw - baseline
     return float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)))
 
 
@@ -147,15 +145,11 @@ def settle_time(t, i, t_start, leakage_current, t_end=None, fraction=SETTLE_FRAC
     """
     t, i = waveform(t, i, name)
     end = t[-1] if t_end is None else float(t_end)
-    if t_start < t[0] or end > t[-1] or not end > t_start:
-        raise MeasureError(
-            f"{name}: window [{t_start:.6g}, {end:.6g}] s does not fit the record [{t[0]:.6g}, {t[-1]:.6g}] s")
     if not leakage_current > 0:
         raise MeasureError(f"{name}: leakage current {leakage_current:.6g} A gives no relative bound")
     bound = fraction * leakage_current
-    inside = (t > t_start) & (t < end)
-    tw = np.concatenate(([t_start], t[inside], [end]))
-    dev = np.abs(np.interp(tw, t, i) - leakage_current)
+    tw, iw = _window(t, i, t_start, end, name)
+    dev = np.abs(iw - leakage_current)
     out = np.nonzero(dev > bound)[0]
     if out.size == 0:
         return float(t_start)
