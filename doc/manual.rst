@@ -52,9 +52,10 @@ voltage-controlled cells on different control voltages can sit side by side
 without a short. Cells of one control voltage are joined by Metal2 straps, which
 the ring generator draws and the router adds in a block.
 
-Kit cells put n+ Activ within 0.1 µm of their sides and reach 0.07 µm into the
-neighbour with their pSD. A yoring cell therefore keeps n+ Activ at least 0.25 µm
-from each side below the p-device band.
+Some kit cells (sg13g2_dfrbpq_1 and sg13g2_fill_1 among those that sign-off's
+abutment check places) draw n+ Activ about 0.1 µm from their sides, and every kit
+cell's pSD band reaches 0.07 µm into its neighbour. A yoring cell that draws tie
+Activ or pSD beyond the frame's keeps it clear of both, as tap_1 does.
 
 Cells
 -----
