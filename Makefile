@@ -6,6 +6,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/yoring.toml
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
 CORNERS := tt ss
+STUDY_CORNERS := tt_m40 tt_125 tt_150 ss_m40 ss_125 ss_150
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -19,7 +20,7 @@ export PDK ?= ihp-sg13g2
 .SECONDEXPANSION:
 .SECONDARY:
 
-.PHONY: all venv cells lef extract characterise views test pytest signoff clean
+.PHONY: all venv cells lef extract characterise corners views test pytest signoff clean
 
 all: $(LEF) $(LIB) $(VERILOG)
 
@@ -49,14 +50,21 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 
 characterise: $(LIB)
 
-build/char/%.json: $(EXTRACTED) yoring/characterise.py yoring/measure.py
-	$(PY) -m yoring.characterise --corner $* --netlist 'build/extracted/{cell}.spice' --out $@ $(CELLS)
+build/char/%.json: $(EXTRACTED) yoring/characterise.py yoring/measure.py benches/corners.toml
+	$(PY) -m yoring.characterise --corner $* $(if $(filter $*,$(STUDY_CORNERS)),--limits benches/corners.toml) \
+		--netlist 'build/extracted/{cell}.spice' --out $@ $(CELLS)
 
 build/lib/yoring_%.lib: build/char/%.json yoring/liberty.py
 	$(PY) -m yoring.liberty --corner $* --results $< --out $@
 
 build/verilog/%.v: cells/$$*/$$*.v build/lib/yoring_tt.lib yoring/verilog.py
 	$(PY) -m yoring.verilog --liberty build/lib/yoring_tt.lib --out build/verilog $*
+
+# the study's temperature corners, which CI does not rebuild; each file carries the
+# hashes of the netlists it came from, and make pytest fails when one is stale
+corners: $(STUDY_CORNERS:%=build/lib/yoring_%.lib)
+	mkdir -p lib
+	cp $^ lib/
 
 # copy the views just built over the committed ones
 views: all

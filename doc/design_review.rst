@@ -145,8 +145,8 @@ yet, so those three were not simulated.
      - Every Liberty file carries the sha256 of each cell's extracted netlist,
        and ``make pytest`` fails when one differs from the netlist just
        extracted (``python3 -m yoring.liberty --stale``).
-     - The stale check in CI. The six corners of ``make corners`` are not built
-       yet, so today it guards tt and ss.
+     - The stale check in CI, over all eight Liberty files, six of which
+       ``make corners`` writes and CI does not rebuild.
    * - S4
      - yes
      - Full-width VN and VP tracks join by abutment, so two voltage-controlled

@@ -201,6 +201,23 @@ has cores.
      - 1.08 V
      - 27 °C
      - ``lib/yoring_ss.lib``
+   * - tt_m40, tt_125, tt_150
+     - tt
+     - 1.20 V
+     - −40, 125 and 150 °C
+     - ``lib/yoring_tt_m40.lib`` and so on
+   * - ss_m40, ss_125, ss_150
+     - ss
+     - 1.08 V
+     - −40, 125 and 150 °C
+     - ``lib/yoring_ss_m40.lib`` and so on
+
+tt and ss are the sign-off corners, which CI characterises on every run and
+sign-off simulates again. The six temperature corners are characterised by
+``make corners``, whose corner table is ``benches/corners.toml``. CI does not
+rebuild them, and sign-off does not simulate them again. A test compares one
+table point of ``lib/yoring_ss_m40.lib`` with an independent ngspice deck, and
+the stale check below fails CI when a cell changes after they were written.
 
 The input is a straight ramp whose 20 % to 80 % time is the table's input slew,
 and the load is an ideal capacitor. Delays are taken at 50 % and slews from 20 %

@@ -96,6 +96,84 @@ dly_inv2_1
 The energy of the falling edge of X is the larger, because VDD then charges the
 inner node mid, which holds the second inverter's gates.
 
+dly_inv2_1 over temperature
+---------------------------
+
+The six temperature corners were written by ``make corners`` on 2026-12-19 from
+the same extracted netlist. The table gives the smallest table point, 0.02 ns
+into 1 fF, and the cell's leakage, the mean of its two input states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rise delay (ps)
+     - fall delay (ps)
+     - mean delay (ps)
+     - rise slew (ps)
+     - fall slew (ps)
+     - leakage (pW)
+   * - tt_m40
+     - 75.4
+     - 101.0
+     - 88.2
+     - 19.7
+     - 24.4
+     - 24.8
+   * - tt
+     - 83.4
+     - 110.1
+     - 96.8
+     - 22.7
+     - 27.1
+     - 109.0
+   * - tt_125
+     - 97.9
+     - 120.8
+     - 109.3
+     - 27.4
+     - 31.0
+     - 4733
+   * - tt_150
+     - 102.0
+     - 123.1
+     - 112.5
+     - 28.6
+     - 32.1
+     - 11069
+   * - ss_m40
+     - 113.0
+     - 145.0
+     - 129.0
+     - 28.9
+     - 34.4
+     - 4.1
+   * - ss
+     - 122.7
+     - 157.3
+     - 140.0
+     - 32.6
+     - 37.8
+     - 10.3
+   * - ss_125
+     - 139.2
+     - 168.0
+     - 153.6
+     - 38.4
+     - 42.7
+     - 687
+   * - ss_150
+     - 143.6
+     - 169.5
+     - 156.5
+     - 39.8
+     - 43.8
+     - 1991
+
+From −40 °C to 150 °C the mean delay grows by 28 % at tt and by 21 % at ss. The
+study's worst and best delay over temperature, computed by code with its own
+tests, is not written yet.
+
 Sign-off
 --------
 

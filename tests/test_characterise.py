@@ -191,7 +191,7 @@ def test_cli_tap_cell_gets_leakage_and_area(tmp_path, pdk_root):
     assert (tmp_path / "char" / "tt" / "tap_1" / "leak" / ".spiceinit").is_file()
 
 
-def _independent(folder, pdk, netlist, slew_ns, load_pf, vdd=1.2):
+def _independent(folder, pdk, netlist, slew_ns, load_pf, vdd=1.2, process="tt", temp=27):
     """Delays, slews and energies of dly_inv2_1 from a plain ngspice deck with .meas, at default options."""
     folder.mkdir(parents=True)
     shutil.copyfile(pdk / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
@@ -199,9 +199,9 @@ def _independent(folder, pdk, netlist, slew_ns, load_pf, vdd=1.2):
     r = slew_ns / 0.6
     half, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     (folder / "deck.sp").write_text(f"""* dly_inv2_1 measured by .meas
-.lib cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib mos_{process}
 .include cell.spice
-.temp 27
+.temp {temp}
 vVDD VDD 0 {vdd}
 vVSS VSS 0 0
 vA A 0 pwl(0 0 1n 0 {1 + r}n {vdd} 6n {vdd} {6 + r}n 0)
@@ -253,11 +253,13 @@ def test_ngspice_liberty_against_an_independent_deck(tmp_path, pdk_root):
     assert abs(ref["cell_rise"] - ref["cell_fall"]) > 0.1 * ref["cell_rise"]
 
 
-def test_committed_liberty_against_an_independent_deck(tmp_path, pdk_root):
+@pytest.mark.parametrize("corner, process, vdd, temp", [("tt", "tt", 1.2, 27), ("ss_m40", "ss", 1.08, -40)])
+def test_committed_liberty_against_an_independent_deck(tmp_path, pdk_root, corner, process, vdd, temp):
     extracted = ROOT / "build/extracted/dly_inv2_1.spice"
     assert extracted.is_file(), "build/extracted/dly_inv2_1.spice is missing: run make first"
-    timing = liberty.cells(liberty.read(ROOT / "lib/yoring_tt.lib"))["dly_inv2_1"].one("pin", "X").one("timing")
-    ref = _independent(tmp_path / "independent", pdk_root / KIT, extracted, 0.06, 0.015)
+    lib = liberty.read(ROOT / f"lib/yoring_{corner}.lib")
+    timing = liberty.cells(lib)["dly_inv2_1"].one("pin", "X").one("timing")
+    ref = _independent(tmp_path / "independent", pdk_root / KIT, extracted, 0.06, 0.015, vdd, process, temp)
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         slews, loads, values = timing.one(key).table()
         got = values[list(slews).index(0.06)][list(loads).index(0.015)]
