@@ -20,7 +20,7 @@ export PDK ?= ihp-sg13g2
 .SECONDEXPANSION:
 .SECONDARY:
 
-.PHONY: all venv cells lef extract characterise corners views test pytest signoff clean
+.PHONY: all venv cells lef extract characterise corners sweep views test pytest signoff clean
 
 all: $(LEF) $(LIB) $(VERILOG)
 
@@ -65,6 +65,12 @@ build/verilog/%.v: cells/$$*/$$*.v build/lib/yoring_tt.lib yoring/verilog.py
 corners: $(STUDY_CORNERS:%=build/lib/yoring_%.lib)
 	mkdir -p lib
 	cp $^ lib/
+
+# schematic sweep that chose the L of dly_inv2_1's first inverter
+sweep:
+	mkdir -p build/sweep
+	cp $$PDK_ROOT/$(PDK)/libs.tech/ngspice/.spiceinit benches/l_sweep_dly_inv2_1.sp build/sweep/
+	cd build/sweep && ngspice -b l_sweep_dly_inv2_1.sp | grep -E '^(lfirst|rise|fall|buf_rise|buf_fall) '
 
 # copy the views just built over the committed ones
 views: all

@@ -104,7 +104,8 @@ drives X.
 The L of the first inverter is the shortest on a 0.13 µm step at which the mean
 of the rising and falling delay is at least twice that of sg13g2_buf_1 in the
 paper's set-up, with a kit inverter driving the element and another loading it.
-``benches/l_sweep_dly_inv2_1.sp`` runs that sweep on the schematic at tt, 27 °C.
+``make sweep`` runs that sweep (``benches/l_sweep_dly_inv2_1.sp``) on the
+schematic at tt, 27 °C, and the table below is from its run on 2026-12-19.
 
 .. list-table:: L sweep of the first inverter, schematic, tt, 27 °C
    :header-rows: 1

@@ -38,6 +38,7 @@ Other targets:
 | `make extract` | `signoff extract` of every cell, in `build/extracted/` |
 | `make characterise` | ngspice on the extracted netlists, Liberty in `build/lib/` |
 | `make corners` | Liberty at −40, 125 and 150 °C for tt and ss, written to `lib/` |
+| `make sweep` | the schematic sweep that chose the channel length of dly_inv2_1's first inverter |
 | `make views` | copies the LEF, Liberty and Verilog just built over the committed ones in `lef/`, `lib/` and `verilog/` |
 
 The cells are those listed in `signoff/yoring.toml`. Sign-off's `rebuilt` check compares the committed views with the ones just built.
