@@ -14,7 +14,9 @@ LEF := $(CELLS:%=build/lef/%.lef)
 LIB := $(CORNERS:%=build/lib/yoring_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-export PDK ?= ihp-sg13g2
+# the kit is fixed; a PDK left in the environment for another kit must not leak in
+override PDK := ihp-sg13g2
+export PDK
 
 # a cell's sources sit in cells/CELL/, named after the cell
 .SECONDEXPANSION:
