@@ -1,8 +1,8 @@
 """Device primitives: the kit's thin-oxide MOSFETs, well and substrate ties, and the antenna diode.
 
-Each primitive draws into a Drawing at an origin and returns its terminals as Metal1
-rectangles (gates as GatPoly rectangles). A MOSFET's gates run in y, its width is its
-Activ height, and its source and drain columns alternate from the left, source first.
+A MOSFET's gates run in y, its width is its Activ height, and its source and drain
+columns alternate from the left. It returns its terminals as Metal1 straps and its
+gates as GatPoly rectangles.
 """
 
 from dataclasses import dataclass, field
@@ -27,7 +27,7 @@ def contact_count(length):
     return max(1, int((room + rule("Cnt.b")) / pitch + 1e-9))
 
 
-def contact_row(drawing, x, y0, y1, layer_enclosing=None):
+def contact_row(drawing, x, y0, y1):
     """Contacts centred on x between y0 and y1, and the Metal1 strap that covers them."""
     count = contact_count(y1 - y0)
     pitch = CONTACT + rule("Cnt.b")
