@@ -239,7 +239,10 @@ picoamperes. The runs therefore use ``method=gear``, under which the current
 settles. On the extracted dly_inv2_1 at tt, with a 0.1 ns ramp and 15 fF, the
 delays under the two methods differ by less than 0.01 ps.
 
-Leakage is the power drawn from VDD with the input held at each level. Pin
+Leakage is the power drawn from VDD and from the source that holds the input, at
+each input level. An input held high feeds gate leakage into the cell from its
+driver's supply (about 85 pW of the 130 pW of dly_inv2_1 at tt with A high), so
+that power is counted where it is dissipated. Pin
 capacitance is the charge drawn through the input over its swing, averaged over
 the 25 points of the table, with its spread given as the capacitance range.
 

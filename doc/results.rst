@@ -84,8 +84,8 @@ dly_inv2_1
      - 173.5 pW
      - 15.5 pW
    * - leakage, A high
-     - 44.5 pW
-     - 5.2 pW
+     - 129.6 pW
+     - 15.6 pW
    * - energy, X rising, 0.02 ns and 1 fF
      - 1.90 fJ
      - 1.73 fJ
@@ -119,56 +119,56 @@ into 1 fF, and the cell's leakage, the mean of its two input states.
      - 88.2
      - 19.7
      - 24.4
-     - 24.8
+     - 49.8
    * - tt
      - 83.4
      - 110.1
      - 96.8
      - 22.7
      - 27.1
-     - 109.0
+     - 151.5
    * - tt_125
      - 97.9
      - 120.8
      - 109.3
      - 27.4
      - 31.0
-     - 4733
+     - 4812
    * - tt_150
      - 102.0
      - 123.1
      - 112.5
      - 28.6
      - 32.1
-     - 11069
+     - 11159
    * - ss_m40
      - 113.0
      - 145.0
      - 129.0
      - 28.9
      - 34.4
-     - 4.1
+     - 7.1
    * - ss
      - 122.7
      - 157.3
      - 140.0
      - 32.6
      - 37.8
-     - 10.3
+     - 15.6
    * - ss_125
      - 139.2
      - 168.0
      - 153.6
      - 38.4
      - 42.7
-     - 687
+     - 697
    * - ss_150
      - 143.6
      - 169.5
      - 156.5
      - 39.8
      - 43.8
-     - 1991
+     - 2002
 
 From −40 °C to 150 °C the mean delay grows by 28 % at tt and by 21 % at ss. The
 study's worst and best delay over temperature, computed by code with its own

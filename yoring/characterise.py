@@ -248,14 +248,18 @@ class Job:
 def leakage_state(job, levels, kit_path, kit):
     w = run_ngspice(job.folder, deck_leakage(job.cell, job.ports, job.corner, levels), job.netlist, kit_path, kit)
     t = w["time"]
-    power = measure.leakage(t, -w["i(vvdd)"], job.corner.vdd, name="VDD current")
-    if power < -LEAK_RESOLUTION_W:
-        raise CharError(f"{job.folder}: VDD takes in {-power:.4g} W where it should supply leakage")
-    if abs(power) < LEAK_RESOLUTION_W:
-        power = 0.0
-    out = {"power_w": power, "levels": {}, "input_current_a": {}}
-    for pin in levels:
-        out["input_current_a"][pin] = measure.mean(t, -w[f"i(v{pin.lower()})"], name=f"{pin} current")
+    supply = measure.leakage(t, -w["i(vvdd)"], job.corner.vdd, name="VDD current")
+    if supply < -LEAK_RESOLUTION_W:
+        raise CharError(f"{job.folder}: VDD takes in {-supply:.4g} W where it should supply leakage")
+    out = {"vdd_current_a": supply / job.corner.vdd, "levels": {}, "input_current_a": {}}
+
+    # an input held high also feeds gate leakage into the cell, from its driver's supply
+    power = supply
+    for pin, bit in levels.items():
+        current = measure.mean(t, -w[f"i(v{pin.lower()})"], name=f"{pin} current")
+        out["input_current_a"][pin] = current
+        power += current * (job.corner.vdd if bit else 0.0)
+    out["power_w"] = 0.0 if abs(power) < LEAK_RESOLUTION_W else power
     for p in job.ports:
         if p not in levels and p not in SUPPLIES:
             out["levels"][p] = float(w[f"v({p.lower()})"][-1])
@@ -305,7 +309,7 @@ def _measure_point(w, vdd, pin_in, pin_out, sense, times, load_pf, leak):
         c = measure.pin_capacitance(q, vdd if in_dir == "rise" else -vdd)
         res[out_dir] = {"delay_ns": d * 1e9, "slew_ns": s * 1e9}
         res[f"cap_{in_dir}"] = c * 1e12
-        by_out[out_dir] = (lo, hi, leak[state]["power_w"] / vdd)
+        by_out[out_dir] = (lo, hi, leak[state]["vdd_current_a"])
     e = measure.energy_pair(t, i_vdd, vdd, by_out["rise"], by_out["fall"], c_load=load_pf * 1e-12, name="VDD current")
     for out_dir in ("rise", "fall"):
         res[out_dir]["energy_pj"] = e[out_dir] * 1e12
