@@ -264,3 +264,45 @@ def test_committed_liberty_against_an_independent_deck(tmp_path, pdk_root, corne
         slews, loads, values = timing.one(key).table()
         got = values[list(slews).index(0.06)][list(loads).index(0.015)]
         assert got == pytest.approx(ref[key], rel=0.03), (key, got, ref[key])
+
+
+def _independent_leakage(folder, pdk, netlist, level, vdd, process, temp):
+    """Static power of dly_inv2_1 from VDD and from the source that holds A, by a plain .op deck."""
+    folder.mkdir(parents=True)
+    shutil.copyfile(pdk / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    shutil.copyfile(netlist, folder / "cell.spice")
+    (folder / "deck.sp").write_text(f"""* dly_inv2_1 static power by .op
+.lib cornerMOSlv.lib mos_{process}
+.include cell.spice
+.temp {temp}
+vVDD VDD 0 {vdd}
+vVSS VSS 0 0
+vA A 0 {vdd * level}
+xdut A X VDD VSS dly_inv2_1
+.control
+set num_threads=1
+op
+let supply = -i(vVDD)
+let held = -i(vA)
+print supply held
+.endc
+.end
+""")
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK=KIT))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    found = dict(re.findall(r"^(supply|held)\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M))
+    assert set(found) == {"supply", "held"}, proc.stdout
+    return (float(found["supply"]) * vdd + float(found["held"]) * vdd * level) * 1e12
+
+
+@pytest.mark.parametrize("corner, process, vdd, temp", [("tt", "tt", 1.2, 27), ("ss_m40", "ss", 1.08, -40)])
+def test_committed_leakage_against_an_operating_point(tmp_path, pdk_root, corner, process, vdd, temp):
+    extracted = ROOT / "build/extracted/dly_inv2_1.spice"
+    assert extracted.is_file(), "build/extracted/dly_inv2_1.spice is missing: run make first"
+    cell = liberty.cells(liberty.read(ROOT / f"lib/yoring_{corner}.lib"))["dly_inv2_1"]
+    states = {group.attr("when"): float(group.attr("value")) for group in cell.find("leakage_power")}
+    for when, level in (("!A", 0), ("A", 1)):
+        ref = _independent_leakage(tmp_path / when.replace("!", "not"), pdk_root / KIT, extracted, level, vdd,
+                                   process, temp)
+        assert states[when] == pytest.approx(ref, rel=0.03), (when, states[when], ref)
