@@ -191,20 +191,32 @@ def test_cli_tap_cell_gets_leakage_and_area(tmp_path, pdk_root):
     assert (tmp_path / "char" / "tt" / "tap_1" / "leak" / ".spiceinit").is_file()
 
 
-def _independent(folder, pdk, netlist, slew_ns, load_pf, vdd=1.2, process="tt", temp=27):
-    """Delays, slews and energies of dly_inv2_1 from a plain ngspice deck with .meas, at default options."""
+def _plain_deck(folder, pdk, netlist, process, temp, vdd, body, names):
+    """Figures printed as NAME = VALUE by a plain ngspice deck around the cell's netlist."""
     folder.mkdir(parents=True)
     shutil.copyfile(pdk / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     shutil.copyfile(netlist, folder / "cell.spice")
-    r = slew_ns / 0.6
-    half, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
-    (folder / "deck.sp").write_text(f"""* dly_inv2_1 measured by .meas
+    (folder / "deck.sp").write_text(f"""* dly_inv2_1 by a plain deck
 .lib cornerMOSlv.lib mos_{process}
 .include cell.spice
 .temp {temp}
 vVDD VDD 0 {vdd}
 vVSS VSS 0 0
-vA A 0 pwl(0 0 1n 0 {1 + r}n {vdd} 6n {vdd} {6 + r}n 0)
+{body}.end
+""")
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK=KIT))
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M))
+    assert all(name in found for name in names), proc.stdout
+    return {name: float(found[name]) for name in names}
+
+
+def _independent(folder, pdk, netlist, slew_ns, load_pf, vdd=1.2, process="tt", temp=27):
+    """Delays, slews and energies of dly_inv2_1 from a plain ngspice deck with .meas, at default options."""
+    r = slew_ns / 0.6
+    half, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    body = f"""vA A 0 pwl(0 0 1n 0 {1 + r}n {vdd} 6n {vdd} {6 + r}n 0)
 cX X 0 {load_pf}p
 xdut A X VDD VSS dly_inv2_1
 .tran 1p 11n
@@ -220,15 +232,8 @@ xdut A X VDD VSS dly_inv2_1
 set num_threads=1
 run
 .endc
-.end
-""")
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=KIT))
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    m = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M))
-    need = ("tr", "tf", "sr", "sf", "qr", "qf", "ih", "il")
-    assert all(k in m for k in need), proc.stdout
-    v = {k: float(m[k]) for k in need}
+"""
+    v = _plain_deck(folder, pdk, netlist, process, temp, vdd, body, ("tr", "tf", "sr", "sf", "qr", "qf", "ih", "il"))
     c = load_pf * 1e-12
     # supply charge less leakage over the 5 ns window, times VDD; less C*VDD^2 where X rose
     e_rise = vdd * (-v["qr"] + v["ih"] * 5e-9) - c * vdd ** 2
@@ -268,16 +273,7 @@ def test_committed_liberty_against_an_independent_deck(tmp_path, pdk_root, corne
 
 def _independent_leakage(folder, pdk, netlist, level, vdd, process, temp):
     """Static power of dly_inv2_1 from VDD and from the source that holds A, by a plain .op deck."""
-    folder.mkdir(parents=True)
-    shutil.copyfile(pdk / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    shutil.copyfile(netlist, folder / "cell.spice")
-    (folder / "deck.sp").write_text(f"""* dly_inv2_1 static power by .op
-.lib cornerMOSlv.lib mos_{process}
-.include cell.spice
-.temp {temp}
-vVDD VDD 0 {vdd}
-vVSS VSS 0 0
-vA A 0 {vdd * level}
+    body = f"""vA A 0 {vdd * level}
 xdut A X VDD VSS dly_inv2_1
 .control
 set num_threads=1
@@ -286,14 +282,9 @@ let supply = -i(vVDD)
 let held = -i(vA)
 print supply held
 .endc
-.end
-""")
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=KIT))
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    found = dict(re.findall(r"^(supply|held)\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M))
-    assert set(found) == {"supply", "held"}, proc.stdout
-    return (float(found["supply"]) * vdd + float(found["held"]) * vdd * level) * 1e12
+"""
+    found = _plain_deck(folder, pdk, netlist, process, temp, vdd, body, ("supply", "held"))
+    return (found["supply"] * vdd + found["held"] * vdd * level) * 1e12
 
 
 @pytest.mark.parametrize("corner, process, vdd, temp", [("tt", "tt", 1.2, 27), ("ss_m40", "ss", 1.08, -40)])
