@@ -13,6 +13,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 LIB := $(CORNERS:%=build/lib/yoring_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+SHARED := yoring/rules.py yoring/layers.py yoring/kit.py yoring/views.py
 
 # the kit is fixed; a PDK left in the environment for another kit must not leak in
 override PDK := ihp-sg13g2
@@ -36,12 +37,12 @@ $(PY): pyproject.toml
 
 cells: $(GDS)
 
-build/gds/%.gds: cells/$$*/$$*.py yoring/devices.py yoring/frame.py yoring/drawing.py yoring/rules.py | $(PY)
+build/gds/%.gds: cells/$$*/$$*.py $(SHARED) yoring/devices.py yoring/frame.py yoring/drawing.py | $(PY)
 	$(PY) -m yoring.build $*
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v cells/$$*/$$*.spice yoring/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v cells/$$*/$$*.spice $(SHARED) yoring/lef.py
 	$(PY) -m yoring.lef $*
 
 extract: $(EXTRACTED)
@@ -52,14 +53,14 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 
 characterise: $(LIB)
 
-build/char/%.json: $(EXTRACTED) yoring/characterise.py yoring/measure.py benches/corners.toml
-	$(PY) -m yoring.characterise --corner $* $(if $(filter $*,$(STUDY_CORNERS)),--limits benches/corners.toml) \
+build/char/%.json: $(EXTRACTED) $(SHARED) yoring/characterise.py yoring/measure.py benches/corners.toml
+	$(PY) -m yoring.characterise --corner $* --limits signoff/yoring.limits.toml --limits benches/corners.toml \
 		--netlist 'build/extracted/{cell}.spice' --out $@ $(CELLS)
 
 build/lib/yoring_%.lib: build/char/%.json yoring/liberty.py
 	$(PY) -m yoring.liberty --corner $* --results $< --out $@
 
-build/verilog/%.v: cells/$$*/$$*.v build/lib/yoring_tt.lib yoring/verilog.py
+build/verilog/%.v: cells/$$*/$$*.v build/lib/yoring_tt.lib yoring/verilog.py yoring/liberty.py
 	$(PY) -m yoring.verilog --liberty build/lib/yoring_tt.lib --out build/verilog $*
 
 # the study's temperature corners, which CI does not rebuild; each file carries the

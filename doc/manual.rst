@@ -170,8 +170,8 @@ tap_1
 A two-site cell (0.96 µm) whose area ties the substrate to VSS and the NWell to
 VDD. It adds ties where substrate noise matters, such as at the ends of a ring
 row. Its substrate tie body keeps its pSD 0.155 µm inside each side, half of
-rule pSD.b, so that two taps side by side keep a full pSD space and a kit
-neighbour's n+ Activ stays clear of it. Its well tie body keeps 0.11 µm from each
+rule pSD.b, so that two taps side by side keep a full pSD space and the n+ Activ
+of the kit cells that sign-off's abutment check places beside it stays clear. Its well tie body keeps 0.11 µm from each
 side, clear of a neighbour's pSD band. The LEF class is CORE WELLTAP, and the
 Liberty cell is ``dont_use`` and ``dont_touch``.
 

@@ -2,8 +2,9 @@ Results
 =======
 
 The figures below come from ``lib/yoring_tt.lib`` and ``lib/yoring_ss.lib`` as
-committed, which ``make`` wrote on 2026-12-19 from the extracted netlists, and
-which the run of ``.ci/run`` on a clean clone rebuilt unchanged. The kit's
+committed, which ``make`` wrote on 2026-12-19 from the extracted netlists.
+Sign-off's rebuilt check matched the tt and ss files against those that a run of
+``.ci/run`` on a clean clone built. The kit's
 figures are read from ``sg13g2_stdcell_typ_1p20V_25C.lib`` and
 ``sg13g2_stdcell_slow_1p08V_125C.lib``, the kit's typical and slow Liberty files.
 The kit's slow file is at 125 °C, while yoring's ss corner is at 27 °C, so the

@@ -297,3 +297,18 @@ def test_committed_leakage_against_an_operating_point(tmp_path, pdk_root, corner
         ref = _independent_leakage(tmp_path / when.replace("!", "not"), pdk_root / KIT, extracted, level, vdd,
                                    process, temp)
         assert states[when] == pytest.approx(ref, rel=0.03), (when, states[when], ref)
+
+
+def test_corners_from_two_files(tmp_path):
+    study = tmp_path / "corners.toml"
+    study.write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "tt_m40"\nprocess = "tt"\nvdd = 1.2\ntemp = -40\n')
+    merged = ch.merge_limits([ch.read_limits(LIMITS), ch.read_limits(study)])
+    assert ch.read_corner(merged, "tt_m40").temp == -40
+    assert ch.read_corner(merged, "ss").vdd == pytest.approx(1.08)
+
+
+def test_corner_files_of_different_kits(tmp_path):
+    other = tmp_path / "corners.toml"
+    other.write_text('kit = "nokit"\n')
+    with pytest.raises(CharError, match="different kits: ihp-sg13g2, nokit"):
+        ch.merge_limits([ch.read_limits(LIMITS), ch.read_limits(other)])

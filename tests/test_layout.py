@@ -2,7 +2,7 @@ import gdstk
 import pytest
 
 from yoring import build, lef
-from yoring.devices import contact_count, sg13_lv_nmos, sg13_lv_pmos
+from yoring.devices import contact_count, dantenna, sg13_lv_nmos, sg13_lv_pmos
 from yoring.drawing import Drawing
 from yoring.frame import HEIGHT, SITE, access_points, frame
 from yoring.rules import rule
@@ -42,6 +42,18 @@ def test_pmos_sits_in_its_own_well_and_implant():
     well = drawing.on("NWell")[0]
     assert activ[1] - well[1] == pytest.approx(rule("NW.c"))
     assert drawing.on("pSD")
+
+
+def test_dantenna_keeps_metal1_around_its_contacts():
+    drawing = Drawing("t")
+    metal = dantenna(drawing, 0.5, 0.5, 0.78, 0.78)
+    assert drawing.on("Recog.diode") == drawing.on("Activ") == [(0.5, 0.5, 1.28, 1.28)]
+    contacts = drawing.on("Cont")
+    assert len(contacts) == 4
+    for x0, y0, x1, y1 in contacts:
+        assert x0 - 0.5 >= rule("Cnt.c") - 1e-9 and 1.28 - x1 >= rule("Cnt.c") - 1e-9
+    assert min(c[0] for c in contacts) - metal[0] == pytest.approx(rule("M1.c1"))
+    assert metal[3] - max(c[3] for c in contacts) == pytest.approx(rule("M1.c1"))
 
 
 def test_frame_matches_the_kit_row():

@@ -63,6 +63,17 @@ def read_limits(path):
         raise CharError(f"{path}: {exc}") from None
 
 
+def merge_limits(tables):
+    """One table of corners from several files, which must name the same kit."""
+    kits = {table["kit"] for table in tables if "kit" in table}
+    if len(kits) > 1:
+        raise CharError(f"the corner files name different kits: {', '.join(sorted(kits))}")
+    merged = {"corner": [corner for table in tables for corner in table.get("corner", [])]}
+    if kits:
+        merged["kit"] = kits.pop()
+    return merged
+
+
 def read_corner(limits, name):
     for c in limits.get("corner", []):
         if c.get("name") == name:
@@ -459,7 +470,8 @@ def main(argv=None):
     ap.add_argument("--corner", required=True)
     ap.add_argument("--netlist", required=True, help="netlist path, {cell} stands for the cell's name")
     ap.add_argument("--out", required=True, help="JSON file to write")
-    ap.add_argument("--limits", default="signoff/yoring.limits.toml")
+    ap.add_argument("--limits", action="append",
+                    help="file of [[corner]] tables, once for each file searched (default: signoff/yoring.limits.toml)")
     ap.add_argument("--kit", help="kit under $PDK_ROOT (default: the limits file's kit)")
     ap.add_argument("--verilog", default="cells/{cell}/{cell}.v", help="function model that names inputs and outputs")
     ap.add_argument("--gds", default="build/gds/{cell}.gds", help="layout whose prBoundary gives the width")
@@ -471,10 +483,10 @@ def main(argv=None):
     ap.add_argument("cells", nargs="+")
     args = ap.parse_args(argv)
     try:
-        limits = read_limits(args.limits)
+        limits = merge_limits([read_limits(path) for path in args.limits or ["signoff/yoring.limits.toml"]])
         kit = args.kit or limits.get("kit")
         if not kit:
-            raise CharError(f"{args.limits} names no kit; give --kit")
+            raise CharError(f"{' '.join(args.limits or [])} names no kit; give --kit")
         corner = read_corner(limits, args.corner)
         result = characterise(args.cells, corner, args.netlist, args.verilog, args.gds, _parse_areas(args.area),
                               args.work, kit, args.workers, args.slews, args.loads)

@@ -17,7 +17,6 @@ class Terminals:
     source: list = field(default_factory=list)
     drain: list = field(default_factory=list)
     gate: list = field(default_factory=list)
-    columns: list = field(default_factory=list)
 
 
 def contact_count(length):
@@ -64,7 +63,6 @@ def mosfet(drawing, x, y, w, l, fingers=1, kind="n", first="source"):
         cx = round(x + column * step, 4)
         strap = contact_row(drawing, cx, y, y + w)
         getattr(terminals, names[column % 2]).append(strap)
-        terminals.columns.append(cx)
     for finger in range(fingers):
         gx = x + finger * step + step / 2
         gate = drawing.rect("GatPoly", gx - l / 2, y - rule("Gat.c"), gx + l / 2, y + w + rule("Gat.c"))

@@ -27,12 +27,6 @@ class Drawing:
             self.labels.append((text_layer, net, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)))
         return box
 
-    def add(self, other, dx=0.0, dy=0.0):
-        for layer, (x0, y0, x1, y1) in other.rects:
-            self.rect(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-        for layer, text, (x, y) in other.labels:
-            self.labels.append((layer, text, (x + dx, y + dy)))
-
     def on(self, layer):
         return [box for name, box in self.rects if name == layer]
 

@@ -19,7 +19,3 @@ LAYERS = {
 }
 
 PIN_LAYERS = {"Metal1": ("Metal1.pin", "Metal1.text"), "Metal2": ("Metal2.pin", "Metal2.text")}
-
-
-def layer(name):
-    return LAYERS[name]

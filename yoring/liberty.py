@@ -157,8 +157,6 @@ def _cell(cell, e, slews, loads, dt, pt):
         footprint = re.sub(r"_\d+$", "", cell)
         out += [f'    cell_footprint : "{footprint}";', "    dont_touch : true;", "    dont_use : true;",
                 f"    cell_leakage_power : {num(total)};"]
-        if footprint == "decap":
-            out.append("    is_decap_cell : true;")
         out += _pg_pins()
         out.append("  }")
         return out
