@@ -1,0 +1,111 @@
+import importlib.util
+
+import pytest
+
+from yoring import lef, stage
+from yoring.drawing import Drawing
+from yoring.frame import SITE, frame
+from yoring.rules import rule
+from yoring.stage import Device
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+FINGER_N = stage.N_TOP - stage.N_BOTTOM_MIN
+FINGER_P = stage.P_TOP_MAX - stage.P_BOTTOM
+
+
+def dly_inv2_1():
+    path = ROOT / "cells" / "dly_inv2_1" / "dly_inv2_1.py"
+    spec = importlib.util.spec_from_file_location("dly_inv2_1", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_widest_fingers_fit_and_a_grid_step_more_does_not():
+    stage.check_sizes(Device(FINGER_N, 0.13), Device(FINGER_P, 0.13))
+    with pytest.raises(ValueError, match="n-device finger"):
+        stage.check_sizes(Device(FINGER_N + 0.005, 0.13), Device(FINGER_P, 0.13))
+    with pytest.raises(ValueError, match="p-device finger"):
+        stage.check_sizes(Device(FINGER_N, 0.13), Device(FINGER_P + 0.005, 0.13))
+
+
+def test_fingers_split_the_total_width():
+    stage.check_sizes(Device(2 * FINGER_N, 0.13, 2), Device(2 * FINGER_P, 0.13, 2))
+    with pytest.raises(ValueError, match="n-device finger"):
+        stage.check_sizes(Device(2 * FINGER_N + 0.01, 0.13, 2), Device(1.0, 0.13, 2))
+    with pytest.raises(ValueError, match="does not split"):
+        stage.check_sizes(Device(0.305, 0.13, 2), Device(1.0, 0.13, 2))
+
+
+def test_n_and_p_share_length_and_fingers():
+    with pytest.raises(ValueError, match="must agree"):
+        stage.check_sizes(Device(0.3, 0.13), Device(0.7, 0.26))
+    with pytest.raises(ValueError, match="must agree"):
+        stage.check_sizes(Device(0.6, 0.13, 2), Device(0.7, 0.13))
+
+
+@pytest.mark.parametrize("l", [0.13, 0.26, 0.39, 0.52, 1.04])
+def test_gate_contact_clears_the_drain_strap(l):
+    gate = 1.0
+    x = stage.contact_x(gate, l)
+    metal_right = x + rule("Cnt.a") / 2 + rule("M1.c1")
+    drain_left = gate + stage.gate_pitch(l) - stage.PIN_HALF
+    assert drain_left - metal_right >= rule("M1.b") - 1e-9
+    assert x + stage.PAD_HALF >= gate - l / 2
+    assert x <= gate
+
+
+def test_committed_sizes_fill_six_sites():
+    cell = dly_inv2_1()
+    sources, sites = stage.place([cell.FIRST, cell.SECOND])
+    assert sites == 6
+    assert cell.build().width == pytest.approx(6 * SITE)
+
+
+def test_output_must_sit_on_an_access_column():
+    drawing = frame("t", 6)
+    drawn = stage.inverter(drawing, 1.0, Device(0.5, 0.13), Device(1.0, 0.13))
+    with pytest.raises(ValueError, match="off the access columns"):
+        stage.output_pin(drawing, drawn, "X")
+
+
+def test_input_needs_two_access_columns_to_its_left():
+    drawing = frame("t", 6)
+    drawn = stage.inverter(drawing, 0.4, Device(0.5, 0.13), Device(1.0, 0.13))
+    with pytest.raises(ValueError, match="no two access columns"):
+        stage.input_pin(drawing, drawn, "A")
+
+
+def test_empty_chain():
+    with pytest.raises(ValueError, match="at least one stage"):
+        stage.place([])
+
+
+def test_antenna_figures_by_hand(tmp_path):
+    first = (Device(0.60, 0.26, 2), Device(1.40, 0.26, 2))
+    second = (Device(1.48, 0.13, 2), Device(1.12, 0.13, 2))
+    drawing = dly_inv2_1().build(first, second)
+    gds = tmp_path / "dly_inv2_1.gds"
+    drawing.write(str(gds))
+    text = lef.lef(gds, "dly_inv2_1", ROOT / "cells/dly_inv2_1/dly_inv2_1.v", CASES / "antenna_ng2.spice")
+
+    # gate area from the schematic: w times l, ng not counted again
+    assert "ANTENNAGATEAREA 0.5200 LAYER Metal1 ;" in text
+
+    # two fingers put X on the middle column, 2 * 0.19 wide between the gates,
+    # over fingers of 0.74 (n) and 0.56 (p)
+    assert "ANTENNADIFFAREA 0.4940 LAYER Metal1 ;" in text
+
+
+def test_one_finger_drain_reaches_the_activ_edge(tmp_path):
+    drawing = dly_inv2_1().build()
+    gds = tmp_path / "dly_inv2_1.gds"
+    drawing.write(str(gds))
+    text = lef.lef(gds, "dly_inv2_1")
+
+    # Cnt.f + Cnt.a + Cnt.c = 0.34 from the gate to the end of the Activ
+    cell = dly_inv2_1()
+    n, p = cell.SECOND
+    assert f"ANTENNADIFFAREA {0.34 * (n.w + p.w):.4f} LAYER Metal1 ;" in text

@@ -1,0 +1,204 @@
+"""Logic stages placed from device sizes: an n-device under a p-device with a common gate.
+
+The n-devices hang from a fixed top line and the p-devices stand on a fixed bottom
+line, so that every stage leaves the same gap between them. The gap carries one
+horizontal Metal1 track at y = 1.68 (the gate contacts, the input pin and the wires
+from one stage's output to the next stage's gate) and the vertical straps that join
+each stage's n- and p-drains. Sources reach the rails straight up and down, so no
+source strap enters the gap.
+"""
+
+from dataclasses import dataclass, field
+
+from yoring.devices import CONTACT, gate_pitch, sg13_lv_nmos, sg13_lv_pmos
+from yoring.frame import HEIGHT, NWELL, P_BAND, SITE, SUBSTRATE_TIE
+from yoring.rules import rule, snap
+
+GAP_Y = 1.68
+VIA = rule("V1.a") + 2 * rule("V1.c")
+PIN_HALF = VIA / 2
+
+# a contact strap ends M1.c1 past its last contact, which sits Cnt.c inside the Activ
+STRAP_INSET = rule("Cnt.c") - rule("M1.c1")
+N_TOP = snap(GAP_Y - PIN_HALF - rule("M1.b") + STRAP_INSET, up=False)
+P_BOTTOM = snap(NWELL[0] + rule("NW.c"))
+P_TOP_MAX = snap(P_BAND[1] - rule("pSD.i"), up=False)
+N_BOTTOM_MIN = snap(SUBSTRATE_TIE[1] + rule("Gat.d") + rule("Gat.c"))
+ACTIV_ENCLOSURE = CONTACT / 2 + rule("Cnt.c")
+PAD_HALF = CONTACT / 2 + rule("Cnt.d")
+RULES_GRID = rule("grid")
+
+
+@dataclass(frozen=True)
+class Device:
+    """Sizes as the schematic gives them: w is the total of every finger's width."""
+    w: float
+    l: float
+    fingers: int = 1
+
+    @property
+    def finger(self):
+        return snap(self.w / self.fingers, up=False)
+
+
+@dataclass
+class Stage:
+    gate_contact: tuple
+    drains: list
+    left: float
+    right: float
+    gates: list = field(default_factory=list)
+
+
+def contact_x(gate, l):
+    """Centre of the gate contact, on the source side of the first gate.
+
+    The contact's Metal1 must clear the drain strap by M1.b, and its poly pad must
+    still reach the gate, so short gates get their contact pushed left of centre.
+    """
+    drain_edge = gate + gate_pitch(l) - PIN_HALF
+    limit = drain_edge - rule("M1.b") - rule("M1.c1") - CONTACT / 2
+    reach = gate - l / 2 - rule("Cnt.d") - CONTACT / 2 + 0.005
+    x = snap(min(gate, limit), up=False)
+    if x < reach:
+        raise ValueError(f"gate contact at {x} cannot reach a gate of length {l} at {gate}")
+    return x
+
+
+def first_gate(source_x, l):
+    return source_x + gate_pitch(l)
+
+
+def check_sizes(n, p):
+    if n.l != p.l or n.fingers != p.fingers:
+        raise ValueError("n- and p-devices of a stage share their gates, so l and fingers must agree")
+    for device in (n, p):
+        if abs(device.finger * device.fingers - device.w) > 1e-9:
+            raise ValueError(f"w {device.w} does not split into {device.fingers} fingers on the grid")
+    if N_TOP - n.finger < N_BOTTOM_MIN - 1e-9:
+        raise ValueError(f"n-device finger of {n.finger} does not fit below the gap "
+                         f"(at most {N_TOP - N_BOTTOM_MIN:.3f})")
+    if P_BOTTOM + p.finger > P_TOP_MAX + 1e-9:
+        raise ValueError(f"p-device finger of {p.finger} does not fit above the gap "
+                         f"(at most {P_TOP_MAX - P_BOTTOM:.3f})")
+
+
+def inverter(drawing, source_x, n, p):
+    """An inverter whose first source column is centred on source_x."""
+    check_sizes(n, p)
+    nmos = sg13_lv_nmos(drawing, source_x, snap(N_TOP - n.finger), n.finger, n.l, n.fingers)
+    pmos = sg13_lv_pmos(drawing, source_x, P_BOTTOM, p.finger, p.l, p.fingers)
+
+    # gates joined across the gap, and a poly bar for more than one finger
+    for gate_n, gate_p in zip(nmos.gate, pmos.gate):
+        drawing.rect("GatPoly", gate_n[0], gate_n[1], gate_n[2], gate_p[3])
+    pad_half = PAD_HALF
+    gate = (nmos.gate[0][0] + nmos.gate[0][2]) / 2
+    x = contact_x(gate, n.l)
+    last = nmos.gate[-1]
+    drawing.rect("GatPoly", x - pad_half, GAP_Y - pad_half, max(x + pad_half, last[2]), GAP_Y + pad_half)
+    drawing.rect("Cont", x - CONTACT / 2, GAP_Y - CONTACT / 2, x + CONTACT / 2, GAP_Y + CONTACT / 2)
+    endcap = CONTACT / 2 + rule("M1.c1")
+    pad = drawing.rect("Metal1", x - endcap, GAP_Y - CONTACT / 2, x + endcap, GAP_Y + CONTACT / 2)
+
+    # sources to the rails
+    for strap in nmos.source:
+        drawing.rect("Metal1", strap[0], 0, strap[2], strap[3])
+    for strap in pmos.source:
+        drawing.rect("Metal1", strap[0], strap[1], strap[2], HEIGHT)
+
+    # drains joined across the gap
+    drains = []
+    for bottom, top in zip(nmos.drain, pmos.drain):
+        centre = (bottom[0] + bottom[2]) / 2
+        drains.append(drawing.rect("Metal1", centre - PIN_HALF, bottom[1], centre + PIN_HALF, top[3]))
+
+    activ = [box for name, box in drawing.rects if name == "Activ"][-2:]
+    return Stage(pad, drains, min(b[0] for b in activ), max(b[2] for b in activ), nmos.gate)
+
+
+def span(n):
+    """Distance from the first source column to the last column of a stage."""
+    return 2 * n.fingers * gate_pitch(n.l)
+
+
+def gap_wire(drawing, x0, x1):
+    """Metal1 along the gap track, from one stage's output to the next stage's gate contact."""
+    half = CONTACT / 2
+    return drawing.rect("Metal1", min(x0, x1), GAP_Y - half, max(x0, x1), GAP_Y + half)
+
+
+def input_pin(drawing, stage, net):
+    """The gate contact's Metal1 stretched left over the two nearest access columns."""
+    right = stage.gate_contact[2]
+    column = int((right - PIN_HALF) / SITE + 1e-9) * SITE
+    if column - SITE < SITE - 1e-9:
+        raise ValueError(f"the gate contact of {net} at {right} leaves no two access columns to its left")
+    return drawing.pin("Metal1", column - SITE - PIN_HALF, GAP_Y - PIN_HALF, right, GAP_Y + PIN_HALF, net)
+
+
+def output_pin(drawing, stage, net):
+    """The stage's drain strap as the pin; it must sit on an access column."""
+    strap = stage.drains[0]
+    centre = (strap[0] + strap[2]) / 2
+    if abs(centre / SITE - round(centre / SITE)) > 1e-6:
+        raise ValueError(f"output {net} at x = {centre} is off the access columns")
+    return drawing.pin("Metal1", *strap, net)
+
+
+def _columns(source_x, n):
+    step = 2 * gate_pitch(n.l)
+    gates = [source_x + step * (k + 0.5) for k in range(n.fingers)]
+    activ = (source_x - ACTIV_ENCLOSURE, source_x + n.fingers * step + ACTIV_ENCLOSURE)
+    pad_x = contact_x(gates[0], n.l)
+    poly = (pad_x - PAD_HALF, max(pad_x + PAD_HALF, gates[-1] + n.l / 2))
+    return {"activ": activ, "poly": poly, "drain": source_x + step / 2 + gate_pitch(n.l), "contact": pad_x}
+
+
+def place(stages):
+    """Source columns of a chain of inverters, packed left to right, and the cell's width in sites.
+
+    Each stage is an (n, p) pair of Devices. The first keeps its input pin over two
+    access columns, and the last puts its output strap on an access column.
+    """
+    if not stages:
+        raise ValueError("a chain needs at least one stage")
+    grid = RULES_GRID
+    sources = []
+    previous = None
+    for index, (n, p) in enumerate(stages):
+        check_sizes(n, p)
+        source = snap(ACTIV_ENCLOSURE + rule("Act.b") / 2)
+        while True:
+            c = _columns(source, n)
+            ok = c["poly"][0] >= rule("Gat.b") / 2 - 1e-9
+            if previous is None:
+                right = c["contact"] + CONTACT / 2 + rule("M1.c1")
+                ok = ok and int((right - PIN_HALF) / SITE + 1e-9) >= 2
+            else:
+                ok = ok and c["activ"][0] - previous["activ"][1] >= rule("Act.b") - 1e-9
+                ok = ok and c["poly"][0] - previous["poly"][1] >= rule("Gat.b") - 1e-9
+            if index == len(stages) - 1:
+                ok = ok and abs(c["drain"] / SITE - round(c["drain"] / SITE)) < 1e-6
+            if ok:
+                break
+            source = round(source + grid, 3)
+        sources.append(source)
+        previous = c
+    width = max(previous["activ"][1] + rule("Act.b") / 2, previous["drain"] + SITE)
+    return sources, int(width / SITE - 1e-9) + 1
+
+
+def cell_sites(stages):
+    return place(stages)[1]
+
+
+def chain(drawing, stages, input_net, output_net):
+    """Inverters in series from input_net to output_net, each driving the next along the gap track."""
+    sources, _ = place(stages)
+    drawn = [inverter(drawing, source, n, p) for source, (n, p) in zip(sources, stages)]
+    input_pin(drawing, drawn[0], input_net)
+    for before, after in zip(drawn, drawn[1:]):
+        gap_wire(drawing, before.drains[0][0], after.gate_contact[2])
+    output_pin(drawing, drawn[-1], output_net)
+    return drawn
