@@ -14,20 +14,21 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from yoring import measure
+from yoring import measure, netlist
+from yoring.corners import Corner, CornerError, merge_limits, read_corner, read_limits
 from yoring.frame import HEIGHT
 from yoring.kit import KitError, ngspice_setup
 from yoring.views import ViewError, cell_width, verilog_directions
 
 GENERATOR = "yoring/characterise.py"
-SLEWS_NS = (0.02, 0.06, 0.18, 0.5, 1.2)
-LOADS_PF = (0.001, 0.004, 0.015, 0.04, 0.1)
+# delay is concave in input slew, so seven slews keep a timer's interpolation within about 1 %
+SLEWS_NS = (0.02, 0.045, 0.1, 0.2, 0.4, 0.7, 1.2)
+LOADS_PF = (0.001, 0.003, 0.008, 0.018, 0.035, 0.06, 0.1)
 SUPPLIES = ("VDD", "VSS")
 LEAD_NS = 0.1
 MAX_STEP_PS = 1.0
@@ -44,47 +45,6 @@ class CharError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-def read_limits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CharError(f"limits file {path} does not exist")
-    try:
-        with open(path, "rb") as f:
-            return tomllib.load(f)
-    except tomllib.TOMLDecodeError as exc:
-        raise CharError(f"{path}: {exc}") from None
-
-
-def merge_limits(tables):
-    """One table of corners from several files, which must name the same kit."""
-    kits = {table["kit"] for table in tables if "kit" in table}
-    if len(kits) > 1:
-        raise CharError(f"the corner files name different kits: {', '.join(sorted(kits))}")
-    merged = {"corner": [corner for table in tables for corner in table.get("corner", [])]}
-    if kits:
-        merged["kit"] = kits.pop()
-    return merged
-
-
-def read_corner(limits, name):
-    for c in limits.get("corner", []):
-        if c.get("name") == name:
-            try:
-                return Corner(name, str(c["process"]), float(c["vdd"]), float(c["temp"]))
-            except KeyError as exc:
-                raise CharError(f"corner {name} has no {exc.args[0]}") from None
-    names = [c.get("name") for c in limits.get("corner", [])]
-    raise CharError(f"no corner {name!r} in the limits (corners: {', '.join(map(str, names))})")
-
-
 def kit_dir(kit, environ=None):
     try:
         return ngspice_setup(kit, environ)
@@ -92,29 +52,15 @@ def kit_dir(kit, environ=None):
         raise CharError(str(error)) from None
 
 
-def _spice_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+") and lines:
-            lines[-1] += " " + s[1:].strip()
-        else:
-            lines.append(s)
-    return lines
-
-
-def subckt_ports(netlist, cell):
-    """Ports of .subckt cell in netlist, in order."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise CharError(f"netlist {netlist} does not exist (signoff extract signoff/yoring.toml {cell} writes it)")
-    for line in _spice_lines(netlist.read_text(errors="replace")):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [w for w in words[2:] if "=" not in w]
-    raise CharError(f"netlist {netlist} has no .subckt {cell}")
+def subckt_ports(path, cell):
+    """Ports of .subckt cell in a netlist, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"netlist {path} does not exist (signoff extract signoff/yoring.toml {cell} writes it)")
+    try:
+        return netlist.subckt(path, cell).ports
+    except netlist.NetlistError as error:
+        raise CharError(str(error)) from None
 
 
 def sha256(path):
@@ -395,7 +341,8 @@ def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, a
         points = {k: f.result() for k, f in point_futures.items()}
 
     out = {"generator": GENERATOR, "kit": kit,
-           "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+           "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                      "library": corner.library},
            "index": {"slew_ns": list(slews), "load_pf": list(loads)},
            "units": {"tables": "ns and pJ", "capacitance": "pF", "leakage": "pW", "area": "um2"},
            "options": OPTIONS, "cells": {}}
@@ -490,7 +437,7 @@ def main(argv=None):
         corner = read_corner(limits, args.corner)
         result = characterise(args.cells, corner, args.netlist, args.verilog, args.gds, _parse_areas(args.area),
                               args.work, kit, args.workers, args.slews, args.loads)
-    except (CharError, ViewError) as exc:
+    except (CharError, CornerError, ViewError) as exc:
         print(f"characterise: {exc}", file=sys.stderr)
         return 1
     out = Path(args.out)
