@@ -7,13 +7,19 @@ CONFIG := signoff/yoring.toml
 CELLS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
 CORNERS := tt ss
 STUDY_CORNERS := tt_m40 tt_125 tt_150 ss_m40 ss_125 ss_150
+CORNER_FILES := signoff/yoring.limits.toml benches/corners.toml
+
+# Liberty files are named by process, voltage and temperature, as the kit names its own
+LIBRARIES := $(shell $(PYTHON) -m yoring.corners $(CORNER_FILES))
+library = build/lib/$(patsubst $(1):%,%,$(filter $(1):%,$(LIBRARIES))).lib
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
-LIB := $(CORNERS:%=build/lib/yoring_%.lib)
+LIB := $(foreach corner,$(CORNERS),$(call library,$(corner)))
+TT_LIB := $(call library,tt)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-SHARED := yoring/rules.py yoring/layers.py yoring/kit.py yoring/views.py
+SHARED := yoring/rules.py yoring/layers.py yoring/kit.py yoring/views.py yoring/netlist.py
 
 # the kit is fixed; a PDK left in the environment for another kit must not leak in
 override PDK := ihp-sg13g2
@@ -37,7 +43,7 @@ $(PY): pyproject.toml
 
 cells: $(GDS)
 
-build/gds/%.gds: cells/$$*/$$*.py $(SHARED) yoring/devices.py yoring/frame.py yoring/drawing.py | $(PY)
+build/gds/%.gds: cells/$$*/$$*.py $(SHARED) yoring/devices.py yoring/frame.py yoring/drawing.py yoring/stage.py | $(PY)
 	$(PY) -m yoring.build $*
 
 lef: $(LEF)
@@ -53,19 +59,22 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 
 characterise: $(LIB)
 
-build/char/%.json: $(EXTRACTED) $(SHARED) yoring/characterise.py yoring/measure.py benches/corners.toml
-	$(PY) -m yoring.characterise --corner $* --limits signoff/yoring.limits.toml --limits benches/corners.toml \
+build/char/%.json: $(EXTRACTED) $(SHARED) yoring/characterise.py yoring/measure.py yoring/corners.py $(CORNER_FILES)
+	$(PY) -m yoring.characterise --corner $* $(CORNER_FILES:%=--limits %) \
 		--netlist 'build/extracted/{cell}.spice' --out $@ $(CELLS)
 
-build/lib/yoring_%.lib: build/char/%.json yoring/liberty.py
-	$(PY) -m yoring.liberty --corner $* --results $< --out $@
+define liberty_rule
+$(call library,$(1)): build/char/$(1).json yoring/liberty.py
+	$$(PY) -m yoring.liberty --corner $(1) --results $$< --out $$@
+endef
+$(foreach corner,$(CORNERS) $(STUDY_CORNERS),$(eval $(call liberty_rule,$(corner))))
 
-build/verilog/%.v: cells/$$*/$$*.v build/lib/yoring_tt.lib yoring/verilog.py yoring/liberty.py
-	$(PY) -m yoring.verilog --liberty build/lib/yoring_tt.lib --out build/verilog $*
+build/verilog/%.v: cells/$$*/$$*.v $(TT_LIB) yoring/verilog.py yoring/liberty.py
+	$(PY) -m yoring.verilog --liberty $(TT_LIB) --out build/verilog $*
 
 # the study's temperature corners, which CI does not rebuild; each file carries the
 # hashes of the netlists it came from, and make pytest fails when one is stale
-corners: $(STUDY_CORNERS:%=build/lib/yoring_%.lib)
+corners: $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner)))
 	mkdir -p lib
 	cp $^ lib/
 

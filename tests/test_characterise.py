@@ -10,6 +10,7 @@ import pytest
 from yoring import characterise as ch
 from yoring import liberty
 from yoring.characterise import CharError
+from yoring.corners import CornerError
 from yoring.views import ViewError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,7 +25,7 @@ def corner(name="tt"):
     return ch.read_corner(ch.read_limits(LIMITS), name)
 
 
-def make_gds(path, cell, width, layer=(189, 0)):
+def make_gds(path, cell, width, layer=(189, 4)):
     import gdstk
 
     lib = gdstk.Library()
@@ -39,7 +40,7 @@ def make_gds(path, cell, width, layer=(189, 0)):
 def test_corners_from_the_limits():
     assert corner("tt") == ch.Corner("tt", "tt", 1.2, 27.0)
     assert corner("ss") == ch.Corner("ss", "ss", 1.08, 27.0)
-    with pytest.raises(CharError, match="no corner 'ff'"):
+    with pytest.raises(CornerError, match="no corner 'ff'"):
         corner("ff")
 
 
@@ -138,8 +139,8 @@ def test_width_and_area_from_the_boundary(tmp_path):
 
 def test_boundary_on_another_datatype(tmp_path):
     gds = tmp_path / "dly_inv2_1.gds"
-    make_gds(gds, "dly_inv2_1", 1.44, layer=(189, 4))
-    with pytest.raises(ViewError, match=r"no prBoundary on 189/0 \(layer 189 has datatypes \[4\]\)"):
+    make_gds(gds, "dly_inv2_1", 1.44, layer=(189, 0))
+    with pytest.raises(ViewError, match=r"no prBoundary on 189/4 \(layer 189 has datatypes \[0\]\)"):
         ch.cell_width(gds, "dly_inv2_1")
 
 
@@ -310,5 +311,5 @@ def test_corners_from_two_files(tmp_path):
 def test_corner_files_of_different_kits(tmp_path):
     other = tmp_path / "corners.toml"
     other.write_text('kit = "nokit"\n')
-    with pytest.raises(CharError, match="different kits: ihp-sg13g2, nokit"):
+    with pytest.raises(CornerError, match="different kits: ihp-sg13g2, nokit"):
         ch.merge_limits([ch.read_limits(LIMITS), ch.read_limits(other)])

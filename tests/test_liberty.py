@@ -56,10 +56,17 @@ def test_header_and_units(written):
     assert ops.name == lib.name and ops.attr("voltage") == "1.2" and ops.attr("temperature") == "27"
 
 
-@pytest.mark.parametrize("corner, name", [({"name": "ss", "vdd": 1.08, "temp": 27}, "yoring_ss_1p08V_27C"),
-                                          ({"name": "ff", "vdd": 1.32, "temp": -40}, "yoring_ff_1p32V_m40C")])
+@pytest.mark.parametrize("corner, name", [
+    ({"name": "ss", "process": "ss", "vdd": 1.08, "temp": 27}, "yoring_ss_1p08V_27C"),
+    ({"name": "ss_m40", "process": "ss", "vdd": 1.08, "temp": -40}, "yoring_ss_1p08V_m40C"),
+    ({"name": "ff", "process": "ff", "vdd": 1.32, "temp": -40}, "yoring_ff_1p32V_m40C")])
 def test_library_names(corner, name):
     assert liberty.library_name(corner) == name
+
+
+def test_library_name_needs_the_process():
+    with pytest.raises(liberty.LibertyError, match="corner has no process"):
+        liberty.library_name({"name": "tt", "vdd": 1.2, "temp": 27})
 
 
 def test_tables_come_back_in_place(written):

@@ -15,7 +15,7 @@ LAYERS = {
     "Via1": (19, 0),
     "NWell": (31, 0),
     "Recog.diode": (99, 31),
-    "prBoundary": (189, 0),
+    "prBoundary": (189, 4),
 }
 
 PIN_LAYERS = {"Metal1": ("Metal1.pin", "Metal1.text"), "Metal2": ("Metal2.pin", "Metal2.text")}

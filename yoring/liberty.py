@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from yoring.corners import Corner
+
 GENERATOR = "yoring/liberty.py"
 MAX_CAPACITANCE_PF = 0.1
 MAX_TRANSITION_NS = 1.2
@@ -29,10 +31,10 @@ class LibertyError(ValueError):
 # writing
 
 def library_name(corner):
-    v = f"{corner['vdd']:.2f}".replace(".", "p")
-    temp = float(corner["temp"])
-    t = f"{abs(temp):g}".replace(".", "p")
-    return f"yoring_{corner['name']}_{v}V_{'m' if temp < 0 else ''}{t}C"
+    try:
+        return Corner(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"])).library
+    except KeyError as missing:
+        raise LibertyError(f"corner has no {missing.args[0]}") from None
 
 
 def num(x):
@@ -405,7 +407,7 @@ def main(argv=None):
     ap.add_argument("--netlist", default=NETLIST_PATTERN, help="netlist path for --stale, {cell} for the name")
     ap.add_argument("--results", help="characterisation JSON (or give it as the one file)")
     ap.add_argument("--corner", help="corner that the JSON must hold")
-    ap.add_argument("--out", help="Liberty file to write (default build/lib/yoring_CORNER.lib)")
+    ap.add_argument("--out", help="Liberty file to write (default build/lib/LIBRARY.lib)")
     ap.add_argument("files", nargs="*", help="characterisation JSON, or Liberty files with --stale")
     args = ap.parse_args(argv)
     try:
@@ -435,7 +437,7 @@ def main(argv=None):
             raise LibertyError(f"{src} holds corner {name!r}, not {args.corner!r}")
         text = write_liberty(data, src.as_posix())
         parse(text, "written Liberty")
-        out = Path(args.out or f"build/lib/yoring_{name}.lib")
+        out = Path(args.out or f"build/lib/{library_name(data['corner'])}.lib")
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
         print(f"liberty: wrote {out}")

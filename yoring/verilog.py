@@ -78,7 +78,7 @@ def compile_check(path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m yoring.verilog", description=__doc__.splitlines()[0])
-    ap.add_argument("--liberty", default="build/lib/yoring_tt.lib", help="typical-corner Liberty")
+    ap.add_argument("--liberty", required=True, help="typical-corner Liberty")
     ap.add_argument("--source", default="cells/{cell}/{cell}.v", help="function model, {cell} for the name")
     ap.add_argument("--out", default="build/verilog", help="folder for CELL.v")
     ap.add_argument("cells", nargs="+")
