@@ -53,9 +53,22 @@ without a short. Cells of one control voltage are joined by Metal2 straps, which
 the ring generator draws and the router adds in a block.
 
 Some kit cells (sg13g2_dfrbpq_1 and sg13g2_fill_1 among those that sign-off's
-abutment check places) draw n+ Activ about 0.1 µm from their sides, and every kit
-cell's pSD band reaches 0.07 µm into its neighbour. A yoring cell that draws tie
-Activ or pSD beyond the frame's keeps it clear of both, as tap_1 does.
+abutment check places by default) draw n+ Activ about 0.1 µm from their sides. The
+pSD over a kit cell's p-devices reaches 0.07 µm into its neighbour in 73 of the 84
+row cells, and further in the others, up to 0.16 µm in sg13g2_buf_2, sg13g2_buf_8,
+sg13g2_decap_4 and sg13g2_slgcp_1 (``KIT_PSD_REACH`` in ``yoring/frame.py``). A
+yoring cell that draws tie Activ or pSD beyond the frame's keeps it clear of both,
+as tap_1 does.
+
+Sign-off's abutment check places only three kit cells beside a library's own.
+``python3 -m yoring.abutment`` reads the kit's LEF and writes
+``signoff/abut_CELL.toml`` for every row cell listed in ``signoff/yoring.toml``.
+Each names that one cell and all 84 row cells of sg13g2_stdcell on CoreSite in
+``library.abuts``, the CORE SPACER and CORE ANTENNACELL macros among them, so that
+``signoff run signoff/abut_CELL.toml --only abutment`` lays all 339 junctions of
+the cell in every flip. The file's name is the run's name, so each run has its own
+report folder under ``build/signoff/``. A test fails when the committed files
+differ from what the generator writes.
 
 Cells
 -----
@@ -171,9 +184,19 @@ A two-site cell (0.96 µm) whose area ties the substrate to VSS and the NWell to
 VDD. It adds ties where substrate noise matters, such as at the ends of a ring
 row. Its substrate tie body keeps its pSD 0.155 µm inside each side, half of
 rule pSD.b, so that two taps side by side keep a full pSD space and the n+ Activ
-of the kit cells that sign-off's abutment check places beside it stays clear. Its well tie body keeps 0.11 µm from each
-side, clear of a neighbour's pSD band. The LEF class is CORE WELLTAP, and the
-Liberty cell is ``dont_use`` and ``dont_touch``.
+of a kit neighbour stays clear.
+
+The n+ Activ of its well tie body keeps 0.19 µm from each side, the widest reach
+of a kit cell's pSD (0.16 µm) plus rule pSD.d1, and its one column of contacts lies
+on the cell's centre line, 0.40 µm from each side and beyond rule Cnt.g1. A
+neighbour's pSD over that Activ would make p+ Activ in the NWell. With 0.11 µm of
+clearance this broke Cnt.g1, NW.c, pSD.d1 and pSD.e beside sg13g2_a21o_2,
+sg13g2_buf_2, sg13g2_buf_8, sg13g2_decap_4, sg13g2_nor2b_1, sg13g2_nor2b_2 and
+sg13g2_slgcp_1. With 0.19 µm, ``signoff/abut_tap_1.toml`` finds no violation on
+its 339 junctions.
+
+The LEF class is CORE WELLTAP, and the Liberty cell is ``dont_use`` and
+``dont_touch``.
 
 Characterisation
 ----------------

@@ -8,6 +8,9 @@ HEIGHT = 3.78
 SITE = 0.48
 RAIL = 0.22
 PSD_SIDE = 0.07
+# some kit cells draw the pSD over their p-devices up to 0.16 past a side
+# (sg13g2_buf_2, sg13g2_buf_8, sg13g2_decap_4, sg13g2_slgcp_1), not the frame's 0.07
+KIT_PSD_REACH = 0.16
 NWELL = (1.75, 4.17)
 NWELL_SIDE = 0.24
 P_BAND = (1.76, 3.60)

@@ -1,14 +1,18 @@
 """tap_1: two sites of well and substrate tie, for rows where substrate noise matters."""
 
 from yoring.devices import CONTACT
-from yoring.frame import HEIGHT, NWELL, frame
+from yoring.frame import HEIGHT, KIT_PSD_REACH, NWELL, frame
 from yoring.rules import half_space, rule
 
 # kit cells put n+ Activ within 0.1 of their sides, so the substrate tie body keeps
 # its pSD half a pSD space inside each side, which also leaves a full space between
-# two taps; the well tie body only has to clear the neighbours' 0.07 of pSD band
+# two taps
 P_SIDE = half_space("pSD.b")
-N_SIDE = half_space("Act.b") + 0.005
+
+# a neighbour's pSD band reaching over the well tie body would make p+ Activ in the
+# well, so the n+ Activ keeps pSD.d1 and its contacts Cnt.g1 beyond the widest band
+N_SIDE = KIT_PSD_REACH + rule("pSD.d1")
+N_CONTACT_SIDE = KIT_PSD_REACH + rule("Cnt.g1")
 P_TOP = 1.42
 N_BOTTOM = 1.99
 
@@ -35,9 +39,10 @@ def build():
     rows = [0.26 + k * pitch for k in range(3)]
     body(drawing, rows, [width / 2], "VSS", 0, rows[-1] + CONTACT + endcap)
 
-    # well tie body, NW.e inside the well
+    # well tie body, NW.e inside the well, one contact column
     assert N_BOTTOM - NWELL[0] >= rule("NW.e")
+    assert width / 2 - CONTACT / 2 >= max(N_CONTACT_SIDE, N_SIDE + rule("Cnt.c"))
     drawing.rect("Activ", N_SIDE, N_BOTTOM, width - N_SIDE, HEIGHT)
     rows = [2.34 + k * pitch for k in range(4)]
-    body(drawing, rows, [0.26, 0.70], "VDD", rows[0] - endcap, HEIGHT)
+    body(drawing, rows, [width / 2], "VDD", rows[0] - endcap, HEIGHT)
     return drawing
