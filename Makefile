@@ -29,7 +29,9 @@ export PDK
 .SECONDEXPANSION:
 .SECONDARY:
 
-.PHONY: all venv cells lef extract characterise corners sweep views test pytest signoff clean
+ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
+
+.PHONY: all venv cells lef extract characterise corners sweep views test pytest signoff abutment clean
 
 all: $(LEF) $(LIB) $(VERILOG)
 
@@ -91,7 +93,7 @@ views: all
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 
-test: pytest signoff
+test: pytest signoff abutment
 
 pytest: all
 	$(PY) -m pytest -q
@@ -99,6 +101,13 @@ pytest: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# each row cell beside every row cell of sg13g2_stdcell, in a configuration of its own
+# that yoring/abutment.py writes, because one run lays at most 500 junctions
+abutment: $(ABUTMENT)
+
+abutment-%: all
+	signoff run signoff/abut_$*.toml --only abutment
 
 clean:
 	rm -rf build

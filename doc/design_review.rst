@@ -164,3 +164,35 @@ yet, so those three were not simulated.
        through separate tie_hi and tie_lo instances.
      - Not built yet: step 3. The rule stands in the ``plan:cell:spare_1``
        row.
+
+Review of the changed parts
+---------------------------
+
+A reading of the parts of the plan that changed after the first cells landed
+gave the finding below. It was not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 27 27
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - C1
+     - serious
+     - Sign-off lays at most 500 junctions a run (5,000 at a release), drawn with
+       a fixed seed from every pair of edges. With all 84 kit row cells named in
+       one configuration, 2 yoring cells give 682 junctions (73 % laid), 8 give
+       2,824 (18 %) and 19 give 7,125 (7 %), and the same ones are skipped on
+       every run. A cell that breaks a rule beside one kit cell in one flip
+       could pass.
+     - ``yoring/abutment.py`` writes ``signoff/abut_CELL.toml`` for each row
+       cell, naming that cell and every kit row cell (339 junctions, all laid).
+       The whole run keeps the pairs of yoring cells.
+     - ``make test`` runs ``signoff run signoff/abut_CELL.toml --only
+       abutment`` for every row cell beside the whole run, and ``.ci/run``
+       fails when one fails. Before tap_1 was redrawn, ``abut_tap_1`` failed
+       with Cnt.g1, NW.c, pSD.d1 and pSD.e beside seven kit cells, which the
+       default three kit cells had not shown.
