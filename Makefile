@@ -98,6 +98,7 @@ test: pytest signoff abutment
 pytest: all
 	$(PY) -m pytest -q
 	$(PY) -m yoring.liberty --stale lib/*.lib
+	$(PY) -m yoring.skew $(LIB:build/%=%)
 
 signoff: all
 	signoff run $(CONFIG)

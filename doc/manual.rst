@@ -70,6 +70,55 @@ the cell in every flip. The file's name is the run's name, so each run has its o
 report folder under ``build/signoff/``. A test fails when the committed files
 differ from what the generator writes.
 
+Stages
+------
+
+A logic stage is drawn by ``yoring/stage.py`` from its device sizes alone, so
+that a cell can be re-sized or given more fingers without moving a shape by
+hand. Each stage is an n-device under a p-device with a common gate. The
+n-devices hang from y = 1.415 and the p-devices stand on y = 2.06, which leaves
+the same gap in every stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - placement
+     - rule that sets it
+   * - n-device Activ top
+     - y = 1.415
+     - its contact strap keeps M1.b from a pin on the gap track
+   * - n-device Activ bottom
+     - y ≥ 0.40, so at most 1.015 µm a finger
+     - Gat.c and Gat.d from the substrate tie
+   * - p-device Activ
+     - y from 2.06 to at most 3.30, so at most 1.24 µm a finger
+     - NW.c below, pSD.i under the frame's pSD band above
+   * - gap track
+     - Metal1 at y = 1.68, a Via1 and its enclosure high (0.21 µm) for a pin
+     - access points
+   * - gate contact
+     - on the source side of the first gate, centred on it when the gate is
+       long enough
+     - its Metal1 keeps M1.b from the drain strap
+   * - drain strap
+     - 0.21 µm of Metal1 from the n-drain to the p-drain across the gap
+     - access points
+   * - sources
+     - straight down to VSS and up to VDD, never into the gap
+     -
+
+The sizes are those of the schematic. w is the total width of a device's fingers
+(the kit's convention), and a stage's n- and p-devices share l and the number of
+fingers. With more than one finger, a poly bar in the gap joins the gates.
+
+A chain of stages is packed from the left. The first stage's gate contact is
+stretched into the input pin over the two nearest access columns on the gap
+track, each stage's drain strap reaches the next gate contact along the gap
+track, and the last stage's drain strap, placed on an access column, is the
+output pin. Stages keep Act.b between their Activ and Gat.b between their poly.
+The width is rounded up to whole sites.
+
 Cells
 -----
 

@@ -28,7 +28,7 @@ The kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 On a fresh machine, two commands build and check everything:
 
     make        # .venv, every listed cell drawn, extracted, characterised at tt and ss, views written to build/
-    make test   # pytest, then signoff run signoff/yoring.toml
+    make test   # pytest and the stale-Liberty check, signoff run signoff/yoring.toml, and each row cell's abutment run
 
 Other targets:
 
@@ -38,10 +38,11 @@ Other targets:
 | `make extract` | `signoff extract` of every cell, in `build/extracted/` |
 | `make characterise` | ngspice on the extracted netlists, Liberty in `build/lib/` |
 | `make corners` | Liberty at −40, 125 and 150 °C for tt and ss, written to `lib/` |
-| `make sweep` | the schematic sweep that chose the channel length of dly_inv2_1's first inverter |
+| `make sweep` | the schematic sweeps that chose the sizes of dly_inv2_1 |
+| `make abutment` | `signoff run signoff/abut_CELL.toml --only abutment` for each row cell, beside every row cell of sg13g2_stdcell |
 | `make views` | copies the LEF, Liberty and Verilog just built over the committed ones in `lef/`, `lib/` and `verilog/` |
 
-The cells are those listed in `signoff/yoring.toml`. Sign-off's `rebuilt` check compares the committed views with the ones just built.
+The cells are those listed in `signoff/yoring.toml`. Sign-off's `rebuilt` check compares the committed views with the ones just built. `python3 -m yoring.abutment` writes the abutment configurations `signoff/abut_CELL.toml` from that list and the kit's LEF, and a test fails when the committed ones differ.
 
 ## Views
 
@@ -51,7 +52,7 @@ The cells are those listed in `signoff/yoring.toml`. Sign-off's `rebuilt` check 
 | layout | `build/gds/CELL.gds` | `cells/CELL/CELL.py` |
 | LEF | `lef/CELL.lef` | `yoring/lef.py` |
 | extracted netlist | `build/extracted/CELL.spice` | `signoff extract` |
-| Liberty | `lib/yoring_tt.lib`, `lib/yoring_ss.lib` | `yoring/characterise.py`, `yoring/liberty.py` |
+| Liberty | `lib/yoring_tt_1p20V_27C.lib`, `lib/yoring_ss_1p08V_27C.lib` and the temperature corners | `yoring/characterise.py`, `yoring/liberty.py` |
 | Verilog | `verilog/CELL.v` | `yoring/verilog.py`, from `cells/CELL/CELL.v` |
 
-A flow takes `lef/*.lef` and one Liberty file per corner. The LEF uses the kit's site CoreSite and needs the kit's technology LEF.
+Liberty files are named by process, voltage and temperature, as the kit names its own. A flow takes `lef/*.lef` and one Liberty file per corner. The LEF uses the kit's site CoreSite and needs the kit's technology LEF.
