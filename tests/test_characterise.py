@@ -5,12 +5,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from yoring import characterise as ch
 from yoring import liberty
 from yoring.characterise import CharError
-from yoring.corners import CornerError
+from yoring.corners import Corner, CornerError
 from yoring.views import ViewError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -245,31 +246,46 @@ run
 
 def test_ngspice_liberty_against_an_independent_deck(tmp_path, pdk_root):
     slew, load = 0.06, 0.015
-    data = ch.characterise(["dly_inv2_1"], corner("tt"), SCHEMATIC, VERILOG, "", {"dly_inv2_1": 5.4432},
+    unbalanced = str(CASES / "unbalanced_{cell}.spice")
+    data = ch.characterise(["dly_inv2_1"], corner("tt"), unbalanced, VERILOG, "", {"dly_inv2_1": 5.4432},
                            tmp_path / "char", KIT, slews=(slew,), loads=(load,), log=lambda *a: None)
     lib = liberty.parse(liberty.write_liberty(data))
     x = liberty.cells(lib)["dly_inv2_1"].one("pin", "X")
     got = {k: liberty.smallest_point(x.one("timing").one(k))
            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     got.update({k: liberty.smallest_point(x.one("internal_power").one(k)) for k in ("rise_power", "fall_power")})
-    ref = _independent(tmp_path / "independent", pdk_root / KIT, ROOT / "cells/dly_inv2_1/dly_inv2_1.spice", slew, load)
+    ref = _independent(tmp_path / "independent", pdk_root / KIT, CASES / "unbalanced_dly_inv2_1.spice", slew, load)
     for key in got:
         assert got[key] == pytest.approx(ref[key], rel=0.03), (key, got[key], ref[key])
     # rise and fall differ by more than the tolerance, so a swap would show
     assert abs(ref["cell_rise"] - ref["cell_fall"]) > 0.1 * ref["cell_rise"]
 
 
-@pytest.mark.parametrize("corner, process, vdd, temp", [("tt", "tt", 1.2, 27), ("ss_m40", "ss", 1.08, -40)])
-def test_committed_liberty_against_an_independent_deck(tmp_path, pdk_root, corner, process, vdd, temp):
+# sign-off simulates tt and ss again; these corners only make corners writes
+STUDY = [("ss", 1.08, -40), ("tt", 1.2, 125), ("ss", 1.08, 150)]
+
+
+def committed(process, vdd, temp):
+    return ROOT / "lib" / f"{Corner('', process, vdd, temp).library}.lib"
+
+
+@pytest.mark.parametrize("process, vdd, temp", STUDY)
+def test_committed_liberty_against_an_independent_deck(tmp_path, pdk_root, process, vdd, temp):
     extracted = ROOT / "build/extracted/dly_inv2_1.spice"
     assert extracted.is_file(), "build/extracted/dly_inv2_1.spice is missing: run make first"
-    lib = liberty.read(ROOT / f"lib/yoring_{corner}.lib")
+    lib = liberty.read(committed(process, vdd, temp))
     timing = liberty.cells(lib)["dly_inv2_1"].one("pin", "X").one("timing")
-    ref = _independent(tmp_path / "independent", pdk_root / KIT, extracted, 0.06, 0.015, vdd, process, temp)
+
+    # the point where rise and fall differ most, so that a swapped edge shows
+    slews, loads, rise = timing.one("cell_rise").table()
+    fall = timing.one("cell_fall").table()[2]
+    i, j = np.unravel_index(np.argmax(np.abs(rise - fall) / (rise + fall)), rise.shape)
+    assert abs(rise[i, j] - fall[i, j]) > 0.025 * max(rise[i, j], fall[i, j])
+
+    ref = _independent(tmp_path / "independent", pdk_root / KIT, extracted, slews[i], loads[j], vdd, process, temp)
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        slews, loads, values = timing.one(key).table()
-        got = values[list(slews).index(0.06)][list(loads).index(0.015)]
-        assert got == pytest.approx(ref[key], rel=0.03), (key, got, ref[key])
+        got = timing.one(key).table()[2][i, j]
+        assert got == pytest.approx(ref[key], rel=0.01), (key, got, ref[key])
 
 
 def _independent_leakage(folder, pdk, netlist, level, vdd, process, temp):
@@ -288,11 +304,11 @@ print supply held
     return (found["supply"] * vdd + found["held"] * vdd * level) * 1e12
 
 
-@pytest.mark.parametrize("corner, process, vdd, temp", [("tt", "tt", 1.2, 27), ("ss_m40", "ss", 1.08, -40)])
-def test_committed_leakage_against_an_operating_point(tmp_path, pdk_root, corner, process, vdd, temp):
+@pytest.mark.parametrize("process, vdd, temp", STUDY)
+def test_committed_leakage_against_an_operating_point(tmp_path, pdk_root, process, vdd, temp):
     extracted = ROOT / "build/extracted/dly_inv2_1.spice"
     assert extracted.is_file(), "build/extracted/dly_inv2_1.spice is missing: run make first"
-    cell = liberty.cells(liberty.read(ROOT / f"lib/yoring_{corner}.lib"))["dly_inv2_1"]
+    cell = liberty.cells(liberty.read(committed(process, vdd, temp)))["dly_inv2_1"]
     states = {group.attr("when"): float(group.attr("value")) for group in cell.find("leakage_power")}
     for when, level in (("!A", 0), ("A", 1)):
         ref = _independent_leakage(tmp_path / when.replace("!", "not"), pdk_root / KIT, extracted, level, vdd,

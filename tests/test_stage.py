@@ -3,6 +3,7 @@ import importlib.util
 import pytest
 
 from yoring import lef, stage
+from yoring.devices import sg13_lv_nmos
 from yoring.drawing import Drawing
 from yoring.frame import SITE, frame
 from yoring.rules import rule
@@ -57,11 +58,10 @@ def test_gate_contact_clears_the_drain_strap(l):
     assert x <= gate
 
 
-def test_committed_sizes_fill_six_sites():
+def test_drawn_width_is_the_placed_one():
     cell = dly_inv2_1()
     sources, sites = stage.place([cell.FIRST, cell.SECOND])
-    assert sites == 6
-    assert cell.build().width == pytest.approx(6 * SITE)
+    assert cell.build().width == pytest.approx(sites * SITE)
 
 
 def test_output_must_sit_on_an_access_column():
@@ -100,12 +100,35 @@ def test_antenna_figures_by_hand(tmp_path):
 
 
 def test_one_finger_drain_reaches_the_activ_edge(tmp_path):
-    drawing = dly_inv2_1().build()
+    second = (Device(0.74, 0.13), Device(1.12, 0.13))
+    drawing = dly_inv2_1().build(second=second)
     gds = tmp_path / "dly_inv2_1.gds"
     drawing.write(str(gds))
     text = lef.lef(gds, "dly_inv2_1")
 
     # Cnt.f + Cnt.a + Cnt.c = 0.34 from the gate to the end of the Activ
-    cell = dly_inv2_1()
-    n, p = cell.SECOND
-    assert f"ANTENNADIFFAREA {0.34 * (n.w + p.w):.4f} LAYER Metal1 ;" in text
+    assert f"ANTENNADIFFAREA {0.34 * (0.74 + 1.12):.4f} LAYER Metal1 ;" in text
+
+
+def test_narrow_device_keeps_its_contacts_in_ears():
+    drawing = Drawing("t")
+    terminals = sg13_lv_nmos(drawing, 0.6, 1.0, 0.21, 0.13, ears="down")
+    channel, *ears = drawing.on("Activ")
+    assert channel[3] - channel[1] == pytest.approx(0.21)
+    for ear, contact in zip(ears, drawing.on("Cont")):
+        assert ear[3] == pytest.approx(channel[3])
+        assert ear[3] - ear[1] == pytest.approx(rule("Cnt.a") + 2 * rule("Cnt.c"))
+        assert contact[0] - ear[0] >= rule("Cnt.c") - 1e-9 and contact[1] - ear[1] >= rule("Cnt.c") - 1e-9
+    gate = terminals.gate[0]
+    assert gate[0] - ears[0][2] >= rule("Gat.d") - 1e-9
+
+
+def test_wide_device_has_no_ears():
+    drawing = Drawing("t")
+    sg13_lv_nmos(drawing, 0.6, 1.0, rule("Cnt.a") + 2 * rule("Cnt.c"), 0.13)
+    assert len(drawing.on("Activ")) == 1
+
+
+def test_pitch_below_the_device_own_is_refused():
+    with pytest.raises(ValueError, match="gate pitch"):
+        sg13_lv_nmos(Drawing("t"), 0.6, 1.0, 0.21, 0.13, pitch=0.2)

@@ -41,27 +41,56 @@ def contact_row(drawing, x, y0, y1):
     return drawing.rect("Metal1", x - half, bottom - endcap, x + half, top + endcap)
 
 
-def gate_pitch(length):
-    """Distance from a contact column to the next gate's centre."""
-    return rule("Cnt.f") + CONTACT / 2 + length / 2
+CONTACT_ACTIV = CONTACT + 2 * rule("Cnt.c")
 
 
-def mosfet(drawing, x, y, w, l, fingers=1, kind="n", first="source"):
-    """A MOSFET whose first contact column is centred on x and whose Activ starts at y."""
+def narrow(w):
+    """A device too narrow to hold its contacts, which then sit in Activ ears."""
+    return w < CONTACT_ACTIV - 1e-9
+
+
+def gate_pitch(length, w=None):
+    """Distance from a contact column to the next gate's centre.
+
+    An ear of Activ around a narrow device's contact must keep Gat.d from the gate's end cap.
+    """
+    clear = rule("Cnt.f") + CONTACT / 2
+    if w is not None and narrow(w):
+        clear = max(clear, CONTACT_ACTIV / 2 + rule("Gat.d"))
+    return clear + length / 2
+
+
+def mosfet(drawing, x, y, w, l, fingers=1, kind="n", first="source", ears="up", pitch=None):
+    """A MOSFET whose first contact column is centred on x and whose Activ starts at y.
+
+    A device narrower than its contacts gets an ear of Activ at each column, standing on
+    the channel's lower edge (ears="up") or hanging from its upper edge ("down"). A
+    pitch wider than the device's own lines it up with a partner of another width.
+    """
     if w < rule("Act.a"):
         raise ValueError(f"w {w} is below Act.a")
     if l < rule("Gat.a"):
         raise ValueError(f"l {l} is below Gat.a")
-    step = 2 * gate_pitch(l)
+    own = gate_pitch(l, w)
+    if pitch is not None and pitch < own - 1e-9:
+        raise ValueError(f"gate pitch {pitch} is below the {own} that w {w} and l {l} need")
+    step = 2 * (own if pitch is None else pitch)
     enclosure = CONTACT / 2 + rule("Cnt.c")
     last = x + fingers * step
     drawing.rect("Activ", x - enclosure, y, last + enclosure, y + w)
+    if ears not in ("up", "down"):
+        raise ValueError(f"ears must be 'up' or 'down', not {ears!r}")
+    rows = (y, y + w)
+    if narrow(w):
+        rows = (y, y + CONTACT_ACTIV) if ears == "up" else (y + w - CONTACT_ACTIV, y + w)
 
     terminals = Terminals()
     names = ("source", "drain") if first == "source" else ("drain", "source")
     for column in range(fingers + 1):
         cx = round(x + column * step, 4)
-        strap = contact_row(drawing, cx, y, y + w)
+        if narrow(w):
+            drawing.rect("Activ", cx - enclosure, rows[0], cx + enclosure, rows[1])
+        strap = contact_row(drawing, cx, *rows)
         getattr(terminals, names[column % 2]).append(strap)
     for finger in range(fingers):
         gx = x + finger * step + step / 2
@@ -69,18 +98,20 @@ def mosfet(drawing, x, y, w, l, fingers=1, kind="n", first="source"):
         terminals.gate.append(gate)
 
     if kind == "p":
+        top, bottom = max(y + w, rows[1]), min(y, rows[0])
         margin = max(rule("pSD.c"), rule("pSD.i"))
-        drawing.rect("pSD", x - enclosure - rule("pSD.c"), y - margin, last + enclosure + rule("pSD.c"), y + w + margin)
-        drawing.rect("NWell", x - enclosure - rule("NW.c"), y - rule("NW.c"), last + enclosure + rule("NW.c"), y + w + rule("NW.c"))
+        drawing.rect("pSD", x - enclosure - rule("pSD.c"), bottom - margin, last + enclosure + rule("pSD.c"), top + margin)
+        drawing.rect("NWell", x - enclosure - rule("NW.c"), bottom - rule("NW.c"), last + enclosure + rule("NW.c"),
+                     top + rule("NW.c"))
     return terminals
 
 
-def sg13_lv_nmos(drawing, x, y, w, l, fingers=1, first="source"):
-    return mosfet(drawing, x, y, w, l, fingers, "n", first)
+def sg13_lv_nmos(drawing, x, y, w, l, fingers=1, first="source", ears="up", pitch=None):
+    return mosfet(drawing, x, y, w, l, fingers, "n", first, ears, pitch)
 
 
-def sg13_lv_pmos(drawing, x, y, w, l, fingers=1, first="source"):
-    return mosfet(drawing, x, y, w, l, fingers, "p", first)
+def sg13_lv_pmos(drawing, x, y, w, l, fingers=1, first="source", ears="up", pitch=None):
+    return mosfet(drawing, x, y, w, l, fingers, "p", first, ears, pitch)
 
 
 def tie_contacts(drawing, x0, x1, y):

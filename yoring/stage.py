@@ -50,23 +50,24 @@ class Stage:
     gates: list = field(default_factory=list)
 
 
-def contact_x(gate, l):
+def stage_pitch(n, p):
+    """Column to gate centre, the same for both devices of a stage so that their columns line up."""
+    return max(gate_pitch(n.l, n.finger), gate_pitch(p.l, p.finger))
+
+
+def contact_x(gate, l, pitch=None):
     """Centre of the gate contact, on the source side of the first gate.
 
     The contact's Metal1 must clear the drain strap by M1.b, and its poly pad must
     still reach the gate, so short gates get their contact pushed left of centre.
     """
-    drain_edge = gate + gate_pitch(l) - PIN_HALF
+    drain_edge = gate + (gate_pitch(l) if pitch is None else pitch) - PIN_HALF
     limit = drain_edge - rule("M1.b") - rule("M1.c1") - CONTACT / 2
     reach = gate - l / 2 - rule("Cnt.d") - CONTACT / 2 + 0.005
     x = snap(min(gate, limit), up=False)
     if x < reach:
         raise ValueError(f"gate contact at {x} cannot reach a gate of length {l} at {gate}")
     return x
-
-
-def first_gate(source_x, l):
-    return source_x + gate_pitch(l)
 
 
 def check_sizes(n, p):
@@ -86,15 +87,16 @@ def check_sizes(n, p):
 def inverter(drawing, source_x, n, p):
     """An inverter whose first source column is centred on source_x."""
     check_sizes(n, p)
-    nmos = sg13_lv_nmos(drawing, source_x, snap(N_TOP - n.finger), n.finger, n.l, n.fingers)
-    pmos = sg13_lv_pmos(drawing, source_x, P_BOTTOM, p.finger, p.l, p.fingers)
+    pitch = stage_pitch(n, p)
+    nmos = sg13_lv_nmos(drawing, source_x, snap(N_TOP - n.finger), n.finger, n.l, n.fingers, ears="down", pitch=pitch)
+    pmos = sg13_lv_pmos(drawing, source_x, P_BOTTOM, p.finger, p.l, p.fingers, ears="up", pitch=pitch)
 
     # gates joined across the gap, and a poly bar for more than one finger
     for gate_n, gate_p in zip(nmos.gate, pmos.gate):
         drawing.rect("GatPoly", gate_n[0], gate_n[1], gate_n[2], gate_p[3])
     pad_half = PAD_HALF
     gate = (nmos.gate[0][0] + nmos.gate[0][2]) / 2
-    x = contact_x(gate, n.l)
+    x = contact_x(gate, n.l, pitch)
     last = nmos.gate[-1]
     drawing.rect("GatPoly", x - pad_half, GAP_Y - pad_half, max(x + pad_half, last[2]), GAP_Y + pad_half)
     drawing.rect("Cont", x - CONTACT / 2, GAP_Y - CONTACT / 2, x + CONTACT / 2, GAP_Y + CONTACT / 2)
@@ -115,11 +117,6 @@ def inverter(drawing, source_x, n, p):
 
     activ = [box for name, box in drawing.rects if name == "Activ"][-2:]
     return Stage(pad, drains, min(b[0] for b in activ), max(b[2] for b in activ), nmos.gate)
-
-
-def span(n):
-    """Distance from the first source column to the last column of a stage."""
-    return 2 * n.fingers * gate_pitch(n.l)
 
 
 def gap_wire(drawing, x0, x1):
@@ -146,13 +143,14 @@ def output_pin(drawing, stage, net):
     return drawing.pin("Metal1", *strap, net)
 
 
-def _columns(source_x, n):
-    step = 2 * gate_pitch(n.l)
+def _columns(source_x, n, p):
+    pitch = stage_pitch(n, p)
+    step = 2 * pitch
     gates = [source_x + step * (k + 0.5) for k in range(n.fingers)]
     activ = (source_x - ACTIV_ENCLOSURE, source_x + n.fingers * step + ACTIV_ENCLOSURE)
-    pad_x = contact_x(gates[0], n.l)
+    pad_x = contact_x(gates[0], n.l, pitch)
     poly = (pad_x - PAD_HALF, max(pad_x + PAD_HALF, gates[-1] + n.l / 2))
-    return {"activ": activ, "poly": poly, "drain": source_x + step / 2 + gate_pitch(n.l), "contact": pad_x}
+    return {"activ": activ, "poly": poly, "drain": source_x + step, "contact": pad_x}
 
 
 def place(stages):
@@ -170,7 +168,7 @@ def place(stages):
         check_sizes(n, p)
         source = snap(ACTIV_ENCLOSURE + rule("Act.b") / 2)
         while True:
-            c = _columns(source, n)
+            c = _columns(source, n, p)
             ok = c["poly"][0] >= rule("Gat.b") / 2 - 1e-9
             if previous is None:
                 right = c["contact"] + CONTACT / 2 + rule("M1.c1")

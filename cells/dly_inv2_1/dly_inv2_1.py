@@ -1,11 +1,11 @@
-"""dly_inv2_1: cascaded inverter pair, a long-channel first stage and a drive stage."""
+"""dly_inv2_1: cascaded inverter pair, a short input stage and a long-channel output stage."""
 
 from yoring.frame import frame
 from yoring.stage import Device, cell_sites, chain
 
 
-FIRST = (Device(0.30, 0.39), Device(0.70, 0.39))
-SECOND = (Device(0.74, 0.13), Device(1.12, 0.13))
+FIRST = (Device(0.21, 0.13), Device(0.49, 0.13))
+SECOND = (Device(0.77, 0.26, 2), Device(2.48, 0.26, 2))
 
 
 def build(first=FIRST, second=SECOND, name="dly_inv2_1"):
