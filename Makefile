@@ -80,11 +80,12 @@ corners: $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner)))
 	mkdir -p lib
 	cp $^ lib/
 
-# schematic sweep that chose the L of dly_inv2_1's first inverter
+# schematic sweeps that chose the sizes of dly_inv2_1
 sweep:
 	mkdir -p build/sweep
-	cp $$PDK_ROOT/$(PDK)/libs.tech/ngspice/.spiceinit benches/l_sweep_dly_inv2_1.sp build/sweep/
-	cd build/sweep && ngspice -b l_sweep_dly_inv2_1.sp | grep -E '^(lfirst|rise|fall|buf_rise|buf_fall) '
+	cp $$PDK_ROOT/$(PDK)/libs.tech/ngspice/.spiceinit benches/l_sweep_dly_inv2_1.sp benches/balance_dly_inv2_1.sp build/sweep/
+	cd build/sweep && ngspice -b l_sweep_dly_inv2_1.sp 2>&1 | grep -E '^(lout|rise|fall|buf_rise|buf_fall) '
+	cd build/sweep && ngspice -b balance_dly_inv2_1.sp 2>&1 | grep -E '^(pin|pout|rise|fall) '
 
 # copy the views just built over the committed ones
 views: all

@@ -126,8 +126,8 @@ dly_inv2_1
 ~~~~~~~~~~
 
 The cascaded inverter pair of section 3.1 of *Comparison and Analysis of Delay
-Elements*. The first inverter sets the delay with a long channel, and the second
-drives X.
+Elements*. A minimum-length input stage drives a long-channel output stage of two
+fingers, which sets the delay and drives X.
 
 .. list-table::
    :header-rows: 1
@@ -138,38 +138,52 @@ drives X.
      - source
      - w (µm)
      - l (µm)
+     - ng
    * - xn1
      - mid
      - A
      - VSS
-     - 0.30
-     - 0.39
+     - 0.21
+     - 0.13
+     - 1
    * - xp1
      - mid
      - A
      - VDD
-     - 0.70
-     - 0.39
+     - 0.49
+     - 0.13
+     - 1
    * - xn2
      - X
      - mid
      - VSS
-     - 0.74
-     - 0.13
+     - 0.77
+     - 0.26
+     - 2
    * - xp2
      - X
      - mid
      - VDD
-     - 1.12
-     - 0.13
+     - 2.48
+     - 0.26
+     - 2
 
-The L of the first inverter is the shortest on a 0.13 µm step at which the mean
-of the rising and falling delay is at least twice that of sg13g2_buf_1 in the
-paper's set-up, with a kit inverter driving the element and another loading it.
-``make sweep`` runs that sweep (``benches/l_sweep_dly_inv2_1.sp``) on the
-schematic at tt, 27 °C, and the table below is from its run on 2026-12-19.
+Rise and fall are balanced over the whole table at tt and at ss. The first
+version had its long channel in the input stage, as most delay cells do, and
+searches over the widths of that arrangement found no size that held rise and
+fall within 10 % at every point of both corners (worst 16 % to 19 % over twelve
+points of a screening deck on the schematic, tt and ss). With the long channel in
+the output stage, the same search found sizes within 5 %.
 
-.. list-table:: L sweep of the first inverter, schematic, tt, 27 °C
+The widths were found by a search over a screening deck at twelve table points
+at tt and ss, whose script was not kept. ``make sweep`` runs the two schematic
+benches that show the result at tt, 27 °C. ``benches/l_sweep_dly_inv2_1.sp``
+sweeps the output stage's L in the paper's set-up, with a kit inverter driving
+the element and another loading it. The chosen L is the shortest on a 0.13 µm
+step at which the mean of the rising and falling delay is at least twice that of
+sg13g2_buf_1.
+
+.. list-table:: L sweep of the output stage, schematic, tt, 27 °C (make sweep)
    :header-rows: 1
 
    * - L (µm)
@@ -177,38 +191,70 @@ schematic at tt, 27 °C, and the table below is from its run on 2026-12-19.
      - fall (ps)
      - mean over sg13g2_buf_1
    * - 0.13
-     - 67.2
-     - 55.1
-     - 1.13
+     - 76.0
+     - 83.7
+     - 1.47
    * - 0.26
-     - 81.3
-     - 93.3
-     - 1.61
+     - 123.8
+     - 124.7
+     - 2.29
    * - 0.39
-     - 101.4
-     - 129.3
-     - 2.13
+     - 171.4
+     - 171.0
+     - 3.16
    * - 0.52
-     - 125.1
-     - 168.2
-     - 2.70
-   * - 0.78
-     - 180.3
-     - 254.6
-     - 4.01
-   * - 1.04
-     - 245.1
-     - 350.8
-     - 5.49
+     - 221.6
+     - 220.4
+     - 4.07
 
 sg13g2_buf_1 takes 54.2 ps rising and 54.3 ps falling in the same run.
 
-The cell is six sites (2.88 µm) wide. A is a horizontal Metal1 pin on the track at
-y = 1.68 between the n- and p-devices, over the poly contact of the first gate,
-and covers the access points at x = 0.48 and 0.96. X is a vertical strap 0.21 µm
-wide at x = 2.40 that covers the four access points of that column. The
-first inverter's output reaches the second gate through a poly pad on the same
-track.
+``benches/balance_dly_inv2_1.sp`` moves each p-width around its chosen value. The
+input stage's p-width moves the crossing of rise and fall with a 1.2 ns input edge
+into 1 fF, and the output stage's p-width moves it with a 20 ps edge into 100 fF.
+
+.. list-table:: Balance, schematic, tt, 27 °C (make sweep)
+   :header-rows: 1
+
+   * - p-width varied
+     - w (µm)
+     - input, load
+     - rise (ps)
+     - fall (ps)
+   * - xp1
+     - 0.41
+     - 1.2 ns, 1 fF
+     - 443.9
+     - 486.0
+   * - xp1
+     - 0.49
+     - 1.2 ns, 1 fF
+     - 449.3
+     - 438.8
+   * - xp1
+     - 0.57
+     - 1.2 ns, 1 fF
+     - 454.3
+     - 401.1
+   * - xp2
+     - 2.08
+     - 20 ps, 100 fF
+     - 426.9
+     - 378.6
+   * - xp2
+     - 2.48
+     - 20 ps, 100 fF
+     - 391.7
+     - 393.6
+
+The cell is eight sites (3.84 µm) wide. A is a horizontal Metal1 pin on the gap
+track over the input stage's gate contact and covers the access points at
+x = 0.48 and 0.96. X is the output stage's middle drain strap, 0.21 µm wide at
+x = 2.88, and covers the four access points of that column. The input stage's
+n-device is narrower than its contacts, so each of its contacts sits in an ear of
+Activ that hangs from the channel's gap-side edge, and its gates keep Gat.d from
+the ears. The input pin over two access columns and the output strap on an access
+column set the width.
 
 .. list-table::
    :header-rows: 1
@@ -218,13 +264,18 @@ track.
      - LEF
    * - A
      - input
-     - Metal1, ANTENNAGATEAREA 0.39 µm²
+     - Metal1, ANTENNAGATEAREA 0.091 µm²
    * - X
      - output
-     - Metal1
+     - Metal1, ANTENNADIFFAREA 0.6175 µm²
    * - VDD, VSS
      - supply
      - Metal1 rails, SHAPE ABUTMENT
+
+ANTENNAGATEAREA is w × l summed over the gates on the pin, read from the
+schematic with w as the total over the fingers. ANTENNADIFFAREA is the area of
+the Activ outside GatPoly under the contacts that the pin's Metal1 reaches,
+measured on the drawn layout.
 
 tap_1
 ~~~~~
@@ -268,35 +319,42 @@ has cores.
      - tt
      - 1.20 V
      - 27 °C
-     - ``lib/yoring_tt.lib``
+     - ``lib/yoring_tt_1p20V_27C.lib``
    * - ss
      - ss
      - 1.08 V
      - 27 °C
-     - ``lib/yoring_ss.lib``
+     - ``lib/yoring_ss_1p08V_27C.lib``
    * - tt_m40, tt_125, tt_150
      - tt
      - 1.20 V
      - −40, 125 and 150 °C
-     - ``lib/yoring_tt_m40.lib`` and so on
+     - ``lib/yoring_tt_1p20V_m40C.lib`` and so on
    * - ss_m40, ss_125, ss_150
      - ss
      - 1.08 V
      - −40, 125 and 150 °C
-     - ``lib/yoring_ss_m40.lib`` and so on
+     - ``lib/yoring_ss_1p08V_m40C.lib`` and so on
 
 tt and ss are the sign-off corners, which CI characterises on every run and
 sign-off simulates again. The six temperature corners are characterised by
 ``make corners``, whose corner table is ``benches/corners.toml``. CI does not
-rebuild them, and sign-off does not simulate them again. A test compares one
-table point of ``lib/yoring_ss_m40.lib`` with an independent ngspice deck, and
-the stale check below fails CI when a cell changes after they were written.
+rebuild them, and sign-off does not simulate them again. Tests compare one table
+point of each of the ss −40 °C, tt 125 °C and ss 150 °C files, and their leakage,
+with independent ngspice decks on the extracted netlist, and the stale check
+below fails CI when a cell changes after they were written. Liberty files are
+named by process, voltage and temperature, as the kit names its own.
 
 The input is a straight ramp whose 20 % to 80 % time is the table's input slew,
 and the load is an ideal capacitor. Delays are taken at 50 % and slews from 20 %
 to 80 %, the kit's thresholds, so that OpenSTA can time yoring and kit cells
-together. Tables have five input slews (0.02, 0.06, 0.18, 0.5 and 1.2 ns) and five
-loads (1, 4, 15, 40 and 100 fF).
+together. Tables have seven input slews (0.02, 0.045, 0.1, 0.2, 0.4, 0.7 and
+1.2 ns) and seven loads (1, 3, 8, 18, 35, 60 and 100 fF). Delay is concave in input
+slew, so a timer's linear interpolation falls short between slews. Four
+seven-point indices were tried on the extracted netlist of the first dly_inv2_1
+at tt, each characterised at its own points and at the midpoints between them.
+This one gave the smallest worst error of an interpolated delay at a midpoint
+(1.7 %, against 2.1 %, 2.7 % and 3.2 %).
 
 The energy of a transition is the charge drawn from VDD from the start of the
 input edge until the supply current is back within 1 % of its leakage, times VDD,
@@ -308,15 +366,20 @@ discharges into VSS, and nothing is taken off. Liberty's ``rise_power`` and
 ngspice's default trapezoidal integration leaves the supply current ringing by
 tens of nanoamperes after an edge, far above 1 % of a leakage of tens of
 picoamperes. The runs therefore use ``method=gear``, under which the current
-settles. On the extracted dly_inv2_1 at tt, with a 0.1 ns ramp and 15 fF, the
-delays under the two methods differ by less than 0.01 ps.
+settles. On the extracted netlist of the first dly_inv2_1 at tt, with a 0.1 ns
+ramp and 15 fF, the delays under the two methods differed by less than 0.01 ps.
+That comparison was not repeated on the re-sized cell.
 
 Leakage is the power drawn from VDD and from the source that holds the input, at
 each input level. An input held high feeds gate leakage into the cell from its
-driver's supply (about 85 pW of the 130 pW of dly_inv2_1 at tt with A high), so
-that power is counted where it is dissipated. Pin
+driver's supply, so that power is counted where it is dissipated. Pin
 capacitance is the charge drawn through the input over its swing, averaged over
-the 25 points of the table, with its spread given as the capacitance range.
+the 49 points of the table, with its spread given as the capacitance range.
+
+``python3 -m yoring.skew`` reads the tt and ss Liberty files and fails when a
+table point's \|rise − fall\| exceeds 10 % of their mean without a row
+``skew:CELL:LIBRARY`` in ``signoff/pending``, or when such a row stands over no
+miss. ``make pytest`` runs it.
 
 Each Liberty file names, in a comment for each cell, the sha256 of the extracted
 netlist that it was characterised from. ``python3 -m yoring.liberty --stale

@@ -1,14 +1,13 @@
 Results
 =======
 
-The figures below come from ``lib/yoring_tt.lib`` and ``lib/yoring_ss.lib`` as
-committed, which ``make`` wrote on 2026-12-19 from the extracted netlists.
-Sign-off's rebuilt check matched the tt and ss files against those that a run of
-``.ci/run`` on a clean clone built. The kit's
-figures are read from ``sg13g2_stdcell_typ_1p20V_25C.lib`` and
-``sg13g2_stdcell_slow_1p08V_125C.lib``, the kit's typical and slow Liberty files.
-The kit's slow file is at 125 °C, while yoring's ss corner is at 27 °C, so the
-two slow columns are not at the same temperature.
+The figures below come from the Liberty files committed in ee0ce8f, which ``make
+views`` (tt and ss at 27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from
+the extracted netlists of that commit. The kit's figures are read from
+``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``,
+the kit's typical and slow Liberty files. The kit's slow file is at 125 °C, while
+yoring's ss corner is at 27 °C, so the two slow columns are not at the same
+temperature.
 
 Smallest table point
 --------------------
@@ -28,18 +27,18 @@ yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
      - fall slew (ps)
    * - dly_inv2_1
      - tt
-     - 10.89
-     - 83.4
-     - 110.1
-     - 22.7
-     - 27.1
+     - 14.52
+     - 111.9
+     - 113.8
+     - 31.5
+     - 27.3
    * - dly_inv2_1
      - ss
-     - 10.89
-     - 122.7
-     - 157.3
-     - 32.6
-     - 37.8
+     - 14.52
+     - 171.3
+     - 171.8
+     - 45.0
+     - 38.8
    * - sg13g2_buf_1
      - typ
      - 7.26
@@ -79,30 +78,71 @@ dly_inv2_1
      - tt
      - ss
    * - A capacitance
-     - 4.34 fF
-     - 3.98 fF
+     - 1.35 fF
+     - 1.31 fF
    * - leakage, A low
-     - 173.5 pW
-     - 15.5 pW
+     - 155.4 pW
+     - 19.4 pW
    * - leakage, A high
-     - 129.6 pW
-     - 15.6 pW
+     - 195.4 pW
+     - 21.5 pW
    * - energy, X rising, 0.02 ns and 1 fF
-     - 1.90 fJ
-     - 1.73 fJ
+     - 10.14 fJ
+     - 7.60 fJ
    * - energy, X falling, 0.02 ns and 1 fF
-     - 8.90 fJ
-     - 6.92 fJ
+     - 9.22 fJ
+     - 6.91 fJ
+   * - worst \|rise − fall\| over the mean, 49 points
+     - 6.2 %, at 1.2 ns and 35 fF
+     - 4.2 %, at 1.2 ns and 18 fF
+   * - points over 10 %
+     - 0 of 49
+     - 0 of 49
 
-The energy of the falling edge of X is the larger, because VDD then charges the
-inner node mid, which holds the second inverter's gates.
+``python3 -m yoring.skew`` gives the skew rows, and the minimum-length input
+stage keeps the cell's input capacitance at a third of that of the first version
+(4.34 fF at tt in the Liberty of 6f25833).
+
+A plain ngspice deck on the extracted netlist (the one in
+``tests/test_characterise.py``, run at two points between the table's indices)
+against the Liberty interpolated bilinearly, as a timer does:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input, load
+     - rise delay, deck and Liberty (ps)
+     - fall delay, deck and Liberty (ps)
+     - worst difference
+   * - tt
+     - 0.3 ns, 33 fF
+     - 334.7, 332.6
+     - 331.2, 328.6
+     - −0.78 %
+   * - tt
+     - 0.8 ns, 70 fF
+     - 587.3, 584.5
+     - 567.0, 564.1
+     - −0.52 %
+   * - ss
+     - 0.3 ns, 33 fF
+     - 458.7, 458.4
+     - 458.7, 458.2
+     - −0.11 %
+   * - ss
+     - 0.8 ns, 70 fF
+     - 833.3, 830.0
+     - 826.8, 823.2
+     - −0.43 %
+
+The slews at those points differ by 0.6 % at most.
 
 dly_inv2_1 over temperature
 ---------------------------
 
-The six temperature corners were written by ``make corners`` on 2026-12-19 from
-the same extracted netlist. The table gives the smallest table point, 0.02 ns
-into 1 fF, and the cell's leakage, the mean of its two input states.
+The table gives the smallest table point, 0.02 ns into 1 fF, the cell's leakage
+(the mean of its two input states) and the worst skew over the 49 points.
 
 .. list-table::
    :header-rows: 1
@@ -114,72 +154,85 @@ into 1 fF, and the cell's leakage, the mean of its two input states.
      - rise slew (ps)
      - fall slew (ps)
      - leakage (pW)
+     - worst skew
    * - tt_m40
-     - 75.4
-     - 101.0
-     - 88.2
-     - 19.7
+     - 106.9
+     - 109.2
+     - 108.0
+     - 28.7
      - 24.4
-     - 49.8
+     - 64.3
+     - 6.1 %
    * - tt
-     - 83.4
-     - 110.1
-     - 96.8
-     - 22.7
-     - 27.1
-     - 151.5
+     - 111.9
+     - 113.8
+     - 112.9
+     - 31.5
+     - 27.3
+     - 175.4
+     - 6.2 %
    * - tt_125
-     - 97.9
-     - 120.8
-     - 109.3
-     - 27.4
-     - 31.0
-     - 4812
-   * - tt_150
-     - 102.0
-     - 123.1
-     - 112.5
-     - 28.6
+     - 120.6
+     - 119.4
+     - 120.0
+     - 36.5
      - 32.1
-     - 11159
+     - 5630
+     - 11.4 %, 4 points over 10 %
+   * - tt_150
+     - 122.9
+     - 120.6
+     - 121.8
+     - 38.1
+     - 33.4
+     - 13439
+     - 14.3 %, 5 points over 10 %
    * - ss_m40
-     - 113.0
-     - 145.0
-     - 129.0
-     - 28.9
-     - 34.4
-     - 7.1
+     - 168.2
+     - 167.3
+     - 167.8
+     - 41.9
+     - 35.8
+     - 9.8
+     - 4.4 %
    * - ss
-     - 122.7
-     - 157.3
-     - 140.0
-     - 32.6
-     - 37.8
-     - 15.6
+     - 171.3
+     - 171.8
+     - 171.6
+     - 45.0
+     - 38.8
+     - 20.5
+     - 4.2 %
    * - ss_125
-     - 139.2
-     - 168.0
-     - 153.6
-     - 38.4
-     - 42.7
-     - 697
+     - 176.8
+     - 173.6
+     - 175.2
+     - 50.3
+     - 43.9
+     - 972.5
+     - 6.7 %
    * - ss_150
-     - 143.6
-     - 169.5
-     - 156.5
-     - 39.8
-     - 43.8
-     - 2002
+     - 178.3
+     - 173.5
+     - 175.9
+     - 51.8
+     - 45.3
+     - 2876
+     - 8.4 %
 
-From −40 °C to 150 °C the mean delay grows by 28 % at tt and by 21 % at ss. The
-study's worst and best delay over temperature, computed by code with its own
-tests, is not written yet.
+From −40 °C to 150 °C the mean delay at the smallest point grows by 12.7 % at tt
+and by 4.8 % at ss, against 28 % and 21 % for the first version (6f25833). The balance is
+held at tt and ss at 27 °C. At tt, 125 °C and above, a slow input into a light
+load shows up to 14.3 % (at 1.2 ns and 1 fF). The study's worst and best delay
+over temperature, computed by code with its own tests, is not written yet.
 
 Sign-off
 --------
 
 ``signoff run signoff/yoring.toml`` ends SIGNOFF OPEN. dly_inv2_1 and tap_1 pass
 drc, abutment, lvs, pex, lef and rebuilt, and dly_inv2_1 also passes original,
-logic, liberty and arcs at tt and ss. The check ``routed`` and every
-specification row stand in ``signoff/pending``, because the block, the rings and
-the benches that they need are not built yet.
+logic, liberty and arcs at tt and ss. ``signoff run signoff/abut_CELL.toml --only
+abutment`` passes for both cells, each laid beside all 84 row cells of
+sg13g2_stdcell in 339 junctions. The check ``routed`` and every specification row
+stand in ``signoff/pending``, because the block, the rings and the benches that
+they need are not built yet.
