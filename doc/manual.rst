@@ -89,8 +89,8 @@ the same gap in every stage.
      - y = 1.415
      - its contact strap keeps M1.b from a pin on the gap track
    * - n-device Activ bottom
-     - y ≥ 0.40, so at most 1.015 µm a finger
-     - Gat.c and Gat.d from the substrate tie
+     - y ≥ 0.48, so at most 0.935 µm a finger
+     - pSD.j from the substrate tie's pSD
    * - p-device Activ
      - y from 2.06 to at most 3.30, so at most 1.24 µm a finger
      - NW.c below, pSD.i under the frame's pSD band above

@@ -15,6 +15,7 @@ NWELL = (1.75, 4.17)
 NWELL_SIDE = 0.24
 P_BAND = (1.76, 3.60)
 SUBSTRATE_TIE = (-0.15, 0.15)
+SUBSTRATE_PSD = (-0.18, 0.18)
 WELL_TIE = (3.63, 3.93)
 TRACKS = {"VN": 0.84, "VP": 2.94}
 ACCESS_Y = (1.26, 1.68, 2.10, 2.52)
@@ -40,7 +41,7 @@ def frame(name, sites, p_band=True, ties=True, bias=()):
     # ties under the rails
     if ties:
         ptap1(drawing, 0, width, *SUBSTRATE_TIE)
-        drawing.rect("pSD", -PSD_SIDE, -0.18, width + PSD_SIDE, 0.18)
+        drawing.rect("pSD", -PSD_SIDE, SUBSTRATE_PSD[0], width + PSD_SIDE, SUBSTRATE_PSD[1])
         ntap1(drawing, 0, width, *WELL_TIE)
 
     # wells and implants

@@ -11,7 +11,7 @@ source strap enters the gap.
 from dataclasses import dataclass, field
 
 from yoring.devices import CONTACT, gate_pitch, sg13_lv_nmos, sg13_lv_pmos
-from yoring.frame import HEIGHT, NWELL, P_BAND, SITE, SUBSTRATE_TIE
+from yoring.frame import HEIGHT, NWELL, P_BAND, SITE, SUBSTRATE_PSD, SUBSTRATE_TIE
 from yoring.rules import rule, snap
 
 GAP_Y = 1.68
@@ -23,7 +23,7 @@ STRAP_INSET = rule("Cnt.c") - rule("M1.c1")
 N_TOP = snap(GAP_Y - PIN_HALF - rule("M1.b") + STRAP_INSET, up=False)
 P_BOTTOM = snap(NWELL[0] + rule("NW.c"))
 P_TOP_MAX = snap(P_BAND[1] - rule("pSD.i"), up=False)
-N_BOTTOM_MIN = snap(SUBSTRATE_TIE[1] + rule("Gat.d") + rule("Gat.c"))
+N_BOTTOM_MIN = snap(max(SUBSTRATE_TIE[1] + rule("Gat.d") + rule("Gat.c"), SUBSTRATE_PSD[1] + rule("pSD.j")))
 ACTIV_ENCLOSURE = CONTACT / 2 + rule("Cnt.c")
 PAD_HALF = CONTACT / 2 + rule("Cnt.d")
 RULES_GRID = rule("grid")
