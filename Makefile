@@ -19,7 +19,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 LIB := $(foreach corner,$(CORNERS),$(call library,$(corner)))
 TT_LIB := $(call library,tt)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-SHARED := yoring/rules.py yoring/layers.py yoring/kit.py yoring/views.py yoring/netlist.py
+SHARED := yoring/rules.py yoring/layers.py yoring/kit.py yoring/views.py yoring/netlist.py yoring/config.py
 
 # the kit is fixed; a PDK left in the environment for another kit must not leak in
 override PDK := ihp-sg13g2
@@ -61,12 +61,13 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 
 characterise: $(LIB)
 
-build/char/%.json: $(EXTRACTED) $(SHARED) yoring/characterise.py yoring/measure.py yoring/corners.py $(CORNER_FILES)
+build/char/%.json: $(EXTRACTED) $(SHARED) yoring/characterise.py yoring/decks.py yoring/ngspice.py yoring/measure.py \
+		yoring/corners.py $(CORNER_FILES)
 	$(PY) -m yoring.characterise --corner $* $(CORNER_FILES:%=--limits %) \
 		--netlist 'build/extracted/{cell}.spice' --out $@ $(CELLS)
 
 define liberty_rule
-$(call library,$(1)): build/char/$(1).json yoring/liberty.py
+$(call library,$(1)): build/char/$(1).json yoring/liberty.py yoring/characterise.py
 	$$(PY) -m yoring.liberty --corner $(1) --results $$< --out $$@
 endef
 $(foreach corner,$(CORNERS) $(STUDY_CORNERS),$(eval $(call liberty_rule,$(corner))))

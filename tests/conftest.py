@@ -1,11 +1,15 @@
 import os
 import pathlib
 import sys
+import tomllib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+with open(ROOT / "signoff" / "yoring.toml", "rb") as config:
+    LISTED = tomllib.load(config)["library"]["cells"]
 
 
 @pytest.fixture

@@ -9,9 +9,11 @@ import numpy as np
 import pytest
 
 from yoring import characterise as ch
+from yoring import decks
 from yoring import liberty
-from yoring.characterise import CharError
+from yoring.characterise import CharacteriseError
 from yoring.corners import Corner, CornerError
+from yoring.measure import MeasureError
 from yoring.views import ViewError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,12 +57,12 @@ def test_ports_over_a_continuation_line():
 
 
 def test_netlist_without_its_subckt():
-    with pytest.raises(CharError, match=r"no_subckt.spice has no .subckt dly_inv2_1"):
+    with pytest.raises(CharacteriseError, match=r"no_subckt.spice has no .subckt dly_inv2_1"):
         ch.subckt_ports(CASES / "no_subckt.spice", "dly_inv2_1")
 
 
 def test_missing_netlist(tmp_path):
-    with pytest.raises(CharError, match="does not exist"):
+    with pytest.raises(CharacteriseError, match="does not exist"):
         ch.subckt_ports(tmp_path / "dly_inv2_1.spice", "dly_inv2_1")
 
 
@@ -80,12 +82,12 @@ def test_cli_netlist_without_subckt(tmp_path, capsys):
 
 
 def test_missing_pdk_root():
-    with pytest.raises(CharError, match=r"PDK_ROOT is not set"):
+    with pytest.raises(CharacteriseError, match=r"PDK_ROOT is not set"):
         ch.kit_dir(KIT, environ={})
 
 
 def test_pdk_root_not_a_folder(tmp_path):
-    with pytest.raises(CharError, match="PDK_ROOT names no folder"):
+    with pytest.raises(CharacteriseError, match="PDK_ROOT names no folder"):
         ch.kit_dir(KIT, environ={"PDK_ROOT": str(tmp_path / "absent")})
 
 
@@ -98,7 +100,7 @@ def test_cli_without_pdk_root(tmp_path, monkeypatch, capsys):
 
 
 def test_wrong_kit_name():
-    with pytest.raises(CharError, match="kit 'nokit' is not installed under \\$PDK_ROOT"):
+    with pytest.raises(CharacteriseError, match="kit 'nokit' is not installed under \\$PDK_ROOT"):
         ch.kit_dir("nokit")
 
 
@@ -118,13 +120,13 @@ def test_verilog_directions():
 def test_verilog_ports_that_differ_from_the_netlist(tmp_path):
     v = tmp_path / "dly_inv2_1.v"
     v.write_text("module dly_inv2_1 (A, Y);\n  input A;\n  output Y;\nendmodule\n")
-    with pytest.raises(CharError, match="differ from the Verilog ports"):
+    with pytest.raises(CharacteriseError, match="differ from the Verilog ports"):
         ch.characterise(["dly_inv2_1"], corner(), SCHEMATIC, str(v), "", {"dly_inv2_1": 1.0}, tmp_path, KIT)
 
 
 @pytest.mark.parametrize("text", ["dly_inv2_1", "dly_inv2_1=wide"])
 def test_area_option_must_be_cell_and_number(text):
-    with pytest.raises(CharError, match="CELL=UM2"):
+    with pytest.raises(CharacteriseError, match="CELL=UM2"):
         ch._parse_areas([text])
 
 
@@ -161,7 +163,7 @@ def test_layout_without_the_cell_or_file(tmp_path):
 # decks
 
 def test_ramp_has_the_table_slew_from_20_to_80_percent():
-    deck, times = ch.deck_transient("dly_inv2_1", ["A", "X", "VDD", "VSS"], corner(), "A", "X", 0.18, 0.015, 3.0)
+    deck, times = decks.transient("dly_inv2_1", ["A", "X", "VDD", "VSS"], corner(), "A", "X", 0.18, 0.015, 3.0)
     pwl = re.search(r"pwl\(([^)]*)\)", deck).group(1).split()
     t = [float(x.rstrip("n")) for x in pwl[0::2]]
     v = [float(x) for x in pwl[1::2]]
@@ -173,7 +175,7 @@ def test_ramp_has_the_table_slew_from_20_to_80_percent():
 
 
 def test_ss_deck_uses_its_models_and_supply():
-    deck = ch.deck_leakage("dly_inv2_1", ["A", "X", "VDD", "VSS"], corner("ss"), {"A": 1})
+    deck = decks.leakage("dly_inv2_1", ["A", "X", "VDD", "VSS"], corner("ss"), {"A": 1}, ch.SUPPLIES)
     assert ".lib cornerMOSlv.lib mos_ss" in deck and "vVDD VDD 0 1.08" in deck and "vA A 0 1.08" in deck
     assert ".temp 27" in deck
 
@@ -329,3 +331,100 @@ def test_corner_files_of_different_kits(tmp_path):
     other.write_text('kit = "nokit"\n')
     with pytest.raises(CornerError, match="different kits: ihp-sg13g2, nokit"):
         ch.merge_limits([ch.read_limits(LIMITS), ch.read_limits(other)])
+
+
+# limits of the characteriser
+
+VDD = 1.2
+
+
+@pytest.mark.parametrize("low, high, sense", [
+    (0.1 * VDD - 1e-6, 0.9 * VDD + 1e-6, "positive_unate"),
+    (0.9 * VDD + 1e-6, 0.1 * VDD - 1e-6, "negative_unate"),
+])
+def test_sense_just_inside_the_rails(low, high, sense):
+    assert ch.sense_of("c", "A", "X", low, high, VDD) == sense
+
+
+@pytest.mark.parametrize("low, high", [
+    (0.1 * VDD + 1e-6, 0.9 * VDD + 1e-6), (0.1 * VDD - 1e-6, 0.9 * VDD - 1e-6),
+    (0.9 * VDD - 1e-6, 0.1 * VDD - 1e-6), (0.9 * VDD + 1e-6, 0.1 * VDD + 1e-6),
+    (0.0, 0.0), (float("nan"), VDD),
+])
+def test_sense_just_past_the_rails_is_refused(low, high):
+    with pytest.raises(CharacteriseError, match="not a rail each"):
+        ch.sense_of("c", "A", "X", low, high, VDD)
+
+
+def attempts(lates):
+    """An attempt that settles at each of lates in turn, in ns, and counts its calls."""
+    calls = []
+
+    def attempt(window):
+        calls.append(window)
+        late = lates[len(calls) - 1]
+        if isinstance(late, Exception):
+            raise late
+        return {"window": window}, late(window) if callable(late) else late
+    return attempt, calls
+
+
+def test_settle_at_half_the_window_is_taken():
+    attempt, calls = attempts([lambda w: 0.5 * w])
+    assert ch.settle(4.0, attempt, "here") == ({"window": 4.0}, 4.0)
+    assert calls == [4.0]
+
+
+def test_settle_just_past_half_doubles_the_window():
+    attempt, calls = attempts([lambda w: 0.5 * w + 1e-9, lambda w: 0.5 * w])
+    result, window = ch.settle(4.0, attempt, "here")
+    assert calls == [4.0, 8.0] and window == 8.0
+
+
+def test_settle_gives_up_after_its_count():
+    attempt, calls = attempts([lambda w: w] * (ch.SETTLE_TRIES + 1))
+    with pytest.raises(CharacteriseError, match=f"after {ch.SETTLE_TRIES} tries"):
+        ch.settle(4.0, attempt, "here")
+    assert len(calls) == ch.SETTLE_TRIES
+
+
+def test_settle_retries_a_current_that_does_not_settle_and_stops_on_other_faults():
+    unsettled = MeasureError("VDD current: does not settle within 1% of leakage")
+    attempt, calls = attempts([unsettled, lambda w: 0.1 * w])
+    assert ch.settle(4.0, attempt, "here")[1] == 8.0
+    attempt, calls = attempts([unsettled] * ch.SETTLE_TRIES)
+    with pytest.raises(CharacteriseError, match="does not settle"):
+        ch.settle(4.0, attempt, "here")
+    attempt, calls = attempts([MeasureError("output: no rise through 0.6")])
+    with pytest.raises(CharacteriseError, match="no rise"):
+        ch.settle(4.0, attempt, "here")
+    assert len(calls) == 1
+
+
+def test_settle_refuses_a_garbled_figure():
+    attempt, calls = attempts([float("nan")] * ch.SETTLE_TRIES)
+    with pytest.raises(CharacteriseError, match="settles nan"):
+        ch.settle(4.0, attempt, "here")
+
+
+@pytest.mark.parametrize("supply, ok", [(-ch.LEAK_RESOLUTION_W * 1.01, False), (-ch.LEAK_RESOLUTION_W * 0.99, True)])
+def test_supply_taking_in_power_is_refused(supply, ok):
+    if ok:
+        assert ch.leakage_power(supply, {}, {}, VDD, "here") == 0.0
+    else:
+        with pytest.raises(CharacteriseError, match="VDD takes in"):
+            ch.leakage_power(supply, {}, {}, VDD, "here")
+
+
+@pytest.mark.parametrize("total, expected", [(0.99, 0.0), (1.01, 1.01)])
+def test_leakage_inside_the_resolution_is_zero(total, expected):
+    power = ch.leakage_power(total * ch.LEAK_RESOLUTION_W, {}, {}, VDD, "here")
+    assert power == pytest.approx(expected * ch.LEAK_RESOLUTION_W, abs=1e-30)
+
+
+@pytest.mark.parametrize("levels", [{"A": 1, "B": 0}, {"A": 0, "B": 1}])
+def test_only_an_input_held_high_adds_its_current(levels):
+    currents = {"A": 10e-12, "B": 30e-12}
+    high = [pin for pin, bit in levels.items() if bit][0]
+    power = ch.leakage_power(100e-12, currents, levels, VDD, "here")
+    assert power == pytest.approx(100e-12 + currents[high] * VDD)

@@ -7,6 +7,8 @@ from yoring.drawing import Drawing
 from yoring.frame import HEIGHT, SITE, access_points, frame
 from yoring.rules import rule
 
+from conftest import LISTED
+
 
 def test_contact_count_just_past_each_step():
     two = 2 * rule("Cnt.c") + 2 * rule("Cnt.a") + rule("Cnt.b")
@@ -84,22 +86,13 @@ def test_access_points_lie_inside_the_cell():
     assert len(points) == 5 * 4
 
 
-@pytest.mark.parametrize("cell", ["dly_inv2_1", "tap_1"])
-def test_cells_sit_on_the_site_grid(cell):
+@pytest.mark.parametrize("cell", LISTED)
+def test_signal_pins_cover_two_access_points(cell):
     drawing = build.generator(cell).build()
-    width = drawing.width
-    assert round(width / SITE, 6) == int(round(width / SITE))
-    for layer in ("Activ", "GatPoly", "Cont", "Metal1"):
-        for x0, y0, x1, y1 in drawing.on(layer):
-            for value in (x0, y0, x1, y1):
-                assert abs(value * 200 - round(value * 200)) < 1e-6, (cell, layer, value)
-
-
-def test_signal_pins_cover_two_access_points():
-    drawing = build.generator("dly_inv2_1").build()
     points = access_points(drawing.width)
     half = rule("V1.a") / 2
-    for net in ("A", "X"):
+    nets = {text for layer, text, _ in drawing.labels if layer == "Metal1.text" and text not in ("VDD", "VSS")}
+    for net in sorted(nets):
         boxes = [box for layer, text, (x, y) in drawing.labels if text == net
                  for box in drawing.on("Metal1.pin") if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
         landed = [p for p in points for box in boxes

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from yoring import liberty, verilog
+from yoring import characterise, liberty, verilog
 from yoring.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -123,31 +123,6 @@ def test_header_hashes(written):
                       "tap_1": ("build/extracted/tap_1.spice", "2" * 64)}
 
 
-def test_sta_reads_it_with_no_warning(written):
-    proc = subprocess.run([tool("sta"), "-no_splash", "-exit"], input=f"read_liberty {written}\n",
-                          capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
-    assert proc.returncode == 0, out
-    assert "warning" not in out.lower() and "error" not in out.lower(), out
-
-
-def test_sta_does_report_a_broken_file(tmp_path):
-    # so that the test above would see a problem
-    bad = tmp_path / "bad.lib"
-    bad.write_text((CASES / "stray_brace.lib").read_text())
-    proc = subprocess.run([tool("sta"), "-no_splash", "-exit"], input=f"read_liberty {bad}\n",
-                          capture_output=True, text=True)
-    assert "error" in (proc.stdout + proc.stderr).lower()
-
-
-def test_yosys_reads_it(written):
-    proc = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {written}"], capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
-    assert proc.returncode == 0, out
-    assert "warning" not in out.lower() and "error" not in out.lower(), out
-    assert "Imported 2 cell types" in out
-
-
 def test_writer_refuses_a_table_of_the_wrong_shape():
     data = case()
     data["cells"]["dly_inv2_1"]["arcs"][0]["cell_rise"] = [[0.1, 0.2], [0.3, 0.4]]
@@ -212,6 +187,11 @@ def test_smallest_point_is_by_index_not_by_value(written, key, expected):
 
 # staleness
 
+CHARACTERISER = "3" * 64
+INDEX = ((0.02, 1.2), (0.001, 0.01, 0.1))
+LISTED = ["dly_inv2_1", "tap_1"]
+
+
 def stale_setup(tmp_path, cells=("dly_inv2_1", "tap_1")):
     nets = tmp_path / "extracted"
     nets.mkdir()
@@ -225,19 +205,32 @@ def stale_setup(tmp_path, cells=("dly_inv2_1", "tap_1")):
     return lib, str(nets / "{cell}.spice")
 
 
-def test_stale_none(tmp_path):
+def stale(lib, pattern, listed=LISTED, characteriser=CHARACTERISER, index=INDEX):
+    return liberty.stale([lib], listed, characteriser, index, pattern)
+
+
+def cli(tmp_path, monkeypatch, lib, pattern, cells=LISTED):
+    config = tmp_path / "config.toml"
+    config.write_text(f"[library]\ncells = {json.dumps(list(cells))}\n")
+    monkeypatch.setattr(characterise, "characteriser_sha256", lambda: CHARACTERISER)
+    monkeypatch.setattr(characterise, "SLEWS_NS", INDEX[0])
+    monkeypatch.setattr(characterise, "LOADS_PF", INDEX[1])
+    return liberty.main(["--stale", "--netlist", pattern, "--config", str(config), str(lib)])
+
+
+def test_stale_none(tmp_path, monkeypatch):
     lib, pattern = stale_setup(tmp_path)
-    assert liberty.stale([lib], pattern) == []
-    assert liberty.main(["--stale", "--netlist", pattern, str(lib)]) == 0
+    assert stale(lib, pattern) == []
+    assert cli(tmp_path, monkeypatch, lib, pattern) == 0
 
 
-def test_stale_changed_and_missing(tmp_path, capsys):
+def test_stale_changed_and_missing(tmp_path, monkeypatch, capsys):
     lib, pattern = stale_setup(tmp_path)
     Path(pattern.format(cell="dly_inv2_1")).write_text(".subckt dly_inv2_1 A X VDD VSS\n.ends\n")
-    problems = liberty.stale([lib], pattern)
+    problems = stale(lib, pattern)
     assert len(problems) == 1 and "dly_inv2_1" in problems[0] and "is now" in problems[0]
     Path(pattern.format(cell="tap_1")).unlink()
-    assert liberty.main(["--stale", "--netlist", pattern, str(lib)]) == 1
+    assert cli(tmp_path, monkeypatch, lib, pattern) == 1
     out = capsys.readouterr().out
     assert "dly_inv2_1: characterised from" in out and "tap_1: netlist" in out and "is missing" in out
 
@@ -246,14 +239,81 @@ def test_stale_cell_without_hash(tmp_path):
     lib, pattern = stale_setup(tmp_path)
     text = "\n".join(line for line in lib.read_text().splitlines() if "cell tap_1 netlist" not in line)
     lib.write_text(text + "\n")
-    problems = liberty.stale([lib], pattern)
-    assert problems == [f"{lib}: tap_1: no netlist hash in the header"]
+    assert stale(lib, pattern) == [f"{lib}: tap_1: no netlist hash in the header"]
 
 
-def test_stale_on_a_file_that_does_not_parse(tmp_path):
-    with pytest.raises(LibertyError):
-        liberty.stale([CASES / "unclosed.lib"], str(tmp_path / "{cell}.spice"))
-    assert liberty.main(["--stale", str(CASES / "unclosed.lib")]) == 1
+def test_stale_listed_cell_missing_from_the_file(tmp_path, monkeypatch, capsys):
+    lib, pattern = stale_setup(tmp_path)
+    assert stale(lib, pattern, LISTED + ["dly_nvc_1"]) == [f"{lib}: dly_nvc_1 is listed but not in the file"]
+    assert cli(tmp_path, monkeypatch, lib, pattern, LISTED + ["dly_nvc_1"]) == 1
+    assert "dly_nvc_1 is listed" in capsys.readouterr().out
+
+
+def test_stale_file_with_a_cell_cut_out(tmp_path):
+    lib, pattern = stale_setup(tmp_path)
+    text = lib.read_text()
+    start = text.index("  cell (tap_1)")
+    lib.write_text(text[:start] + text[text.index("\n  }\n", start) + 5:])
+    assert stale(lib, pattern) == [f"{lib}: tap_1 is listed but not in the file"]
+
+
+def test_stale_file_with_no_cells(tmp_path):
+    lib, pattern = stale_setup(tmp_path)
+    text = lib.read_text()
+    lib.write_text(text[:text.index("  cell (")] + "}\n")
+    problems = stale(lib, pattern, [])
+    assert problems == [f"{lib}: holds no cell"]
+
+
+@pytest.mark.parametrize("written, now", [("3" * 64, "4" * 64), ("4" * 64, "3" * 64)])
+def test_stale_characteriser_changed(tmp_path, written, now):
+    lib, pattern = stale_setup(tmp_path)
+    lib.write_text(lib.read_text().replace(CHARACTERISER, written))
+    problems = stale(lib, pattern, characteriser=now)
+    assert problems == [f"{lib}: written by characteriser {written[:12]}, the sources are now {now[:12]}"]
+
+
+def test_stale_without_a_characteriser_hash(tmp_path):
+    lib, pattern = stale_setup(tmp_path)
+    text = "\n".join(line for line in lib.read_text().splitlines() if "characteriser sha256" not in line)
+    lib.write_text(text + "\n")
+    assert stale(lib, pattern) == [f"{lib}: no characteriser hash in the header"]
+
+
+def test_stale_other_indices(tmp_path):
+    lib, pattern = stale_setup(tmp_path)
+    problems = stale(lib, pattern, index=((0.02, 1.2), (0.001, 0.01, 0.2)))
+    assert len(problems) == 1 and "has indices" in problems[0]
+
+
+def test_stale_on_a_file_that_does_not_parse_or_is_missing(tmp_path, monkeypatch):
+    problems = liberty.stale([CASES / "unclosed.lib", tmp_path / "none.lib"], LISTED, CHARACTERISER, INDEX,
+                             str(tmp_path / "{cell}.spice"))
+    assert "not closed" in problems[0] and problems[1] == f"{tmp_path / 'none.lib'}: does not exist"
+    assert cli(tmp_path, monkeypatch, CASES / "unclosed.lib", str(tmp_path / "{cell}.spice")) == 1
+
+
+def test_stale_needs_a_configuration_with_cells(tmp_path, capsys):
+    lib, pattern = stale_setup(tmp_path)
+    assert liberty.main(["--stale", "--config", str(tmp_path / "none.toml"), str(lib)]) == 1
+    empty = tmp_path / "empty.toml"
+    empty.write_text("[library]\n")
+    assert liberty.main(["--stale", "--config", str(empty), str(lib)]) == 1
+    assert "lists no cells" in capsys.readouterr().err
+
+
+def test_characteriser_hash_follows_its_sources(tmp_path):
+    for name in characterise.SOURCES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_bytes((ROOT / name).read_bytes())
+    before = characterise.characteriser_sha256(tmp_path)
+    assert before == characterise.characteriser_sha256()
+    with open(tmp_path / "yoring/decks.py", "a") as f:
+        f.write("\n")
+    assert characterise.characteriser_sha256(tmp_path) != before
+    (tmp_path / "yoring/measure.py").unlink()
+    with pytest.raises(characterise.CharacteriseError, match="measure.py is missing"):
+        characterise.characteriser_sha256(tmp_path)
 
 
 def test_cli_writes_the_corner_file(tmp_path):

@@ -296,3 +296,18 @@ def test_flat_waveform_has_no_crossing():
     t = np.linspace(0, 1 * NS, 11)
     with pytest.raises(MeasureError, match="values from 0 to 0"):
         m.crossing(t, np.zeros(11), 0.6, "rise")
+
+
+def test_output_crossing_before_the_input_gives_a_negative_delay():
+    # a slow input edge: the output has crossed half swing 0.1 ns before the input does
+    ti, vi = edge(1 * NS, 1.0 * NS, 0, VDD)
+    to, vo = edge(1.3 * NS, 0.1 * NS, 0, VDD)
+    assert m.delay(ti, vi, to, vo, VDD, "rise", "rise", after=0.5 * NS, before=3 * NS) == pytest.approx(
+        -0.15 * NS, rel=1e-9)
+
+
+def test_output_already_past_half_swing_at_the_window_start_is_refused():
+    ti, vi = edge(1 * NS, 0.1 * NS, 0, VDD)
+    to, vo = edge(0.2 * NS, 0.1 * NS, 0, VDD)
+    with pytest.raises(MeasureError, match="output: no rise"):
+        m.delay(ti, vi, to, vo, VDD, "rise", "rise", after=0.5 * NS, before=3 * NS)

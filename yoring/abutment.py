@@ -4,10 +4,10 @@ import argparse
 import json
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from yoring import kit
+from yoring.config import ConfigError, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "yoring/abutment.py"
@@ -119,9 +119,10 @@ def kit_row_cells(path, site=SITE):
 def yoring_row_cells(config):
     """(the library table, {cell: its own [[cell]] view keys}) for every row cell listed in the configuration."""
     path = Path(config)
-    if not path.is_file():
-        raise AbutmentError(f"configuration {path} does not exist")
-    settings = tomllib.loads(path.read_text())
+    try:
+        settings = read_toml(path, "configuration")
+    except ConfigError as error:
+        raise AbutmentError(str(error)) from None
     library = settings.get("library", {})
     if not library.get("cells"):
         raise AbutmentError(f"{path} lists no cells in [library]")

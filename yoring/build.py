@@ -1,9 +1,10 @@
 """Writes build/gds/CELL.gds from each cell's generator in cells/CELL/CELL.py."""
 
-import argparse
 import importlib.util
 import pathlib
 import sys
+
+from yoring.views import each_cell
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -18,19 +19,16 @@ def generator(cell):
     return module
 
 
+def draw(cell, out, args):
+    drawing = generator(cell).build()
+    if drawing.name != cell:
+        raise SystemExit(f"{cell}: generator drew a cell named {drawing.name}")
+    drawing.write(str(out / f"{cell}.gds"))
+    print(f"{cell}: {out / (cell + '.gds')}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--out", default="build/gds")
-    args = parser.parse_args(argv)
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for cell in args.cells:
-        drawing = generator(cell).build()
-        if drawing.name != cell:
-            raise SystemExit(f"{cell}: generator drew a cell named {drawing.name}")
-        drawing.write(str(out / f"{cell}.gds"))
-        print(f"{cell}: {out / (cell + '.gds')}")
+    each_cell(argv, __doc__, "build/gds", draw)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,9 @@
 
 import argparse
 import sys
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
+
+from yoring.config import ConfigError, read_toml
 
 DEFAULT_FILES = ("signoff/yoring.limits.toml", "benches/corners.toml")
 
@@ -29,14 +29,10 @@ class Corner:
 
 
 def read_limits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CornerError(f"limits file {path} does not exist")
     try:
-        with open(path, "rb") as f:
-            return tomllib.load(f)
-    except tomllib.TOMLDecodeError as exc:
-        raise CornerError(f"{path}: {exc}") from None
+        return read_toml(path, "limits file")
+    except ConfigError as error:
+        raise CornerError(str(error)) from None
 
 
 def merge_limits(tables):

@@ -114,28 +114,27 @@ def sg13_lv_pmos(drawing, x, y, w, l, fingers=1, first="source", ears="up", pitc
     return mosfet(drawing, x, y, w, l, fingers, "p", first, ears, pitch)
 
 
-def tie_contacts(drawing, x0, x1, y):
-    """Tie contacts on the frame's 0.48 grid, at least 0.16 from each end."""
-    site = 0.48
+def tie_contacts(drawing, x0, x1, y, pitch):
+    """A contact centred in every pitch from x0 to x1, as the row frame places its ties."""
     half = CONTACT / 2
-    count = int(round((x1 - x0) / site))
+    count = int(round((x1 - x0) / pitch))
     for index in range(count):
-        cx = x0 + site / 2 + index * site
+        cx = x0 + pitch / 2 + index * pitch
         drawing.rect("Cont", cx - half, y - half, cx + half, y + half)
 
 
-def ptap1(drawing, x0, x1, y0, y1):
-    """Substrate tie: p+ Activ under pSD with contacts on the site grid."""
+def ptap1(drawing, x0, x1, y0, y1, pitch):
+    """Substrate tie: p+ Activ under pSD with a contact in every pitch."""
     drawing.rect("Activ", x0, y0, x1, y1)
     drawing.rect("pSD", x0 - rule("pSD.c1"), y0 - rule("pSD.c1"), x1 + rule("pSD.c1"), y1 + rule("pSD.c1"))
-    tie_contacts(drawing, x0, x1, (y0 + y1) / 2)
+    tie_contacts(drawing, x0, x1, (y0 + y1) / 2, pitch)
 
 
-def ntap1(drawing, x0, x1, y0, y1):
-    """Well tie: n+ Activ inside NWell with contacts on the site grid."""
+def ntap1(drawing, x0, x1, y0, y1, pitch):
+    """Well tie: n+ Activ inside NWell with a contact in every pitch."""
     drawing.rect("Activ", x0, y0, x1, y1)
     drawing.rect("NWell", x0 - rule("NW.e"), y0 - rule("NW.e"), x1 + rule("NW.e"), y1 + rule("NW.e"))
-    tie_contacts(drawing, x0, x1, (y0 + y1) / 2)
+    tie_contacts(drawing, x0, x1, (y0 + y1) / 2, pitch)
 
 
 def dantenna(drawing, x, y, w, l):

@@ -40,9 +40,9 @@ def frame(name, sites, p_band=True, ties=True, bias=()):
 
     # ties under the rails
     if ties:
-        ptap1(drawing, 0, width, *SUBSTRATE_TIE)
+        ptap1(drawing, 0, width, *SUBSTRATE_TIE, SITE)
         drawing.rect("pSD", -PSD_SIDE, SUBSTRATE_PSD[0], width + PSD_SIDE, SUBSTRATE_PSD[1])
-        ntap1(drawing, 0, width, *WELL_TIE)
+        ntap1(drawing, 0, width, *WELL_TIE, SITE)
 
     # wells and implants
     drawing.rect("NWell", -NWELL_SIDE, NWELL[0], width + NWELL_SIDE, NWELL[1])

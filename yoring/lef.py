@@ -1,6 +1,5 @@
 """Writes a LEF abstract for each cell from its drawn GDS and its hand-written views."""
 
-import argparse
 import pathlib
 import sys
 
@@ -8,7 +7,7 @@ import gdstk
 
 from yoring import netlist
 from yoring.layers import LAYERS
-from yoring.views import ViewError, verilog_directions
+from yoring.views import ViewError, each_cell, verilog_directions
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 METALS = ("Metal1", "Metal2")
@@ -184,20 +183,16 @@ def lef(gds_path, cell_name, verilog=None, schematic=None):
     return "\n".join(out)
 
 
+def write(cell, out, args):
+    try:
+        text = lef(pathlib.Path(args.gds) / f"{cell}.gds", cell)
+    except (LefError, ViewError, netlist.NetlistError, OSError) as error:
+        raise SystemExit(f"lef: {error}")
+    (out / f"{cell}.lef").write_text(text)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--out", default="build/lef")
-    args = parser.parse_args(argv)
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for cell in args.cells:
-        try:
-            text = lef(pathlib.Path(args.gds) / f"{cell}.gds", cell)
-        except (LefError, ViewError, netlist.NetlistError, OSError) as error:
-            raise SystemExit(f"lef: {error}")
-        (out / f"{cell}.lef").write_text(text)
+    each_cell(argv, __doc__, "build/lef", write, gds="build/gds")
 
 
 if __name__ == "__main__":

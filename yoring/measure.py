@@ -78,10 +78,15 @@ def crossing(t, v, level, direction, after=None, before=None, name="waveform"):
 
 
 def delay(t_in, v_in, t_out, v_out, vdd, in_dir, out_dir, after=None, before=None):
-    """Output 50 % crossing less input 50 % crossing, both within [after, before]."""
+    """Output 50 % crossing less input 50 % crossing, both the first within [after, before].
+
+    The output's crossing is searched from the start of the window, not from the
+    input's, so an output that crosses first (a fast cell behind a slow input edge)
+    gives a negative delay instead of a later crossing or none.
+    """
     level = DELAY_LEVEL * vdd
     t0 = crossing(t_in, v_in, level, in_dir, after, before, name="input")
-    t1 = crossing(t_out, v_out, level, out_dir, after=t0, before=before, name="output")
+    t1 = crossing(t_out, v_out, level, out_dir, after, before, name="output")
     return t1 - t0
 
 
