@@ -31,7 +31,7 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise corners sweep views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise corners sweep methods views test pytest signoff abutment clean
 
 all: $(LEF) $(LIB) $(VERILOG)
 
@@ -87,6 +87,13 @@ sweep:
 	cp $$PDK_ROOT/$(PDK)/libs.tech/ngspice/.spiceinit benches/l_sweep_dly_inv2_1.sp benches/balance_dly_inv2_1.sp build/sweep/
 	cd build/sweep && ngspice -b l_sweep_dly_inv2_1.sp 2>&1 | grep -E '^(lout|rise|fall|buf_rise|buf_fall) '
 	cd build/sweep && ngspice -b balance_dly_inv2_1.sp 2>&1 | grep -E '^(pin|pout|rise|fall) '
+
+# delays of the extracted dly_inv2_1 under both integration methods
+methods: build/extracted/dly_inv2_1.spice
+	mkdir -p build/methods
+	cp $$PDK_ROOT/$(PDK)/libs.tech/ngspice/.spiceinit benches/methods_dly_inv2_1.sp build/methods/
+	cp build/extracted/dly_inv2_1.spice build/methods/cell.spice
+	cd build/methods && ngspice -b methods_dly_inv2_1.sp 2>&1 | grep -E '^(gear|trap)_(rise|fall) '
 
 # copy the views just built over the committed ones
 views: all
