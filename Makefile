@@ -31,7 +31,7 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise corners sweep methods views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise corners sweep methods interpolation views test pytest signoff abutment clean
 
 all: $(LEF) $(LIB) $(VERILOG)
 
@@ -95,6 +95,10 @@ methods: build/extracted/dly_inv2_1.spice
 	cp build/extracted/dly_inv2_1.spice build/methods/cell.spice
 	cd build/methods && ngspice -b methods_dly_inv2_1.sp 2>&1 | grep -E '^(gear|trap)_(rise|fall) '
 
+# the committed tt and ss tables, interpolated as a timer does, against a plain deck
+interpolation: $(EXTRACTED) | $(PY)
+	$(PY) -m yoring.interpolation --at 0.3,0.033 --at 0.8,0.07 $(LIB:build/%=%)
+
 # copy the views just built over the committed ones
 views: all
 	mkdir -p lef lib verilog
@@ -102,7 +106,10 @@ views: all
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 
-test: pytest signoff abutment
+# pytest, the whole sign-off run and every abutment run side by side; -k lets
+# sign-off run after a failing test
+test: all
+	$(MAKE) -k -O -j$(shell nproc) pytest signoff abutment
 
 pytest: all
 	$(PY) -m pytest -q

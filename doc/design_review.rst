@@ -1,9 +1,12 @@
 Design review
 =============
 
-The findings below come from two readings of the plan made before any cell was
-drawn. Each is listed with the case that showed it, the fix that the architecture
-now carries, and the test, sign-off item or run that covers it. Where the part is not
+The findings below come from readings of the plan. The first review was made
+before any cell was drawn. The second reading was made without simulation, and
+the project then showed two of its cases by runs of its own, S2 on the extracted
+netlist of dly_inv2_1. Each finding is listed with the case that showed it, the
+fix that the architecture now carries, and the test, sign-off item or run that
+covers it. Where the part is not
 built yet, the step of the build order that adds it is named, and the part stands
 in ``signoff/pending`` until then.
 
@@ -131,9 +134,10 @@ yet, so those three were not simulated.
      - yes
      - The energy definition took the load's C·VDD² off both edges, while VDD
        supplies that charge only when X rises. dly_inv2_1 at tt with a 0.02 ns
-       input edge and 15 fF of load draws 9.21 fJ from VDD on the falling edge
-       of X, which the old definition would report as −12.39 fJ (characterised
-       by ``yoring/characterise.py`` on the extracted netlist).
+       input edge and 15 fF of load draws 10.02 fJ from VDD on the falling edge
+       of X, which the old definition would report as −11.58 fJ
+       (``python3 -m yoring.characterise --corner tt --slews 0.02 --loads 0.015``
+       on the extracted netlist at e6463d0).
      - The load's C·VDD² is taken off the rising edge of X only, in the study
        and in Liberty's internal power.
      - ``tests/test_measure.py`` checks both edges with a load fitted against a
@@ -142,11 +146,15 @@ yet, so those three were not simulated.
      - yes
      - The six corners that CI does not characterise could keep delays of an
        older layout after a cell changes, and every row would still pass.
-     - Every Liberty file carries the sha256 of each cell's extracted netlist,
-       and ``make pytest`` fails when one differs from the netlist just
-       extracted (``python3 -m yoring.liberty --stale``).
-     - The stale check in CI, over all eight Liberty files, six of which
-       ``make corners`` writes and CI does not rebuild.
+     - Every Liberty file carries the sha256 of the characteriser's sources and
+       of each cell's extracted netlist. ``python3 -m yoring.liberty --stale``
+       fails on a file that is missing, does not parse or holds no cell, lacks a
+       cell listed in ``signoff/yoring.toml``, was written by a characteriser
+       whose sources hash otherwise, has other table indices, or holds a cell
+       whose netlist hash is absent or differs from the netlist just extracted.
+     - The stale check in ``make pytest``, over all eight Liberty files, six of
+       which ``make corners`` writes and CI does not rebuild, and the tests of
+       ``tests/test_liberty.py`` on each of those cases.
    * - S4
      - yes
      - Full-width VN and VP tracks join by abutment, so two voltage-controlled

@@ -183,7 +183,7 @@ the element and another loading it. The chosen L is the shortest on a 0.13 µm
 step at which the mean of the rising and falling delay is at least twice that of
 sg13g2_buf_1.
 
-.. list-table:: L sweep of the output stage, schematic, tt, 27 °C (make sweep)
+.. list-table:: L sweep of the output stage, schematic, tt, 27 °C (make sweep at 42939ac)
    :header-rows: 1
 
    * - L (µm)
@@ -213,7 +213,7 @@ sg13g2_buf_1 takes 54.2 ps rising and 54.3 ps falling in the same run.
 input stage's p-width moves the crossing of rise and fall with a 1.2 ns input edge
 into 1 fF, and the output stage's p-width moves it with a 20 ps edge into 100 fF.
 
-.. list-table:: Balance, schematic, tt, 27 °C (make sweep)
+.. list-table:: Balance, schematic, tt, 27 °C (make sweep at 42939ac)
    :header-rows: 1
 
    * - p-width varied
@@ -350,11 +350,13 @@ and the load is an ideal capacitor. Delays are taken at 50 % and slews from 20 %
 to 80 %, the kit's thresholds, so that OpenSTA can time yoring and kit cells
 together. Tables have seven input slews (0.02, 0.045, 0.1, 0.2, 0.4, 0.7 and
 1.2 ns) and seven loads (1, 3, 8, 18, 35, 60 and 100 fF). Delay is concave in input
-slew, so a timer's linear interpolation falls short between slews. Four
-seven-point indices were tried on the extracted netlist of the first dly_inv2_1
-at tt, each characterised at its own points and at the midpoints between them.
-This one gave the smallest worst error of an interpolated delay at a midpoint
-(1.7 %, against 2.1 %, 2.7 % and 3.2 %).
+slew, so a timer's linear interpolation falls short between slews. Of four
+seven-point indices, each characterised on the extracted netlist of the first
+dly_inv2_1 at tt at its own points and at the midpoints between them, this one
+gave the smallest worst error of an interpolated delay at a midpoint (1.7 %,
+against 2.1 %, 2.7 % and 3.2 %). The script of that comparison was not kept.
+``make interpolation`` holds the committed tt and ss tables, interpolated as a
+timer does, against a plain deck at two points between the indices.
 
 The energy of a transition is the charge drawn from VDD from the start of the
 input edge until the supply current is back within 1 % of its leakage, times VDD,
@@ -366,9 +368,10 @@ discharges into VSS, and nothing is taken off. Liberty's ``rise_power`` and
 ngspice's default trapezoidal integration leaves the supply current ringing by
 tens of nanoamperes after an edge, far above 1 % of a leakage of tens of
 picoamperes. The runs therefore use ``method=gear``, under which the current
-settles. On the extracted netlist of the first dly_inv2_1 at tt, with a 0.1 ns
-ramp and 15 fF, the delays under the two methods differed by less than 0.01 ps.
-That comparison was not repeated on the re-sized cell.
+settles. ``make methods`` runs ``benches/methods_dly_inv2_1.sp`` on the
+extracted dly_inv2_1 at tt, with a 0.1 ns input slew into 15 fF, under both
+methods. At e6463d0 the delays differ by less than 0.001 ps (199.78 ps rising and
+198.89 ps falling under both).
 
 Leakage is the power drawn from VDD and from the source that holds the input, at
 each input level. An input held high feeds gate leakage into the cell from its
@@ -381,7 +384,27 @@ table point's \|rise − fall\| exceeds 10 % of their mean without a row
 ``skew:CELL:LIBRARY`` in ``signoff/pending``, or when such a row stands over no
 miss. ``make pytest`` runs it.
 
-Each Liberty file names, in a comment for each cell, the sha256 of the extracted
-netlist that it was characterised from. ``python3 -m yoring.liberty --stale
-lib/*.lib`` fails when a netlist has changed since, which guards the Liberty
-files of corners that CI does not characterise again.
+Each Liberty file names in its header the sha256 of the characteriser's sources
+(``yoring/characterise.py``, ``corners.py``, ``decks.py``, ``liberty.py``,
+``measure.py``, ``netlist.py`` and ``ngspice.py``, which hold the deck options, the
+settle rule and the indices), and for each cell the sha256 of the extracted netlist
+that it was characterised from. ``python3 -m yoring.liberty --stale lib/*.lib``
+guards the Liberty files of corners that CI does not characterise again, and
+fails when a file
+
+- does not exist, does not parse or holds no cell,
+- lacks a cell listed in ``signoff/yoring.toml``,
+- has no characteriser hash, or one that differs from that of the sources now,
+- has table indices other than the characteriser's,
+- holds a cell with no netlist hash, whose netlist is missing, or whose netlist
+  has changed.
+
+Any change to those sources therefore needs ``make corners`` again.
+
+No ngspice run is bounded by the clock. Each deck has a fixed stop time and a
+maximum step of 1 ps, and ngspice gives up by its own counts: ``itl4 = 10``
+iterations at a time point before it cuts the step, and an abort once the step
+falls below its minimum. ``yoring/ngspice.py`` fails the run on that abort
+("timestep too small"), on any line that starts with "error" or "fatal", on a
+singular matrix, an iteration limit or an aborted analysis, and on a non-zero
+exit code.

@@ -1,9 +1,10 @@
 Results
 =======
 
-The figures below come from the Liberty files committed in ee0ce8f, which ``make
-views`` (tt and ss at 27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from
-the extracted netlists of that commit. The kit's figures are read from
+The figures below come from the Liberty files that ``make views`` (tt and ss at
+27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from the extracted netlists
+at ee0ce8f and wrote again, with the same figures and a characteriser hash added,
+at RESULTS_COMMIT. The kit's figures are read from
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``,
 the kit's typical and slow Liberty files. The kit's slow file is at 125 °C, while
 yoring's ss corner is at 27 °C, so the two slow columns are not at the same
@@ -103,9 +104,9 @@ dly_inv2_1
 stage keeps the cell's input capacitance at a third of that of the first version
 (4.34 fF at tt in the Liberty of 6f25833).
 
-A plain ngspice deck on the extracted netlist (the one in
-``tests/test_characterise.py``, run at two points between the table's indices)
-against the Liberty interpolated bilinearly, as a timer does:
+``make interpolation`` runs a plain ngspice deck (``yoring/plain.py``) on the
+extracted netlist at two points between the table's indices, against the Liberty
+interpolated bilinearly, as a timer does:
 
 .. list-table::
    :header-rows: 1

@@ -1,15 +1,12 @@
 import json
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from yoring import characterise as ch
-from yoring import decks
+from yoring import decks, plain
 from yoring import liberty
 from yoring.characterise import CharacteriseError
 from yoring.corners import Corner, CornerError
@@ -195,55 +192,10 @@ def test_cli_tap_cell_gets_leakage_and_area(tmp_path, pdk_root):
     assert (tmp_path / "char" / "tt" / "tap_1" / "leak" / ".spiceinit").is_file()
 
 
-def _plain_deck(folder, pdk, netlist, process, temp, vdd, body, names):
-    """Figures printed as NAME = VALUE by a plain ngspice deck around the cell's netlist."""
-    folder.mkdir(parents=True)
-    shutil.copyfile(pdk / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    shutil.copyfile(netlist, folder / "cell.spice")
-    (folder / "deck.sp").write_text(f"""* dly_inv2_1 by a plain deck
-.lib cornerMOSlv.lib mos_{process}
-.include cell.spice
-.temp {temp}
-vVDD VDD 0 {vdd}
-vVSS VSS 0 0
-{body}.end
-""")
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=KIT))
-    assert proc.returncode == 0, proc.stdout + proc.stderr
-    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", proc.stdout, re.M))
-    assert all(name in found for name in names), proc.stdout
-    return {name: float(found[name]) for name in names}
-
-
 def _independent(folder, pdk, netlist, slew_ns, load_pf, vdd=1.2, process="tt", temp=27):
     """Delays, slews and energies of dly_inv2_1 from a plain ngspice deck with .meas, at default options."""
-    r = slew_ns / 0.6
-    half, lo, hi = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
-    body = f"""vA A 0 pwl(0 0 1n 0 {1 + r}n {vdd} 6n {vdd} {6 + r}n 0)
-cX X 0 {load_pf}p
-xdut A X VDD VSS dly_inv2_1
-.tran 1p 11n
-.meas tran tr trig v(a) val={half} rise=1 targ v(x) val={half} rise=1
-.meas tran tf trig v(a) val={half} fall=1 targ v(x) val={half} fall=1
-.meas tran sr trig v(x) val={lo} rise=1 targ v(x) val={hi} rise=1
-.meas tran sf trig v(x) val={hi} fall=1 targ v(x) val={lo} fall=1
-.meas tran qr integ i(vVDD) from=1n to=6n
-.meas tran qf integ i(vVDD) from=6n to=11n
-.meas tran ih avg i(vVDD) from=5n to=6n
-.meas tran il avg i(vVDD) from=10n to=11n
-.control
-set num_threads=1
-run
-.endc
-"""
-    v = _plain_deck(folder, pdk, netlist, process, temp, vdd, body, ("tr", "tf", "sr", "sf", "qr", "qf", "ih", "il"))
-    c = load_pf * 1e-12
-    # supply charge less leakage over the 5 ns window, times VDD; less C*VDD^2 where X rose
-    e_rise = vdd * (-v["qr"] + v["ih"] * 5e-9) - c * vdd ** 2
-    e_fall = vdd * (-v["qf"] + v["il"] * 5e-9)
-    return {"cell_rise": v["tr"] * 1e9, "cell_fall": v["tf"] * 1e9, "rise_transition": v["sr"] * 1e9,
-            "fall_transition": v["sf"] * 1e9, "rise_power": e_rise * 1e12, "fall_power": e_fall * 1e12}
+    return plain.point(folder, pdk, netlist, Corner("plain", process, vdd, temp), "dly_inv2_1",
+                       ["A", "X", "VDD", "VSS"], slew_ns, load_pf)
 
 
 def test_ngspice_liberty_against_an_independent_deck(tmp_path, pdk_root):
@@ -302,7 +254,7 @@ let held = -i(vA)
 print supply held
 .endc
 """
-    found = _plain_deck(folder, pdk, netlist, process, temp, vdd, body, ("supply", "held"))
+    found = plain.run(folder, pdk, netlist, Corner("plain", process, vdd, temp), body, ("supply", "held"))
     return (found["supply"] * vdd + found["held"] * vdd * level) * 1e12
 
 

@@ -1,0 +1,76 @@
+"""A plain ngspice deck with .meas around one cell, apart from the characteriser's own decks and measures.
+
+It serves as the second simulation that a characterised figure is held against.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from yoring.ngspice import SimulationError
+
+WINDOW_NS = 5.0
+
+
+def run(folder, kit_path, netlist, corner, body, names):
+    """Figures printed as NAME = VALUE by a deck of body around the netlist, at default options."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copyfile(kit_path / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    shutil.copyfile(netlist, folder / "cell.spice")
+    (folder / "deck.sp").write_text(f"""* plain deck
+.lib cornerMOSlv.lib mos_{corner.process}
+.include cell.spice
+.temp {corner.temp}
+vVDD VDD 0 {corner.vdd}
+vVSS VSS 0 0
+{body}.end
+""")
+    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             env=dict(os.environ, PDK=kit_path.name, PDK_ROOT=str(kit_path.parent)))
+    if process.returncode != 0:
+        raise SimulationError(f"plain deck in {folder}: exit code {process.returncode}")
+    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", process.stdout, re.M))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"plain deck in {folder} printed no {', '.join(missing)}")
+    return {name: float(found[name]) for name in names}
+
+
+def point(folder, kit_path, netlist, corner, cell, pins, slew_ns, load_pf):
+    """Delays, slews and energies of a non-inverting cell at one input slew and load.
+
+    pins is the cell's port list in order; the input is A and the output X. Energy is
+    the supply charge less leakage over each 5 ns half, times VDD, less C*VDD^2 where X rose.
+    """
+    vdd = corner.vdd
+    ramp = slew_ns / 0.6
+    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    start, middle, stop = 1.0, 1.0 + WINDOW_NS, 1.0 + 2 * WINDOW_NS
+    body = f"""vA A 0 pwl(0 0 {start}n 0 {start + ramp}n {vdd} {middle}n {vdd} {middle + ramp}n 0)
+cX X 0 {load_pf}p
+xdut {' '.join(pins)} {cell}
+.tran 1p {stop}n
+.meas tran tr trig v(a) val={half} rise=1 targ v(x) val={half} rise=1
+.meas tran tf trig v(a) val={half} fall=1 targ v(x) val={half} fall=1
+.meas tran sr trig v(x) val={low} rise=1 targ v(x) val={high} rise=1
+.meas tran sf trig v(x) val={high} fall=1 targ v(x) val={low} fall=1
+.meas tran qr integ i(vVDD) from={start}n to={middle}n
+.meas tran qf integ i(vVDD) from={middle}n to={stop}n
+.meas tran ih avg i(vVDD) from={middle - 1}n to={middle}n
+.meas tran il avg i(vVDD) from={stop - 1}n to={stop}n
+.control
+set num_threads=1
+run
+.endc
+"""
+    found = run(folder, kit_path, netlist, corner, body, ("tr", "tf", "sr", "sf", "qr", "qf", "ih", "il"))
+    window = WINDOW_NS * 1e-9
+    rise = vdd * (-found["qr"] + found["ih"] * window) - load_pf * 1e-12 * vdd ** 2
+    fall = vdd * (-found["qf"] + found["il"] * window)
+    return {"cell_rise": found["tr"] * 1e9, "cell_fall": found["tf"] * 1e9, "rise_transition": found["sr"] * 1e9,
+            "fall_transition": found["sf"] * 1e9, "rise_power": rise * 1e12, "fall_power": fall * 1e12}

@@ -28,7 +28,7 @@ The kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 On a fresh machine, two commands build and check everything:
 
     make        # .venv, every listed cell drawn, extracted, characterised at tt and ss, views written to build/
-    make test   # pytest and the stale-Liberty check, signoff run signoff/yoring.toml, and each row cell's abutment run
+    make test   # pytest, the stale-Liberty and skew checks, signoff run signoff/yoring.toml and each row cell's abutment run
 
 Other targets:
 
@@ -39,6 +39,7 @@ Other targets:
 | `make characterise` | ngspice on the extracted netlists, Liberty in `build/lib/` |
 | `make corners` | Liberty at −40, 125 and 150 °C for tt and ss, written to `lib/` |
 | `make sweep` | the schematic sweeps that chose the sizes of dly_inv2_1 |
+| `make methods` | the extracted dly_inv2_1's delays under gear and trapezoidal integration |
 | `make abutment` | `signoff run signoff/abut_CELL.toml --only abutment` for each row cell, beside every row cell of sg13g2_stdcell |
 | `make views` | copies the LEF, Liberty and Verilog just built over the committed ones in `lef/`, `lib/` and `verilog/` |
 
