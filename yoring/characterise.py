@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from yoring import decks, measure, netlist, ngspice
+from yoring.config import ConfigError, read_toml
 from yoring.corners import Corner, CornerError, merge_limits, read_corner, read_limits
 from yoring.frame import HEIGHT
 from yoring.kit import KitError, ngspice_setup
@@ -34,7 +35,7 @@ RAIL_FRACTION = 0.1
 # leakage below the current resolution (abstol) times about a volt is simulator noise
 LEAK_RESOLUTION_W = 1e-15
 # a change to any of these changes every Liberty file written from them
-SOURCES = ("yoring/characterise.py", "yoring/corners.py", "yoring/decks.py", "yoring/liberty.py",
+SOURCES = ("yoring/characterise.py", "yoring/config.py", "yoring/corners.py", "yoring/decks.py", "yoring/liberty.py",
            "yoring/measure.py", "yoring/netlist.py", "yoring/ngspice.py")
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -133,10 +134,11 @@ class Job:
     ports: list
     netlist: Path
     folder: Path
+    bias: dict
 
 
 def leakage_state(job, levels, kit_path, kit):
-    deck = decks.leakage(job.cell, job.ports, job.corner, levels, SUPPLIES)
+    deck = decks.leakage(job.cell, job.ports, job.corner, levels, SUPPLIES, bias=job.bias)
     waves = ngspice.run(job.folder, deck, job.netlist, kit_path, kit)
     time_s = waves["time"]
     supply = measure.leakage(time_s, -waves["i(vvdd)"], job.corner.vdd, name="VDD current")
@@ -145,7 +147,7 @@ def leakage_state(job, levels, kit_path, kit):
     # an input held high also feeds gate leakage into the cell, from its driver's supply
     power = leakage_power(supply, currents, levels, job.corner.vdd, job.folder)
     outputs = {port: float(waves[f"v({port.lower()})"][-1]) for port in job.ports
-               if port not in levels and port not in SUPPLIES}
+               if port not in levels and port not in SUPPLIES and port not in job.bias}
     return {"vdd_current_a": supply / job.corner.vdd, "input_current_a": currents, "power_w": power,
             "levels": outputs}
 
@@ -154,7 +156,8 @@ def arc_point(job, pin_in, pin_out, sense, slew_ns, load_pf, leak, kit_path, kit
     """Delays, slews, energies and input charge at one (slew, load) point."""
 
     def attempt(window_ns):
-        deck, times = decks.transient(job.cell, job.ports, job.corner, pin_in, pin_out, slew_ns, load_pf, window_ns)
+        deck, times = decks.transient(job.cell, job.ports, job.corner, pin_in, pin_out, slew_ns, load_pf, window_ns,
+                                      job.bias)
         waves = ngspice.run(job.folder, deck, job.netlist, kit_path, kit)
         point = measure_point(waves, job.corner.vdd, pin_in, pin_out, sense, times, load_pf, leak)
         return point, max(point[edge]["settle_ns"] for edge in ("rise", "fall"))
@@ -162,6 +165,15 @@ def arc_point(job, pin_in, pin_out, sense, slew_ns, load_pf, leak, kit_path, kit
     point, window = settle(2 * decks.ramp_ns(slew_ns) + 2.0 + 80.0 * load_pf, attempt, job.folder)
     point["window_ns"] = window
     return point
+
+
+def bias_capacitance(job, pin, inputs, kit_path, kit):
+    """Charge drawn through a bias pin as it rises from VSS to VDD, over VDD, in pF."""
+    deck, times = decks.bias_charge(job.cell, job.ports, job.corner, pin, job.bias, inputs)
+    waves = ngspice.run(job.folder, deck, job.netlist, kit_path, kit)
+    drawn = -waves[f"i(v{pin.lower()})"]
+    charge = measure.charge(waves["time"], drawn, times["start"], times["stop"], name=f"{pin} current")
+    return measure.pin_capacitance(charge, job.corner.vdd) * 1e12
 
 
 def measure_point(waves, vdd, pin_in, pin_out, sense, times, load_pf, leak):
@@ -193,8 +205,13 @@ def measure_point(waves, vdd, pin_in, pin_out, sense, times, load_pf, leak):
 
 
 def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, areas, work, kit, workers=None,
-                 slews=SLEWS_NS, loads=LOADS_PF, log=print):
-    """Characterise cells at one corner; returns the JSON-ready dictionary."""
+                 slews=SLEWS_NS, loads=LOADS_PF, log=print, bias=None):
+    """Characterise cells at one corner; returns the JSON-ready dictionary.
+
+    bias gives, for a cell, the pins held at a share of VDD throughout (VN at 1), which
+    get a capacitance and no arc.
+    """
+    bias = bias or {}
     kit_path = kit_dir(kit)
     workers = workers or os.cpu_count() or 1
     started = time.monotonic()
@@ -205,10 +222,15 @@ def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, a
         for supply in SUPPLIES:
             if supply not in ports:
                 raise CharacteriseError(f"{path}: .subckt {cell} has no port {supply}")
+        held = bias.get(cell, {})
+        for pin in held:
+            if pin not in ports:
+                raise CharacteriseError(f"{cell}: bias pin {pin} is not a port of {path}")
         signals = [port for port in ports if port not in SUPPLIES]
         directions = verilog_directions(verilog_pattern.format(cell=cell), cell) if signals else {}
         if set(directions) != set(signals):
             raise CharacteriseError(f"{cell}: netlist ports {signals} differ from the Verilog ports {sorted(directions)}")
+        signals = [port for port in signals if port not in held]
         inputs = [port for port in signals if directions[port] == "input"]
         outputs = [port for port in signals if directions[port] == "output"]
         if signals and (len(inputs), len(outputs)) != (1, 1) or len(inputs) + len(outputs) != len(signals):
@@ -220,7 +242,7 @@ def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, a
             width = cell_width(gds_pattern.format(cell=cell), cell)
             area = cell_area(width)
         plan[cell] = {"netlist": path, "ports": ports, "inputs": inputs, "outputs": outputs,
-                      "width_um": width, "area_um2": area}
+                      "width_um": width, "area_um2": area, "bias": dict(held)}
 
     base = Path(work) / corner.name
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -229,7 +251,7 @@ def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, a
             states = [{}] if not item["inputs"] else [{item["inputs"][0]: bit} for bit in (0, 1)]
             for levels in states:
                 tag = "leak" + "".join(f"_{pin}{bit}" for pin, bit in levels.items())
-                job = Job(corner, cell, item["ports"], item["netlist"], base / cell / tag)
+                job = Job(corner, cell, item["ports"], item["netlist"], base / cell / tag, item["bias"])
                 leak_futures[(cell, tag)] = (levels, pool.submit(leakage_state, job, levels, kit_path, kit))
         leaks = {}
         for (cell, tag), (levels, future) in leak_futures.items():
@@ -246,10 +268,17 @@ def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, a
             item["sense"] = sense
             for i, slew in enumerate(slews):
                 for j, load in enumerate(loads):
-                    job = Job(corner, cell, item["ports"], item["netlist"], base / cell / f"tran_s{i}_c{j}")
+                    job = Job(corner, cell, item["ports"], item["netlist"], base / cell / f"tran_s{i}_c{j}",
+                              item["bias"])
                     point_futures[(cell, i, j)] = pool.submit(arc_point, job, pin_in, pin_out, sense, slew, load,
                                                               by_bit, kit_path, kit)
+        bias_futures = {}
+        for cell, item in plan.items():
+            for pin in item["bias"]:
+                job = Job(corner, cell, item["ports"], item["netlist"], base / cell / f"bias_{pin}", item["bias"])
+                bias_futures[(cell, pin)] = pool.submit(bias_capacitance, job, pin, item["inputs"], kit_path, kit)
         points = {key: future.result() for key, future in point_futures.items()}
+        bias_caps = {key: future.result() for key, future in bias_futures.items()}
 
     out = {"generator": GENERATOR, "kit": kit,
            "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
@@ -278,6 +307,9 @@ def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, a
                                       "rise_capacitance_range_pf": list(measure.span(caps["rise"])),
                                       "fall_capacitance_range_pf": list(measure.span(caps["fall"]))},
                              pin_out: {"direction": "output"}}
+            for pin, share in item["bias"].items():
+                entry["pins"][pin] = {"direction": "input", "bias_share_of_vdd": share,
+                                      "capacitance_pf": bias_caps[(cell, pin)]}
             entry["arcs"] = [{"from": pin_in, "to": pin_out, "sense": item["sense"],
                               "cell_rise": table("rise", "delay_ns"), "cell_fall": table("fall", "delay_ns"),
                               "rise_transition": table("rise", "slew_ns"), "fall_transition": table("fall", "slew_ns"),
@@ -298,6 +330,26 @@ def to_json(result):
     if not text.startswith('{\n "generator": '):
         raise CharacteriseError("result must start with its generator")
     return "{" + text[3:] + "\n"
+
+
+def bias_share(text):
+    """A sign-off bias level as a share of VDD: "vdd" or "0"."""
+    value = str(text).strip().lower()
+    if value == "vdd":
+        return 1.0
+    if value in ("0", "0.0", "vss"):
+        return 0.0
+    raise CharacteriseError(f"bias level {text!r} is neither vdd nor 0")
+
+
+def read_bias(config):
+    """Bias pins of each [[cell]] of the configuration, as shares of VDD."""
+    try:
+        settings = read_toml(config, "configuration")
+    except ConfigError as error:
+        raise CharacteriseError(str(error)) from None
+    return {entry["name"]: {pin: bias_share(level) for pin, level in entry["bias"].items()}
+            for entry in settings.get("cell", []) if "bias" in entry}
 
 
 def _index(text):
@@ -338,6 +390,7 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--slews", type=_index, default=SLEWS_NS, help="input slews in ns, comma-separated")
     parser.add_argument("--loads", type=_index, default=LOADS_PF, help="loads in pF, comma-separated")
+    parser.add_argument("--config", default="signoff/yoring.toml", help="sign-off configuration whose bias pins are held")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
@@ -347,7 +400,7 @@ def main(argv=None):
             raise CharacteriseError(f"{' '.join(args.limits or [])} names no kit; give --kit")
         corner = read_corner(limits, args.corner)
         result = characterise(args.cells, corner, args.netlist, args.verilog, args.gds, _parse_areas(args.area),
-                              args.work, kit, args.workers, args.slews, args.loads)
+                              args.work, kit, args.workers, args.slews, args.loads, bias=read_bias(args.config))
     except (CharacteriseError, SimulationError, CornerError, ViewError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,8 @@ def number(value):
     return f"{value:.6g}"
 
 
-def header(corner, title):
+def header(corner, title, bias=None):
+    """Models, options and supplies, with each bias pin held at its share of VDD (1 for VDD, 0 for VSS)."""
     return "\n".join([
         f"* {title}",
         f".lib cornerMOSlv.lib mos_{corner.process}",
@@ -23,7 +24,7 @@ def header(corner, title):
         f".option {OPTIONS}",
         f"vVDD VDD 0 {number(corner.vdd)}",
         "vVSS VSS 0 0",
-    ])
+    ] + [f"v{pin} {pin} 0 {number(share * corner.vdd)}" for pin, share in (bias or {}).items()])
 
 
 def control(analysis, vectors):
@@ -41,14 +42,15 @@ def control(analysis, vectors):
     ]
 
 
-def leakage(cell, ports, corner, levels, supplies, stop_ns=5.0):
+def leakage(cell, ports, corner, levels, supplies, stop_ns=5.0, bias=None):
     """Deck for the supply current with the inputs held at levels (name: 0 or 1)."""
     states = " ".join(f"{pin}={bit}" for pin, bit in levels.items())
-    lines = [header(corner, f"{cell} leakage at {corner.name} {states}")]
+    bias = bias or {}
+    lines = [header(corner, f"{cell} leakage at {corner.name} {states}", bias)]
     for pin, bit in levels.items():
         lines.append(f"v{pin} {pin} 0 {number(corner.vdd if bit else 0.0)}")
     lines.append(f"xdut {' '.join(ports)} {cell}")
-    outputs = [port for port in ports if port not in levels and port not in supplies]
+    outputs = [port for port in ports if port not in levels and port not in supplies and port not in bias]
     vectors = ["i(vVDD)"] + [f"i(v{pin})" for pin in levels] + [f"v({pin})" for pin in outputs]
     lines += control(f"tran 0.05n {number(stop_ns)}n", vectors)
     return "\n".join(lines) + "\n"
@@ -66,7 +68,7 @@ def seconds(ns):
     return text, float(text[:-1]) * 1e-9
 
 
-def transient(cell, ports, corner, pin_in, pin_out, slew_ns, load_pf, window_ns):
+def transient(cell, ports, corner, pin_in, pin_out, slew_ns, load_pf, window_ns, bias=None):
     """Deck with one rising then one falling straight ramp on pin_in and a capacitor on pin_out.
 
     Returns the deck and the edges' start times and the stop time in seconds, as written.
@@ -80,10 +82,25 @@ def transient(cell, ports, corner, pin_in, pin_out, slew_ns, load_pf, window_ns)
     vdd = number(corner.vdd)
     pwl = f"0 0 {rise_start} 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0"
     lines = [header(corner, f"{cell} {pin_in}->{pin_out} at {corner.name}, "
-                            f"slew {number(slew_ns)} ns, load {number(load_pf)} pF")]
+                            f"slew {number(slew_ns)} ns, load {number(load_pf)} pF", bias)]
     lines.append(f"v{pin_in} {pin_in} 0 pwl({pwl})")
     lines.append(f"c{pin_out} {pin_out} 0 {number(load_pf)}p")
     lines.append(f"xdut {' '.join(ports)} {cell}")
     vectors = [f"v({pin_in})", f"v({pin_out})", "i(vVDD)", f"i(v{pin_in})"]
     lines += control(f"tran {number(MAX_STEP_PS)}p {stop}", vectors)
     return "\n".join(lines) + "\n", {"rise": rise_at, "fall": fall_at, "stop": stop_at}
+
+
+def bias_charge(cell, ports, corner, pin, bias, inputs, ramp_ns=0.1, stop_ns=2.0):
+    """Deck that ramps a bias pin from VSS to VDD with the inputs low and any other bias pin held."""
+    level = number(corner.vdd)
+    others = {name: share for name, share in bias.items() if name != pin}
+    lines = [header(corner, f"{cell} {pin} charge at {corner.name}", others)]
+    start, start_at = seconds(LEAD_NS)
+    end, _ = seconds(LEAD_NS + ramp_ns)
+    lines.append(f"v{pin} {pin} 0 pwl(0 0 {start} 0 {end} {level})")
+    lines += [f"v{name} {name} 0 0" for name in inputs]
+    lines.append(f"xdut {' '.join(ports)} {cell}")
+    stop, stop_at = seconds(stop_ns)
+    lines += control(f"tran {number(MAX_STEP_PS)}p {stop}", [f"i(v{pin})"])
+    return "\n".join(lines) + "\n", {"start": start_at, "stop": stop_at}

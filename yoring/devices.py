@@ -106,6 +106,36 @@ def mosfet(drawing, x, y, w, l, fingers=1, kind="n", first="source", ears="up", 
     return terminals
 
 
+def series_nmos(drawing, x, y, w, lengths, inner):
+    """NMOS devices in series on one Activ, contacted only at its two ends.
+
+    The first contact column is centred on x; each gate stands inner from the one before
+    it, over diffusion with no contact. Returns the end columns as source (first) and
+    drain (last), and the gates in order.
+    """
+    if narrow(w):
+        raise ValueError(f"a series stack of w {w} is narrower than its contacts")
+    if inner < rule("Gat.b") - 1e-9:
+        raise ValueError(f"gates {inner} apart break Gat.b")
+    for l in lengths:
+        if l < rule("Gat.a"):
+            raise ValueError(f"l {l} is below Gat.a")
+    enclosure = CONTACT / 2 + rule("Cnt.c")
+    clear = rule("Cnt.f") + CONTACT / 2
+    terminals = Terminals()
+    edge = x + clear
+    for index, l in enumerate(lengths):
+        if index:
+            edge += inner
+        terminals.gate.append(drawing.rect("GatPoly", edge, y - rule("Gat.c"), edge + l, y + w + rule("Gat.c")))
+        edge += l
+    last = round(edge + clear, 4)
+    drawing.rect("Activ", x - enclosure, y, last + enclosure, y + w)
+    terminals.source.append(contact_row(drawing, x, y, y + w))
+    terminals.drain.append(contact_row(drawing, last, y, y + w))
+    return terminals
+
+
 def sg13_lv_nmos(drawing, x, y, w, l, fingers=1, first="source", ears="up", pitch=None):
     return mosfet(drawing, x, y, w, l, fingers, "n", first, ears, pitch)
 

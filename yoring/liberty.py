@@ -177,6 +177,10 @@ def _cell(cell, entry, slews, loads, delay_template, power_template):
     for pin, p in entry["pins"].items():
         if p["direction"] != "input":
             continue
+        if "bias_share_of_vdd" in p:
+            out += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
+                    "      related_ground_pin : VSS;", f"      capacitance : {num(p['capacitance_pf'])};", "    }"]
+            continue
         rise, fall = p["rise_capacitance_pf"], p["fall_capacitance_pf"]
         out += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
                 "      related_ground_pin : VSS;", f"      max_transition : {num(MAX_TRANSITION_NS)};",

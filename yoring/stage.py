@@ -10,7 +10,7 @@ source strap enters the gap.
 
 from dataclasses import dataclass, field
 
-from yoring.devices import CONTACT, gate_pitch, sg13_lv_nmos, sg13_lv_pmos
+from yoring.devices import CONTACT, gate_pitch, series_nmos, sg13_lv_nmos, sg13_lv_pmos
 from yoring.frame import HEIGHT, NWELL, P_BAND, SITE, SUBSTRATE_PSD, SUBSTRATE_TIE
 from yoring.rules import rule, snap
 
@@ -45,9 +45,8 @@ class Device:
 class Stage:
     gate_contact: tuple
     drains: list
-    left: float
-    right: float
     gates: list = field(default_factory=list)
+    control: tuple = None
 
 
 def stage_pitch(n, p):
@@ -84,6 +83,33 @@ def check_sizes(n, p):
                          f"(at most {P_TOP_MAX - P_BOTTOM:.3f})")
 
 
+def gate_contact(drawing, gate, l, pitch, poly_right):
+    """Poly pad, contact and Metal1 of a stage's input on the gap track, left of its first gate."""
+    x = contact_x(gate, l, pitch)
+    drawing.rect("GatPoly", x - PAD_HALF, GAP_Y - PAD_HALF, max(x + PAD_HALF, poly_right), GAP_Y + PAD_HALF)
+    drawing.rect("Cont", x - CONTACT / 2, GAP_Y - CONTACT / 2, x + CONTACT / 2, GAP_Y + CONTACT / 2)
+    endcap = CONTACT / 2 + rule("M1.c1")
+    return drawing.rect("Metal1", x - endcap, GAP_Y - CONTACT / 2, x + endcap, GAP_Y + CONTACT / 2)
+
+
+def rails_and_drains(drawing, nmos, pmos):
+    """Sources straight to the rails, and each n-drain joined to the p-drain above it across the gap."""
+    for strap in nmos.source:
+        drawing.rect("Metal1", strap[0], 0, strap[2], strap[3])
+    for strap in pmos.source:
+        drawing.rect("Metal1", strap[0], strap[1], strap[2], HEIGHT)
+    drains = []
+    for bottom, top in zip(nmos.drain, pmos.drain):
+        centre = (bottom[0] + bottom[2]) / 2
+        drains.append(drawing.rect("Metal1", centre - PIN_HALF, bottom[1], centre + PIN_HALF, top[3]))
+    return drains
+
+
+def join_gates(drawing, nmos_gates, pmos_gates):
+    for gate_n, gate_p in zip(nmos_gates, pmos_gates):
+        drawing.rect("GatPoly", gate_n[0], gate_n[1], gate_n[2], gate_p[3])
+
+
 def inverter(drawing, source_x, n, p):
     """An inverter whose first source column is centred on source_x."""
     check_sizes(n, p)
@@ -92,31 +118,36 @@ def inverter(drawing, source_x, n, p):
     pmos = sg13_lv_pmos(drawing, source_x, P_BOTTOM, p.finger, p.l, p.fingers, ears="up", pitch=pitch)
 
     # gates joined across the gap, and a poly bar for more than one finger
-    for gate_n, gate_p in zip(nmos.gate, pmos.gate):
-        drawing.rect("GatPoly", gate_n[0], gate_n[1], gate_n[2], gate_p[3])
-    pad_half = PAD_HALF
+    join_gates(drawing, nmos.gate, pmos.gate)
     gate = (nmos.gate[0][0] + nmos.gate[0][2]) / 2
-    x = contact_x(gate, n.l, pitch)
-    last = nmos.gate[-1]
-    drawing.rect("GatPoly", x - pad_half, GAP_Y - pad_half, max(x + pad_half, last[2]), GAP_Y + pad_half)
-    drawing.rect("Cont", x - CONTACT / 2, GAP_Y - CONTACT / 2, x + CONTACT / 2, GAP_Y + CONTACT / 2)
-    endcap = CONTACT / 2 + rule("M1.c1")
-    pad = drawing.rect("Metal1", x - endcap, GAP_Y - CONTACT / 2, x + endcap, GAP_Y + CONTACT / 2)
+    pad = gate_contact(drawing, gate, n.l, pitch, nmos.gate[-1][2])
+    return Stage(pad, rails_and_drains(drawing, nmos, pmos), nmos.gate)
 
-    # sources to the rails
-    for strap in nmos.source:
-        drawing.rect("Metal1", strap[0], 0, strap[2], strap[3])
-    for strap in pmos.source:
-        drawing.rect("Metal1", strap[0], strap[1], strap[2], HEIGHT)
 
-    # drains joined across the gap
-    drains = []
-    for bottom, top in zip(nmos.drain, pmos.drain):
-        centre = (bottom[0] + bottom[2]) / 2
-        drains.append(drawing.rect("Metal1", centre - PIN_HALF, bottom[1], centre + PIN_HALF, top[3]))
+def control_inner(n, pitch):
+    """Diffusion between the control gate and the input gate, so that the input's poly pad clears the control gate."""
+    pad_left = contact_x(0.0, n.l, pitch) - PAD_HALF
+    return snap(max(rule("Gat.b"), -n.l / 2 - (pad_left - rule("Gat.b"))))
 
-    activ = [box for name, box in drawing.rects if name == "Activ"][-2:]
-    return Stage(pad, drains, min(b[0] for b in activ), max(b[2] for b in activ), nmos.gate)
+
+def starved_inverter(drawing, source_x, n, control, p):
+    """An inverter whose pull-down runs through a control NMOS at VSS, whose first column is centred on source_x.
+
+    The n-side is one Activ: the VSS column, the control gate, bare diffusion, the
+    input gate and the drain. The p-device shares the input gate and the drain column.
+    """
+    check_sizes(n, p)
+    if n.fingers != 1 or control.fingers != 1 or control.w != n.w:
+        raise ValueError("a starved stage takes one finger and the same w for the input and control devices")
+    pitch = stage_pitch(n, p)
+    stack = series_nmos(drawing, source_x, snap(N_TOP - n.w), n.w, [control.l, n.l], control_inner(n, pitch))
+    gate = (stack.gate[1][0] + stack.gate[1][2]) / 2
+    pmos = sg13_lv_pmos(drawing, gate - pitch, P_BOTTOM, p.finger, p.l, p.fingers, ears="up", pitch=pitch)
+    join_gates(drawing, stack.gate[1:], pmos.gate)
+    pad = gate_contact(drawing, gate, n.l, pitch, stack.gate[1][2])
+    stage = Stage(pad, rails_and_drains(drawing, stack, pmos), stack.gate[1:])
+    stage.control = stack.gate[0]
+    return stage
 
 
 def gap_wire(drawing, x0, x1):
@@ -143,8 +174,19 @@ def output_pin(drawing, stage, net):
     return drawing.pin("Metal1", *strap, net)
 
 
-def _columns(source_x, n, p):
+def _columns(source_x, stage):
+    """Extents of a stage drawn from source_x: Activ, poly, first drain column and gate contact."""
+    n, p = stage[0], stage[-1]
     pitch = stage_pitch(n, p)
+    if len(stage) == 3:
+        control = stage[1]
+        control_left = source_x + rule("Cnt.f") + CONTACT / 2
+        gate = control_left + control.l + control_inner(n, pitch) + n.l / 2
+        drain = gate + pitch
+        pad_x = contact_x(gate, n.l, pitch)
+        poly = (min(pad_x - PAD_HALF, control_left), gate + n.l / 2)
+        return {"activ": (source_x - ACTIV_ENCLOSURE, drain + ACTIV_ENCLOSURE), "poly": poly, "drain": drain,
+                "contact": pad_x, "control": control_left + control.l / 2}
     step = 2 * pitch
     gates = [source_x + step * (k + 0.5) for k in range(n.fingers)]
     activ = (source_x - ACTIV_ENCLOSURE, source_x + n.fingers * step + ACTIV_ENCLOSURE)
@@ -156,19 +198,20 @@ def _columns(source_x, n, p):
 def place(stages):
     """Source columns of a chain of inverters, packed left to right, and the cell's width in sites.
 
-    Each stage is an (n, p) pair of Devices. The first keeps its input pin over two
-    access columns, and the last puts its output strap on an access column.
+    Each stage is an (n, p) pair of Devices, or (n, control, p) for a stage starved by a
+    control NMOS. The first keeps its input pin over two access columns, and the last
+    puts its output strap on an access column.
     """
     if not stages:
         raise ValueError("a chain needs at least one stage")
     grid = RULES_GRID
     sources = []
     previous = None
-    for index, (n, p) in enumerate(stages):
-        check_sizes(n, p)
+    for index, stage in enumerate(stages):
+        check_sizes(stage[0], stage[-1])
         source = snap(ACTIV_ENCLOSURE + rule("Act.b") / 2)
         while True:
-            c = _columns(source, n, p)
+            c = _columns(source, stage)
             ok = c["poly"][0] >= rule("Gat.b") / 2 - 1e-9
             if previous is None:
                 right = c["contact"] + CONTACT / 2 + rule("M1.c1")
@@ -194,9 +237,41 @@ def cell_sites(stages):
 def chain(drawing, stages, input_net, output_net):
     """Inverters in series from input_net to output_net, each driving the next along the gap track."""
     sources, _ = place(stages)
-    drawn = [inverter(drawing, source, n, p) for source, (n, p) in zip(sources, stages)]
+    drawn = [inverter(drawing, source, *stage) if len(stage) == 2 else starved_inverter(drawing, source, *stage)
+             for source, stage in zip(sources, stages)]
     input_pin(drawing, drawn[0], input_net)
     for before, after in zip(drawn, drawn[1:]):
         gap_wire(drawing, before.drains[0][0], after.gate_contact[2])
     output_pin(drawing, drawn[-1], output_net)
     return drawn
+
+
+def control_bus(drawing, stages, x, track_y):
+    """Poly under the stages joining their control gates, and the one contact and Via1 up to the bias track at x.
+
+    The bus keeps Gat.b below the input gates' end caps, so it runs under every stage.
+    """
+    gates = [gate for stage in stages for gate in stage.gates]
+    controls = [stage.control for stage in stages]
+    top = snap(min(gate[1] for gate in gates) - rule("Gat.b"), up=False)
+    bottom = top - 2 * PAD_HALF
+    centre = (top + bottom) / 2
+    for gate in controls:
+        drawing.rect("GatPoly", gate[0], bottom, gate[2], gate[1])
+    left = min(min(gate[0] for gate in controls), x - PAD_HALF)
+    right = max(max(gate[2] for gate in controls), x + PAD_HALF)
+    drawing.rect("GatPoly", left, bottom, right, top)
+
+    # contact, strap and Via1 under the track
+    half = CONTACT / 2
+    drawing.rect("Cont", x - half, centre - half, x + half, centre + half)
+    drawing.rect("Metal1", x - half, centre - half - rule("M1.c1"), x + half, track_y)
+    via = rule("V1.a") / 2
+    drawing.rect("Via1", x - via, track_y - via, x + via, track_y + via)
+    return drawing.rect("Metal1", x - via - rule("V1.c1"), track_y - via - rule("V1.c"),
+                        x + via + rule("V1.c1"), track_y + via + rule("V1.c"))
+
+
+def bus_contact_x(next_source):
+    """Where the bus contact's Via1 pad keeps M1.b from the VSS strap of the stage after it."""
+    return snap(next_source - CONTACT / 2 - rule("M1.b") - rule("V1.a") / 2 - rule("V1.c1"), up=False)
