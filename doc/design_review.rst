@@ -121,7 +121,7 @@ yet, so those three were not simulated.
        (n and p 0.30/0.13 µm) behind sg13g2_inv_1 into 100 fF at tt 27 °C:
        892 ps through the real chain, against 682 ps from the driver's delay
        into a 3 fF pin (30 ps) plus the gate's delay from an ideal ramp
-       (652 ps), 24 % short. The deck is ``tests/cases/tg_driver_case.sp``.
+       (652 ps), 24 % short. The deck is ``benches/review/s1_tg_driver.sp``.
      - dly_tg_1 gets an output buffer of its own, so that the delay of its
        driver no longer depends on the load. The bare gate's share is reported
        by difference, as in its ring.
