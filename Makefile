@@ -31,7 +31,7 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise corners sweep methods interpolation views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise corners sweep methods interpolation review views test pytest signoff abutment clean
 
 all: $(LEF) $(LIB) $(VERILOG)
 
@@ -98,6 +98,18 @@ methods: build/extracted/dly_inv2_1.spice
 # the committed tt and ss tables, interpolated as a timer does, against a plain deck
 interpolation: $(EXTRACTED) | $(PY)
 	$(PY) -m yoring.interpolation --at 0.3,0.033 --at 0.8,0.07 $(LIB:build/%=%)
+
+# the decks behind the figures of doc/design_review.rst, each in a folder of its own
+REVIEW := $(basename $(notdir $(wildcard benches/review/*.sp)))
+
+review: $(REVIEW:%=review-%)
+
+review-%:
+	mkdir -p build/review/$*
+	cp $$PDK_ROOT/$(PDK)/libs.tech/ngspice/.spiceinit $$PDK_ROOT/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+		benches/review/$*.sp build/review/$*/
+	cd build/review/$* && ngspice -b $*.sp > $*.log 2>&1
+	grep -E '^[a-z_0-9]+ *= *[-+0-9.e]+' build/review/$*/$*.log | sed 's/^/$*: /'
 
 # copy the views just built over the committed ones
 views: all
