@@ -15,6 +15,9 @@ First review
 
 The cases of the first review were worked with short ngspice runs on the kit's
 models, using kit cells and sized stand-ins where yoring's cells did not exist.
+Their decks were not kept. The decks in ``benches/review/`` work the same cases
+again, and the figures below come from ``make review`` at 067b057. Where a figure
+differs from the review's, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +31,11 @@ models, using kit cells and sized stand-ins where yoring's cells did not exist.
    * - R1
      - serious
      - A ring of sg13g2_nand2_1, eight sg13g2_buf_1 and a divider gives 981.7 ps
-       at tt 27 °C. Stages driven by an ideal ramp sum to 896.5 ps (−8.7 %), and
-       the divider's clock pin alone adds 15.5 ps to the last stage.
+       at tt 27 °C. Stages driven by an ideal ramp of the ring's own slew sum to
+       895.3 ps (−8.8 %), a middle stage takes 100.5 ps on the ramp against
+       108.3 ps in the ring, and the divider's clock pin alone adds 15.6 ps to
+       the last stage. Driven through their predecessors with the clock pin
+       included, the stages sum to 979.8 ps (−0.2 %). ``r1_ring.sp``.
      - Each stage is driven through the extracted netlist of the stage before it
        and loaded with every pin on its net plus the net's extracted wiring. The
        method is shown first on the dly_inv2_1 ring.
@@ -60,10 +66,13 @@ models, using kit cells and sized stand-ins where yoring's cells did not exist.
        ``yoring:routed`` and ``plan:block:yoring_block``.
    * - R4
      - serious
-     - A stand-in dly_nvc at ss 27 °C takes 5.2 ns at VN = 0.5 V against
-       0.17 ns at VDD, so a 2 ns window voids the run. The form
-       t = a/(VN − b) + c misses by 22 % at ss 27 °C and 46 % at ss −40 °C,
-       and the uncontrolled edge alone moves by 0.15 ps.
+     - A stand-in dly_nvc (n 0.42/0.13 µm and p 0.84/0.13 µm, each pull-down
+       footed by 0.30/0.13 µm on VN) at ss 27 °C takes 9.6 ns on its controlled
+       edge at VN = 0.5 V against 51 ps at VDD, and 30.1 ns at ss −40 °C, so a
+       2 ns window voids the run. The uncontrolled edge moves by 0.24 ps between
+       0.55 V and 0.70 V at ss −40 °C (faster, where the review's stand-in was
+       0.15 ps slower). ``r4_nvc_standin.sp``. The review's 22 % and 46 % misses
+       of the form t = a/(VN − b) + c were not worked again.
      - The gated sweep runs from 0.65 V, each window is sized from the previous
        point's delay, a point that does not trigger fails and names its VN, the
        monotonic rule holds the mean delay, and the fit uses the alpha-power
@@ -73,9 +82,11 @@ models, using kit cells and sized stand-ins where yoring's cells did not exist.
        ``plan:bench:vn_sweep``.
    * - R5
      - serious
-     - sg13g2_nand2_1, eight bare transmission gates and a divider settle at the
-       NAND's trip point (0.61 V) at tt, ss, −40 °C and 150 °C, and the divider
-       never toggles.
+     - sg13g2_nand2_1, eight bare transmission gates (0.30/0.13 µm) and a
+       divider settle at the NAND's trip point, 0.609 V on every node at tt
+       27 °C. The divider toggles once, at 2.5 ns on the first swing, and never
+       after 5 ns. ``r5_tg_ring.sp``. The review's ss, −40 °C and 150 °C cases
+       were not worked again.
      - Each element of the dly_tg_1 ring is followed by a kit sg13g2_buf_1, and
        a ring of the buffers alone is simulated beside it. A ring whose output
        does not toggle fails its bench.
@@ -83,9 +94,10 @@ models, using kit cells and sized stand-ins where yoring's cells did not exist.
        toggle. Not built yet: steps 4 and 6.
    * - R6
      - moderate
-     - With 5 fF of load, the charge drawn during the output edge of
-       sg13g2_buf_1 and sg13g2_dlygate4sd3_1 is 1.5 to 7.6 times smaller than
-       the whole event, and the rising figure held the load's C·VDD².
+     - With 5 fF of load at tt, the charge drawn from VDD during the 10–90 %
+       output edge of sg13g2_buf_1 and sg13g2_dlygate4sd3_1 is 1.46 to 7.50
+       times smaller than the whole event, and the rising figure held the
+       load's C·VDD². ``r6_energy_window.sp``.
      - Energy is integrated from the start of the input edge until the supply
        current is back within 1 % of leakage, less leakage and the load's
        C·VDD², for both edges and their sum.
@@ -94,8 +106,11 @@ models, using kit cells and sized stand-ins where yoring's cells did not exist.
        comes with the study.
    * - R7
      - moderate
-     - A stand-in dly_tg_1 draws ±0.86 fC per edge from its own VDD
-       (+1.0 fJ and −1.0 fJ) while its driver delivers 14.6 fJ.
+     - A stand-in transmission gate (0.30/0.13 µm) behind sg13g2_inv_1 into
+       5 fF at tt draws ±0.86 fC per edge from its own VDD (±1.04 fJ) while its
+       driver delivers 13.5 fJ on the rising edge and 12.4 fJ over both
+       (the review gave 14.6 fJ, with its driver's conditions not stated).
+       ``r7_tg_energy.sp``.
      - For dly_tg_1 the study takes the energy from the driver's supply, less
        that of the same driver with an equal load and no element.
      - The study's energy test on dly_tg_1. Not built yet: step 6.
@@ -122,9 +137,10 @@ yet, so those three were not simulated.
      - A bare transmission gate has no gain, so its driver charges the whole
        load on X, which a Liberty pin capacitance does not show. Stand-in gate
        (n and p 0.30/0.13 µm) behind sg13g2_inv_1 into 100 fF at tt 27 °C:
-       892 ps through the real chain, against 682 ps from the driver's delay
-       into a 3 fF pin (30 ps) plus the gate's delay from an ideal ramp
-       (652 ps), 24 % short. The deck is ``benches/review/s1_tg_driver.sp``.
+       892.0 ps through the real chain, against 683.8 ps from the driver's
+       delay into a 3 fF pin (30.1 ps) plus the gate's delay from an ideal ramp
+       of the driver's measured slew (653.7 ps), 23.3 % short
+       (``s1_tg_driver.sp``, ``make review`` at 067b057).
      - dly_tg_1 gets an output buffer of its own, so that the delay of its
        driver no longer depends on the load. The bare gate's share is reported
        by difference, as in its ring.

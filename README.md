@@ -40,6 +40,8 @@ Other targets:
 | `make corners` | Liberty at −40, 125 and 150 °C for tt and ss, written to `lib/` |
 | `make sweep` | the schematic sweeps that chose the sizes of dly_inv2_1 |
 | `make methods` | the extracted dly_inv2_1's delays under gear and trapezoidal integration |
+| `make interpolation` | the committed tt and ss tables against a plain deck between their indices |
+| `make review` | the decks of `benches/review/` behind the figures of the design review |
 | `make abutment` | `signoff run signoff/abut_CELL.toml --only abutment` for each row cell, beside every row cell of sg13g2_stdcell |
 | `make views` | copies the LEF, Liberty and Verilog just built over the committed ones in `lef/`, `lib/` and `verilog/` |
 
