@@ -275,3 +275,29 @@ def control_bus(drawing, stages, x, track_y):
 def bus_contact_x(next_source):
     """Where the bus contact's Via1 pad keeps M1.b from the VSS strap of the stage after it."""
     return snap(next_source - CONTACT / 2 - rule("M1.b") - rule("V1.a") / 2 - rule("V1.c1"), up=False)
+
+
+def tie(drawing, source_x, n, p, diode):
+    """A tie cell's pair: the diode device ("n" or "p") holds the common gate, the other drives the output.
+
+    The diode's drain reaches the gate contact along the gap track; the output drain
+    stays on its own side of the gap. Returns the output's drain strap.
+    """
+    check_sizes(n, p)
+    pitch = stage_pitch(n, p)
+    nmos = sg13_lv_nmos(drawing, source_x, snap(N_TOP - n.finger), n.finger, n.l, n.fingers, ears="down", pitch=pitch)
+    pmos = sg13_lv_pmos(drawing, source_x, P_BOTTOM, p.finger, p.l, p.fingers, ears="up", pitch=pitch)
+    join_gates(drawing, nmos.gate, pmos.gate)
+    gate = (nmos.gate[0][0] + nmos.gate[0][2]) / 2
+    pad = gate_contact(drawing, gate, n.l, pitch, nmos.gate[-1][2])
+    for strap in nmos.source:
+        drawing.rect("Metal1", strap[0], 0, strap[2], strap[3])
+    for strap in pmos.source:
+        drawing.rect("Metal1", strap[0], strap[1], strap[2], HEIGHT)
+
+    # diode drain up or down to the gap track and back to the gate contact
+    held, driving = (nmos.drain[0], pmos.drain[0]) if diode == "n" else (pmos.drain[0], nmos.drain[0])
+    half = CONTACT / 2
+    drawing.rect("Metal1", held[0], min(held[1], GAP_Y - half), held[2], max(held[3], GAP_Y + half))
+    gap_wire(drawing, held[2], pad[0])
+    return driving
