@@ -31,7 +31,7 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise corners sweep methods interpolation review views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise corners sweep methods interpolation review vn-study views test pytest signoff abutment clean
 
 all: $(LEF) $(LIB) $(VERILOG)
 
@@ -40,7 +40,7 @@ venv: $(PY)
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e ".[test]"
+	$(PY) -m pip install --quiet -e ".[test,plot]"
 	touch $@
 
 cells: $(GDS)
@@ -110,6 +110,13 @@ review-%:
 		benches/review/$*.sp build/review/$*/
 	cd build/review/$* && ngspice -b $*.sp > $*.log 2>&1
 	grep -E '^[a-z_0-9]+ *= *[-+0-9.e]+' build/review/$*/$*.log | sed 's/^/$*: /'
+
+# dly_nvc_1 from VN = 0.40 V to VDD at tt and ss, beyond the gated sweep, and its plot
+vn-study: build/extracted/dly_nvc_1.spice | $(PY)
+	$(PY) -m yoring.vn_sweep --corner tt --lowest 0.40 --fit
+	$(PY) -m yoring.vn_sweep --corner ss --lowest 0.40 --fit
+	$(PY) -m yoring.vn_plot --out doc/vn_sweep_dly_nvc_1.png \
+		tt=build/vn_sweep/tt/dly_nvc_1_sweep.csv ss=build/vn_sweep/ss/dly_nvc_1_sweep.csv
 
 # copy the views just built over the committed ones
 views: all

@@ -77,9 +77,11 @@ differs from the review's, the table says so.
        point's delay, a point that does not trigger fails and names its VN, the
        monotonic rule holds the mean delay, and the fit uses the alpha-power
        form within 10 %.
-     - Specification rows nvc_vn_reversals and nvc_vn_range and the fit's
-       test. Not built yet: step 1's second part, pending as
-       ``plan:bench:vn_sweep``.
+     - Specification rows nvc_vn_reversals and nvc_vn_range, run by the
+       ``vn_sweep`` bench (``yoring/vn_sweep.py``) from 0.65 V at tt and ss;
+       ``tests/test_vn_sweep.py``, which fits the sweep of the extracted cell at
+       both corners within 10 %; ``tests/test_fit.py``; and the planted fault
+       ``fit_sign``, which the fit's test catches.
    * - R5
      - serious
      - sg13g2_nand2_1, eight bare transmission gates (0.30/0.13 µm) and a

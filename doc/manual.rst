@@ -277,6 +277,121 @@ schematic with w as the total over the fingers. ANTENNADIFFAREA is the area of
 the Activ outside GatPoly under the contacts that the pin's Metal1 reaches,
 measured on the drawn layout.
 
+dly_nvc_1
+~~~~~~~~~
+
+The n-voltage-controlled element of section 4.1 of *Comparison and Analysis of
+Delay Elements*: a cascaded inverter pair whose pull-downs each run through an
+NMOS gated by VN, placed at VSS. Lowering VN starves both pull-downs, so both
+edges of X slow down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+     - w (µm)
+     - l (µm)
+   * - xp1
+     - mid
+     - A
+     - VDD
+     - 0.49
+     - 0.13
+   * - xn1
+     - mid
+     - A
+     - n1
+     - 0.30
+     - 0.13
+   * - xc1
+     - n1
+     - VN
+     - VSS
+     - 0.30
+     - 0.13
+   * - xp2
+     - X
+     - mid
+     - VDD
+     - 0.49
+     - 0.13
+   * - xn2
+     - X
+     - mid
+     - n2
+     - 0.30
+     - 0.13
+   * - xc2
+     - n2
+     - VN
+     - VSS
+     - 0.30
+     - 0.13
+
+Each stage's n-side is one Activ holding the VSS column, the control gate, bare
+diffusion and the input gate, with the drain column under the p-device's drain.
+The bare diffusion is 0.425 µm long, so that the input gate's poly pad on the gap
+track keeps Gat.b from the control gate's end cap. Below the devices a poly bus,
+Gat.b under the input gates' end caps, joins both control gates, and one contact,
+its Metal1 and one Via1 take it up to the VN track (Metal2, y = 0.84 µm) at
+x = 1.89 µm. The cell is eight sites (3.84 µm) wide, with A over the access
+columns at x = 0.48 and 0.96 and X on the column at x = 3.36.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - LEF
+   * - A
+     - input
+     - Metal1
+   * - VN
+     - input, bias
+     - Metal2 track, 0.105 µm inside each side
+   * - X
+     - output
+     - Metal1
+   * - VDD, VSS
+     - supply
+     - Metal1 rails, SHAPE ABUTMENT
+
+Sign-off states VN as ``bias`` at VDD. The Liberty files characterise the cell
+with VN held at VDD and give VN a capacitance, the charge drawn as it rises from
+VSS to VDD with A low, and no arc. The leakage counts the power that the VN
+source delivers as well. Its delay against VN is in the VN sweep results.
+
+tie_hi and tie_lo
+~~~~~~~~~~~~~~~~~
+
+Constant 1 and constant 0. In tie_hi a diode-connected n-device (0.30/0.13 µm)
+holds node lo near VSS, and lo drives the gate of the p-device (0.80/0.13 µm) whose
+drain is HI. tie_lo is the complement: a diode-connected p-device (0.30/0.13 µm)
+holds node hi near VDD, and hi drives the n-device (0.60/0.13 µm) whose drain is LO.
+No gate sits on a rail. The diode's drain reaches the gate contact along the gap
+track, and the output stays on its own side of the gap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - output pin
+   * - tie_hi
+     - 3 sites (1.44 µm)
+     - HI, on the column at x = 0.96 from y = 1.995 to 2.76, over the access points
+       at y = 2.10 and 2.52
+   * - tie_lo
+     - 4 sites (1.92 µm)
+     - LO, the n-drain at x = 0.96 and a strip at y = 1.26 to the column at
+       x = 1.44, the only access row below the gap
+
+The bench ``benches/tie_dc.sp`` draws 1 µA from HI and feeds 1 µA into LO, for the
+rows tie_hi_level and tie_lo_level (at most 20 mV each).
+
 tap_1
 ~~~~~
 

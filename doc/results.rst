@@ -227,13 +227,54 @@ held at tt and ss at 27 °C. At tt, 125 °C and above, a slow input into a light
 load shows up to 14.3 % (at 1.2 ns and 1 fF). The study's worst and best delay
 over temperature, computed by code with its own tests, is not written yet.
 
+dly_nvc_1 and the tie cells
+---------------------------
+
+dly_nvc_1 is characterised with VN at VDD. At the smallest table point, 0.02 ns into
+1 fF, it rises in 66.8 ps and falls in 61.1 ps at tt (108.8 and 97.0 ps at ss), with
+slews of 22.4 and 27.9 ps (34.3 and 44.7 ps at ss). A is 1.50 fF and VN 1.89 fF at
+tt. Its stages are equal, and the second stage's series pull-down is weaker than
+its p-device, so into a heavy load the falling edge lags: 688.4 ps rising against
+1085.2 ps falling at 0.02 ns and 100 fF at tt (44.7 %), and 34 of the 49 points at tt
+and 32 at ss are over 10 %. Those stand in ``signoff/pending``. Its delay against VN
+is in the VN sweep results.
+
+The tie cells' output levels, from ``signoff sim signoff/yoring.toml tie_dc`` on the
+extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - bound
+   * - tie_hi below VDD, 1 µA drawn
+     - 2.54 mV
+     - 3.92 mV
+     - 20 mV
+   * - tie_lo above VSS, 1 µA fed in
+     - 1.29 mV
+     - 1.86 mV
+     - 20 mV
+   * - leakage, tie_hi
+     - 10.3 pW
+     - 1.6 pW
+     -
+   * - leakage, tie_lo
+     - 14.2 pW
+     - 1.3 pW
+     -
+
 Sign-off
 --------
 
-``signoff run signoff/yoring.toml`` ends SIGNOFF OPEN. dly_inv2_1 and tap_1 pass
-drc, abutment, lvs, pex, lef and rebuilt, and dly_inv2_1 also passes original,
-logic, liberty and arcs at tt and ss. ``signoff run signoff/abut_CELL.toml --only
-abutment`` passes for both cells, each laid beside all 84 row cells of
-sg13g2_stdcell in 339 junctions. The check ``routed`` and every specification row
-stand in ``signoff/pending``, because the block, the rings and the benches that
-they need are not built yet.
+``signoff run signoff/yoring.toml`` ends SIGNOFF OPEN. Every listed cell passes
+drc, abutment, lvs, pex, lef, original and rebuilt, and every cell with a function
+passes logic, liberty and arcs at tt and ss. ``signoff run signoff/abut_CELL.toml
+--only abutment`` passes for every row cell, each laid beside all 84 row cells of
+sg13g2_stdcell in 339 junctions. The rows nvc_vn_reversals, nvc_vn_range,
+tie_hi_level and tie_lo_level are met, and the faults check catches its four
+planted faults. The check ``routed`` and the other specification rows stand in
+``signoff/pending``, because the block, the rings and the benches that they need
+are not built yet.

@@ -94,6 +94,15 @@ def sense_of(cell, pin_in, pin_out, low_input, high_input, vdd):
                             f"with {pin_in} high, not a rail each")
 
 
+def constant(cell, pin, level, vdd):
+    """Liberty function of an output with no input: 1 within 10 % of VDD, 0 within 10 % of VSS."""
+    if level > (1 - RAIL_FRACTION) * vdd:
+        return "1"
+    if level < RAIL_FRACTION * vdd:
+        return "0"
+    raise CharacteriseError(f"{cell}: {pin} sits at {level:.3g} V, not a rail")
+
+
 def leakage_power(supply_w, input_currents, levels, vdd, where):
     """Static power from VDD and from the sources that hold the inputs.
 
@@ -102,7 +111,7 @@ def leakage_power(supply_w, input_currents, levels, vdd, where):
     """
     if supply_w < -LEAK_RESOLUTION_W:
         raise CharacteriseError(f"{where}: VDD takes in {-supply_w:.4g} W where it should supply leakage")
-    power = supply_w + sum(current * (vdd if levels[pin] else 0.0) for pin, current in input_currents.items())
+    power = supply_w + sum(current * vdd * levels[pin] for pin, current in input_currents.items())
     return 0.0 if abs(power) < LEAK_RESOLUTION_W else power
 
 
@@ -144,11 +153,17 @@ def leakage_state(job, levels, kit_path, kit):
     supply = measure.leakage(time_s, -waves["i(vvdd)"], job.corner.vdd, name="VDD current")
     currents = {pin: measure.mean(time_s, -waves[f"i(v{pin.lower()})"], name=f"{pin} current") for pin in levels}
 
-    # an input held high also feeds gate leakage into the cell, from its driver's supply
-    power = leakage_power(supply, currents, levels, job.corner.vdd, job.folder)
+    # an input held high also feeds gate leakage into the cell, from its driver's supply, and so
+    # does a bias pin from the source that holds it
+    held = {pin: bit for pin, bit in levels.items()}
+    for pin, share in job.bias.items():
+        currents[pin] = measure.mean(time_s, -waves[f"i(v{pin.lower()})"], name=f"{pin} current")
+        held[pin] = share
+    power = leakage_power(supply, currents, held, job.corner.vdd, job.folder)
     outputs = {port: float(waves[f"v({port.lower()})"][-1]) for port in job.ports
                if port not in levels and port not in SUPPLIES and port not in job.bias}
-    return {"vdd_current_a": supply / job.corner.vdd, "input_current_a": currents, "power_w": power,
+    return {"vdd_current_a": supply / job.corner.vdd, "input_current_a": {pin: currents[pin] for pin in levels},
+            "power_w": power,
             "levels": outputs}
 
 
@@ -233,9 +248,9 @@ def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, a
         signals = [port for port in signals if port not in held]
         inputs = [port for port in signals if directions[port] == "input"]
         outputs = [port for port in signals if directions[port] == "output"]
-        if signals and (len(inputs), len(outputs)) != (1, 1) or len(inputs) + len(outputs) != len(signals):
-            raise CharacteriseError(f"{cell}: only cells with one input and one output, or with no signal pin, "
-                                    "are handled")
+        if (len(inputs), len(outputs)) not in ((1, 1), (0, 1), (0, 0)) or len(inputs) + len(outputs) != len(signals):
+            raise CharacteriseError(f"{cell}: only cells with one input and one output, one constant output, or "
+                                    "no signal pin are handled")
         if cell in areas:
             width, area = None, float(areas[cell])
         else:
@@ -293,6 +308,10 @@ def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, a
         for levels, result in leaks[cell]:
             when = "&".join(pin if bit else f"!{pin}" for pin, bit in levels.items())
             entry["leakage"].append({"when": when, "power_pw": result["power_w"] * 1e12, "levels": result["levels"]})
+        if item["outputs"] and not item["inputs"]:
+            pin_out = item["outputs"][0]
+            level = leaks[cell][0][1]["levels"][pin_out]
+            entry["pins"] = {pin_out: {"direction": "output", "function": constant(cell, pin_out, level, corner.vdd)}}
         if item["inputs"]:
             pin_in, pin_out = item["inputs"][0], item["outputs"][0]
             grid = [[points[(cell, i, j)] for j in range(len(loads))] for i in range(len(slews))]

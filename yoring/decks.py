@@ -51,7 +51,8 @@ def leakage(cell, ports, corner, levels, supplies, stop_ns=5.0, bias=None):
         lines.append(f"v{pin} {pin} 0 {number(corner.vdd if bit else 0.0)}")
     lines.append(f"xdut {' '.join(ports)} {cell}")
     outputs = [port for port in ports if port not in levels and port not in supplies and port not in bias]
-    vectors = ["i(vVDD)"] + [f"i(v{pin})" for pin in levels] + [f"v({pin})" for pin in outputs]
+    vectors = (["i(vVDD)"] + [f"i(v{pin})" for pin in levels] + [f"i(v{pin})" for pin in bias]
+               + [f"v({pin})" for pin in outputs])
     lines += control(f"tran 0.05n {number(stop_ns)}n", vectors)
     return "\n".join(lines) + "\n"
 

@@ -162,11 +162,21 @@ def _cell(cell, entry, slews, loads, delay_template, power_template):
     total = float(np.mean([state["power_pw"] for state in leaks]))
     out = [f"  cell ({cell}) {{", f"    area : {num(entry['area_um2'])};"]
     arcs = entry.get("arcs", [])
-    if not arcs:
+    constants = {pin: p for pin, p in entry.get("pins", {}).items() if "function" in p}
+    if not arcs and not constants:
         footprint = re.sub(r"_\d+$", "", cell)
         out += [f'    cell_footprint : "{footprint}";', "    dont_touch : true;", "    dont_use : true;",
                 f"    cell_leakage_power : {num(total)};"]
         out += _pg_pins()
+        out.append("  }")
+        return out
+    if not arcs:
+        out.append(f"    cell_leakage_power : {num(total)};")
+        out += _pg_pins()
+        for pin, p in constants.items():
+            out += [f"    pin ({pin}) {{", "      direction : output;", "      related_power_pin : VDD;",
+                    "      related_ground_pin : VSS;", f'      function : "{p["function"]}";',
+                    f"      max_capacitance : {num(MAX_CAPACITANCE_PF)};", "    }"]
         out.append("  }")
         return out
     out.append(f"    cell_leakage_power : {num(total)};")
