@@ -9,7 +9,7 @@ bench and names its VN. The bench is ``yoring/vn_sweep.py``, which sign-off runs
 as ``vn_sweep`` at tt and ss for the rows nvc_vn_reversals (at most 0) and
 nvc_vn_range (at least 2).
 
-.. list-table:: Sign-off rows (signoff run signoff/yoring.toml at VN_COMMIT)
+.. list-table:: Sign-off rows (signoff run signoff/yoring.toml at d82194f)
    :header-rows: 1
 
    * - figure
@@ -19,8 +19,8 @@ nvc_vn_range (at least 2).
      - 0
      - 0
    * - slowest over fastest mean delay
-     - RANGE_TT
-     - RANGE_SS
+     - 4.52
+     - 5.67
 
 Both edges are controlled, because each inverter's pull-down runs through a
 control device. The falling edge of X, which the second inverter's pull-down
@@ -30,7 +30,7 @@ The delay is fitted to t = a / (VN − b)^α + c by ``yoring/fit.py``, with b be
 the lowest VN, c at least zero and α between 1 and 2. The fit over the gated
 points:
 
-.. list-table:: Fit of the mean delay, 0.65 V to VDD (signoff run at VN_COMMIT)
+.. list-table:: Fit of the mean delay, 0.65 V to VDD (signoff run at d82194f)
    :header-rows: 1
 
    * - corner
@@ -40,9 +40,17 @@ points:
      - c (ns)
      - worst error
    * - tt
-     - FIT_TT
+     - 0.01293
+     - 0.467
+     - 2.00
+     - 0.0733
+     - 2.4 %
    * - ss
-     - FIT_SS
+     - 0.01653
+     - 0.513
+     - 1.97
+     - 0.1056
+     - 2.6 %
 
 At both corners the fit settles at the top of the range of α with b near the
 control device's threshold, and a larger α with a lower b would follow the
@@ -53,7 +61,7 @@ worst error grows to 23 % at tt and 58 % at ss and the mean delay reaches
 
 .. image:: vn_sweep_dly_nvc_1.png
 
-The plot is from ``make vn-study`` at VN_COMMIT. The table below is the same run
+The plot is from ``make vn-study`` at d82194f. The table below is the same run
 from 0.65 V up, which gives the same points as the sign-off bench.
 
 .. list-table:: dly_nvc_1, extracted, 0.02 ns input slew into 5 fF
