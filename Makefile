@@ -31,16 +31,16 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise corners sweep methods interpolation review vn-study views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise corners sweep methods interpolation review vn-study block chain views test pytest signoff abutment clean
 
-all: $(LEF) $(LIB) $(VERILOG)
+all: $(LEF) $(LIB) $(VERILOG) block
 
 venv: $(PY)
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e ".[test,plot]"
+	$(PY) -m pip install --quiet -e ".[test]"
 	touch $@
 
 cells: $(GDS)
@@ -113,10 +113,27 @@ review-%:
 
 # dly_nvc_1 from VN = 0.40 V to VDD at tt and ss, beyond the gated sweep, and its plot
 vn-study: build/extracted/dly_nvc_1.spice | $(PY)
+	$(PY) -m pip install --quiet -e ".[plot]"
 	$(PY) -m yoring.vn_sweep --corner tt --lowest 0.40 --fit
 	$(PY) -m yoring.vn_sweep --corner ss --lowest 0.40 --fit
 	$(PY) -m yoring.vn_plot --out doc/vn_sweep_dly_nvc_1.png \
 		tt=build/vn_sweep/tt/dly_nvc_1_sweep.csv ss=build/vn_sweep/ss/dly_nvc_1_sweep.csv
+
+# the routed block with every row cell, by the flow on the ihp-sg13g2 platform
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/yoring_block/base
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.gds: block/config.mk block/cells.mk block/yoring_block.v block/constraint.sdc \
+		$(wildcard block/*.tcl) $(GDS) $(LEF:build/%=%) $(LIB:build/%=%)
+	rm -rf build/block
+	mkdir -p build/block
+	cd build/block && $(MAKE) -f $$FLOW_HOME/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+		WORK_HOME=$(abspath build/block) NUM_CORES=$(shell nproc)
+
+# the chain's delay from IN to OUT by OpenSTA on the routed block, against a hand sum of its arcs
+chain: block | $(PY)
+	$(PY) -m yoring.chain tt slow
 
 # copy the views just built over the committed ones
 views: all

@@ -62,8 +62,12 @@ differs from the review's, the table says so.
        decap and antenna_1 placed before global placement, fill_1 and fill_2 as
        the only fill cells, ``DONT_BUFFER_PORTS = 1``, delay elements in
        ``DONT_USE_CELLS``.
-     - Sign-off's routed check. Not built yet: step 5, pending as
-       ``yoring:routed`` and ``plan:block:yoring_block``.
+     - Sign-off's routed check on the block that ``make block`` routes, which
+       finds every row cell in its GDS and the GDS clean in DRC and LVS. The
+       block keeps its cells by ``(* keep *)`` and ``block/keep.tcl``, places
+       tap_1 by ``block/tapcell.tcl``, fills with sg13g2_fill_1 and
+       sg13g2_fill_2 only, and sets ``DONT_BUFFER_PORTS``. Decap and antenna
+       cells join when they are drawn (step 3).
    * - R4
      - serious
      - A stand-in dly_nvc (n 0.42/0.13 µm and p 0.84/0.13 µm, each pull-down
@@ -195,7 +199,7 @@ Review of the changed parts
 ---------------------------
 
 A reading of the parts of the plan that changed after the first cells landed
-gave the finding below. It was not simulated.
+gave the findings below. They were not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +226,12 @@ gave the finding below. It was not simulated.
        fails when one fails. Before tap_1 was redrawn, ``abut_tap_1`` failed
        with Cnt.g1, NW.c, pSD.d1 and pSD.e beside seven kit cells, which the
        default three kit cells had not shown.
+   * - C3
+     - moderate
+     - The kit ships its 1.08 V Liberty at 125 °C only, so a chain of kit gates
+       and yoring cells timed at ss would pair 125 °C kit cells with 27 °C
+       yoring cells, and a hand sum from the same files would agree with it.
+     - The block's slow corner is timed with yoring's ss Liberty at 125 °C
+       (``lib/yoring_ss_1p08V_125C.lib``) beside the kit's slow file.
+     - ``block/config.mk`` (``ADDITIONAL_SLOW_LIBS``) and ``yoring/chain.py``,
+       whose slow corner reads the same two files; ``tests/test_chain.py``.

@@ -413,6 +413,58 @@ its 339 junctions.
 The LEF class is CORE WELLTAP, and the Liberty cell is ``dont_use`` and
 ``dont_touch``.
 
+Routed block
+------------
+
+``yoring/block.py`` writes the top ``block/yoring_block.v`` and the fragment
+``block/cells.mk`` from the cell list, and ``make block`` runs
+OpenROAD-flow-scripts on its ihp-sg13g2 platform with ``block/config.mk``. The
+top chains two instances of every delay element from IN to OUT, then a
+sg13g2_nand2_1 whose B tie_hi holds high and a sg13g2_nor2_1 whose B tie_lo holds
+low. Every bias pin is a top-level port (VN), and tap_1 is left to the flow's tap
+step. A new row cell enters the block when it is listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value and reason
+   * - every instance
+     - ``(* keep *)`` in the top and ``set_dont_touch`` by ``block/keep.tcl`` just
+       after the synthesised netlist is loaded, because this flow has no variable
+       that keeps cells
+   * - power connection
+     - ``block/release.tcl`` lifts dont_touch before the PDN step, whose power
+       connection skips dont_touch instances, and ``keep.tcl`` sets it again after
+   * - ``ADDITIONAL_TYP_LIBS``, ``ADDITIONAL_SLOW_LIBS``
+     - yoring's tt Liberty, and its ss Liberty at 125 °C beside the kit's slow
+       file, which is at 125 °C; the platform reads these, not ``ADDITIONAL_LIBS``
+   * - ``DONT_USE_CELLS``
+     - the delay elements, so that the resizer never takes one for a buffer
+   * - ``DONT_BUFFER_PORTS``
+     - 1, so that VN gets no logic buffer
+   * - ``FILL_CELLS``
+     - sg13g2_fill_1 and sg13g2_fill_2, because the platform's default also
+       places the kit's decap cells after routing, which break M1.b
+   * - ``TAPCELL_TCL``
+     - ``block/tapcell.tcl``: ``tapcell -distance 20 -tapcell_master tap_1`` in
+       every row
+   * - die and core
+     - 100 by 100 µm with the core from 20 to 80 µm, room for the platform's power
+       ring and TopMetal stripes
+
+The router joins VN from its port to each dly_nvc_1: it enters on Metal3, drops
+through a Via2 to Metal2, and short Metal2 stubs land on the cells' VN tracks.
+Sign-off's ``routed`` check holds the block's GDS to the kit's DRC and LVS and
+confirms that every row cell is in it.
+
+``python3 -m yoring.chain`` (``make chain``) times the chain with OpenSTA on the
+routed netlist and its SPEF, at tt with the kit's typical Liberty and yoring's tt
+file, and at the slow corner with the kit's ``sg13g2_stdcell_slow_1p08V_125C.lib``
+and yoring's ss file at 125 °C. It adds up, as a hand sum, each cell arc from the
+Liberty tables at the input slew and load that OpenSTA reports on the path, and
+OpenSTA's wire delays.
+
 Characterisation
 ----------------
 

@@ -266,6 +266,32 @@ signoff/yoring.toml`` at d82194f on the extracted netlists:
      - 1.3 pW
      -
 
+Routed block
+------------
+
+``make block`` routed ``yoring_block`` with two dly_inv2_1, two dly_nvc_1, tie_hi,
+tie_lo, a sg13g2_nand2_1 and a sg13g2_nor2_1, and placed 19 tap_1 and 895 fill
+cells (880 sg13g2_fill_2 and 15 sg13g2_fill_1) in a core of 60 by 60 µm. It took
+79 s on 8 cores while other runs shared them. ``make chain`` then gave the chain's
+delay from IN (0.1 ns input transition) to OUT (5 fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IN rising, OpenSTA and hand sum (ps)
+     - IN falling, OpenSTA and hand sum (ps)
+   * - tt, kit typical and yoring tt
+     - 602.6, 603.3
+     - 554.5, 555.2
+   * - slow, kit and yoring at 1.08 V and 125 °C
+     - 953.5, 954.2
+     - 869.5, 870.2
+
+The hand sum is within 0.13 % of OpenSTA, while the two edges differ by 8 %, so a
+swapped edge would show. The slow corner is at 125 °C, because the kit ships its
+1.08 V Liberty at that temperature only.
+
 Sign-off
 --------
 
@@ -273,8 +299,7 @@ Sign-off
 drc, abutment, lvs, pex, lef, original and rebuilt, and every cell with a function
 passes logic, liberty and arcs at tt and ss. ``signoff run signoff/abut_CELL.toml
 --only abutment`` passes for every row cell, each laid beside all 84 row cells of
-sg13g2_stdcell in 339 junctions. The rows nvc_vn_reversals, nvc_vn_range,
-tie_hi_level and tie_lo_level are met, and the faults check catches its four
-planted faults. The check ``routed`` and the other specification rows stand in
-``signoff/pending``, because the block, the rings and the benches that they need
-are not built yet.
+sg13g2_stdcell in 339 junctions, and the check ``routed`` passes on the block.
+The rows nvc_vn_reversals, nvc_vn_range, tie_hi_level and tie_lo_level are met,
+and the faults check catches its four planted faults. The other specification rows stand in ``signoff/pending``,
+because the rings and the benches that they need are not built yet.

@@ -20,6 +20,7 @@ This release holds the first five cells.
 | ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib` | characterisation |
 | `signoff` | sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and timing checks, specification rows |
 | Magic, Netgen, KLayout | called by `signoff` |
+| OpenROAD-flow-scripts in `$FLOW_HOME` | the routed block, on its ihp-sg13g2 platform |
 | OpenSTA, Yosys, Icarus Verilog | reading the Liberty and Verilog views |
 
 `signoff` is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
@@ -30,7 +31,7 @@ The kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 
 On a fresh machine, two commands build and check everything:
 
-    make        # .venv, every listed cell drawn, extracted, characterised at tt and ss, views written to build/
+    make        # .venv, every listed cell drawn, extracted, characterised at tt and ss, views written to build/, the routed block
     make test   # pytest, the stale-Liberty and skew checks, signoff run signoff/yoring.toml and each row cell's abutment run
 
 Other targets:
@@ -45,6 +46,8 @@ Other targets:
 | `make methods` | the extracted dly_inv2_1's delays under gear and trapezoidal integration |
 | `make interpolation` | the committed tt and ss tables against a plain deck between their indices |
 | `make review` | the decks of `benches/review/` behind the figures of the design review |
+| `make block` | the routed block `yoring_block` by OpenROAD-flow-scripts, in `build/block/` |
+| `make chain` | the block's delay from IN to OUT by OpenSTA at tt and at the slow corner, against a hand sum of its Liberty arcs |
 | `make vn-study` | dly_nvc_1 from VN = 0.40 V at tt and ss, outside sign-off, and the plot `doc/vn_sweep_dly_nvc_1.png` |
 | `make abutment` | `signoff run signoff/abut_CELL.toml --only abutment` for each row cell, beside every row cell of sg13g2_stdcell |
 | `make views` | copies the LEF, Liberty and Verilog just built over the committed ones in `lef/`, `lib/` and `verilog/` |
