@@ -11,7 +11,7 @@ source strap enters the gap.
 from dataclasses import dataclass, field
 
 from yoring.devices import CONTACT, gate_pitch, series_nmos, sg13_lv_nmos, sg13_lv_pmos
-from yoring.frame import HEIGHT, NWELL, P_BAND, SITE, SUBSTRATE_PSD, SUBSTRATE_TIE
+from yoring.frame import HEIGHT, NWELL, P_BAND, RAIL, SITE, SUBSTRATE_PSD, SUBSTRATE_TIE
 from yoring.rules import rule, snap
 
 GAP_Y = 1.68
@@ -92,12 +92,17 @@ def gate_contact(drawing, gate, l, pitch, poly_right):
     return drawing.rect("Metal1", x - endcap, GAP_Y - CONTACT / 2, x + endcap, GAP_Y + CONTACT / 2)
 
 
-def rails_and_drains(drawing, nmos, pmos):
-    """Sources straight to the rails, and each n-drain joined to the p-drain above it across the gap."""
+def to_rails(drawing, nmos, pmos):
+    """Sources straight down to VSS and up to VDD, never into the gap."""
     for strap in nmos.source:
         drawing.rect("Metal1", strap[0], 0, strap[2], strap[3])
     for strap in pmos.source:
         drawing.rect("Metal1", strap[0], strap[1], strap[2], HEIGHT)
+
+
+def rails_and_drains(drawing, nmos, pmos):
+    """Sources to the rails, and each n-drain joined to the p-drain above it across the gap."""
+    to_rails(drawing, nmos, pmos)
     drains = []
     for bottom, top in zip(nmos.drain, pmos.drain):
         centre = (bottom[0] + bottom[2]) / 2
@@ -110,8 +115,8 @@ def join_gates(drawing, nmos_gates, pmos_gates):
         drawing.rect("GatPoly", gate_n[0], gate_n[1], gate_n[2], gate_p[3])
 
 
-def inverter(drawing, source_x, n, p):
-    """An inverter whose first source column is centred on source_x."""
+def pair(drawing, source_x, n, p):
+    """An n-device under a p-device on one gate, with its contact on the gap track: (nmos, pmos, contact)."""
     check_sizes(n, p)
     pitch = stage_pitch(n, p)
     nmos = sg13_lv_nmos(drawing, source_x, snap(N_TOP - n.finger), n.finger, n.l, n.fingers, ears="down", pitch=pitch)
@@ -120,7 +125,12 @@ def inverter(drawing, source_x, n, p):
     # gates joined across the gap, and a poly bar for more than one finger
     join_gates(drawing, nmos.gate, pmos.gate)
     gate = (nmos.gate[0][0] + nmos.gate[0][2]) / 2
-    pad = gate_contact(drawing, gate, n.l, pitch, nmos.gate[-1][2])
+    return nmos, pmos, gate_contact(drawing, gate, n.l, pitch, nmos.gate[-1][2])
+
+
+def inverter(drawing, source_x, n, p):
+    """An inverter whose first source column is centred on source_x."""
+    nmos, pmos, pad = pair(drawing, source_x, n, p)
     return Stage(pad, rails_and_drains(drawing, nmos, pmos), nmos.gate)
 
 
@@ -262,8 +272,13 @@ def control_bus(drawing, stages, x, track_y):
     right = max(max(gate[2] for gate in controls), x + PAD_HALF)
     drawing.rect("GatPoly", left, bottom, right, top)
 
-    # contact, strap and Via1 under the track
+    # contact, strap and Via1 under the track; under wide devices the bus sits low, so the
+    # contact stands on a pad above it to keep its Metal1 M1.b clear of the VSS rail
     half = CONTACT / 2
+    lowest = snap(RAIL + rule("M1.b") + half + rule("M1.c1"))
+    if centre < lowest:
+        centre = lowest
+        drawing.rect("GatPoly", x - PAD_HALF, centre - PAD_HALF, x + PAD_HALF, centre + PAD_HALF)
     drawing.rect("Cont", x - half, centre - half, x + half, centre + half)
     drawing.rect("Metal1", x - half, centre - half - rule("M1.c1"), x + half, track_y)
     via = rule("V1.a") / 2
@@ -283,17 +298,8 @@ def tie(drawing, source_x, n, p, diode):
     The diode's drain reaches the gate contact along the gap track; the output drain
     stays on its own side of the gap. Returns the output's drain strap.
     """
-    check_sizes(n, p)
-    pitch = stage_pitch(n, p)
-    nmos = sg13_lv_nmos(drawing, source_x, snap(N_TOP - n.finger), n.finger, n.l, n.fingers, ears="down", pitch=pitch)
-    pmos = sg13_lv_pmos(drawing, source_x, P_BOTTOM, p.finger, p.l, p.fingers, ears="up", pitch=pitch)
-    join_gates(drawing, nmos.gate, pmos.gate)
-    gate = (nmos.gate[0][0] + nmos.gate[0][2]) / 2
-    pad = gate_contact(drawing, gate, n.l, pitch, nmos.gate[-1][2])
-    for strap in nmos.source:
-        drawing.rect("Metal1", strap[0], 0, strap[2], strap[3])
-    for strap in pmos.source:
-        drawing.rect("Metal1", strap[0], strap[1], strap[2], HEIGHT)
+    nmos, pmos, pad = pair(drawing, source_x, n, p)
+    to_rails(drawing, nmos, pmos)
 
     # diode drain up or down to the gap track and back to the gate contact
     held, driving = (nmos.drain[0], pmos.drain[0]) if diode == "n" else (pmos.drain[0], nmos.drain[0])
