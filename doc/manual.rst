@@ -283,7 +283,9 @@ dly_nvc_1
 The n-voltage-controlled element of section 4.1 of *Comparison and Analysis of
 Delay Elements*: a cascaded inverter pair whose pull-downs each run through an
 NMOS gated by VN, placed at VSS. Lowering VN starves both pull-downs, so both
-edges of X slow down.
+edges of X slow down. With VN at VDD the sizes hold rise and fall within 10 % of
+their mean over the whole table at tt and ss. They were found by the same kind of
+search as those of dly_inv2_1, over a screening deck at eight table points.
 
 .. list-table::
    :header-rows: 1
@@ -298,37 +300,37 @@ edges of X slow down.
      - mid
      - A
      - VDD
-     - 0.49
+     - 0.40
      - 0.13
    * - xn1
      - mid
      - A
      - n1
-     - 0.30
+     - 0.36
      - 0.13
    * - xc1
      - n1
      - VN
      - VSS
-     - 0.30
+     - 0.36
      - 0.13
    * - xp2
      - X
      - mid
      - VDD
-     - 0.49
+     - 0.50
      - 0.13
    * - xn2
      - X
      - mid
      - n2
-     - 0.30
+     - 0.47
      - 0.13
    * - xc2
      - n2
      - VN
      - VSS
-     - 0.30
+     - 0.47
      - 0.13
 
 Each stage's n-side is one Activ holding the VSS column, the control gate, bare
@@ -337,7 +339,10 @@ The bare diffusion is 0.425 µm long, so that the input gate's poly pad on the g
 track keeps Gat.b from the control gate's end cap. Below the devices a poly bus,
 Gat.b under the input gates' end caps, joins both control gates, and one contact,
 its Metal1 and one Via1 take it up to the VN track (Metal2, y = 0.84 µm) at
-x = 1.89 µm. The cell is eight sites (3.84 µm) wide, with A over the access
+x = 1.89 µm. Under the second stage's 0.47 µm devices the bus sits low, so the
+contact stands on a poly pad above it, where its Metal1 keeps M1.b from the VSS
+rail. The series stack may be at most 0.535 µm wide, where the bus would come
+within Gat.d of the substrate tie. The cell is eight sites (3.84 µm) wide, with A over the access
 columns at x = 0.48 and 0.96 and X on the column at x = 3.36.
 
 .. list-table::

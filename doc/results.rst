@@ -231,13 +231,14 @@ dly_nvc_1 and the tie cells
 ---------------------------
 
 dly_nvc_1 is characterised with VN at VDD. At the smallest table point, 0.02 ns into
-1 fF, it rises in 66.8 ps and falls in 61.1 ps at tt (108.8 and 97.0 ps at ss), with
-slews of 22.4 and 27.9 ps (34.3 and 44.7 ps at ss). A is 1.50 fF and VN 1.89 fF at
-tt. Its stages are equal, and the second stage's series pull-down is weaker than
-its p-device, so into a heavy load the falling edge lags: 688.4 ps rising against
-1085.2 ps falling at 0.02 ns and 100 fF at tt (44.7 %), and 34 of the 49 points at tt
-and 32 at ss are over 10 %. Those stand in ``signoff/pending``. Its delay against VN
-is in the VN sweep results.
+1 fF, it rises in 65.5 ps and falls in 61.6 ps at tt (105.0 and 97.6 ps at ss), with
+slews of 22.9 and 22.6 ps (35.2 and 35.0 ps at ss). A is 1.49 fF and VN 2.31 fF at
+tt. Its worst \|rise − fall\| over the table is 7.0 % at tt (1.2 ns, 100 fF) and
+8.1 % at ss (0.1 ns, 100 fF), with no point over 10 %. Its output is weaker than
+dly_inv2_1's, because the control bus under the devices allows the series
+pull-downs 0.535 µm at most: into 100 fF its slew (20 % to 80 %) reaches 0.90 ns at
+tt and 1.42 ns at ss, past the 1.2 ns of the table's input slews. Its delay against
+VN is in the VN sweep results.
 
 The tie cells' output levels, from the ``tie_dc`` bench of ``signoff run
 signoff/yoring.toml`` at d82194f on the extracted netlists:
@@ -282,14 +283,14 @@ delay from IN (0.1 ns input transition) to OUT (5 fF):
      - IN rising, OpenSTA and hand sum (ps)
      - IN falling, OpenSTA and hand sum (ps)
    * - tt, kit typical and yoring tt
-     - 602.6, 603.3
-     - 554.5, 555.2
+     - 599.5, 600.2
+     - 530.5, 531.2
    * - slow, kit and yoring at 1.08 V and 125 °C
-     - 953.5, 954.2
-     - 869.5, 870.2
+     - 945.7, 946.4
+     - 822.9, 823.6
 
-The hand sum is within 0.13 % of OpenSTA, while the two edges differ by 8 %, so a
-swapped edge would show. The slow corner is at 125 °C, because the kit ships its
+The hand sum is within 0.13 % of OpenSTA, while the two edges differ by 12 % to
+13 %, so a swapped edge would show. The slow corner is at 125 °C, because the kit ships its
 1.08 V Liberty at that temperature only.
 
 Sign-off

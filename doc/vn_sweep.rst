@@ -19,8 +19,8 @@ nvc_vn_range (at least 2).
      - 0
      - 0
    * - slowest over fastest mean delay
-     - 4.52
-     - 5.67
+     - 3.89
+     - 4.67
 
 Both edges are controlled, because each inverter's pull-down runs through a
 control device. The falling edge of X, which the second inverter's pull-down
@@ -40,24 +40,24 @@ points:
      - c (ns)
      - worst error
    * - tt
-     - 0.01293
-     - 0.467
-     - 2.00
-     - 0.0733
-     - 2.4 %
+     - 0.00972
+     - 0.471
+     - 1.98
+     - 0.0717
+     - 2.3 %
    * - ss
-     - 0.01653
-     - 0.513
-     - 1.97
-     - 0.1056
-     - 2.6 %
+     - 0.01177
+     - 0.509
+     - 2.00
+     - 0.1065
+     - 2.4 %
 
-At both corners the fit settles at the top of the range of α with b near the
-control device's threshold, and a larger α with a lower b would follow the
+At both corners the fit settles at or near the top of the range of α with b near
+the control device's threshold, and a larger α with a lower b would follow the
 points still closer. Below 0.65 V the form no longer holds. ``make vn-study``
 runs the same bench from 0.40 V at tt and ss, outside sign-off, where the fit's
-worst error grows to 23 % at tt and 58 % at ss and the mean delay reaches
-14.6 ns (tt) and 127 ns (ss) at 0.40 V. That region gates nothing.
+worst error grows to 21 % at tt and 51 % at ss and the mean delay reaches
+10.2 ns (tt) and 78.0 ns (ss) at 0.40 V. That region gates nothing.
 
 .. image:: vn_sweep_dly_nvc_1.png
 
@@ -75,170 +75,170 @@ from 0.65 V up, which gives the same points as the sign-off bench.
      - ss fall (ps)
      - ss mean (ps)
    * - 0.650
-     - 351
-     - 550
-     - 451
-     - 721
-     - 1096
-     - 908
-   * - 0.675
-     - 298
-     - 452
-     - 375
-     - 574
-     - 843
-     - 708
-   * - 0.700
-     - 257
-     - 379
-     - 318
-     - 469
-     - 667
-     - 568
-   * - 0.725
-     - 225
-     - 323
-     - 274
-     - 392
-     - 542
-     - 467
-   * - 0.750
-     - 200
-     - 279
-     - 240
-     - 335
-     - 452
-     - 393
-   * - 0.775
-     - 180
-     - 245
-     - 213
-     - 293
-     - 384
-     - 339
-   * - 0.800
-     - 164
-     - 218
-     - 191
-     - 261
      - 334
-     - 297
-   * - 0.825
-     - 152
-     - 197
-     - 174
-     - 236
-     - 295
-     - 266
-   * - 0.850
-     - 141
-     - 180
-     - 160
-     - 217
-     - 265
-     - 241
-   * - 0.875
-     - 133
-     - 166
-     - 149
-     - 203
-     - 243
+     - 381
+     - 358
+     - 660
+     - 704
+     - 682
+   * - 0.675
+     - 284
+     - 317
+     - 300
+     - 528
+     - 552
+     - 540
+   * - 0.700
+     - 245
+     - 268
+     - 257
+     - 433
+     - 446
+     - 439
+   * - 0.725
+     - 215
+     - 231
      - 223
-   * - 0.900
-     - 126
-     - 154
-     - 140
+     - 364
+     - 370
+     - 367
+   * - 0.750
      - 191
-     - 225
-     - 208
-   * - 0.925
-     - 120
-     - 145
-     - 133
-     - 182
-     - 211
-     - 196
-   * - 0.950
-     - 116
-     - 137
-     - 127
-     - 175
-     - 200
-     - 187
-   * - 0.975
-     - 112
-     - 131
-     - 121
-     - 169
-     - 191
+     - 203
+     - 197
+     - 313
+     - 314
+     - 313
+   * - 0.775
+     - 173
      - 180
-   * - 1.000
-     - 109
-     - 126
-     - 117
-     - 164
-     - 183
-     - 174
-   * - 1.025
-     - 106
-     - 121
-     - 114
+     - 176
+     - 274
+     - 273
+     - 274
+   * - 0.800
+     - 158
+     - 163
      - 160
+     - 245
+     - 242
+     - 244
+   * - 0.825
+     - 146
+     - 149
+     - 147
+     - 223
+     - 219
+     - 221
+   * - 0.850
+     - 136
+     - 137
+     - 137
+     - 206
+     - 201
+     - 204
+   * - 0.875
+     - 128
+     - 128
+     - 128
+     - 193
+     - 188
+     - 190
+   * - 0.900
+     - 122
+     - 121
+     - 122
+     - 183
      - 177
-     - 169
-   * - 1.050
-     - 104
-     - 118
-     - 111
-     - 156
-     - 172
-     - 164
-   * - 1.075
-     - 102
+     - 180
+   * - 0.925
+     - 117
      - 115
-     - 108
-     - 153
+     - 116
+     - 174
+     - 169
+     - 172
+   * - 0.950
+     - 112
+     - 111
+     - 112
      - 168
-     - 161
+     - 162
+     - 165
+   * - 0.975
+     - 109
+     - 107
+     - 108
+     - 162
+     - 157
+     - 160
+   * - 1.000
+     - 106
+     - 104
+     - 105
+     - 158
+     - 153
+     - 155
+   * - 1.025
+     - 103
+     - 101
+     - 102
+     - 154
+     - 149
+     - 152
+   * - 1.050
+     - 101
+     - 99
+     - 100
+     - 151
+     - 147
+     - 149
+   * - 1.075
+     - 99
+     - 97
+     - 98
+     - 149
+     - 144
+     - 146
    * - 1.080
      - 
      - 
      - 
-     - 153
-     - 168
-     - 160
+     - 148
+     - 144
+     - 146
    * - 1.100
-     - 100
-     - 112
-     - 106
+     - 98
+     - 95
+     - 96
      - 
      - 
      - 
    * - 1.125
-     - 99
-     - 110
-     - 104
+     - 96
+     - 94
+     - 95
      - 
      - 
      - 
    * - 1.150
-     - 97
-     - 108
-     - 102
+     - 95
+     - 93
+     - 94
      - 
      - 
      - 
    * - 1.175
-     - 96
-     - 106
-     - 101
+     - 94
+     - 92
+     - 93
      - 
      - 
      - 
    * - 1.200
-     - 95
-     - 104
-     - 100
+     - 93
+     - 91
+     - 92
      - 
      - 
      - 

@@ -132,3 +132,21 @@ def test_wide_device_has_no_ears():
 def test_pitch_below_the_device_own_is_refused():
     with pytest.raises(ValueError, match="gate pitch"):
         sg13_lv_nmos(Drawing("t"), 0.6, 1.0, 0.21, 0.13, pitch=0.2)
+
+
+
+def starved(w):
+    stages = [(Device(w, 0.13), Device(w, 0.13), Device(0.5, 0.13))] * 2
+    drawing = frame("t", stage.cell_sites(stages), bias=("VN",))
+    drawn = stage.chain(drawing, stages, "A", "X")
+    sources, _ = stage.place(stages)
+    return stage.control_bus(drawing, drawn, stage.bus_contact_x(sources[1]), 0.84)
+
+
+@pytest.mark.parametrize("w, ok", [(0.535, True), (0.54, False)])
+def test_the_control_bus_clears_the_substrate_tie(w, ok):
+    if ok:
+        starved(w)
+    else:
+        with pytest.raises(ValueError, match="within Gat.d of the substrate tie"):
+            starved(w)

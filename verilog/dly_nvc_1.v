@@ -7,6 +7,6 @@ module dly_nvc_1 (A, VN, X);
 
   buf (X, A);
   specify
-    (A => X) = (0.0668305, 0.0611084);
+    (A => X) = (0.0654923, 0.0615977);
   endspecify
 endmodule

@@ -29,8 +29,8 @@ def check_log(text, returncode, folder):
         raise SimulationError(f"ngspice failed in {folder}: {what}" + (f" ({line})" if line and line != what else ""))
 
 
-def run(folder, deck, netlist, kit_path, kit):
-    """Run deck in a fresh folder beside a copy of the netlist and return its waveforms by name."""
+def prepare(folder, deck, netlist, kit_path):
+    """A fresh run folder with the kit's .spiceinit, the netlist as cell.spice and the deck as deck.sp."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -38,7 +38,13 @@ def run(folder, deck, netlist, kit_path, kit):
     shutil.copyfile(kit_path / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     shutil.copyfile(netlist, folder / "cell.spice")
     (folder / "deck.sp").write_text(deck)
-    environ = dict(os.environ, PDK=kit, PDK_ROOT=str(kit_path.parent))
+    return folder, dict(os.environ, PDK=kit_path.name, PDK_ROOT=str(kit_path.parent))
+
+
+def run(folder, deck, netlist, kit_path, kit):
+    """Run deck in a fresh folder beside a copy of the netlist and return its waveforms by name."""
+    folder, environ = prepare(folder, deck, netlist, kit_path)
+    environ["PDK"] = kit
     try:
         with open(folder / "ngspice.log", "w") as log:
             process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environ, stdout=log,

@@ -3,35 +3,26 @@
 It serves as the second simulation that a characterised figure is held against.
 """
 
-import os
 import re
-import shutil
 import subprocess
-from pathlib import Path
 
-from yoring.ngspice import SimulationError
+from yoring.ngspice import SimulationError, prepare
 
 WINDOW_NS = 5.0
 
 
 def run(folder, kit_path, netlist, corner, body, names):
     """Figures printed as NAME = VALUE by a deck of body around the netlist, at default options."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(kit_path / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    shutil.copyfile(netlist, folder / "cell.spice")
-    (folder / "deck.sp").write_text(f"""* plain deck
+    deck = f"""* plain deck
 .lib cornerMOSlv.lib mos_{corner.process}
 .include cell.spice
 .temp {corner.temp}
 vVDD VDD 0 {corner.vdd}
 vVSS VSS 0 0
 {body}.end
-""")
-    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             env=dict(os.environ, PDK=kit_path.name, PDK_ROOT=str(kit_path.parent)))
+"""
+    folder, environ = prepare(folder, deck, netlist, kit_path)
+    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environ)
     if process.returncode != 0:
         raise SimulationError(f"plain deck in {folder}: exit code {process.returncode}")
     found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", process.stdout, re.M))

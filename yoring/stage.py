@@ -266,6 +266,9 @@ def control_bus(drawing, stages, x, track_y):
     top = snap(min(gate[1] for gate in gates) - rule("Gat.b"), up=False)
     bottom = top - 2 * PAD_HALF
     centre = (top + bottom) / 2
+    if bottom < SUBSTRATE_TIE[1] + rule("Gat.d") - 1e-9:
+        raise ValueError(f"the control bus at y = {bottom:.3f} comes within Gat.d of the substrate tie; "
+                         "the starved stages are too wide")
     for gate in controls:
         drawing.rect("GatPoly", gate[0], bottom, gate[2], gate[1])
     left = min(min(gate[0] for gate in controls), x - PAD_HALF)

@@ -3,8 +3,8 @@
 from yoring.frame import TRACKS, frame
 from yoring.stage import Device, bus_contact_x, cell_sites, chain, control_bus, place
 
-FIRST = (Device(0.30, 0.13), Device(0.30, 0.13), Device(0.49, 0.13))
-SECOND = (Device(0.30, 0.13), Device(0.30, 0.13), Device(0.49, 0.13))
+FIRST = (Device(0.36, 0.13), Device(0.36, 0.13), Device(0.40, 0.13))
+SECOND = (Device(0.47, 0.13), Device(0.47, 0.13), Device(0.50, 0.13))
 
 
 def build(first=FIRST, second=SECOND, name="dly_nvc_1"):
