@@ -4,7 +4,7 @@ Results
 The figures below come from the Liberty files that ``make views`` (tt and ss at
 27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from the extracted netlists
 at ee0ce8f and wrote again, with the same figures and a characteriser hash added,
-at d82194f, where dly_nvc_1, tie_hi and tie_lo joined them. The kit's figures are read from
+at 5ad8ff3, where dly_nvc_1, tie_hi and tie_lo joined them. The kit's figures are read from
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``,
 the kit's typical and slow Liberty files. The kit's slow file is at 125 °C, while
 yoring's ss corner is at 27 °C, so the two slow columns are not at the same
@@ -241,7 +241,7 @@ tt and 1.42 ns at ss, past the 1.2 ns of the table's input slews. Its delay agai
 VN is in the VN sweep results.
 
 The tie cells' output levels, from the ``tie_dc`` bench of ``signoff run
-signoff/yoring.toml`` at d82194f on the extracted netlists:
+signoff/yoring.toml`` at 5ad8ff3 on the extracted netlists:
 
 .. list-table::
    :header-rows: 1

@@ -9,7 +9,7 @@ bench and names its VN. The bench is ``yoring/vn_sweep.py``, which sign-off runs
 as ``vn_sweep`` at tt and ss for the rows nvc_vn_reversals (at most 0) and
 nvc_vn_range (at least 2).
 
-.. list-table:: Sign-off rows (signoff run signoff/yoring.toml at d82194f)
+.. list-table:: Sign-off rows (signoff run signoff/yoring.toml at 5ad8ff3)
    :header-rows: 1
 
    * - figure
@@ -30,7 +30,7 @@ The delay is fitted to t = a / (VN − b)^α + c by ``yoring/fit.py``, with b be
 the lowest VN, c at least zero and α between 1 and 2. The fit over the gated
 points:
 
-.. list-table:: Fit of the mean delay, 0.65 V to VDD (signoff run at d82194f)
+.. list-table:: Fit of the mean delay, 0.65 V to VDD (signoff run at 5ad8ff3)
    :header-rows: 1
 
    * - corner
@@ -61,7 +61,7 @@ worst error grows to 21 % at tt and 51 % at ss and the mean delay reaches
 
 .. image:: vn_sweep_dly_nvc_1.png
 
-The plot is from ``make vn-study`` at d82194f. The table below is the same run
+The plot is from ``make vn-study`` at 5ad8ff3. The table below is the same run
 from 0.65 V up, which gives the same points as the sign-off bench.
 
 .. list-table:: dly_nvc_1, extracted, 0.02 ns input slew into 5 fF
