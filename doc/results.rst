@@ -272,9 +272,9 @@ Routed block
 
 ``make block`` routed ``yoring_block`` with two dly_inv2_1, two dly_nvc_1, tie_hi,
 tie_lo, a sg13g2_nand2_1 and a sg13g2_nor2_1, and placed 19 tap_1 and 895 fill
-cells (880 sg13g2_fill_2 and 15 sg13g2_fill_1) in a core of 60 by 60 µm. It took
-79 s on 8 cores while other runs shared them. ``make chain`` then gave the chain's
-delay from IN (0.1 ns input transition) to OUT (5 fF):
+cells (880 sg13g2_fill_2 and 15 sg13g2_fill_1) in a core of 60 by 60 µm. Its stage
+of ``.ci/run`` on a clean clone of be7d0b0 took 65 s on 8 cores. ``make chain`` at
+5ad8ff3 then gave the chain's delay from IN (0.1 ns input transition) to OUT (5 fF):
 
 .. list-table::
    :header-rows: 1
