@@ -27,7 +27,7 @@ export PRE_FLOORPLAN_TCL = $(YORING)/block/keep.tcl
 export PRE_PDN_TCL = $(YORING)/block/release.tcl
 export POST_PDN_TCL = $(YORING)/block/keep.tcl
 
-# the power ring and the TopMetal stripes need a core of some tens of micrometres
+# room for the platform's power ring and its TopMetal stripes
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.35

@@ -171,12 +171,12 @@ fingers, which sets the delay and drives X.
 Rise and fall are balanced over the whole table at tt and at ss. The first
 version had its long channel in the input stage, as most delay cells do, and
 searches over the widths of that arrangement found no size that held rise and
-fall within 10 % at every point of both corners (worst 16 % to 19 % over twelve
-points of a screening deck on the schematic, tt and ss). With the long channel in
+fall within 10 % at every point of both corners (worst 16 % to 19 % over six
+table points at each of tt and ss, on a screening deck of the schematic). With the long channel in
 the output stage, the same search found sizes within 5 %.
 
-The widths were found by a search over a screening deck at twelve table points
-at tt and ss, whose script was not kept. ``make sweep`` runs the two schematic
+The widths were found by a search over a screening deck at six table points at
+each of tt and ss, whose script was not kept. ``make sweep`` runs the two schematic
 benches that show the result at tt, 27 °C. ``benches/l_sweep_dly_inv2_1.sp``
 sweeps the output stage's L in the paper's set-up, with a kit inverter driving
 the element and another loading it. The chosen L is the shortest on a 0.13 µm
@@ -285,7 +285,8 @@ Delay Elements*: a cascaded inverter pair whose pull-downs each run through an
 NMOS gated by VN, placed at VSS. Lowering VN starves both pull-downs, so both
 edges of X slow down. With VN at VDD the sizes hold rise and fall within 10 % of
 their mean over the whole table at tt and ss. They were found by the same kind of
-search as those of dly_inv2_1, over a screening deck at eight table points.
+search as those of dly_inv2_1, over a screening deck at eight table points at each
+of tt and ss, and then held over the whole table on the extracted netlist.
 
 .. list-table::
    :header-rows: 1

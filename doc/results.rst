@@ -297,8 +297,10 @@ Sign-off
 --------
 
 ``signoff run signoff/yoring.toml`` ends SIGNOFF OPEN. Every listed cell passes
-drc, abutment, lvs, pex, lef, original and rebuilt, and every cell with a function
-passes logic, liberty and arcs at tt and ss. ``signoff run signoff/abut_CELL.toml
+drc, abutment, lvs, pex, lef and rebuilt, and every cell but tap_1, which has no
+device, passes original. Every cell with a function passes logic and liberty at tt
+and ss, and arcs simulates the tables of dly_inv2_1 and dly_nvc_1 (the tie cells
+and tap_1 have no arc). ``signoff run signoff/abut_CELL.toml
 --only abutment`` passes for every row cell, each laid beside all 84 row cells of
 sg13g2_stdcell in 339 junctions, and the check ``routed`` passes on the block.
 The rows nvc_vn_reversals, nvc_vn_range, tie_hi_level and tie_lo_level are met,

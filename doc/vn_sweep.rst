@@ -4,7 +4,7 @@ VN sweep of dly_nvc_1
 dly_nvc_1 is driven by a ramp of 0.02 ns (20 % to 80 %) into 5 fF on its extracted
 netlist, with VN held at each point. The sweep runs from VDD down to 0.65 V in
 25 mV steps, and each point's stop time is twenty times the mean delay of the
-point before it. A point whose rising or falling delay does not trigger fails the
+point before it, and 4 ns at least. A point whose rising or falling delay does not trigger fails the
 bench and names its VN. The bench is ``yoring/vn_sweep.py``, which sign-off runs
 as ``vn_sweep`` at tt and ss for the rows nvc_vn_reversals (at most 0) and
 nvc_vn_range (at least 2).
@@ -62,7 +62,8 @@ worst error grows to 21 % at tt and 51 % at ss and the mean delay reaches
 .. image:: vn_sweep_dly_nvc_1.png
 
 The plot is from ``make vn-study`` at 5ad8ff3. The table below is the same run
-from 0.65 V up, which gives the same points as the sign-off bench.
+from 0.65 V up. Its range and fit there agree with the sign-off bench's to the
+digits shown.
 
 .. list-table:: dly_nvc_1, extracted, 0.02 ns input slew into 5 fF
    :header-rows: 1

@@ -25,7 +25,7 @@ from yoring.ngspice import SimulationError
 from yoring.views import ViewError, cell_width, verilog_directions
 
 GENERATOR = "yoring/characterise.py"
-# delay is concave in input slew, so seven slews keep a timer's interpolation within about 1 %
+# seven slews, because delay is concave in input slew and a timer interpolates linearly
 SLEWS_NS = (0.02, 0.045, 0.1, 0.2, 0.4, 0.7, 1.2)
 LOADS_PF = (0.001, 0.003, 0.008, 0.018, 0.035, 0.06, 0.1)
 SUPPLIES = ("VDD", "VSS")

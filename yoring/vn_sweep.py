@@ -3,21 +3,20 @@
 Run by signoff with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set, it prints
 CELL_reversals (steps up in VN at which the mean delay does not fall) and CELL_range
 (slowest over fastest mean delay). Points run from VDD down, and each one's stop time
-is twenty times the mean delay of the point before it.
+is twenty times the mean delay of the point before it, and 4 ns at least.
 """
 
 import argparse
 import csv
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from yoring import fit, kit
+from yoring import fit, kit, ngspice
 from yoring.corners import DEFAULT_FILES, CornerError, merge_limits, read_corner, read_limits
 
 LOWEST_V = 0.65
@@ -41,14 +40,14 @@ def points(vdd, lowest=LOWEST_V, step=STEP_V):
     return [vdd] + sorted((v for v in below if v < vdd - 1e-9), reverse=True)
 
 
-def deck(header, netlist, cell, vdd, vn, stop_ns):
+def deck(header, cell, vdd, vn, stop_ns):
     """A rising and then a falling input edge, each given half the stop time."""
     ramp = SLEW_NS / 0.6
     half = stop_ns / 2
     level = vdd / 2
     return f"""* {cell} at VN = {vn}
 .include {header}
-.include {netlist}
+.include cell.spice
 vVDD VDD 0 {vdd}
 vVSS VSS 0 0
 vVN VN 0 {vn}
@@ -74,17 +73,17 @@ def measured(text, vn):
 
 
 def run_point(folder, kit_path, header, netlist, cell, vdd, vn, stop_ns):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit_path / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(header, netlist, cell, vdd, vn, stop_ns))
-    environ = dict(os.environ, PDK=kit_path.name, PDK_ROOT=str(kit_path.parent))
+    folder, environ = ngspice.prepare(folder, deck(header, cell, vdd, vn, stop_ns), netlist, kit_path)
     process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                              stdin=subprocess.DEVNULL, env=environ)
-    (folder / "ngspice.log").write_text(process.stdout + process.stderr)
-    if process.returncode != 0 or re.search(r"timestep too small|aborted", process.stdout, re.I):
-        raise SweepError(f"ngspice failed at VN = {vn} V; see {folder / 'ngspice.log'}")
-    return measured(process.stdout, vn)
+    text = process.stdout + process.stderr
+    (folder / "ngspice.log").write_text(text)
+    delays = measured(text, vn)
+    try:
+        ngspice.check_log(text, process.returncode, folder)
+    except ngspice.SimulationError as error:
+        raise SweepError(f"at VN = {vn} V: {error}") from None
+    return delays
 
 
 def sweep(folder, kit_path, header, netlist, cell, vdd, lowest=LOWEST_V):
