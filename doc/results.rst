@@ -2,9 +2,10 @@ Results
 =======
 
 The figures below come from the Liberty files that ``make views`` (tt and ss at
-27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from the extracted netlists
-at ee0ce8f and wrote again, with the same figures and a characteriser hash added,
-at 5ad8ff3, where dly_nvc_1, tie_hi and tie_lo joined them. The kit's figures are read from
+27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from the extracted netlists.
+Those of dly_inv2_1 were first written at ee0ce8f, and those of dly_nvc_1, tie_hi
+and tie_lo at 5ad8ff3. The files were written again at dbc00c4, where only the
+characteriser hash in their headers changed. The kit's figures are read from
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``,
 the kit's typical and slow Liberty files. The kit's slow file is at 125 °C, while
 yoring's ss corner is at 27 °C, so the two slow columns are not at the same
