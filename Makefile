@@ -19,6 +19,16 @@ LEF := $(CELLS:%=build/lef/%.lef)
 LIB := $(foreach corner,$(CORNERS),$(call library,$(corner)))
 TT_LIB := $(call library,tt)
 VERILOG := $(CELLS:%=build/verilog/%.v)
+
+# the study's kit cells and its driver, extracted from the kit's layouts as the library's own are
+STUDY_BENCH := benches/study.toml
+STUDY_KIT := $(shell $(PYTHON) -c "import tomllib; b = tomllib.load(open('$(STUDY_BENCH)', 'rb')); \
+	print(' '.join(sorted(set(b['kit_cells'] + [b['driver'], b['load']]))))")
+KIT_EXTRACTED := $(STUDY_KIT:%=build/extracted/%.spice)
+STUDY := $(CORNERS:%=build/study/%.json)
+STUDY_TEMPERATURES := $(STUDY_CORNERS:%=build/study/%.json)
+CHARACTERISER := $(SHARED) yoring/characterise.py yoring/decks.py yoring/ngspice.py yoring/measure.py \
+	yoring/corners.py yoring/liberty.py $(CORNER_FILES)
 SHARED := yoring/rules.py yoring/layers.py yoring/kit.py yoring/views.py yoring/netlist.py yoring/config.py
 
 # the kit is fixed; a PDK left in the environment for another kit must not leak in
@@ -31,9 +41,9 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise corners sweep methods interpolation review vn-study block chain views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise study corners sweep methods interpolation review vn-study block chain views test pytest signoff abutment clean
 
-all: $(LEF) $(LIB) $(VERILOG) block
+all: $(LEF) $(LIB) $(VERILOG) study block
 
 venv: $(PY)
 
@@ -53,16 +63,18 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v cells/$$*/$$*.spice $(SHARED) yoring/lef.py
 	$(PY) -m yoring.lef $*
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 # signoff extract runs Magic on the drawn layout and matches it to the schematic
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice
 	signoff extract $(CONFIG) $*
 
+$(KIT_EXTRACTED) &:
+	signoff extract $(CONFIG) --out build/signoff/extract_kit $(STUDY_KIT)
+
 characterise: $(LIB)
 
-build/char/%.json: $(EXTRACTED) $(SHARED) yoring/characterise.py yoring/decks.py yoring/ngspice.py yoring/measure.py \
-		yoring/corners.py $(CORNER_FILES)
+build/char/%.json: $(EXTRACTED) $(CHARACTERISER)
 	$(PY) -m yoring.characterise --corner $* $(CORNER_FILES:%=--limits %) \
 		--netlist 'build/extracted/{cell}.spice' --out $@ $(CELLS)
 
@@ -75,11 +87,23 @@ $(foreach corner,$(CORNERS) $(STUDY_CORNERS),$(eval $(call liberty_rule,$(corner
 build/verilog/%.v: cells/$$*/$$*.v $(TT_LIB) yoring/verilog.py yoring/liberty.py
 	$(PY) -m yoring.verilog --liberty $(TT_LIB) --out build/verilog $*
 
-# the study's temperature corners, which CI does not rebuild; each file carries the
-# hashes of the netlists it came from, and make pytest fails when one is stale
-corners: $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner)))
+# every delay element beside the kit's delay and buffer cells, each between two extracted
+# kit inverters; the temperature rows come from the committed file that make corners writes
+build/study/%.json: $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) $(CHARACTERISER) yoring/study.py $(STUDY_BENCH) | $(PY)
+	$(PY) -m yoring.study --corner $* $(CORNER_FILES:%=--limits %) --out $@
+
+study: $(STUDY) | $(PY)
+	$(PY) -m yoring.study_report report --out doc/study.rst $(STUDY)
+
+# the temperature corners, which CI does not rebuild; each file carries the hashes of the
+# netlists it came from, and make pytest and make study fail when one is stale
+corners: $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) $(STUDY_TEMPERATURES) $(STUDY)
 	mkdir -p lib
-	cp $^ lib/
+	cp $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) lib/
+	$(PY) -m yoring.study_report rows --out doc/study_temperatures.txt $(STUDY_TEMPERATURES)
+	$(PY) -m pip install --quiet -e ".[plot]"
+	$(PY) -m yoring.study_plot --out doc/study_temperature.png doc/study_temperatures.txt $(STUDY)
+	$(MAKE) study
 
 # schematic sweeps that chose the sizes of dly_inv2_1
 sweep:

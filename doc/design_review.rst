@@ -226,6 +226,23 @@ gave the findings below. They were not simulated.
        fails when one fails. Before tap_1 was redrawn, ``abut_tap_1`` failed
        with Cnt.g1, NW.c, pSD.d1 and pSD.e beside seven kit cells, which the
        default three kit cells had not shown.
+   * - C2
+     - serious
+     - CI runs tt and ss at 27 °C, while drift, spread, worst and best need
+       −40 °C and 150 °C. The study would either fail on every landing or skip
+       them, and after a re-size the committed temperature figures would still
+       describe the old cell while a ratio check with a 20 % band passed.
+     - ``make corners`` writes the study's temperature rows into
+       ``doc/study_temperatures.txt`` with the hash of every netlist it ran
+       (the kit cells and the driver among them), of the characteriser's
+       sources and of the bench. ``make study`` refuses the file when any hash
+       differs, a listed cell or corner has no row, or a line can't be read,
+       and computes worst, best, drift and spread from it and from the tt and
+       ss rows just run.
+     - ``yoring/study_report.py`` (``stale``) in ``make study``, which
+       ``.ci/run`` runs; ``tests/test_study.py`` holds a case for each way the
+       file can be stale or garbled, and compares each cell's drift with the
+       committed −40 °C and 150 °C Liberty at the nearest table point.
    * - C3
      - moderate
      - The kit ships its 1.08 V Liberty at 125 °C only, so a chain of kit gates

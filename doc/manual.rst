@@ -581,3 +581,93 @@ falls below its minimum. ``yoring/ngspice.py`` fails the run on that abort
 ("timestep too small"), on any line that starts with "error" or "fatal", on a
 singular matrix, an iteration limit or an aborted analysis, and on a non-zero
 exit code.
+
+Study
+-----
+
+The study puts every delay element of the library beside the kit's
+sg13g2_buf_1, sg13g2_buf_2, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1 and
+sg13g2_dlygate4sd3_1, on one bench (``yoring/study.py``, settings in
+``benches/study.toml``). Every cell is the netlist that ``signoff extract``
+writes from its layout, and the kit's cells are extracted the same way. Its
+tables are in ``doc/study.rst``, and ``doc/study_temperature.png`` plots each
+cell's mean delay against temperature.
+
+.. list-table:: Bench
+   :header-rows: 1
+
+   * - part
+     - what
+   * - input
+     - an extracted sg13g2_inv_1 whose own input is a straight 20 ps ramp
+   * - load
+     - an extracted sg13g2_inv_1's input and 5 fF of wire, 8.09 fF at tt and
+       7.98 fF at ss by the charge into it while X rises
+   * - supplies
+     - the cell's VDD is measured alone, because the driver and the load run
+       from a supply of their own
+   * - bias pins
+     - held as in the Liberty files (dly_nvc_1 at VN = VDD)
+   * - edges
+     - the driver's input falls, then rises one window later. The window
+       starts at 3 ns and doubles until the supply current settles in its
+       first half, as in characterisation.
+
+The figures of each cell and corner are the delay from 50 % of A to 50 % of X,
+the 10 % to 90 % transition of X, the energy of each edge by the definition of
+characterisation above, the area (width times 3.78 µm), the mean delay over the
+area, both edges' energy over the mean delay, and the skew (\|rise − fall\| over
+the mean delay). Over temperature, the worst and best are the largest and
+smallest mean delay of one process with their temperatures, drift is the mean
+delay at 150 °C over that at −40 °C, and spread is the largest mean delay over
+every corner over the smallest.
+
+``make study`` runs tt and ss at 27 °C, and CI runs it. ``make corners`` runs the
+six temperature corners and writes their rows into
+``doc/study_temperatures.txt``, with the sha256 of every netlist that it ran (the
+driver's among them), of the characteriser's sources and of
+``yoring/study.py`` and ``benches/study.toml``. ``make study`` refuses that file
+when a hash differs, when a cell of the bench or a temperature corner has no row,
+when a row is given twice or lies at another process, voltage or temperature than
+its corner, or when a line can't be read. It then computes worst, best, drift and
+spread from those rows and the tt and ss rows just run, and writes
+``doc/study.rst``.
+
+Each kind of figure is held against a second one by a test. The agreements
+below are those of the tests' runs on 3a42f35 with the study's changes, before
+they were committed.
+
+.. list-table:: Second figures
+   :header-rows: 1
+
+   * - figure
+     - against
+     - agreement
+   * - delay, transition, load, input transition
+     - a plain deck of the same bench with ngspice's ``.meas`` at default
+       options, on sg13g2_buf_1 at tt (``tests/test_study_second.py``)
+     - within 0.11 %, tested at 1 %
+   * - energy on both edges
+     - the same plain deck, which integrates the supply charge over a fixed 5 ns
+       window with ``.meas``
+     - within 0.05 %, tested at 1 %
+   * - energy on both edges
+     - a hand sum of C·VDD² over the extracted wiring capacitors of
+       dly_inv2_1, traced terminal by terminal, against the energy with them
+       less the energy without them
+     - 0.07 fJ under the hand sum of 0.78 fJ (rise) and 1.40 fJ (fall), tested
+       at 0.1 fJ
+   * - drift
+     - the same ratio of the committed −40 °C and 150 °C Liberty at the table
+       point nearest the bench's input slew and load
+     - within 1.9 %, tested at 20 % (``tests/test_study.py``)
+
+The device capacitances are in the transistor models and can't be summed by
+hand, so the hand sum takes the energy difference that the extracted wiring
+capacitors make. A plate draws charge from VDD when its node is VDD or ends the
+edge high, unless the node is A, which the driver charges. Each test asserts
+that rise and fall differ by more than twice its tolerance, so a swapped edge
+would show.
+
+The energy of every cell is its own supply's. The kit's cells and the yoring
+cells alike leave the driver's and the load's energy out.

@@ -65,3 +65,51 @@ run
     fall = vdd * (-found["qf"] + found["il"] * window)
     return {"cell_rise": found["tr"] * 1e9, "cell_fall": found["tf"] * 1e9, "rise_transition": found["sr"] * 1e9,
             "fall_transition": found["sf"] * 1e9, "rise_power": rise * 1e12, "fall_power": fall * 1e12}
+
+
+def between_inverters(folder, kit_path, netlist, corner, cell, pins, inverter, ramp_ps, wire_ff):
+    """Figures of a non-inverting cell between two kit inverters, by output edge.
+
+    netlist holds the cell and the inverter (ports Y A VDD VSS). The driver and the load
+    inverter run from their own supply VDRV. The driver's input ramps down at 1 ns, so A
+    and X rise, and back up 5 ns later. Energy is the VDD charge less leakage over each
+    5 ns half, times VDD, less the charge into the load times VDD where X rose.
+    """
+    vdd = corner.vdd
+    ramp = ramp_ps * 1e-3
+    start, middle, stop = 1.0, 1.0 + WINDOW_NS, 1.0 + 2 * WINDOW_NS
+    half, low, high = 0.5 * vdd, 0.1 * vdd, 0.9 * vdd
+    body = f"""vDRV VDRV 0 {vdd}
+vIN IN 0 pwl(0 {vdd} {start}n {vdd} {start + ramp}n 0 {middle}n 0 {middle + ramp}n {vdd})
+xdrv A IN VDRV VSS {inverter}
+xdut {' '.join(pins)} {cell}
+vLOAD X XL 0
+cwire XL 0 {wire_ff}f
+xload YL XL VDRV VSS {inverter}
+.tran 1p {stop}n
+.meas tran tr trig v(a) val={half} rise=1 targ v(x) val={half} rise=1
+.meas tran tf trig v(a) val={half} fall=1 targ v(x) val={half} fall=1
+.meas tran sr trig v(x) val={low} rise=1 targ v(x) val={high} rise=1
+.meas tran sf trig v(x) val={high} fall=1 targ v(x) val={low} fall=1
+.meas tran ar trig v(a) val={low} rise=1 targ v(a) val={high} rise=1
+.meas tran af trig v(a) val={high} fall=1 targ v(a) val={low} fall=1
+.meas tran qr integ i(vVDD) from={start}n to={middle}n
+.meas tran qf integ i(vVDD) from={middle}n to={stop}n
+.meas tran ih avg i(vVDD) from={middle - 1}n to={middle}n
+.meas tran il avg i(vVDD) from={stop - 1}n to={stop}n
+.meas tran ql integ i(vLOAD) from={start}n to={middle}n
+.control
+set num_threads=1
+run
+.endc
+"""
+    found = run(folder, kit_path, netlist, corner, body, ("tr", "tf", "sr", "sf", "ar", "af", "qr", "qf", "ih", "il",
+                                                           "ql"))
+    window = WINDOW_NS * 1e-9
+    rise = vdd * (-found["qr"] + found["ih"] * window) - found["ql"] * vdd
+    fall = vdd * (-found["qf"] + found["il"] * window)
+    return {"rise": {"delay_ns": found["tr"] * 1e9, "transition_ns": found["sr"] * 1e9,
+                     "input_transition_ns": found["ar"] * 1e9, "energy_pj": rise * 1e12},
+            "fall": {"delay_ns": found["tf"] * 1e9, "transition_ns": found["sf"] * 1e9,
+                     "input_transition_ns": found["af"] * 1e9, "energy_pj": fall * 1e12},
+            "load_ff": found["ql"] / vdd * 1e15}

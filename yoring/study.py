@@ -1,0 +1,367 @@
+"""The study bench: each delay element and each of the kit's delay and buffer cells between two kit inverters.
+
+The input edge comes from an extracted sg13g2_inv_1 driven by a straight ramp, and the
+load is an extracted sg13g2_inv_1's input plus a wire capacitance (benches/study.toml).
+For each cell at one corner it writes, as JSON, the delay from 50 % of A to 50 % of X,
+the 10-90 % transition of X and the energy of each edge by the definition of
+yoring/measure.py, with the load's capacitance taken from the charge that flows into it.
+"""
+
+import argparse
+import concurrent.futures
+import hashlib
+import json
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from yoring import characterise, decks, measure, netlist, ngspice
+from yoring.config import ConfigError, listed_cells, read_toml
+from yoring.corners import CornerError, merge_limits, read_corner, read_limits
+from yoring.frame import HEIGHT
+from yoring.views import ViewError, cell_width
+
+GENERATOR = "yoring/study.py"
+BENCH = "benches/study.toml"
+# a change to either changes every figure of the bench
+SOURCES = ("yoring/study.py", BENCH)
+ROOT = Path(__file__).resolve().parent.parent
+KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+NETLIST_PATTERN = "build/extracted/{cell}.spice"
+LEAD_NS = 0.2
+# each edge's first window; characterise.settle doubles it until the supply current settles in its first half
+FIRST_WINDOW_NS = 3.0
+DELAY_ELEMENT_PREFIX = "dly_"
+PINS = ("A", "X")
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bench:
+    kit_cells: tuple
+    driver: str
+    load: str
+    ramp_ps: float
+    wire_ff: float
+
+
+def read_bench(path=BENCH):
+    try:
+        table = read_toml(path, "study bench")
+    except ConfigError as error:
+        raise StudyError(str(error)) from None
+    known = {"kit_cells", "driver", "ramp_ps", "load", "wire_ff"}
+    unknown = sorted(set(table) - known)
+    if unknown:
+        raise StudyError(f"{path}: unknown key {', '.join(unknown)}")
+    missing = sorted(known - set(table))
+    if missing:
+        raise StudyError(f"{path}: no {', '.join(missing)}")
+    cells = table["kit_cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(c, str) and c for c in cells):
+        raise StudyError(f"{path}: kit_cells must be a list of cell names")
+    for key in ("ramp_ps", "wire_ff"):
+        if isinstance(table[key], bool) or not isinstance(table[key], (int, float)) or not table[key] > 0:
+            raise StudyError(f"{path}: {key} must be a positive number, not {table[key]!r}")
+    return Bench(tuple(cells), str(table["driver"]), str(table["load"]), float(table["ramp_ps"]),
+                 float(table["wire_ff"]))
+
+
+def delay_elements(cells):
+    """The delay elements among the listed cells: those named dly_*, in the list's order."""
+    return [cell for cell in cells if cell.startswith(DELAY_ELEMENT_PREFIX)]
+
+
+def bench_sha256(root=ROOT):
+    """Hash of the bench's code and settings."""
+    digest = hashlib.sha256()
+    for name in SOURCES:
+        path = Path(root) / name
+        if not path.is_file():
+            raise StudyError(f"study source {name} is missing")
+        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def kit_widths(lef_path):
+    """{macro: width in um} from the SIZE statements of a LEF file."""
+    path = Path(lef_path)
+    if not path.is_file():
+        raise StudyError(f"kit LEF {path} does not exist")
+    widths, name = {}, None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if len(words) >= 2 and words[0] == "MACRO":
+            name = words[1]
+        elif words[:1] == ["SIZE"] and name is not None:
+            try:
+                if len(words) < 4 or words[2] != "BY":
+                    raise ValueError
+                width, height = float(words[1]), float(words[3].rstrip(";"))
+            except ValueError:
+                raise StudyError(f"{path} line {number}: SIZE of {name} is not 'SIZE W BY H ;'") from None
+            if abs(height - HEIGHT) > 1e-6:
+                raise StudyError(f"{path}: {name} is {height} um high, not the row's {HEIGHT} um")
+            widths[name] = width
+        elif len(words) >= 2 and words[0] == "END" and words[1] == name:
+            name = None
+    return widths
+
+
+def area(cell, gds_pattern, kit_lef_widths):
+    """Width and area of a cell: a yoring cell's from its prBoundary, a kit cell's from the kit LEF."""
+    if cell in kit_lef_widths:
+        width = kit_lef_widths[cell]
+    else:
+        try:
+            width = cell_width(gds_pattern.format(cell=cell), cell)
+        except ViewError as error:
+            raise StudyError(str(error)) from None
+    return width, characterise.cell_area(width)
+
+
+def combined(out, dut_path, cell, helper_path, helper):
+    """One netlist with the cell's and the kit inverter's subcircuits; returns their port lists."""
+    ports = {}
+    for path, name in ((dut_path, cell), (helper_path, helper)):
+        try:
+            ports[name] = netlist.subckt(path, name).ports
+        except netlist.NetlistError as error:
+            raise StudyError(str(error)) from None
+    if cell == helper:
+        raise StudyError(f"{cell} is the bench's own driver and can't be studied in it")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(Path(dut_path).read_text() + "\n" + Path(helper_path).read_text())
+    return ports[cell], ports[helper]
+
+
+def instance(name, ports, nodes, subckt):
+    """An X line that connects each port to its node; every port must be named."""
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise StudyError(f"{subckt}: the bench has no node for port {', '.join(missing)}")
+    return f"{name} {' '.join(nodes[port] for port in ports)} {subckt}"
+
+
+def inverter_nodes(inverter_ports, inverter, node_in, node_out):
+    """Nodes of a kit inverter with ports Y A VDD VSS, fed from the driver's own supply VDRV."""
+    if sorted(inverter_ports) != ["A", "VDD", "VSS", "Y"]:
+        raise StudyError(f"{inverter} has ports {inverter_ports}, not Y A VDD VSS")
+    return {"A": node_in, "Y": node_out, "VDD": "VDRV", "VSS": "VSS"}
+
+
+def cell_nodes(ports, cell, bias):
+    unknown = [port for port in ports if port not in PINS + characterise.SUPPLIES and port not in bias]
+    if unknown or not all(pin in ports for pin in PINS + characterise.SUPPLIES):
+        raise StudyError(f"{cell}: ports {ports} are not A X VDD VSS and bias pins")
+    return {port: port for port in ports}
+
+
+def bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias, title):
+    """Models, supplies, the driver, the cell, the load's sense source, wire and inverter."""
+    lines = [decks.header(corner, title, bias), f"vDRV VDRV 0 {decks.number(corner.vdd)}",
+             instance("xdrv", inverter_ports, inverter_nodes(inverter_ports, inverter, "IN", "A"), inverter),
+             instance("xdut", ports, cell_nodes(ports, cell, bias), cell),
+             "vLOAD X XL 0",
+             f"cwire XL 0 {decks.number(bench.wire_ff)}f",
+             instance("xload", inverter_ports, inverter_nodes(inverter_ports, inverter, "XL", "YL"), inverter)]
+    return lines
+
+
+def leakage_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, a_high, stop_ns=5.0):
+    """The cell's supply current with A held (the driver's input held at the other rail)."""
+    lines = bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias,
+                        f"study {cell} leakage at {corner.name}, A {'high' if a_high else 'low'}")
+    lines.append(f"vIN IN 0 {decks.number(0.0 if a_high else corner.vdd)}")
+    lines += decks.control(f"tran 0.05n {decks.number(stop_ns)}n", ["i(vVDD)", "v(A)", "v(X)"])
+    return "\n".join(lines) + "\n"
+
+
+def edges_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, window_ns):
+    """The driver's input falls (A rises) and, one window later, rises (A falls).
+
+    Returns the deck and the two edges' start times and the stop time in seconds, as written.
+    """
+    ramp = bench.ramp_ps * 1e-3
+    first, first_at = decks.seconds(LEAD_NS)
+    first_end, _ = decks.seconds(LEAD_NS + ramp)
+    second, second_at = decks.seconds(LEAD_NS + window_ns)
+    second_end, _ = decks.seconds(LEAD_NS + window_ns + ramp)
+    stop, stop_at = decks.seconds(LEAD_NS + 2 * window_ns)
+    vdd = decks.number(corner.vdd)
+    lines = bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias,
+                        f"study {cell} at {corner.name}, window {decks.number(window_ns)} ns")
+    lines.append(f"vIN IN 0 pwl(0 {vdd} {first} {vdd} {first_end} 0 {second} 0 {second_end} {vdd})")
+    lines += decks.control(f"tran {decks.number(decks.MAX_STEP_PS)}p {stop}",
+                           ["v(IN)", "v(A)", "v(X)", "i(vVDD)", "i(vLOAD)"])
+    return "\n".join(lines) + "\n", {"a_rise": first_at, "a_fall": second_at, "stop": stop_at}
+
+
+@dataclass
+class Job:
+    corner: object
+    cell: str
+    ports: list
+    inverter: str
+    inverter_ports: list
+    netlist: Path
+    folder: Path
+    bias: dict
+    bench: Bench
+
+
+def leakage(job, a_high, kit_path, kit):
+    deck = leakage_deck(job.corner, job.cell, job.ports, job.inverter, job.inverter_ports, job.bench, job.bias, a_high)
+    waves = ngspice.run(job.folder / f"leak_A{int(a_high)}", deck, job.netlist, kit_path, kit)
+    current = measure.mean(waves["time"], -waves["i(vvdd)"], name="VDD current")
+    power = characterise.leakage_power(current * job.corner.vdd, {}, {}, job.corner.vdd, job.folder)
+    return {"vdd_current_a": power / job.corner.vdd, "x": float(waves["v(x)"][-1]), "a": float(waves["v(a)"][-1])}
+
+
+def measure_edges(waves, vdd, times, sense, leak_low, leak_high):
+    """Delay, transition, input slew and energy of each output edge, and the load's capacitance.
+
+    An edge's window runs from its driver input's start to a femtosecond before the next
+    edge (or the record's end). leak_low and leak_high are the VDD currents with A low and high.
+    """
+    time_s = waves["time"]
+    a, x = waves["v(a)"], waves["v(x)"]
+    supply, into_load = -waves["i(vvdd)"], waves["i(vload)"]
+    windows = {"rise": (times["a_rise"], times["a_fall"] - 1e-15, leak_high),
+               "fall": (times["a_fall"], time_s[-1], leak_low)}
+    figures, by_output = {}, {}
+    for a_edge, (start, end, leak) in windows.items():
+        x_edge = a_edge if sense == "positive_unate" else ("fall" if a_edge == "rise" else "rise")
+        figures[x_edge] = {
+            "delay_ns": measure.delay(time_s, a, time_s, x, vdd, a_edge, x_edge, after=start, before=end) * 1e9,
+            "transition_ns": measure.transition(time_s, x, vdd, x_edge, after=start, before=end, name="X") * 1e9,
+            "input_slew_ns": measure.slew(time_s, a, vdd, a_edge, after=start, before=end, name="A") * 1e9,
+            "input_transition_ns": measure.transition(time_s, a, vdd, a_edge, after=start, before=end,
+                                                      name="A") * 1e9,
+        }
+        by_output[x_edge] = (start, end, leak)
+    start, end, _ = by_output["rise"]
+    load_charge = measure.charge(time_s, into_load, start, end, name="load current")
+    c_load = measure.pin_capacitance(load_charge, vdd)
+    energies = measure.energy_pair(time_s, supply, vdd, by_output["rise"], by_output["fall"], c_load=c_load,
+                                   name="VDD current")
+    for x_edge in ("rise", "fall"):
+        figures[x_edge]["energy_pj"] = energies[x_edge] * 1e12
+        figures[x_edge]["settle_ns"] = (energies[f"{x_edge}_end"] - by_output[x_edge][0]) * 1e9
+    figures["load_ff"] = c_load * 1e15
+    return figures
+
+
+def study_cell(job, kit_path, kit):
+    leaks = {high: leakage(job, high, kit_path, kit) for high in (False, True)}
+    sense = characterise.sense_of(job.cell, "A", "X", leaks[False]["x"], leaks[True]["x"], job.corner.vdd)
+
+    def attempt(window_ns):
+        deck, times = edges_deck(job.corner, job.cell, job.ports, job.inverter, job.inverter_ports, job.bench,
+                                 job.bias, window_ns)
+        waves = ngspice.run(job.folder / "edges", deck, job.netlist, kit_path, kit)
+        found = measure_edges(waves, job.corner.vdd, times, sense, leaks[False]["vdd_current_a"],
+                              leaks[True]["vdd_current_a"])
+        return found, max(found[edge]["settle_ns"] for edge in ("rise", "fall"))
+
+    found, window = characterise.settle(FIRST_WINDOW_NS, attempt, job.folder)
+    found.update({"sense": sense, "window_ns": window,
+                  "leakage_pw": {"A0": leaks[False]["vdd_current_a"] * job.corner.vdd * 1e12,
+                                 "A1": leaks[True]["vdd_current_a"] * job.corner.vdd * 1e12}})
+    return found
+
+
+def study(cells, kit_cells, corner, bench, netlist_pattern, gds_pattern, work, kit, bias=None, workers=None,
+          log=print):
+    """Run the bench on every cell at one corner; returns the JSON-ready dictionary."""
+    bias = bias or {}
+    kit_path = characterise.kit_dir(kit)
+    widths = kit_widths(kit_path / KIT_LEF)
+    for cell in kit_cells:
+        if cell not in widths:
+            raise StudyError(f"the kit LEF has no MACRO {cell}")
+    inverter_path = Path(netlist_pattern.format(cell=bench.driver))
+    if bench.load != bench.driver:
+        raise StudyError(f"the bench's load {bench.load} must be its driver {bench.driver}: one inverter netlist is "
+                         "included")
+    base = Path(work) / corner.name
+    plan = {}
+    for cell in list(cells) + list(kit_cells):
+        path = Path(netlist_pattern.format(cell=cell))
+        ports, inverter_ports = combined(base / "netlists" / f"{cell}.spice", path, cell, inverter_path, bench.driver)
+        width, cell_area = area(cell, gds_pattern, {c: widths[c] for c in kit_cells})
+        held = bias.get(cell, {})
+        cell_nodes(ports, cell, held)
+        plan[cell] = {"job": Job(corner, cell, ports, bench.driver, inverter_ports, base / "netlists" / f"{cell}.spice",
+                                 base / cell, held, bench),
+                      "entry": {"kind": "kit" if cell in kit_cells else "yoring", "netlist": path.as_posix(),
+                                "netlist_sha256": characterise.sha256(path), "width_um": width,
+                                "area_um2": cell_area, "bias": {pin: share for pin, share in held.items()}}}
+    started = time.monotonic()
+    workers = workers or os.cpu_count() or 1
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {cell: pool.submit(study_cell, item["job"], kit_path, kit) for cell, item in plan.items()}
+        found = {cell: future.result() for cell, future in futures.items()}
+    out = {"generator": GENERATOR, "kit": kit,
+           "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+           "bench": {"driver": bench.driver, "ramp_ps": bench.ramp_ps, "load": bench.load, "wire_ff": bench.wire_ff,
+                     "driver_netlist": inverter_path.as_posix(),
+                     "driver_netlist_sha256": characterise.sha256(inverter_path)},
+           "units": {"delay": "ns", "energy": "pJ", "load": "fF", "area": "um2", "leakage": "pW"},
+           "options": decks.OPTIONS, "characteriser_sha256": characterise.characteriser_sha256(),
+           "bench_sha256": bench_sha256(), "cells": {}}
+    for cell, item in plan.items():
+        out["cells"][cell] = dict(item["entry"], **found[cell])
+    out["seconds"] = round(time.monotonic() - started, 1)
+    log(f"studied {len(plan)} cells at {corner.name} in {out['seconds']} s with {workers} workers")
+    return out
+
+
+def to_json(result):
+    """JSON text whose first line names the generator."""
+    text = json.dumps(result, indent=1)
+    return "{" + text[3:] + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m yoring.study", description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True, help="JSON file to write")
+    parser.add_argument("--limits", action="append", help="file of [[corner]] tables, once for each file searched")
+    parser.add_argument("--config", default="signoff/yoring.toml", help="configuration whose delay elements are studied")
+    parser.add_argument("--bench", default=BENCH)
+    parser.add_argument("--netlist", default=NETLIST_PATTERN, help="netlist path, {cell} for the cell's name")
+    parser.add_argument("--gds", default="build/gds/{cell}.gds", help="layout whose prBoundary gives the width")
+    parser.add_argument("--work", default="build/study", help="folder for the runs")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+    try:
+        limits = merge_limits([read_limits(path) for path in args.limits or ["signoff/yoring.limits.toml"]])
+        kit = limits.get("kit")
+        if not kit:
+            raise StudyError("the limits name no kit")
+        corner = read_corner(limits, args.corner)
+        bench = read_bench(args.bench)
+        cells = delay_elements(listed_cells(args.config))
+        if not cells:
+            raise StudyError(f"{args.config} lists no delay element (dly_*)")
+        result = study(cells, bench.kit_cells, corner, bench, args.netlist, args.gds, args.work, kit,
+                       bias=characterise.read_bias(args.config), workers=args.workers)
+    except (StudyError, ConfigError, CornerError, characterise.CharacteriseError, ngspice.SimulationError,
+            measure.MeasureError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(to_json(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 yoring is a cell library for IHP SG13G2 that shows how the classic CMOS delay elements behave from −40 °C to 150 °C, so that a DLL designer can choose one. It holds the ten delay elements of *Comparison and Analysis of Delay Elements* (Mahapatra, Tareen and Garimella, IEEE 2002), re-sized for the kit's 1.2 V thin-oxide devices, together with the support cells that a test chip needs. Every layout is drawn by Python with gdstk from the project's own device primitives and rule table, on the same row frame as sg13g2_stdcell, so that a yoring cell can be placed in a row beside the kit's cells.
 
-This release holds the first five cells.
+This release holds the first five cells. `doc/study.rst` puts each delay element beside the kit's delay and buffer cells at tt and ss from −40 °C to 150 °C, on one bench between two extracted kit inverters.
 
 | cell | function | width | area |
 |---|---|---|---|
@@ -17,7 +17,7 @@ This release holds the first five cells.
 | tool | used for |
 |---|---|
 | Python 3.11 with gdstk and numpy | layouts, LEF, characterisation, Liberty and Verilog views |
-| ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib` | characterisation |
+| ngspice 45 with the kit's `.spiceinit` and `cornerMOSlv.lib` | characterisation and the study |
 | `signoff` | sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and timing checks, specification rows |
 | Magic, Netgen, KLayout | called by `signoff` |
 | OpenROAD-flow-scripts in `$FLOW_HOME` | the routed block, on its ihp-sg13g2 platform |
@@ -31,7 +31,7 @@ The kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 
 On a fresh machine, two commands build and check everything:
 
-    make        # .venv, every listed cell drawn, extracted, characterised at tt and ss, views written to build/, the routed block
+    make        # .venv, every listed cell drawn, extracted, characterised at tt and ss, views written to build/, the study at tt and ss, the routed block
     make test   # pytest, the stale-Liberty and skew checks, signoff run signoff/yoring.toml and each row cell's abutment run
 
 Other targets:
@@ -41,7 +41,8 @@ Other targets:
 | `make cells` | the GDS of every listed cell, in `build/gds/` |
 | `make extract` | `signoff extract` of every cell, in `build/extracted/` |
 | `make characterise` | ngspice on the extracted netlists, Liberty in `build/lib/` |
-| `make corners` | Liberty at −40, 125 and 150 °C for tt and ss, written to `lib/` |
+| `make study` | every delay element beside the kit's delay and buffer cells at tt and ss, with the committed temperature rows, into `doc/study.rst` |
+| `make corners` | Liberty and the study's rows at −40, 125 and 150 °C for tt and ss, written to `lib/` and `doc/study_temperatures.txt`, and the plot `doc/study_temperature.png` |
 | `make sweep` | the schematic sweeps that chose the sizes of dly_inv2_1 |
 | `make methods` | the extracted dly_inv2_1's delays under gear and trapezoidal integration |
 | `make interpolation` | the committed tt and ss tables against a plain deck between their indices |
