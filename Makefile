@@ -92,15 +92,18 @@ build/verilog/%.v: cells/$$*/$$*.v $(TT_LIB) yoring/verilog.py yoring/liberty.py
 build/study/%.json: $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) $(CHARACTERISER) yoring/study.py $(STUDY_BENCH) | $(PY)
 	$(PY) -m yoring.study --corner $* $(CORNER_FILES:%=--limits %) --out $@
 
-study: $(STUDY) | $(PY)
-	$(PY) -m yoring.study_report report --out doc/study.rst $(STUDY)
+study: doc/study.rst
+
+doc/study.rst: $(STUDY) doc/study_temperatures.txt yoring/study_report.py | $(PY)
+	$(PY) -m yoring.study_report report --out $@ $(STUDY)
 
 # the temperature corners, which CI does not rebuild; each file carries the hashes of the
 # netlists it came from, and make pytest and make study fail when one is stale
 corners: $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) $(STUDY_TEMPERATURES) $(STUDY)
 	mkdir -p lib
 	cp $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) lib/
-	$(PY) -m yoring.study_report rows --out doc/study_temperatures.txt $(STUDY_TEMPERATURES)
+	$(PY) -m yoring.study_report rows --out doc/study_temperatures.txt \
+		--outputs lib doc/study.rst doc/study_temperature.png $(STUDY_TEMPERATURES)
 	$(PY) -m pip install --quiet -e ".[plot]"
 	$(PY) -m yoring.study_plot --out doc/study_temperature.png doc/study_temperatures.txt $(STUDY)
 	$(MAKE) study

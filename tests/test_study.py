@@ -428,3 +428,24 @@ def test_drift_against_the_temperature_liberty(process, vdd):
         assert measured == pytest.approx(from_liberty, rel=0.2), (cell, measured, from_liberty)
         checked += 1
     assert checked >= 1
+
+
+def test_provenance_outside_git(tmp_path):
+    assert study_report.provenance(root=tmp_path) == "a tree outside git"
+
+
+def test_provenance_leaves_out_the_run_outputs(tmp_path):
+    import subprocess
+    def git(*args):
+        subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@t", *args], cwd=tmp_path, check=True,
+                       capture_output=True)
+    git("init", "-q")
+    (tmp_path / "out.rst").write_text("a\n")
+    (tmp_path / "code.py").write_text("a\n")
+    git("add", ".")
+    git("commit", "-qm", "one")
+    (tmp_path / "out.rst").write_text("b\n")
+    assert "uncommitted" not in study_report.provenance(["out.rst"], tmp_path)
+    assert "uncommitted" in study_report.provenance([], tmp_path)
+    (tmp_path / "code.py").write_text("b\n")
+    assert "uncommitted" in study_report.provenance(["out.rst"], tmp_path)
