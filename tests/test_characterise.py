@@ -380,3 +380,42 @@ def test_only_an_input_held_high_adds_its_current(levels):
     high = [pin for pin, bit in levels.items() if bit][0]
     power = ch.leakage_power(100e-12, currents, levels, VDD, "here")
     assert power == pytest.approx(100e-12 + currents[high] * VDD)
+
+
+def test_settle_goes_to_the_tail_at_once_when_the_outputs_are_at_their_rails():
+    unsettled = MeasureError("VDD current: does not settle within 1% of leakage")
+    attempt, calls = attempts([unsettled] * ch.SETTLE_TRIES)
+    tails = []
+    result = ch.settle(4.0, attempt, "here", lambda w: tails.append(w) or {"tail": w}, lambda: True)
+    assert result == ({"tail": 4.0}, 4.0) and calls == [4.0] and tails == [4.0]
+
+
+def test_settle_doubles_before_the_tail_while_an_output_moves():
+    unsettled = MeasureError("VDD current: does not settle within 1% of leakage")
+    attempt, calls = attempts([unsettled] * ch.SETTLE_TRIES)
+    tails = []
+    result = ch.settle(4.0, attempt, "here", lambda w: tails.append(w) or {"tail": w}, lambda: False)
+    assert calls == [4.0, 8.0, 16.0] and tails == [16.0] and result == ({"tail": 16.0}, 16.0)
+
+
+def test_settle_with_a_tail_still_stops_on_other_faults():
+    attempt, calls = attempts([MeasureError("output: no rise through 0.6")])
+    with pytest.raises(CharacteriseError, match="no rise"):
+        ch.settle(4.0, attempt, "here", lambda w: {"tail": w}, lambda: True)
+
+
+def test_tail_window_grows_by_its_factor_until_the_current_settles_in_its_first_half():
+    attempt, calls = attempts([lambda w: 0.5 * w + 1, lambda w: 0.5 * w])
+    assert ch.settle_tail(attempt, "here", 100.0) == {"window": 100.0 * ch.TAIL_FACTOR}
+    assert calls == [100.0, 100.0 * ch.TAIL_FACTOR]
+
+
+def test_tail_gives_up_after_its_count():
+    unsettled = MeasureError("VDD current: does not settle within 1% of leakage")
+    attempt, calls = attempts([unsettled] * ch.TAIL_TRIES)
+    with pytest.raises(CharacteriseError, match=r"\(tail\).*does not settle"):
+        ch.settle_tail(attempt, "here", 100.0)
+    assert len(calls) == ch.TAIL_TRIES
+    attempt, calls = attempts([lambda w: w] * ch.TAIL_TRIES)
+    with pytest.raises(CharacteriseError, match=f"after {ch.TAIL_TRIES} tries"):
+        ch.settle_tail(attempt, "here", 100.0)

@@ -311,3 +311,64 @@ def test_output_already_past_half_swing_at_the_window_start_is_refused():
     to, vo = edge(0.2 * NS, 0.1 * NS, 0, VDD)
     with pytest.raises(MeasureError, match="output: no rise"):
         m.delay(ti, vi, to, vo, VDD, "rise", "rise", after=0.5 * NS, before=3 * NS)
+
+
+# a fine record that ends before the current settles, and a tail run of the same edge
+
+def decay(start, stop, step, leak=1e-11, peak=1e-6, tau=1e-9, edge=0.0):
+    t = np.arange(start, stop, step)
+    return t, leak + peak * np.exp(-(t - edge) / tau) * (t >= edge)
+
+
+def test_joined_energy_by_hand():
+    leak, peak, tau = 1e-11, 1e-6, 1e-9
+    fine = decay(0.0, 10e-9, 1e-12, leak, peak, tau)
+    tail = decay(0.0, 100e-9, 1e-11, leak, peak, tau, edge=5e-9)
+    assert fine[1][-1] - leak > 0.01 * leak
+    energy, end = m.energy_joined(fine, tail, 1.2, 0.0, fine[0][-1], 5e-9, leak)
+    settled = tau * np.log(peak / (0.01 * leak))
+    assert end == pytest.approx(settled, rel=1e-3)
+    assert energy == pytest.approx(1.2 * (peak * tau - 0.01 * leak * tau), rel=1e-3)
+    rises, _ = m.energy_joined(fine, tail, 1.2, 0.0, fine[0][-1], 5e-9, leak, c_load=1e-15, output_rises=True)
+    assert rises == pytest.approx(energy - 1e-15 * 1.44, rel=1e-9)
+
+
+def test_joined_energy_of_a_tail_already_settled_is_the_fine_record_alone():
+    fine = decay(0.0, 30e-9, 1e-12)
+    tail = decay(0.0, 100e-9, 1e-11)
+    energy, end = m.energy_joined(fine, tail, 1.2, 0.0, 25e-9, 0.0, 1e-11)
+    assert end == pytest.approx(25e-9)
+    assert energy == pytest.approx(1.2 * m.charge(*fine, 0.0, 25e-9, baseline=1e-11))
+
+
+def test_joined_energy_refuses_a_tail_that_does_not_settle_and_a_fine_record_ending_early():
+    fine = decay(0.0, 10e-9, 1e-12)
+    with pytest.raises(m.MeasureError, match=r"\(tail\): does not settle"):
+        m.energy_joined(fine, decay(0.0, 15e-9, 1e-11), 1.2, 0.0, fine[0][-1], 0.0, 1e-11)
+    with pytest.raises(m.MeasureError, match="before its edge"):
+        m.energy_joined(fine, decay(0.0, 100e-9, 1e-11), 1.2, 5e-9, 5e-9, 0.0, 1e-11)
+
+
+def test_joined_pair_keeps_rise_and_fall_apart():
+    leak = 1e-11
+    t = np.arange(0.0, 20e-9, 1e-12)
+    i = leak + 1e-6 * np.exp(-t / 1e-9) + 2e-6 * np.exp(-(t - 10.05e-9) / 1e-9) * (t >= 10.05e-9)
+    tail_t = np.arange(0.0, 200e-9, 1e-11)
+    tail_i = leak + 1e-6 * np.exp(-tail_t / 1e-9) + 2e-6 * np.exp(-(tail_t - 100.05e-9) / 1e-9) * (tail_t >= 100.05e-9)
+    found = m.energy_pair_joined((t, i), (tail_t, tail_i), 1.0, (0.0, 10e-9 - 1e-15, leak, 0.0, 100e-9 - 1e-15),
+                                 (10e-9, t[-1], leak, 100e-9, tail_t[-1]))
+    assert found["fall"] == pytest.approx(2 * found["rise"], rel=1e-3)
+    assert found["sum"] == pytest.approx(found["rise"] + found["fall"])
+
+
+@pytest.mark.parametrize("level, ok", [(1.2 * 0.991, True), (1.2 * 0.989, False), (1.2 * 0.009, True),
+                                       (1.2 * 0.011, False)])
+def test_at_rails_just_inside_and_just_past_one_percent(level, ok):
+    t = np.linspace(0.0, 10e-9, 101)
+    v = np.where(t < 4e-9, 0.6, level)
+    assert m.at_rails(t, v, [(0.0, 10e-9)], 1.2) is ok
+
+
+def test_at_rails_needs_samples_in_the_second_half():
+    t = np.array([0.0, 1e-9])
+    assert m.at_rails(t, np.zeros(2), [(0.0, 10e-9)], 1.2) is False

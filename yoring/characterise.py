@@ -30,6 +30,12 @@ SLEWS_NS = (0.02, 0.045, 0.1, 0.2, 0.4, 0.7, 1.2)
 LOADS_PF = (0.001, 0.003, 0.008, 0.018, 0.035, 0.06, 0.1)
 SUPPLIES = ("VDD", "VSS")
 SETTLE_TRIES = 3
+# series stacks leave internal nodes that leakage moves for microseconds after an edge, so
+# the supply current of such a cell settles in a tail run with a coarse step
+TAIL_WINDOW_NS = 1e5
+TAIL_FACTOR = 10
+TAIL_TRIES = 3
+TAIL_STEPS = 2000
 # an output within 10 % of a rail counts as that rail when the arc's sense is decided
 RAIL_FRACTION = 0.1
 # leakage below the current resolution (abstol) times about a volt is simulator noise
@@ -115,18 +121,27 @@ def leakage_power(supply_w, input_currents, levels, vdd, where):
     return 0.0 if abs(power) < LEAK_RESOLUTION_W else power
 
 
-def settle(window_ns, attempt, where):
+def settle(window_ns, attempt, where, tail=None, switched=None):
     """Run attempt(window) until the supply current settles in the first half of the window.
 
     attempt returns (result, settle_ns) or raises measure.MeasureError. The window is
-    doubled after each miss, SETTLE_TRIES times at most.
+    doubled after each miss, SETTLE_TRIES times at most. When the current has not settled
+    by the end of the window and tail is given, tail(window) finishes the result, at once
+    if switched() says that the outputs were at their rails through the second half of the
+    window and after the last window otherwise.
     """
     for count in range(1, SETTLE_TRIES + 1):
         try:
             result, late = attempt(window_ns)
         except measure.MeasureError as error:
-            if "does not settle" not in str(error) or count == SETTLE_TRIES:
+            if "does not settle" not in str(error):
                 raise CharacteriseError(f"{where}: {error}") from None
+            if tail is not None and switched is not None and switched():
+                return tail(window_ns), window_ns
+            if count == SETTLE_TRIES:
+                if tail is None:
+                    raise CharacteriseError(f"{where}: {error}") from None
+                return tail(window_ns), window_ns
         else:
             if late <= 0.5 * window_ns:
                 return result, window_ns
@@ -134,6 +149,23 @@ def settle(window_ns, attempt, where):
                 raise CharacteriseError(f"{where}: supply current settles {late:.4g} ns into a {window_ns:.4g} ns "
                                         f"window after {SETTLE_TRIES} tries")
         window_ns *= 2
+
+
+def settle_tail(attempt, where, window_ns=TAIL_WINDOW_NS):
+    """Run attempt(window) on windows TAIL_FACTOR times longer each until the current settles in the first half."""
+    for count in range(1, TAIL_TRIES + 1):
+        try:
+            result, late = attempt(window_ns)
+        except measure.MeasureError as error:
+            if "does not settle" not in str(error) or count == TAIL_TRIES:
+                raise CharacteriseError(f"{where} (tail): {error}") from None
+        else:
+            if late <= 0.5 * window_ns:
+                return result
+            if count == TAIL_TRIES:
+                raise CharacteriseError(f"{where} (tail): supply current settles {late:.4g} ns into a "
+                                        f"{window_ns:.4g} ns window after {TAIL_TRIES} tries")
+        window_ns *= TAIL_FACTOR
 
 
 @dataclass
@@ -169,15 +201,36 @@ def leakage_state(job, levels, kit_path, kit):
 
 def arc_point(job, pin_in, pin_out, sense, slew_ns, load_pf, leak, kit_path, kit):
     """Delays, slews, energies and input charge at one (slew, load) point."""
+    last = {}
+
+    def deck(window_ns, max_step_ns=None):
+        return decks.transient(job.cell, job.ports, job.corner, pin_in, pin_out, slew_ns, load_pf, window_ns,
+                               job.bias, max_step_ns)
 
     def attempt(window_ns):
-        deck, times = decks.transient(job.cell, job.ports, job.corner, pin_in, pin_out, slew_ns, load_pf, window_ns,
-                                      job.bias)
-        waves = ngspice.run(job.folder, deck, job.netlist, kit_path, kit)
+        text, times = deck(window_ns)
+        waves = ngspice.run(job.folder, text, job.netlist, kit_path, kit)
+        last.update(waves=waves, times=times)
         point = measure_point(waves, job.corner.vdd, pin_in, pin_out, sense, times, load_pf, leak)
         return point, max(point[edge]["settle_ns"] for edge in ("rise", "fall"))
 
-    point, window = settle(2 * decks.ramp_ns(slew_ns) + 2.0 + 80.0 * load_pf, attempt, job.folder)
+    def tail(window_ns):
+        def tail_attempt(tail_ns):
+            text, times = deck(tail_ns, tail_ns / TAIL_STEPS)
+            waves = ngspice.run(job.folder.with_name(job.folder.name + "_tail"), text, job.netlist, kit_path, kit)
+            point = measure_point(last["waves"], job.corner.vdd, pin_in, pin_out, sense, last["times"], load_pf,
+                                  leak, (waves, times))
+            return point, max(point[edge]["settle_ns"] for edge in ("rise", "fall"))
+        point = settle_tail(tail_attempt, job.folder)
+        point["tail"] = True
+        return point
+
+    def switched():
+        waves, times = last["waves"], last["times"]
+        return measure.at_rails(waves["time"], waves[f"v({pin_out.lower()})"],
+                                [(times["rise"], times["fall"]), (times["fall"], waves["time"][-1])], job.corner.vdd)
+
+    point, window = settle(2 * decks.ramp_ns(slew_ns) + 2.0 + 80.0 * load_pf, attempt, job.folder, tail, switched)
     point["window_ns"] = window
     return point
 
@@ -191,7 +244,8 @@ def bias_capacitance(job, pin, inputs, kit_path, kit):
     return measure.pin_capacitance(charge, job.corner.vdd) * 1e12
 
 
-def measure_point(waves, vdd, pin_in, pin_out, sense, times, load_pf, leak):
+def measure_point(waves, vdd, pin_in, pin_out, sense, times, load_pf, leak, tail=None):
+    """Figures of one point; with tail, (waves, times) of a tail run, each edge's energy runs on into it."""
     time_s = waves["time"]
     a, x = waves[f"v({pin_in.lower()})"], waves[f"v({pin_out.lower()})"]
     supply = -waves["i(vvdd)"]
@@ -210,8 +264,17 @@ def measure_point(waves, vdd, pin_in, pin_out, sense, times, load_pf, leak):
         point[output_edge] = {"delay_ns": delay * 1e9, "slew_ns": slew * 1e9}
         point[f"cap_{edge}"] = capacitance * 1e12
         by_output[output_edge] = (start, end, leak[state]["vdd_current_a"])
-    energies = measure.energy_pair(time_s, supply, vdd, by_output["rise"], by_output["fall"], c_load=load_pf * 1e-12,
-                                   name="VDD current")
+        if tail is not None:
+            tail_times, tail_end = tail[1], tail[0]["time"][-1]
+            by_output[output_edge] += ((tail_times["rise"], tail_times["fall"] - 1e-15) if edge == "rise"
+                                       else (tail_times["fall"], tail_end))
+    if tail is None:
+        energies = measure.energy_pair(time_s, supply, vdd, by_output["rise"], by_output["fall"],
+                                       c_load=load_pf * 1e-12, name="VDD current")
+    else:
+        energies = measure.energy_pair_joined((time_s, supply), (tail[0]["time"], -tail[0]["i(vvdd)"]), vdd,
+                                              by_output["rise"], by_output["fall"], load_pf * 1e-12,
+                                              name="VDD current")
     for output_edge in ("rise", "fall"):
         point[output_edge]["energy_pj"] = energies[output_edge] * 1e12
         point[output_edge]["settle_ns"] = (energies[f"{output_edge}_end"] - by_output[output_edge][0]) * 1e9

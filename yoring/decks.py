@@ -69,7 +69,14 @@ def seconds(ns):
     return text, float(text[:-1]) * 1e-9
 
 
-def transient(cell, ports, corner, pin_in, pin_out, slew_ns, load_pf, window_ns, bias=None):
+def analysis(stop, max_step_ns=None):
+    """A transient to stop, its step no longer than MAX_STEP_PS or than max_step_ns when given."""
+    if max_step_ns is None:
+        return f"tran {number(MAX_STEP_PS)}p {stop}"
+    return f"tran {number(MAX_STEP_PS)}p {stop} 0 {number(max_step_ns)}n"
+
+
+def transient(cell, ports, corner, pin_in, pin_out, slew_ns, load_pf, window_ns, bias=None, max_step_ns=None):
     """Deck with one rising then one falling straight ramp on pin_in and a capacitor on pin_out.
 
     Returns the deck and the edges' start times and the stop time in seconds, as written.
@@ -88,7 +95,7 @@ def transient(cell, ports, corner, pin_in, pin_out, slew_ns, load_pf, window_ns,
     lines.append(f"c{pin_out} {pin_out} 0 {number(load_pf)}p")
     lines.append(f"xdut {' '.join(ports)} {cell}")
     vectors = [f"v({pin_in})", f"v({pin_out})", "i(vVDD)", f"i(v{pin_in})"]
-    lines += control(f"tran {number(MAX_STEP_PS)}p {stop}", vectors)
+    lines += control(analysis(stop, max_step_ns), vectors)
     return "\n".join(lines) + "\n", {"rise": rise_at, "fall": fall_at, "stop": stop_at}
 
 

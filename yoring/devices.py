@@ -106,8 +106,8 @@ def mosfet(drawing, x, y, w, l, fingers=1, kind="n", first="source", ears="up", 
     return terminals
 
 
-def series_nmos(drawing, x, y, w, lengths, inner):
-    """NMOS devices in series on one Activ, contacted only at its two ends.
+def series(drawing, x, y, w, lengths, inner, kind="n"):
+    """MOSFETs in series on one Activ, contacted only at its two ends.
 
     The first contact column is centred on x; each gate stands inner from the one before
     it, over diffusion with no contact. Returns the end columns as source (first) and
@@ -133,7 +133,20 @@ def series_nmos(drawing, x, y, w, lengths, inner):
     drawing.rect("Activ", x - enclosure, y, last + enclosure, y + w)
     terminals.source.append(contact_row(drawing, x, y, y + w))
     terminals.drain.append(contact_row(drawing, last, y, y + w))
+    if kind == "p":
+        margin = max(rule("pSD.c"), rule("pSD.i"))
+        drawing.rect("pSD", x - enclosure - rule("pSD.c"), y - margin, last + enclosure + rule("pSD.c"), y + w + margin)
+        drawing.rect("NWell", x - enclosure - rule("NW.c"), y - rule("NW.c"), last + enclosure + rule("NW.c"),
+                     y + w + rule("NW.c"))
     return terminals
+
+
+def series_nmos(drawing, x, y, w, lengths, inner):
+    return series(drawing, x, y, w, lengths, inner, "n")
+
+
+def series_pmos(drawing, x, y, w, lengths, inner):
+    return series(drawing, x, y, w, lengths, inner, "p")
 
 
 def sg13_lv_nmos(drawing, x, y, w, l, fingers=1, first="source", ears="up", pitch=None):

@@ -201,6 +201,57 @@ def energy_pair(t, i, vdd, rise, fall, c_load=0.0, fraction=SETTLE_FRACTION, nam
     return {"rise": er, "fall": ef, "sum": er + ef, "rise_end": ter, "fall_end": tef}
 
 
+def energy_joined(fine, tail, vdd, start, fine_end, tail_start, leakage_current, c_load=0.0, output_rises=False,
+                  tail_end=None, fraction=SETTLE_FRACTION, name="supply current"):
+    """Energy of one transition from a fine record that ends before the supply current settles and a tail record.
+
+    fine and tail are (t, i) of two runs of the same edge, which starts at start in the
+    fine run and at tail_start in the tail run. The charge is the fine run's from start to
+    fine_end and the tail run's from there until its current is back within fraction of
+    leakage_current. Returns (energy, window end on the fine run's time).
+    """
+    if c_load < 0:
+        raise MeasureError(f"load capacitance {c_load:.6g} F is negative")
+    if not fine_end > start:
+        raise MeasureError(f"{name}: the fine record ends at {fine_end:.6g} s, before its edge at {start:.6g} s")
+    offset = tail_start - start
+    settled = settle_time(*tail, fine_end + offset, leakage_current, tail_end, fraction, f"{name} (tail)")
+    q = charge(*fine, start, fine_end, baseline=leakage_current, name=name)
+    if settled > fine_end + offset:
+        q += charge(*tail, fine_end + offset, settled, baseline=leakage_current, name=f"{name} (tail)")
+    e = q * vdd
+    if output_rises:
+        e -= c_load * vdd * vdd
+    return float(e), float(settled - offset)
+
+
+def energy_pair_joined(fine, tail, vdd, rise, fall, c_load=0.0, fraction=SETTLE_FRACTION, name="supply current"):
+    """As energy_pair, with each edge's charge running on into a tail run (energy_joined).
+
+    fine and tail are (t, i) records; rise and fall are (start, end, leakage_current,
+    tail_start, tail_end) of each edge in the two runs.
+    """
+    found = {}
+    for edge, (start, end, current, tail_start, tail_end) in (("rise", rise), ("fall", fall)):
+        found[edge], found[f"{edge}_end"] = energy_joined(fine, tail, vdd, start, end, tail_start, current, c_load,
+                                                          edge == "rise", tail_end, fraction, name)
+    found["sum"] = found["rise"] + found["fall"]
+    return found
+
+
+def at_rails(t, v, windows, vdd, fraction=SETTLE_FRACTION):
+    """Whether v stays within fraction of vdd of one rail through the second half of every (start, end) window."""
+    t, v = waveform(t, v)
+    for start, end in windows:
+        late = (t >= 0.5 * (start + end)) & (t < end)
+        if not late.any():
+            return False
+        low, high = v[late].min(), v[late].max()
+        if not (high < fraction * vdd or low > (1 - fraction) * vdd):
+            return False
+    return True
+
+
 def span(values):
     """Least and greatest of a non-empty sequence of finite numbers."""
     a = np.asarray(values, dtype=float).ravel()

@@ -10,7 +10,7 @@ source strap enters the gap.
 
 from dataclasses import dataclass, field
 
-from yoring.devices import CONTACT, gate_pitch, series_nmos, sg13_lv_nmos, sg13_lv_pmos
+from yoring.devices import CONTACT, gate_pitch, series_nmos, series_pmos, sg13_lv_nmos, sg13_lv_pmos
 from yoring.frame import HEIGHT, NWELL, P_BAND, RAIL, SITE, SUBSTRATE_PSD, SUBSTRATE_TIE
 from yoring.rules import rule, snap
 
@@ -35,6 +35,7 @@ class Device:
     w: float
     l: float
     fingers: int = 1
+    series: int = 1
 
     @property
     def finger(self):
@@ -70,8 +71,10 @@ def contact_x(gate, l, pitch=None):
 
 
 def check_sizes(n, p):
-    if n.l != p.l or n.fingers != p.fingers:
-        raise ValueError("n- and p-devices of a stage share their gates, so l and fingers must agree")
+    if n.l != p.l or n.fingers != p.fingers or n.series != p.series:
+        raise ValueError("n- and p-devices of a stage share their gates, so l, fingers and series must agree")
+    if n.series > 1 and n.fingers > 1:
+        raise ValueError("a stage of devices in series takes one finger")
     for device in (n, p):
         if abs(device.finger * device.fingers - device.w) > 1e-9:
             raise ValueError(f"w {device.w} does not split into {device.fingers} fingers on the grid")
@@ -130,7 +133,22 @@ def pair(drawing, source_x, n, p):
 
 def inverter(drawing, source_x, n, p):
     """An inverter whose first source column is centred on source_x."""
+    if n.series > 1:
+        return stacked_inverter(drawing, source_x, n, p)
     nmos, pmos, pad = pair(drawing, source_x, n, p)
+    return Stage(pad, rails_and_drains(drawing, nmos, pmos), nmos.gate)
+
+
+def stacked_inverter(drawing, source_x, n, p):
+    """An inverter of n.series devices in series on each side, their gates tied by a poly bar in the gap."""
+    check_sizes(n, p)
+    pitch = stage_pitch(n, p)
+    inner = snap(rule("Gat.b"))
+    nmos = series_nmos(drawing, source_x, snap(N_TOP - n.w), n.w, [n.l] * n.series, inner)
+    pmos = series_pmos(drawing, source_x, P_BOTTOM, p.w, [p.l] * p.series, inner)
+    join_gates(drawing, nmos.gate, pmos.gate)
+    gate = (nmos.gate[0][0] + nmos.gate[0][2]) / 2
+    pad = gate_contact(drawing, gate, n.l, pitch, nmos.gate[-1][2])
     return Stage(pad, rails_and_drains(drawing, nmos, pmos), nmos.gate)
 
 
@@ -197,6 +215,13 @@ def _columns(source_x, stage):
         poly = (min(pad_x - PAD_HALF, control_left), gate + n.l / 2)
         return {"activ": (source_x - ACTIV_ENCLOSURE, drain + ACTIV_ENCLOSURE), "poly": poly, "drain": drain,
                 "contact": pad_x, "control": control_left + control.l / 2}
+    if n.series > 1:
+        first = source_x + pitch
+        last_right = first - n.l / 2 + n.series * n.l + (n.series - 1) * snap(rule("Gat.b"))
+        drain = last_right + rule("Cnt.f") + CONTACT / 2
+        pad_x = contact_x(first, n.l, pitch)
+        return {"activ": (source_x - ACTIV_ENCLOSURE, drain + ACTIV_ENCLOSURE), "drain": drain, "contact": pad_x,
+                "poly": (pad_x - PAD_HALF, last_right)}
     step = 2 * pitch
     gates = [source_x + step * (k + 0.5) for k in range(n.fingers)]
     activ = (source_x - ACTIV_ENCLOSURE, source_x + n.fingers * step + ACTIV_ENCLOSURE)

@@ -183,7 +183,7 @@ def leakage_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, a_h
     return "\n".join(lines) + "\n"
 
 
-def edges_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, window_ns):
+def edges_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, window_ns, max_step_ns=None):
     """The driver's input falls (A rises) and, one window later, rises (A falls).
 
     Returns the deck and the two edges' start times and the stop time in seconds, as written.
@@ -198,8 +198,7 @@ def edges_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, windo
     lines = bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias,
                         f"study {cell} at {corner.name}, window {decks.number(window_ns)} ns")
     lines.append(f"vIN IN 0 pwl(0 {vdd} {first} {vdd} {first_end} 0 {second} 0 {second_end} {vdd})")
-    lines += decks.control(f"tran {decks.number(decks.MAX_STEP_PS)}p {stop}",
-                           ["v(IN)", "v(A)", "v(X)", "i(vVDD)", "i(vLOAD)"])
+    lines += decks.control(decks.analysis(stop, max_step_ns), ["v(IN)", "v(A)", "v(X)", "i(vVDD)", "i(vLOAD)"])
     return "\n".join(lines) + "\n", {"a_rise": first_at, "a_fall": second_at, "stop": stop_at}
 
 
@@ -224,11 +223,12 @@ def leakage(job, a_high, kit_path, kit):
     return {"vdd_current_a": power / job.corner.vdd, "x": float(waves["v(x)"][-1]), "a": float(waves["v(a)"][-1])}
 
 
-def measure_edges(waves, vdd, times, sense, leak_low, leak_high):
+def measure_edges(waves, vdd, times, sense, leak_low, leak_high, tail=None):
     """Delay, transition, input slew and energy of each output edge, and the load's capacitance.
 
     An edge's window runs from its driver input's start to a femtosecond before the next
-    edge (or the record's end). leak_low and leak_high are the VDD currents with A low and high.
+    edge (or the record's end). leak_low and leak_high are the VDD currents with A low and
+    high. With tail, (waves, times) of a tail run, each edge's energy runs on into it.
     """
     time_s = waves["time"]
     a, x = waves["v(a)"], waves["v(x)"]
@@ -246,11 +246,19 @@ def measure_edges(waves, vdd, times, sense, leak_low, leak_high):
                                                       name="A") * 1e9,
         }
         by_output[x_edge] = (start, end, leak)
-    start, end, _ = by_output["rise"]
+        if tail is not None:
+            tail_times, tail_end = tail[1], tail[0]["time"][-1]
+            by_output[x_edge] += ((tail_times["a_rise"], tail_times["a_fall"] - 1e-15) if a_edge == "rise"
+                                  else (tail_times["a_fall"], tail_end))
+    start, end = by_output["rise"][:2]
     load_charge = measure.charge(time_s, into_load, start, end, name="load current")
     c_load = measure.pin_capacitance(load_charge, vdd)
-    energies = measure.energy_pair(time_s, supply, vdd, by_output["rise"], by_output["fall"], c_load=c_load,
-                                   name="VDD current")
+    if tail is None:
+        energies = measure.energy_pair(time_s, supply, vdd, by_output["rise"], by_output["fall"], c_load=c_load,
+                                       name="VDD current")
+    else:
+        energies = measure.energy_pair_joined((time_s, supply), (tail[0]["time"], -tail[0]["i(vvdd)"]), vdd,
+                                              by_output["rise"], by_output["fall"], c_load, name="VDD current")
     for x_edge in ("rise", "fall"):
         figures[x_edge]["energy_pj"] = energies[x_edge] * 1e12
         figures[x_edge]["settle_ns"] = (energies[f"{x_edge}_end"] - by_output[x_edge][0]) * 1e9
@@ -262,15 +270,35 @@ def study_cell(job, kit_path, kit):
     leaks = {high: leakage(job, high, kit_path, kit) for high in (False, True)}
     sense = characterise.sense_of(job.cell, "A", "X", leaks[False]["x"], leaks[True]["x"], job.corner.vdd)
 
-    def attempt(window_ns):
+    last = {}
+
+    def run(window_ns, folder, max_step_ns=None):
         deck, times = edges_deck(job.corner, job.cell, job.ports, job.inverter, job.inverter_ports, job.bench,
-                                 job.bias, window_ns)
-        waves = ngspice.run(job.folder / "edges", deck, job.netlist, kit_path, kit)
-        found = measure_edges(waves, job.corner.vdd, times, sense, leaks[False]["vdd_current_a"],
-                              leaks[True]["vdd_current_a"])
+                                 job.bias, window_ns, max_step_ns)
+        return ngspice.run(job.folder / folder, deck, job.netlist, kit_path, kit), times
+
+    def figures(tail=None):
+        found = measure_edges(last["waves"], job.corner.vdd, last["times"], sense, leaks[False]["vdd_current_a"],
+                              leaks[True]["vdd_current_a"], tail)
         return found, max(found[edge]["settle_ns"] for edge in ("rise", "fall"))
 
-    found, window = characterise.settle(FIRST_WINDOW_NS, attempt, job.folder)
+    def attempt(window_ns):
+        last["waves"], last["times"] = run(window_ns, "edges")
+        return figures()
+
+    def tail(window_ns):
+        found = characterise.settle_tail(
+            lambda tail_ns: figures(run(tail_ns, "tail", tail_ns / characterise.TAIL_STEPS)), job.folder)
+        found["tail"] = True
+        return found
+
+    def switched():
+        waves, times = last["waves"], last["times"]
+        return measure.at_rails(waves["time"], waves["v(x)"],
+                                [(times["a_rise"], times["a_fall"]), (times["a_fall"], waves["time"][-1])],
+                                job.corner.vdd)
+
+    found, window = characterise.settle(FIRST_WINDOW_NS, attempt, job.folder, tail, switched)
     found.update({"sense": sense, "window_ns": window,
                   "leakage_pw": {"A0": leaks[False]["vdd_current_a"] * job.corner.vdd * 1e12,
                                  "A1": leaks[True]["vdd_current_a"] * job.corner.vdd * 1e12}})
