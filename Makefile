@@ -108,12 +108,18 @@ corners: $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) $(STUDY_TE
 	$(PY) -m yoring.study_plot --out doc/study_temperature.png doc/study_temperatures.txt $(STUDY)
 	$(MAKE) study
 
-# schematic sweeps that chose the sizes of dly_inv2_1
+# schematic sweeps of L for each delay element, and the balance deck of dly_inv2_1
+SWEEP_FIGURES := ^(l|lout|rise|fall|buf_rise|buf_fall|skew_pct|erise_fj|efall_fj|mean_over_buf|pin|pout) 
+
 sweep:
 	mkdir -p build/sweep
-	cp $$PDK_ROOT/$(PDK)/libs.tech/ngspice/.spiceinit benches/l_sweep_dly_inv2_1.sp benches/balance_dly_inv2_1.sp build/sweep/
-	cd build/sweep && ngspice -b l_sweep_dly_inv2_1.sp 2>&1 | grep -E '^(lout|rise|fall|buf_rise|buf_fall) '
-	cd build/sweep && ngspice -b balance_dly_inv2_1.sp 2>&1 | grep -E '^(pin|pout|rise|fall) '
+	cp $$PDK_ROOT/$(PDK)/libs.tech/ngspice/.spiceinit $$PDK_ROOT/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
+		benches/l_sweep_*.sp benches/balance_dly_inv2_1.sp build/sweep/
+	cd build/sweep && for deck in l_sweep_*.sp balance_dly_inv2_1.sp; do \
+		echo "== $$deck"; ngspice -b $$deck > $${deck%.sp}.log 2>&1 || exit 1; \
+		grep -E '$(SWEEP_FIGURES)' $${deck%.sp}.log | \
+			awk '$$1 ~ /^(l|lout|pin|pout)$$/ && NR > 1 { print "" } { printf "%s %s  ", $$1, $$3 } END { print "" }'; \
+	done
 
 # delays of the extracted dly_inv2_1 under both integration methods
 methods: build/extracted/dly_inv2_1.spice

@@ -20,17 +20,18 @@ cx x 0 {load}
 set num_threads=1
 * the input stage's p-width sets the switching point, seen with a slow input
 foreach w 0.41u 0.45u 0.49u 0.53u 0.57u
+  echo "pin = $w slew = 1.2n load = 1f"
   alterparam pin=$w
   alterparam slew=1.2n
   reset
   tran 2p 14n
   meas tran rise trig v(a) val=0.6 rise=1 targ v(x) val=0.6 rise=1
   meas tran fall trig v(a) val=0.6 fall=1 targ v(x) val=0.6 fall=1
-  echo "pin = $w slew = 1.2n load = 1f"
 end
 * the output stage's p-width sets its drive, seen into 100 fF
 alterparam pin=0.49u
 foreach w 2.08u 2.28u 2.48u
+  echo "pout = $w slew = 20p load = 100f"
   alterparam pout=$w
   alterparam slew=20p
   alterparam load=100f
@@ -38,7 +39,6 @@ foreach w 2.08u 2.28u 2.48u
   tran 2p 14n
   meas tran rise trig v(a) val=0.6 rise=1 targ v(x) val=0.6 rise=1
   meas tran fall trig v(a) val=0.6 fall=1 targ v(x) val=0.6 fall=1
-  echo "pout = $w slew = 20p load = 100f"
 end
 .endc
 .end

@@ -277,6 +277,156 @@ schematic with w as the total over the fingers. ANTENNADIFFAREA is the area of
 the Activ outside GatPoly under the contacts that the pin's Metal1 reaches,
 measured on the drawn layout.
 
+dly_m2_1
+~~~~~~~~
+
+The m-transistor cascaded inverters of section 3.2 of *Comparison and Analysis
+of Delay Elements*, with m = 2: a pair of inverters, each with two NMOS in series
+in its pull-down and two PMOS in series in its pull-up, every gate of a stage on
+its input. The stacks double the resistance of each path, so the element gives
+more delay per area than two minimum inverters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+     - w (µm)
+     - l (µm)
+   * - xp1b
+     - p1
+     - A
+     - VDD
+     - 0.59
+     - 0.13
+   * - xp1a
+     - mid
+     - A
+     - p1
+     - 0.59
+     - 0.13
+   * - xn1a
+     - mid
+     - A
+     - n1
+     - 0.30
+     - 0.13
+   * - xn1b
+     - n1
+     - A
+     - VSS
+     - 0.30
+     - 0.13
+   * - xp2b
+     - p2
+     - mid
+     - VDD
+     - 1.24
+     - 0.13
+   * - xp2a
+     - X
+     - mid
+     - p2
+     - 1.24
+     - 0.13
+   * - xn2a
+     - X
+     - mid
+     - n2
+     - 0.61
+     - 0.13
+   * - xn2b
+     - n2
+     - mid
+     - VSS
+     - 0.61
+     - 0.13
+
+``benches/l_sweep_dly_m2_1.sp`` sweeps the L of all eight devices together at
+these widths in the paper's set-up, with a kit inverter driving the element and
+another loading it. The energy of each edge is the element's own supply charge
+over a fixed 5 ns half, less the leakage at its end, times VDD, and less the
+charge into the load where X rises. The chosen L is, as for dly_inv2_1, the
+shortest on the 0.13 µm step at which the mean delay is at least twice that of
+sg13g2_buf_1. That is 0.13 µm. The widths were set for balance at that length,
+so every longer L leaves the rising and falling delays further apart.
+
+.. list-table:: L sweep of every device, schematic, tt, 27 °C (make sweep at STEP2_SWEEP)
+   :header-rows: 1
+
+   * - L (µm)
+     - rise (ps)
+     - fall (ps)
+     - skew (%)
+     - rise energy (fJ)
+     - fall energy (fJ)
+     - mean over sg13g2_buf_1
+   * - 0.13
+     - 175.8
+     - 179.4
+     - 2.0
+     - 6.29
+     - 9.46
+     - 3.27
+   * - 0.26
+     - 345.5
+     - 445.8
+     - 25.3
+     - 9.51
+     - 15.03
+     - 7.29
+   * - 0.39
+     - 573.0
+     - 804.7
+     - 33.6
+     - 12.71
+     - 20.82
+     - 12.70
+   * - 0.52
+     - 862.9
+     - 1268.5
+     - 38.1
+     - 15.92
+     - 26.64
+     - 19.64
+   * - 0.65
+     - 1212.2
+     - 1837.0
+     - 41.0
+     - 19.07
+     - 31.37
+     - 28.10
+
+Each stack is drawn by the stage generator as two gates on one Activ, contacted
+only at its ends, with the n- and p-stacks sharing their two gate columns. A poly
+bar in the gap joins the gates of a stage and carries its contact. The cell is
+eight sites (3.84 µm) wide, with A over the access columns at x = 0.48 and 0.96
+and X on the column at x = 3.36.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - LEF
+   * - A
+     - input
+     - Metal1, ANTENNAGATEAREA 0.2314 µm²
+   * - X
+     - output
+     - Metal1, ANTENNADIFFAREA 0.6290 µm²
+   * - VDD, VSS
+     - supply
+     - Metal1 rails, SHAPE ABUTMENT
+
+The node between two series devices is not driven once both are off, so leakage
+moves it for microseconds after an edge, and the supply current takes that long
+to come back within 1 % of its leakage (12.6 µs at tt, 125 µs at ss). The
+characteriser finishes such an edge's energy in a tail run (see
+Characterisation).
+
 dly_nvc_1
 ~~~~~~~~~
 
@@ -573,6 +723,19 @@ fails when a file
   has changed.
 
 Any change to those sources therefore needs ``make corners`` again.
+
+In a series stack the node between two devices that are both off is moved only
+by leakage, so after an edge the supply current of dly_m2_1 comes back within
+1 % of its leakage only after microseconds. A deck with a 1 ps step can't reach
+that. When the current has not settled by the end of an edge's window while the
+output has been within 1 % of a rail through the window's second half, or after
+the last doubling otherwise, a tail run of the same deck takes over. Its edges
+lie 100 µs apart, and its step may grow to 1/2000 of that. The edge's charge is
+the fine run's up to the end of its window and the tail run's from the same time
+after its own edge until the current has settled. The tail's window grows tenfold
+up to twice when the current settles late. Only the energy comes from the tail
+run. Delays, slews and pin capacitance stay those of the fine run, whose second
+edge then starts before the first edge's internal nodes have settled.
 
 No ngspice run is bounded by the clock. Each deck has a fixed stop time and a
 maximum step of 1 ps, and ngspice gives up by its own counts: ``itl4 = 10``
