@@ -144,13 +144,17 @@ review-%:
 	cd build/review/$* && ngspice -b $*.sp > $*.log 2>&1
 	grep -E '^[a-z_0-9]+ *= *[-+0-9.e]+' build/review/$*/$*.log | sed 's/^/$*: /'
 
-# dly_nvc_1 from VN = 0.40 V to VDD at tt and ss, beyond the gated sweep, and its plot
-vn-study: build/extracted/dly_nvc_1.spice | $(PY)
+# each VN-controlled cell from VN = 0.40 V to VDD at tt and ss, beyond the gated sweep, and its plot
+VN_CELLS := $(shell $(PYTHON) -c "import tomllib; c = tomllib.load(open('$(CONFIG)', 'rb')); \
+	print(' '.join(e['name'] for e in c.get('cell', []) if 'VN' in e.get('bias', {})))")
+
+vn-study: $(VN_CELLS:%=build/extracted/%.spice) | $(PY)
 	$(PY) -m pip install --quiet -e ".[plot]"
-	$(PY) -m yoring.vn_sweep --corner tt --lowest 0.40 --fit
-	$(PY) -m yoring.vn_sweep --corner ss --lowest 0.40 --fit
-	$(PY) -m yoring.vn_plot --out doc/vn_sweep_dly_nvc_1.png \
-		tt=build/vn_sweep/tt/dly_nvc_1_sweep.csv ss=build/vn_sweep/ss/dly_nvc_1_sweep.csv
+	for cell in $(VN_CELLS); do \
+		for corner in tt ss; do $(PY) -m yoring.vn_sweep --cell $$cell --corner $$corner --lowest 0.40 --fit || exit 1; done; \
+		$(PY) -m yoring.vn_plot --cell $$cell --out doc/vn_sweep_$$cell.png \
+			tt=build/vn_sweep/$$cell/tt/$${cell}_sweep.csv ss=build/vn_sweep/$$cell/ss/$${cell}_sweep.csv || exit 1; \
+	done
 
 # the routed block with every row cell, by the flow on the ihp-sg13g2 platform
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/yoring_block/base

@@ -183,29 +183,55 @@ the element and another loading it. The chosen L is the shortest on a 0.13 µm
 step at which the mean of the rising and falling delay is at least twice that of
 sg13g2_buf_1.
 
-.. list-table:: L sweep of the output stage, schematic, tt, 27 °C (make sweep at 42939ac)
+.. list-table:: L sweep of the output stage, schematic, tt, 27 °C (make sweep at 9ab18ed)
    :header-rows: 1
 
    * - L (µm)
      - rise (ps)
      - fall (ps)
+     - skew (%)
+     - rise energy (fJ)
+     - fall energy (fJ)
      - mean over sg13g2_buf_1
    * - 0.13
      - 76.0
      - 83.7
+     - 9.7
+     - 6.67
+     - 7.00
      - 1.47
    * - 0.26
      - 123.8
      - 124.7
+     - 0.7
+     - 11.06
+     - 9.36
      - 2.29
    * - 0.39
      - 171.4
      - 171.0
+     - 0.2
+     - 15.27
+     - 11.67
      - 3.16
    * - 0.52
      - 221.6
      - 220.4
+     - 0.6
+     - 19.37
+     - 13.93
      - 4.07
+   * - 0.65
+     - 274.7
+     - 272.2
+     - 0.9
+     - 23.41
+     - 16.20
+     - 5.04
+
+The energy of each edge is the element's own supply charge over a fixed 5 ns
+half, less the leakage at its end, times VDD, and less the charge into the load
+where X rises.
 
 sg13g2_buf_1 takes 54.2 ps rising and 54.3 ps falling in the same run.
 
@@ -346,14 +372,13 @@ more delay per area than two minimum inverters.
 
 ``benches/l_sweep_dly_m2_1.sp`` sweeps the L of all eight devices together at
 these widths in the paper's set-up, with a kit inverter driving the element and
-another loading it. The energy of each edge is the element's own supply charge
-over a fixed 5 ns half, less the leakage at its end, times VDD, and less the
-charge into the load where X rises. The chosen L is, as for dly_inv2_1, the
+another loading it, and takes the energy as that of dly_inv2_1. The chosen L is,
+as for dly_inv2_1, the
 shortest on the 0.13 µm step at which the mean delay is at least twice that of
 sg13g2_buf_1. That is 0.13 µm. The widths were set for balance at that length,
 so every longer L leaves the rising and falling delays further apart.
 
-.. list-table:: L sweep of every device, schematic, tt, 27 °C (make sweep at STEP2_SWEEP)
+.. list-table:: L sweep of every device, schematic, tt, 27 °C (make sweep at 9ab18ed)
    :header-rows: 1
 
    * - L (µm)

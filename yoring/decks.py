@@ -8,20 +8,26 @@ MAX_STEP_PS = 1.0
 # with the default trapezoidal rule the supply current rings by tens of nA after an edge
 # and never comes within 1 % of a leakage of tens of pA; gear damps it
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 itl4=10"
+# a tail run's steps grow to microseconds, and the default charge tolerance of 10 fC would let
+# them skip over a leakage tail that carries a tenth of a femtocoulomb
+TAIL_OPTIONS = "chgtol=1e-18"
 
 
 def number(value):
     return f"{value:.6g}"
 
 
-def header(corner, title, bias=None):
-    """Models, options and supplies, with each bias pin held at its share of VDD (1 for VDD, 0 for VSS)."""
+def header(corner, title, bias=None, tail=False):
+    """Models, options and supplies, with each bias pin held at its share of VDD (1 for VDD, 0 for VSS).
+
+    A tail run gets the tighter charge tolerance of TAIL_OPTIONS.
+    """
     return "\n".join([
         f"* {title}",
         f".lib cornerMOSlv.lib mos_{corner.process}",
         ".include cell.spice",
         f".temp {number(corner.temp)}",
-        f".option {OPTIONS}",
+        f".option {OPTIONS}" + (f" {TAIL_OPTIONS}" if tail else ""),
         f"vVDD VDD 0 {number(corner.vdd)}",
         "vVSS VSS 0 0",
     ] + [f"v{pin} {pin} 0 {number(share * corner.vdd)}" for pin, share in (bias or {}).items()])
@@ -90,7 +96,7 @@ def transient(cell, ports, corner, pin_in, pin_out, slew_ns, load_pf, window_ns,
     vdd = number(corner.vdd)
     pwl = f"0 0 {rise_start} 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0"
     lines = [header(corner, f"{cell} {pin_in}->{pin_out} at {corner.name}, "
-                            f"slew {number(slew_ns)} ns, load {number(load_pf)} pF", bias)]
+                            f"slew {number(slew_ns)} ns, load {number(load_pf)} pF", bias, max_step_ns is not None)]
     lines.append(f"v{pin_in} {pin_in} 0 pwl({pwl})")
     lines.append(f"c{pin_out} {pin_out} 0 {number(load_pf)}p")
     lines.append(f"xdut {' '.join(ports)} {cell}")

@@ -163,9 +163,9 @@ def cell_nodes(ports, cell, bias):
     return {port: port for port in ports}
 
 
-def bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias, title):
+def bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias, title, tail=False):
     """Models, supplies, the driver, the cell, the load's sense source, wire and inverter."""
-    lines = [decks.header(corner, title, bias), f"vDRV VDRV 0 {decks.number(corner.vdd)}",
+    lines = [decks.header(corner, title, bias, tail), f"vDRV VDRV 0 {decks.number(corner.vdd)}",
              instance("xdrv", inverter_ports, inverter_nodes(inverter_ports, inverter, "IN", "A"), inverter),
              instance("xdut", ports, cell_nodes(ports, cell, bias), cell),
              "vLOAD X XL 0",
@@ -196,7 +196,7 @@ def edges_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, windo
     stop, stop_at = decks.seconds(LEAD_NS + 2 * window_ns)
     vdd = decks.number(corner.vdd)
     lines = bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias,
-                        f"study {cell} at {corner.name}, window {decks.number(window_ns)} ns")
+                        f"study {cell} at {corner.name}, window {decks.number(window_ns)} ns", max_step_ns is not None)
     lines.append(f"vIN IN 0 pwl(0 {vdd} {first} {vdd} {first_end} 0 {second} 0 {second_end} {vdd})")
     lines += decks.control(decks.analysis(stop, max_step_ns), ["v(IN)", "v(A)", "v(X)", "i(vVDD)", "i(vLOAD)"])
     return "\n".join(lines) + "\n", {"a_rise": first_at, "a_fall": second_at, "stop": stop_at}

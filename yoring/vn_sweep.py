@@ -137,7 +137,8 @@ def main(argv=None):
     try:
         if args.corner:
             corner = read_corner(merge_limits([read_limits(path) for path in DEFAULT_FILES]), args.corner)
-            environ = standalone(corner, args.out, args.netlist.format(cell=args.cell), kit.ngspice_setup())
+            environ = standalone(corner, Path(args.out) / args.cell, args.netlist.format(cell=args.cell),
+                                 kit.ngspice_setup())
         else:
             environ = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "VDD")}
         missing = [name for name, value in environ.items() if not value]

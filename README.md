@@ -2,11 +2,12 @@
 
 yoring is a cell library for IHP SG13G2 that shows how the classic CMOS delay elements behave from −40 °C to 150 °C, so that a DLL designer can choose one. It holds the ten delay elements of *Comparison and Analysis of Delay Elements* (Mahapatra, Tareen and Garimella, IEEE 2002), re-sized for the kit's 1.2 V thin-oxide devices, together with the support cells that a test chip needs. Every layout is drawn by Python with gdstk from the project's own device primitives and rule table, on the same row frame as sg13g2_stdcell, so that a yoring cell can be placed in a row beside the kit's cells.
 
-This release holds the first five cells. `doc/study.rst` puts each delay element beside the kit's delay and buffer cells at tt and ss from −40 °C to 150 °C, on one bench between two extracted kit inverters.
+This release holds the first seven cells. `doc/study.rst` puts each delay element beside the kit's delay and buffer cells at tt and ss from −40 °C to 150 °C, on one bench between two extracted kit inverters.
 
 | cell | function | width | area |
 |---|---|---|---|
 | dly_inv2_1 | cascaded inverter pair, X = A | 3.84 µm (8 sites) | 14.52 µm² |
+| dly_m2_1 | inverter pair with two devices in series on each side, X = A | 3.84 µm (8 sites) | 14.52 µm² |
 | dly_nvc_1 | n-voltage-controlled inverter pair, X = A, delay set by VN | 3.84 µm (8 sites) | 14.52 µm² |
 | tie_hi | constant 1 on HI | 1.44 µm (3 sites) | 5.44 µm² |
 | tie_lo | constant 0 on LO | 1.92 µm (4 sites) | 7.26 µm² |
@@ -43,13 +44,13 @@ Other targets:
 | `make characterise` | ngspice on the extracted netlists, Liberty in `build/lib/` |
 | `make study` | every delay element beside the kit's delay and buffer cells at tt and ss, with the committed temperature rows, into `doc/study.rst` |
 | `make corners` | Liberty and the study's rows at −40, 125 and 150 °C for tt and ss, written to `lib/` and `doc/study_temperatures.txt`, and the plot `doc/study_temperature.png` |
-| `make sweep` | the schematic sweeps that chose the sizes of dly_inv2_1 |
+| `make sweep` | the schematic L sweeps of the delay elements and the balance deck of dly_inv2_1 |
 | `make methods` | the extracted dly_inv2_1's delays under gear and trapezoidal integration |
 | `make interpolation` | the committed tt and ss tables against a plain deck between their indices |
 | `make review` | the decks of `benches/review/` behind the figures of the design review |
 | `make block` | the routed block `yoring_block` by OpenROAD-flow-scripts, in `build/block/` |
 | `make chain` | the block's delay from IN to OUT by OpenSTA at tt and at the slow corner, against a hand sum of its Liberty arcs |
-| `make vn-study` | dly_nvc_1 from VN = 0.40 V at tt and ss, outside sign-off, and the plot `doc/vn_sweep_dly_nvc_1.png` |
+| `make vn-study` | each VN-controlled cell from VN = 0.40 V at tt and ss, outside sign-off, and its plot `doc/vn_sweep_CELL.png` |
 | `make abutment` | `signoff run signoff/abut_CELL.toml --only abutment` for each row cell, beside every row cell of sg13g2_stdcell |
 | `make views` | copies the LEF, Liberty and Verilog just built over the committed ones in `lef/`, `lib/` and `verilog/` |
 
