@@ -6,7 +6,8 @@ any row beside the kit's cells. Each layout is drawn by its generator in
 ``cells/CELL/CELL.py`` from the device primitives of ``yoring/devices.py`` and the
 rule values of ``yoring/rules.py``. Each rule value is keyed by the kit's rule name
 and cites its section of *SG13G2 Layout Rules*, and a test compares every value
-with the one that the kit's KLayout deck reads.
+with the one that the kit's KLayout decks read. Most come from the decks' value
+table. M2.c1 is written into the maximal deck's own rule and is read from there.
 
 Row frame
 ---------
@@ -118,6 +119,33 @@ track, each stage's drain strap reaches the next gate contact along the gap
 track, and the last stage's drain strap, placed on an access column, is the
 output pin. Stages keep Act.b between their Activ and Gat.b between their poly.
 The width is rounded up to whole sites.
+
+A current-starved stage (``current_starved_inverter``) is given as an input NMOS,
+a control NMOS, an input PMOS and an added PMOS of two fingers. Each row is a
+contacted stack (``stack`` in ``yoring/devices.py``), in which every device keeps
+its own width and every node has a contact column as tall as its widest
+neighbour. A gate narrower than a column beside it keeps Gat.d from that column's
+Activ. The gap of such a stage holds two rows: the gap track, and above it the
+added gates' contact with its Via1, so the p-row stands on y = 2.285 or higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit of a current-starved stage
+     - value
+     - rule that sets it
+   * - input NMOS
+     - at most 0.935 µm
+     - pSD.j from the substrate tie's pSD
+   * - control NMOS
+     - at most 0.325 µm
+     - its VN contact under the output column keeps M1.b from the output strap
+   * - p-row, with 0.75 µm added fingers
+     - at most 0.975 µm
+     - pSD.i under the frame's pSD band
+   * - added PMOS
+     - exactly two fingers
+     -
 
 Cells
 -----
@@ -369,6 +397,117 @@ Sign-off states VN as ``bias`` at VDD. The Liberty files characterise the cell
 with VN held at VDD and give VN a capacitance, the charge drawn as it rises from
 VSS to VDD with A low, and no arc. The leakage counts the power that the VN
 source delivers as well. Its delay against VN is in the VN sweep results.
+
+dly_cs_1
+~~~~~~~~
+
+The current-starved cascaded inverters of *Comparison and Analysis of Delay
+Elements*. Each stage's pull-down runs from the output through a control NMOS
+gated by VN, the node s and the input NMOS to VSS. Each pull-up runs from VDD
+through an added PMOS, the node t and the input PMOS to the output. Both added
+PMOS devices are gated by s1, the node under the first stage's control NMOS, so
+lowering VN starves the pull-downs directly and the pull-ups through s1. The order
+within each stack was chosen by simulation and must be kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+     - w (µm)
+     - l (µm)
+   * - xpc1
+     - t1
+     - s1
+     - VDD
+     - 1.5
+     - 0.13
+   * - xp1
+     - mid
+     - A
+     - t1
+     - 0.75
+     - 0.13
+   * - xnc1
+     - mid
+     - VN
+     - s1
+     - 0.2
+     - 0.13
+   * - xn1
+     - s1
+     - A
+     - VSS
+     - 0.7
+     - 0.13
+   * - xpc2
+     - t2
+     - s1
+     - VDD
+     - 1.5
+     - 0.13
+   * - xp2
+     - X
+     - mid
+     - t2
+     - 0.75
+     - 0.13
+   * - xnc2
+     - X
+     - VN
+     - s2
+     - 0.2
+     - 0.13
+   * - xn2
+     - s2
+     - mid
+     - VSS
+     - 0.7
+     - 0.13
+
+The cell is nine sites (4.32 µm) wide, 16.33 µm². Each stage's n-row is one Activ
+of two widths, contacted at every node: VSS, the input gate, s, the control gate
+and the output, whose narrow end sits in an ear of Activ. The p-row is raised to
+y = 2.285 so that the gap holds the input gates' poly jog and, above the input pin,
+the added gates' contact. An added PMOS of 1.5 µm cannot fit under the frame's pSD
+band, so it is drawn as two fingers of 0.75 µm on either side of a VDD column, and
+LVS merges them. The p-row runs tail, added finger, VDD, added finger, tail, input
+gate and output, and the two tail columns are joined by Metal2 over the VDD
+column.
+
+The input gates of a stage form one poly net. The input contact sits on the n-row's
+input gate, and the poly jogs at y = 1.775 to the p-row's input gate, Gat.b above
+the control gate's end cap. A poly bar joins the two added fingers under the p-row.
+Its contact carries a stacked Via1, and s1 reaches both stages' contacts in Metal2
+from a Via1 at the top of the first stage's node strap. Each control gate reaches
+down to its own contact under the output column, whose Via1 lands on the VN track.
+s2 is contacted but left unconnected.
+
+A covers the access columns at x = 0.48 and 0.96, and X is the second stage's drain
+strap on the column at x = 3.84.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - LEF
+   * - A
+     - input
+     - Metal1
+   * - VN
+     - input, bias
+     - Metal2 track, 0.105 µm inside each side
+   * - X
+     - output
+     - Metal1
+   * - VDD, VSS
+     - supply
+     - Metal1 rails, SHAPE ABUTMENT
+
+Sign-off states VN as ``bias`` at VDD. The cell has no Liberty view yet.
 
 tie_hi and tie_lo
 ~~~~~~~~~~~~~~~~~

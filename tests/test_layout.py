@@ -2,7 +2,7 @@ import gdstk
 import pytest
 
 from yoring import build, lef
-from yoring.devices import contact_count, dantenna, sg13_lv_nmos, sg13_lv_pmos
+from yoring.devices import contact_count, dantenna, sg13_lv_nmos, sg13_lv_pmos, stack, stack_columns
 from yoring.drawing import Drawing
 from yoring.frame import HEIGHT, SITE, access_points, frame
 from yoring.rules import rule
@@ -141,3 +141,26 @@ def test_lef_refuses_a_missing_boundary(tmp_path):
     library.write_gds(str(path))
     with pytest.raises(lef.LefError, match="prBoundary"):
         lef.lef(path, "dly_inv2_1")
+
+
+def test_stack_steps_down_beside_a_narrow_gate():
+    drawing = Drawing("t")
+    drawn = stack(drawing, 0.6, 1.415, [0.70, 0.20], [0.13, 0.13], hang=True)
+    activ = drawing.on("Activ")
+    node_column, output_column = activ[1], activ[2]
+    assert node_column[1] == pytest.approx(1.415 - 0.70)
+    assert output_column[3] - output_column[1] == pytest.approx(rule("Cnt.a") + 2 * rule("Cnt.c"))
+    narrow_gate = drawn.gate[1]
+    assert narrow_gate[0] - node_column[2] == pytest.approx(rule("Gat.d"))
+    assert output_column[0] - narrow_gate[2] == pytest.approx(rule("Gat.d"))
+    wide_gate = drawn.gate[0]
+    assert wide_gate[0] - drawn.columns[0][2] == pytest.approx(rule("Cnt.f"))
+
+
+def test_stack_refuses_sizes_below_the_rules():
+    with pytest.raises(ValueError, match="one width and one length"):
+        stack_columns([0.5, 0.5], [0.13])
+    with pytest.raises(ValueError, match="Act.a"):
+        stack(Drawing("t"), 0, 0, [rule("Act.a") - 0.005], [0.13])
+    with pytest.raises(ValueError, match="Gat.a"):
+        stack(Drawing("t"), 0, 0, [0.5], [rule("Gat.a") - 0.005])

@@ -2,7 +2,7 @@ import importlib.util
 
 import pytest
 
-from yoring import lef, stage
+from yoring import build, lef, stage
 from yoring.devices import sg13_lv_nmos
 from yoring.drawing import Drawing
 from yoring.frame import SITE, frame
@@ -150,3 +150,61 @@ def test_the_control_bus_clears_the_substrate_tie(w, ok):
     else:
         with pytest.raises(ValueError, match="within Gat.d of the substrate tie"):
             starved(w)
+
+
+def current_starved(n=0.70, control=0.20, p=0.75, added=Device(1.50, 0.13, 2)):
+    return (Device(n, 0.13), Device(control, 0.13), Device(p, 0.13), added)
+
+
+def draw_current_starved(stage_sizes, track_y=0.84):
+    drawing = frame("t", 12, bias=("VN",))
+    return stage.current_starved_inverter(drawing, 3.84, stage_sizes, stage.current_starved_p_bottom(stage_sizes),
+                                          track_y)
+
+
+def test_dly_cs_1_is_placed_on_nine_sites():
+    cell = build.generator("dly_cs_1")
+    outs, sites = stage.current_starved_place([cell.FIRST, cell.SECOND])
+    assert sites == 9 and outs[-1] == pytest.approx(8 * SITE)
+    assert cell.build().width == pytest.approx(sites * SITE)
+
+
+@pytest.mark.parametrize("w, ok", [(0.975, True), (0.98, False)])
+def test_current_starved_p_row_fits_under_the_implant_band(w, ok):
+    if ok:
+        stage.current_starved_p_bottom(current_starved(p=w))
+    else:
+        with pytest.raises(ValueError, match="p-row of 0.98 does not fit"):
+            stage.current_starved_p_bottom(current_starved(p=w))
+
+
+def test_current_starved_input_nmos_fits_below_the_gap():
+    stage.check_current_starved(*current_starved(n=FINGER_N))
+    with pytest.raises(ValueError, match="input NMOS"):
+        stage.check_current_starved(*current_starved(n=FINGER_N + 0.005))
+
+
+@pytest.mark.parametrize("w, ok", [(0.325, True), (0.33, False)])
+def test_control_contact_clears_the_output_strap(w, ok):
+    if ok:
+        draw_current_starved(current_starved(control=w))
+    else:
+        with pytest.raises(ValueError, match="control device is too wide"):
+            draw_current_starved(current_starved(control=w))
+
+
+def test_node_via_keeps_clear_of_the_bias_track():
+    drawing = frame("t", 12, bias=("VN",))
+    drawn = draw_current_starved(current_starved())
+    stage.node_via(drawing, drawn, 0.84)
+    with pytest.raises(ValueError, match="within Mn.b of the bias track"):
+        stage.node_via(drawing, drawn, 0.845)
+
+
+def test_current_starved_refuses_a_single_added_finger():
+    with pytest.raises(ValueError, match="two for the added PMOS"):
+        stage.check_current_starved(*current_starved(added=Device(1.50, 0.13)))
+    with pytest.raises(ValueError, match="l must agree"):
+        stage.check_current_starved(Device(0.7, 0.13), Device(0.2, 0.13), Device(0.75, 0.26), Device(1.5, 0.13, 2))
+    with pytest.raises(ValueError, match="at least one stage"):
+        stage.current_starved_place([])

@@ -26,17 +26,22 @@ def contact_count(length):
     return max(1, int((room + rule("Cnt.b")) / pitch + 1e-9))
 
 
-def contact_row(drawing, x, y0, y1):
-    """Contacts centred on x between y0 and y1, and the Metal1 strap that covers them."""
+def contact_span(y0, y1):
+    """Lowest and highest edge of the contacts that contact_row centres between y0 and y1."""
     count = contact_count(y1 - y0)
-    pitch = CONTACT + rule("Cnt.b")
     span = count * CONTACT + (count - 1) * rule("Cnt.b")
     bottom = snap((y0 + y1 - span) / 2)
+    return bottom, bottom + span
+
+
+def contact_row(drawing, x, y0, y1):
+    """Contacts centred on x between y0 and y1, and the Metal1 strap that covers them."""
+    bottom, top = contact_span(y0, y1)
+    pitch = CONTACT + rule("Cnt.b")
     half = CONTACT / 2
-    for index in range(count):
+    for index in range(contact_count(y1 - y0)):
         y = bottom + index * pitch
         drawing.rect("Cont", x - half, y, x + half, y + CONTACT)
-    top = bottom + span
     endcap = rule("M1.c1")
     return drawing.rect("Metal1", x - half, bottom - endcap, x + half, top + endcap)
 
@@ -139,6 +144,77 @@ def series(drawing, x, y, w, lengths, inner, kind="n"):
         drawing.rect("NWell", x - enclosure - rule("NW.c"), y - rule("NW.c"), last + enclosure + rule("NW.c"),
                      y + w + rule("NW.c"))
     return terminals
+
+
+def column_height(widths, index):
+    """Activ height at contact column index of a stack: its widest neighbour, and room for a contact."""
+    neighbours = widths[max(index - 1, 0):index + 1]
+    return max([CONTACT_ACTIV, *neighbours])
+
+
+def stack_columns(widths, lengths):
+    """Column and gate centres of a contacted stack, measured from its first column.
+
+    A gate narrower than the column beside it keeps Gat.d from that column's Activ,
+    as a narrow device keeps it from its ears.
+    """
+    if len(widths) != len(lengths) or not widths:
+        raise ValueError("a stack needs one width and one length for each gate")
+    contact_clear = rule("Cnt.f") + CONTACT / 2
+    step_clear = CONTACT_ACTIV / 2 + rule("Gat.d")
+    columns, gates = [0.0], []
+    for index, (w, l) in enumerate(zip(widths, lengths)):
+        before = contact_clear if column_height(widths, index) <= w + 1e-9 else step_clear
+        after = contact_clear if column_height(widths, index + 1) <= w + 1e-9 else step_clear
+        gates.append(round(columns[-1] + before + l / 2, 4))
+        columns.append(round(gates[-1] + l / 2 + after, 4))
+    return columns, gates
+
+
+@dataclass
+class Stack:
+    columns: list = field(default_factory=list)
+    gate: list = field(default_factory=list)
+
+
+def stack(drawing, x, edge, widths, lengths, kind="n", hang=False):
+    """MOSFETs in series on one Activ, each of its own width, with a contact column at every node.
+
+    The first column is centred on x. Every device and column is aligned on edge and
+    stands up from it, or hangs down from it when hang is set. Returns the columns'
+    Metal1 straps and the gates, left to right.
+    """
+    for w in widths:
+        if w < rule("Act.a"):
+            raise ValueError(f"w {w} is below Act.a")
+    for l in lengths:
+        if l < rule("Gat.a"):
+            raise ValueError(f"l {l} is below Gat.a")
+    columns, gates = stack_columns(widths, lengths)
+    enclosure = CONTACT / 2 + rule("Cnt.c")
+
+    def span(height):
+        return (edge - height, edge) if hang else (edge, edge + height)
+
+    drawn = Stack()
+    for index, offset in enumerate(columns):
+        cx = round(x + offset, 4)
+        y0, y1 = span(column_height(widths, index))
+        drawing.rect("Activ", cx - enclosure, y0, cx + enclosure, y1)
+        drawn.columns.append(contact_row(drawing, cx, y0, y1))
+    for index, (w, l) in enumerate(zip(widths, lengths)):
+        y0, y1 = span(w)
+        drawing.rect("Activ", x + columns[index], y0, x + columns[index + 1], y1)
+        gx = x + gates[index]
+        drawn.gate.append(drawing.rect("GatPoly", gx - l / 2, y0 - rule("Gat.c"), gx + l / 2, y1 + rule("Gat.c")))
+
+    if kind == "p":
+        y0, y1 = span(max(column_height(widths, index) for index in range(len(columns))))
+        left, right = x - enclosure, x + columns[-1] + enclosure
+        margin = max(rule("pSD.c"), rule("pSD.i"))
+        drawing.rect("pSD", left - rule("pSD.c"), y0 - margin, right + rule("pSD.c"), y1 + margin)
+        drawing.rect("NWell", left - rule("NW.c"), y0 - rule("NW.c"), right + rule("NW.c"), y1 + rule("NW.c"))
+    return drawn
 
 
 def series_nmos(drawing, x, y, w, lengths, inner):

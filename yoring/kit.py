@@ -3,6 +3,7 @@
 import json
 import os
 import pathlib
+import re
 
 KIT = "ihp-sg13g2"
 
@@ -34,8 +35,18 @@ def ngspice_setup(kit=KIT, environ=None):
 
 
 def deck_rules(kit=KIT):
-    """Rule values that the kit's KLayout DRC deck reads."""
-    path = root(kit) / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    """Rule values that the kit's KLayout DRC decks read.
+
+    Most come from the decks' value table. The maximal deck writes a few into its own
+    rules (M2.c1 among them); those are read from the message of each rule's output.
+    """
+    decks = root(kit) / "libs.tech/klayout/tech/drc/rule_decks"
+    path = decks / "sg13g2_tech_default.json"
     if not path.exists():
         raise KitError(f"kit {kit!r} has no KLayout rule values at {path}")
-    return json.loads(path.read_text())["drc_rules"]
+    values = json.loads(path.read_text())["drc_rules"]
+    maximal = decks / "sg13g2_maximal.drc"
+    if maximal.exists():
+        for name, value in re.findall(r'output\("([\w.]+)", "[^"\n]*= ([0-9.]+)"\)', maximal.read_text()):
+            values.setdefault(name.replace(".", "_"), float(value))
+    return values

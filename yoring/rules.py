@@ -70,6 +70,7 @@ RULES = {
     "Mn.a": Rule(0.20, "Min. Metal(n) width", "5.17 Metal(n=2-5)"),
     "Mn.b": Rule(0.21, "Min. Metal(n) space or notch", "5.17 Metal(n=2-5)"),
     "Mn.c": Rule(0.005, "Min. Metal(n) enclosure of Via(n-1)", "5.17 Metal(n=2-5)"),
+    "M2.c1": Rule(0.05, "Min. Metal2 endcap enclosure of Via1", "5.17 Metal(n=2-5)"),
     "Mn.d": Rule(0.144, "Min. Metal(n) area (um2)", "5.17 Metal(n=2-5)"),
 
     # via1

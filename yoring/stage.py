@@ -10,7 +10,8 @@ source strap enters the gap.
 
 from dataclasses import dataclass, field
 
-from yoring.devices import CONTACT, gate_pitch, series_nmos, series_pmos, sg13_lv_nmos, sg13_lv_pmos
+from yoring.devices import (CONTACT, CONTACT_ACTIV, column_height, contact_span, gate_pitch, series_nmos, series_pmos,
+                            sg13_lv_nmos, sg13_lv_pmos, stack, stack_columns)
 from yoring.frame import HEIGHT, NWELL, P_BAND, RAIL, SITE, SUBSTRATE_PSD, SUBSTRATE_TIE
 from yoring.rules import rule, snap
 
@@ -335,3 +336,243 @@ def tie(drawing, source_x, n, p, diode):
     drawing.rect("Metal1", held[0], min(held[1], GAP_Y - half), held[2], max(held[3], GAP_Y + half))
     gap_wire(drawing, held[2], pad[0])
     return driving
+
+
+# current-starved stages, each given as (n, control, p, added)
+
+VIA_HALF = rule("V1.a") / 2
+VIA_PAD = VIA_HALF + rule("V1.c1")
+METAL2_HALF = VIA_HALF + rule("Mn.c")
+METAL2_END = VIA_HALF + rule("M2.c1")
+JOG_BOTTOM = snap(N_TOP + rule("Gat.c") + rule("Gat.b"))
+NODE_TOP = snap(GAP_Y - PIN_HALF - rule("M1.b"), up=False)
+ADDED_BOTTOM = snap(GAP_Y + PIN_HALF + rule("M1.b"))
+ADDED_TOP = snap(ADDED_BOTTOM + rule("V1.a") + 2 * rule("V1.c"))
+ADDED_LENGTH = max(2 * VIA_PAD, snap(rule("M1.d") / (ADDED_TOP - ADDED_BOTTOM)))
+
+
+@dataclass
+class CurrentStarvedStage:
+    gate_contact: tuple
+    drains: list
+    node: tuple
+    added: tuple
+
+
+def check_current_starved(n, control, p, added):
+    if n.l != p.l:
+        raise ValueError("the input devices share their gate, so their l must agree")
+    if any(device.fingers != 1 for device in (n, control, p)) or added.fingers != 2:
+        raise ValueError("a current-starved stage takes one finger for the input and control devices "
+                         "and two for the added PMOS")
+    if abs(added.finger * 2 - added.w) > 1e-9:
+        raise ValueError(f"w {added.w} does not split into 2 fingers on the grid")
+    if N_TOP - n.w < N_BOTTOM_MIN - 1e-9:
+        raise ValueError(f"input NMOS of {n.w} does not fit below the gap (at most {N_TOP - N_BOTTOM_MIN:.3f})")
+
+
+def _n_row(n, control):
+    return [n.w, control.w], [n.l, control.l]
+
+
+def _p_row(p, added):
+    return [added.finger] * 2 + [p.w], [added.l] * 2 + [p.l]
+
+
+def _current_starved_columns(out_x, stage):
+    """x of the parts of a current-starved stage whose output column is centred on out_x."""
+    n, control, p, added = stage
+    n_columns, n_gates = stack_columns(*_n_row(n, control))
+    p_columns, p_gates = stack_columns(*_p_row(p, added))
+    n_left, p_left = out_x - n_columns[-1], out_x - p_columns[-1]
+    node = round(n_left + n_columns[1], 4)
+    input_n = round(n_left + n_gates[0], 4)
+    return {
+        "n_left": n_left, "p_left": p_left, "node": node, "input_n": input_n,
+        "input_p": round(p_left + p_gates[2], 4),
+        "added": snap(min(p_left + p_gates[0], input_n - 2 * PAD_HALF - rule("Gat.b")), up=False),
+        "bias": snap(node + CONTACT / 2 + rule("M1.b") + VIA_PAD),
+        "tails": [round(p_left + p_columns[0], 4), round(p_left + p_columns[2], 4)],
+    }
+
+
+def _added_bar(n):
+    return snap(max(JOG_BOTTOM + n.l, GAP_Y + PAD_HALF) + rule("Gat.b"))
+
+
+def current_starved_p_bottom(stage):
+    """Lowest y of the p-row that clears the poly and Metal1 which the gap holds under it."""
+    n, control, p, added = stage
+    lowest = max(P_BOTTOM, _added_bar(n) + added.l + rule("Gat.d"),
+                 ADDED_BOTTOM + CONTACT + rule("Cnt.e"), ADDED_BOTTOM + CONTACT + rule("Cnt.d") + rule("Gat.d"),
+                 JOG_BOTTOM + n.l + rule("Gat.b") + rule("Gat.c"))
+    y = snap(lowest)
+    widths, _ = _p_row(p, added)
+    heights = [column_height(widths, index) for index in range(len(widths) + 1)]
+    while min(contact_span(y, y + h)[0] for h in heights) - rule("M1.c1") < ADDED_TOP + rule("M1.b") - 1e-9:
+        y = round(y + RULES_GRID, 3)
+    if y + max(heights) > P_TOP_MAX + 1e-9:
+        raise ValueError(f"p-row of {max(heights)} does not fit above the gap "
+                         f"(at most {P_TOP_MAX - y:.3f} from y = {y})")
+    return y
+
+
+def control_contact(drawing, x, out_bottom, track_y):
+    """Contact on a poly pad under the output column, with a Via1 down onto the bias track. Returns the pad."""
+    half = CONTACT / 2
+    via_bottom, via_top = track_y - VIA_HALF, track_y + VIA_HALF
+    top = snap(out_bottom - rule("M1.b"), up=False)
+    if top < via_top + rule("V1.c") - 1e-9:
+        raise ValueError(f"the VN contact's Metal1 comes within M1.b of the output strap at y = {out_bottom:.3f}; "
+                         "the control device is too wide")
+    drawing.rect("Cont", x - half, top - CONTACT, x + half, top)
+    bottom = min(via_bottom - rule("V1.c"), top - snap(rule("M1.d") / (2 * VIA_PAD)))
+    drawing.rect("Metal1", x - VIA_PAD, bottom, x + VIA_PAD, top)
+    drawing.rect("Via1", x - VIA_HALF, via_bottom, x + VIA_HALF, via_top)
+    return drawing.rect("GatPoly", x - PAD_HALF, top - CONTACT - rule("Cnt.d"), x + PAD_HALF, top + rule("Cnt.d"))
+
+
+def current_starved_inverter(drawing, out_x, stage, p_bottom, track_y):
+    """A current-starved inverter whose output column is centred on out_x.
+
+    The n-row is one Activ of two widths: VSS, the input gate, the node, the control
+    gate and the output. The p-row is tail, added finger, VDD, added finger, tail,
+    input gate and output, with both tails joined in Metal2 over the VDD column. The
+    input gates form one poly net that jogs across the gap over the control gate's
+    end cap, and the control gate reaches down to its contact under the output column.
+    """
+    check_current_starved(*stage)
+    n, control, p, added = stage
+    columns = _current_starved_columns(out_x, stage)
+    n_row = stack(drawing, columns["n_left"], N_TOP, *_n_row(n, control), "n", hang=True)
+    p_row = stack(drawing, columns["p_left"], p_bottom, *_p_row(p, added), "p")
+
+    # supplies and output
+    vss, vdd = n_row.columns[0], p_row.columns[1]
+    drawing.rect("Metal1", vss[0], 0, vss[2], vss[3])
+    drawing.rect("Metal1", vdd[0], vdd[1], vdd[2], HEIGHT)
+    drain = drawing.rect("Metal1", out_x - PIN_HALF, n_row.columns[-1][1], out_x + PIN_HALF, p_row.columns[-1][3])
+
+    # input contact and jog
+    x, l = columns["input_n"], n.l
+    drawing.rect("GatPoly", x - PAD_HALF, GAP_Y - PAD_HALF, x + PAD_HALF, GAP_Y + PAD_HALF)
+    drawing.rect("Cont", x - CONTACT / 2, GAP_Y - CONTACT / 2, x + CONTACT / 2, GAP_Y + CONTACT / 2)
+    endcap = CONTACT / 2 + rule("M1.c1")
+    contact = drawing.rect("Metal1", x - endcap, GAP_Y - CONTACT / 2, x + endcap, GAP_Y + CONTACT / 2)
+    input_p = p_row.gate[2]
+    drawing.rect("GatPoly", x - l / 2, JOG_BOTTOM, input_p[2], JOG_BOTTOM + l)
+    drawing.rect("GatPoly", input_p[0], JOG_BOTTOM, input_p[2], input_p[1])
+
+    # added gates
+    x, bar = columns["added"], _added_bar(n)
+    drawing.rect("GatPoly", x - PAD_HALF, bar, p_row.gate[1][2], bar + added.l)
+    for gate in p_row.gate[:2]:
+        drawing.rect("GatPoly", gate[0], bar, gate[2], gate[1])
+    drawing.rect("GatPoly", x - PAD_HALF, ADDED_BOTTOM - rule("Cnt.d"), x + PAD_HALF,
+                 max(ADDED_BOTTOM + CONTACT + rule("Cnt.d"), bar + added.l))
+    drawing.rect("Cont", x - CONTACT / 2, ADDED_BOTTOM, x + CONTACT / 2, ADDED_BOTTOM + CONTACT)
+    added_metal = drawing.rect("Metal1", x - VIA_PAD, ADDED_BOTTOM, x - VIA_PAD + ADDED_LENGTH, ADDED_TOP)
+    via = (ADDED_BOTTOM + ADDED_TOP) / 2
+    drawing.rect("Via1", x - VIA_HALF, via - VIA_HALF, x + VIA_HALF, via + VIA_HALF)
+    drawing.rect("Metal2", x - METAL2_END, via - METAL2_HALF, x + METAL2_END, via + METAL2_HALF)
+
+    # tails, clear of the added gates' Metal1 and Metal2
+    tails = [p_row.columns[0], p_row.columns[2]]
+    y = max((tails[0][1] + tails[0][3]) / 2, via + 2 * METAL2_HALF + rule("Mn.b"),
+            ADDED_TOP + rule("M1.b") + VIA_PAD)
+    height = max(2 * VIA_PAD, snap(rule("M1.d") / (2 * PIN_HALF)))
+    for centre in columns["tails"]:
+        drawing.rect("Metal1", centre - PIN_HALF, y - VIA_PAD, centre + PIN_HALF, y - VIA_PAD + height)
+        drawing.rect("Via1", centre - VIA_HALF, y - VIA_HALF, centre + VIA_HALF, y + VIA_HALF)
+    drawing.rect("Metal2", columns["tails"][0] - METAL2_END, y - METAL2_HALF, columns["tails"][1] + METAL2_END,
+                 y + METAL2_HALF)
+
+    # control gate down to its contact
+    pad = control_contact(drawing, columns["bias"], n_row.columns[-1][1], track_y)
+    control_gate = n_row.gate[1]
+    drawing.rect("GatPoly", control_gate[0], pad[1], control_gate[2], control_gate[1])
+
+    # a node strap of one contact is below M1.d, so it runs up to the gap and down past its contacts
+    node = n_row.columns[1]
+    node = drawing.rect("Metal1", node[0], min(node[1], NODE_TOP - snap(rule("M1.d") / CONTACT)), node[2], NODE_TOP)
+    return CurrentStarvedStage(contact, [drain], node, added_metal)
+
+
+def node_via(drawing, stage, track_y):
+    """Via1 at the top of a stage's node strap, Mn.b above the bias track. Returns the Metal2 that leads up from it."""
+    x = (stage.node[0] + stage.node[2]) / 2
+    top = NODE_TOP - rule("V1.c1")
+    bottom = top - rule("V1.a")
+    if bottom - rule("Mn.c") < track_y + rule("Mn.a") / 2 + rule("Mn.b") - 1e-9:
+        raise ValueError(f"the node's Via1 at y = {bottom:.3f} comes within Mn.b of the bias track")
+    drawing.rect("Metal1", x - PIN_HALF, bottom - rule("V1.c1"), x + PIN_HALF, NODE_TOP)
+    drawing.rect("Via1", x - VIA_HALF, bottom, x + VIA_HALF, top)
+    drawing.rect("Metal2", x - METAL2_END, bottom - rule("Mn.c"), x + METAL2_END, top + rule("Mn.c"))
+    return drawing.rect("Metal2", x - METAL2_HALF, bottom - rule("Mn.c"), x + METAL2_HALF, top + rule("Mn.c"))
+
+
+def _current_starved_extents(out_x, stage):
+    n, control, p, added = stage
+    c = _current_starved_columns(out_x, stage)
+    enclosure = CONTACT_ACTIV / 2
+    return {
+        "activ": (min(c["n_left"], c["p_left"]) - enclosure, out_x + enclosure),
+        "poly": (c["added"] - PAD_HALF, max(c["input_p"] + p.l / 2, c["bias"] + PAD_HALF)),
+        "metal": (min(c["added"] - VIA_PAD, c["tails"][0] - PIN_HALF), out_x + PIN_HALF),
+        "contact": c["input_n"] + CONTACT / 2 + rule("M1.c1"),
+    }
+
+
+def current_starved_place(stages):
+    """Output columns of a chain of current-starved inverters, packed left to right, and the width in sites.
+
+    The first stage keeps its input pin over two access columns, and the last puts
+    its output strap on an access column.
+    """
+    if not stages:
+        raise ValueError("a chain needs at least one stage")
+    outs = []
+    previous = None
+    for index, stage in enumerate(stages):
+        check_current_starved(*stage)
+        out_x = 0.0
+        while True:
+            e = _current_starved_extents(out_x, stage)
+            if previous is None:
+                ok = (e["activ"][0] >= rule("Act.b") / 2 - 1e-9 and e["poly"][0] >= rule("Gat.b") / 2 - 1e-9
+                      and e["metal"][0] >= rule("M1.b") / 2 - 1e-9
+                      and int((e["contact"] - PIN_HALF) / SITE + 1e-9) >= 2)
+            else:
+                ok = (e["activ"][0] - previous["activ"][1] >= rule("Act.b") - 1e-9
+                      and e["poly"][0] - previous["poly"][1] >= rule("Gat.b") - 1e-9
+                      and e["metal"][0] - previous["metal"][1] >= rule("M1.b") - 1e-9)
+            if index == len(stages) - 1:
+                ok = ok and abs(out_x / SITE - round(out_x / SITE)) < 1e-6
+            if ok:
+                break
+            out_x = round(out_x + RULES_GRID, 3)
+        outs.append(out_x)
+        previous = e
+    width = max(previous["activ"][1] + rule("Act.b") / 2, outs[-1] + SITE)
+    return outs, int(width / SITE - 1e-9) + 1
+
+
+def current_starved_chain(drawing, stages, input_net, output_net, track_y):
+    """Current-starved inverters in series. The first stage's node drives every stage's added gates through Metal2."""
+    outs, _ = current_starved_place(stages)
+    p_bottom = max(current_starved_p_bottom(stage) for stage in stages)
+    drawn = [current_starved_inverter(drawing, x, stage, p_bottom, track_y) for x, stage in zip(outs, stages)]
+    input_pin(drawing, drawn[0], input_net)
+    for before, after in zip(drawn, drawn[1:]):
+        gap_wire(drawing, before.drains[0][0], after.gate_contact[2])
+    output_pin(drawing, drawn[-1], output_net)
+
+    # node up to the added gates' row, then along it
+    pad = node_via(drawing, drawn[0], track_y)
+    vias = [(stage.added[0] + VIA_PAD, (stage.added[1] + stage.added[3]) / 2) for stage in drawn]
+    y = vias[0][1]
+    drawing.rect("Metal2", pad[0], pad[1], pad[2], y + METAL2_HALF)
+    left = min(pad[0], min(x for x, _ in vias) - METAL2_END)
+    right = max(pad[2], max(x for x, _ in vias) + METAL2_END)
+    drawing.rect("Metal2", left, y - METAL2_HALF, right, y + METAL2_HALF)
+    return drawn
