@@ -34,7 +34,7 @@ SETTLE_TRIES = 3
 # the supply current of such a cell settles in a tail run with a coarse step
 TAIL_WINDOW_NS = 1e5
 TAIL_FACTOR = 10
-TAIL_TRIES = 3
+TAIL_TRIES = 5
 TAIL_STEPS = 2000
 # an output within 10 % of a rail counts as that rail when the arc's sense is decided
 RAIL_FRACTION = 0.1

@@ -40,7 +40,7 @@ def control(analysis, vectors):
         analysis,
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=12",
+        "option numdgt=15",
         f"wrdata wave.txt {' '.join(vectors)}",
         "quit",
         ".endc",
