@@ -576,13 +576,24 @@ source delivers as well. Its delay against VN is in the VN sweep results.
 dly_cs_1
 ~~~~~~~~
 
-The current-starved cascaded inverters of *Comparison and Analysis of Delay
-Elements*. Each stage's pull-down runs from the output through a control NMOS
-gated by VN, the node s and the input NMOS to VSS. Each pull-up runs from VDD
+The current-starved cascaded inverters of section 3.3 of *Comparison and Analysis
+of Delay Elements*. Each stage's pull-down runs from the output through a control
+NMOS gated by VN, the node s and the input NMOS to VSS. Each pull-up runs from VDD
 through an added PMOS, the node t and the input PMOS to the output. Both added
-PMOS devices are gated by s1, the node under the first stage's control NMOS, so
-lowering VN starves the pull-downs directly and the pull-ups through s1. The order
-within each stack was chosen by simulation and must be kept.
+PMOS devices are gated by s1, the node under the first stage's control NMOS.
+
+The paper's figure is not legible in the text copy, which says only that two NMOS
+and two PMOS are added to the cascaded inverters, that VN drives the added NMOS to
+limit the current, and that the gates of the added PMOS take the source of the
+first added NMOS. That source must be a node of the stack and not VSS, or the added
+PMOS would always be fully on, so the control NMOS sits between the output and the
+input NMOS. The added PMOS sits at VDD because, next to the output, its gate-source
+voltage falls as the output rises and the delay of a schematic screening deck rose
+again as VN approached VDD. With the added PMOS at VDD, s1 still follows the first
+stage's output up to about VN less a threshold, so a higher VN weakens the first
+stage's pull-up a little while it strengthens both pull-downs. The narrow control
+NMOS keeps the pull-downs' gain the larger, and the mean delay falls at every step
+of VN (see VN sweep results).
 
 .. list-table::
    :header-rows: 1
@@ -609,25 +620,25 @@ within each stack was chosen by simulation and must be kept.
      - mid
      - VN
      - s1
-     - 0.2
+     - 0.325
      - 0.13
    * - xn1
      - s1
      - A
      - VSS
-     - 0.7
+     - 0.55
      - 0.13
    * - xpc2
      - t2
      - s1
      - VDD
-     - 1.5
+     - 1.0
      - 0.13
    * - xp2
      - X
      - mid
      - t2
-     - 0.75
+     - 0.5
      - 0.13
    * - xnc2
      - X
@@ -639,16 +650,26 @@ within each stack was chosen by simulation and must be kept.
      - s2
      - mid
      - VSS
-     - 0.7
+     - 0.6
      - 0.13
+
+The widths were found by a search over a schematic screening deck at seven table
+points at each of tt and ss and over the VN sweep at both, whose script was not
+kept, and then held over the whole table on the extracted netlist. The second
+stage's PMOS are narrower than the first stage's, so that its pull-up and its
+starved pull-down charge a large load at the same rate, and the first stage's
+control NMOS is the widest that the layout takes (0.325 µm), so that the first
+stage's output falls fast enough for a fast input into a small load.
+
+LSWEEP
 
 The cell is nine sites (4.32 µm) wide, 16.33 µm². Each stage's n-row is one Activ
 of two widths, contacted at every node: VSS, the input gate, s, the control gate
 and the output, whose narrow end sits in an ear of Activ. The p-row is raised to
 y = 2.285 so that the gap holds the input gates' poly jog and, above the input pin,
 the added gates' contact. An added PMOS of 1.5 µm cannot fit under the frame's pSD
-band, so it is drawn as two fingers of 0.75 µm on either side of a VDD column, and
-LVS merges them. The p-row runs tail, added finger, VDD, added finger, tail, input
+band, so each added PMOS is drawn as two fingers on either side of a VDD column,
+and LVS merges them. The p-row runs tail, added finger, VDD, added finger, tail, input
 gate and output, and the two tail columns are joined by Metal2 over the VDD
 column.
 
@@ -682,7 +703,8 @@ strap on the column at x = 3.84.
      - supply
      - Metal1 rails, SHAPE ABUTMENT
 
-Sign-off states VN as ``bias`` at VDD. The cell has no Liberty view yet.
+Sign-off states VN as ``bias`` at VDD, as for dly_nvc_1. Rising and falling
+delays stay within 9.6 % of their mean at every table point at tt and 5.1 % at ss.
 
 tie_hi and tie_lo
 ~~~~~~~~~~~~~~~~~

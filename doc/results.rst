@@ -225,8 +225,9 @@ The table gives the smallest table point, 0.02 ns into 1 fF, the cell's leakage
 From −40 °C to 150 °C the mean delay at the smallest point grows by 12.7 % at tt
 and by 4.8 % at ss, against 28 % and 21 % for the first version (6f25833). The balance is
 held at tt and ss at 27 °C. At tt, 125 °C and above, a slow input into a light
-load shows up to 14.3 % (at 1.2 ns and 1 fF). The study's worst and best delay
-over temperature, computed by code with its own tests, is not written yet.
+load shows up to 14.3 % (at 1.2 ns and 1 fF). The worst and best delay over
+temperature, the drift and the spread of every delay element beside the kit's delay
+and buffer cells are in the study (``doc/study.rst``).
 
 dly_nvc_1 and the tie cells
 ---------------------------

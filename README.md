@@ -6,6 +6,7 @@ This release holds the first seven cells. `doc/study.rst` puts each delay elemen
 
 | cell | function | width | area |
 |---|---|---|---|
+| dly_cs_1 | current-starved inverter pair, X = A, delay set by VN | 4.32 µm (9 sites) | 16.33 µm² |
 | dly_inv2_1 | cascaded inverter pair, X = A | 3.84 µm (8 sites) | 14.52 µm² |
 | dly_m2_1 | inverter pair with two devices in series on each side, X = A | 3.84 µm (8 sites) | 14.52 µm² |
 | dly_nvc_1 | n-voltage-controlled inverter pair, X = A, delay set by VN | 3.84 µm (8 sites) | 14.52 µm² |
