@@ -103,7 +103,7 @@ corners: $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) $(STUDY_TE
 	mkdir -p lib
 	cp $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) lib/
 	$(PY) -m yoring.study_report rows --out doc/study_temperatures.txt \
-		--outputs lib doc/study.rst doc/study_temperature.png $(STUDY_TEMPERATURES)
+		--output lib --output doc/study.rst --output doc/study_temperature.png $(STUDY_TEMPERATURES)
 	$(PY) -m pip install --quiet -e ".[plot]"
 	$(PY) -m yoring.study_plot --out doc/study_temperature.png doc/study_temperatures.txt $(STUDY)
 	$(MAKE) study

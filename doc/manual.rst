@@ -919,9 +919,14 @@ the last doubling otherwise, a tail run of the same deck takes over. Its edges
 lie 100 µs apart, and its step may grow to 1/2000 of that. The edge's charge is
 the fine run's up to the end of its window and the tail run's from the same time
 after its own edge until the current has settled. The tail's window grows tenfold
-up to twice when the current settles late. Only the energy comes from the tail
-run. Delays, slews and pin capacitance stay those of the fine run, whose second
-edge then starts before the first edge's internal nodes have settled.
+up to four times when the current settles late, to 1 s at most. The tail run
+tightens ngspice's charge tolerance to 1e-18 C, because with the default of
+10 fC its steps pass over a tail that carries about 0.1 fC. Against a run with a
+step of 1/200000 of the window the tail's charge then differs by under 1 %, where
+it differed by 28 % without it (dly_m2_1 on the study bench at tt, on the tree of
+9ab18ed). Only the energy comes from the tail run. Delays, slews and pin
+capacitance stay those of the fine run, whose second edge then starts before the
+first edge's internal nodes have settled.
 
 No ngspice run is bounded by the clock. Each deck has a fixed stop time and a
 maximum step of 1 ps, and ngspice gives up by its own counts: ``itl4 = 10``
@@ -1006,6 +1011,11 @@ they were committed.
        less the energy without them
      - 0.07 fJ under the hand sum of 0.78 fJ (rise) and 1.40 fJ (fall), tested
        at 0.1 fJ
+   * - energy on both edges of a cell that needs the tail run
+     - plain decks on dly_m2_1 at tt, a fine one to 5 ns after each edge and a
+       coarse one with the same charge tolerance from there to the bench's
+       settle time, each integrating with ``.meas``
+     - −0.14 % (rise) and +0.13 % (fall), tested at 1 %, on the tree of 273cf8d
    * - drift
      - the same ratio of the committed −40 °C and 150 °C Liberty at the table
        point nearest the bench's input slew and load

@@ -3,9 +3,11 @@ Results
 
 The figures below come from the Liberty files that ``make views`` (tt and ss at
 27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from the extracted netlists.
-Those of dly_inv2_1 were first written at ee0ce8f, and those of dly_nvc_1, tie_hi
-and tie_lo at 5ad8ff3. The files were written again at dbc00c4, where only the
-characteriser hash in their headers changed. The kit's figures are read from
+Those of dly_inv2_1 were first written at ee0ce8f, those of dly_nvc_1, tie_hi
+and tie_lo at 5ad8ff3, and those of dly_m2_1 and dly_cs_1 at the commit that added
+this sentence. The files were written again at dbc00c4 and then, with the tail run
+of the characteriser, at that same commit, and the figures of the earlier cells did
+not change. The kit's figures are read from
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``,
 the kit's typical and slow Liberty files. The kit's slow file is at 125 °C, while
 yoring's ss corner is at 27 °C, so the two slow columns are not at the same
@@ -41,6 +43,34 @@ yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
      - 171.8
      - 45.0
      - 38.8
+   * - dly_m2_1
+     - tt
+     - 14.52
+     - 131.1
+     - 136.6
+     - 33.2
+     - 34.1
+   * - dly_m2_1
+     - ss
+     - 14.52
+     - 212.2
+     - 214.1
+     - 49.8
+     - 51.6
+   * - dly_cs_1
+     - tt
+     - 16.33
+     - 102.9
+     - 94.1
+     - 33.6
+     - 28.1
+   * - dly_cs_1
+     - ss
+     - 16.33
+     - 161.8
+     - 156.5
+     - 50.0
+     - 46.0
    * - sg13g2_buf_1
      - typ
      - 7.26
@@ -228,6 +258,72 @@ held at tt and ss at 27 °C. At tt, 125 °C and above, a slow input into a light
 load shows up to 14.3 % (at 1.2 ns and 1 fF). The worst and best delay over
 temperature, the drift and the spread of every delay element beside the kit's delay
 and buffer cells are in the study (``doc/study.rst``).
+
+dly_m2_1 and dly_cs_1
+---------------------
+
+dly_cs_1 is characterised with VN at VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - dly_m2_1, tt
+     - dly_m2_1, ss
+     - dly_cs_1, tt
+     - dly_cs_1, ss
+   * - A capacitance
+     - 2.52 fF
+     - 2.37 fF
+     - 2.45 fF
+     - 2.35 fF
+   * - VN capacitance
+     -
+     -
+     - 1.55 fF
+     - 1.58 fF
+   * - leakage, A low
+     - 74.4 pW
+     - 8.5 pW
+     - 76.0 pW
+     - 6.4 pW
+   * - leakage, A high
+     - 67.5 pW
+     - 10.0 pW
+     - 126.0 pW
+     - 13.8 pW
+   * - energy, X rising, 0.02 ns and 1 fF
+     - 5.00 fJ
+     - 4.09 fJ
+     - 6.38 fJ
+     - 5.04 fJ
+   * - energy, X falling, 0.02 ns and 1 fF
+     - 8.09 fJ
+     - 6.40 fJ
+     - 6.78 fJ
+     - 5.42 fJ
+   * - worst \|rise − fall\| over the mean, 49 points
+     - 8.4 %, at 1.2 ns and 1 fF
+     - 5.6 %, at 1.2 ns and 1 fF
+     - 9.6 %, at 0.045 ns and 1 fF
+     - 5.1 %, at 0.1 ns and 1 fF
+   * - points over 10 %
+     - 0 of 49
+     - 0 of 49
+     - 0 of 49
+     - 0 of 49
+   * - X slew into 100 fF, 0.02 ns input, rise and fall
+     - 747, 692 ps
+     - 1160, 1080 ps
+     - 1328, 1294 ps
+     - 2090, 2085 ps
+
+Each energy of both cells runs on into the tail run, because the node between two
+devices that are both off settles by leakage only. dly_cs_1's second stage pulls
+down through a control NMOS of 0.2 µm, so into 100 fF its output slew passes the
+1.2 ns of the table's input slews at both corners, and dly_m2_1's does at ss. Their
+delay against temperature and beside the kit's cells is in the study
+(``doc/study.rst``), and dly_cs_1's delay against VN is in the VN sweep results.
 
 dly_nvc_1 and the tie cells
 ---------------------------

@@ -243,3 +243,126 @@ digits shown.
      - 
      - 
      - 
+
+VN sweep of dly_cs_1
+====================
+
+dly_cs_1 runs on the same bench (``vn_sweep`` with ``--cell dly_cs_1``), which
+sign-off runs at tt and ss for the row cs_vn_reversals (at most 0). Both
+pull-downs run through a control NMOS, so both edges slow down as VN falls, and
+the falling edge of X, which the starved second stage makes, is the slower one at
+low VN. The first stage's added PMOS takes its gate from s1, which follows the
+stage's output up to about VN less a threshold, so near VDD a step up in VN
+weakens the first stage's pull-up a little while it strengthens both pull-downs.
+The mean delay still falls at every step.
+
+.. list-table:: Standalone runs of the bench on the extracted netlist (python3 -m yoring.vn_sweep --cell dly_cs_1 --corner CORNER, on the tree committed as 0aabfbd)
+   :header-rows: 1
+
+   * - figure
+     - tt, 1.2 V, 27 °C
+     - ss, 1.08 V, 27 °C
+   * - reversals of the mean delay, 0.65 V to VDD
+     - 0
+     - 0
+   * - slowest over fastest mean delay, 0.65 V to VDD
+     - 3.66
+     - 4.40
+   * - slowest over fastest mean delay, 0.40 V to VDD
+     - 113.5
+     - 682.2
+
+``make vn-study`` runs it from 0.40 V at tt and ss and plots it. At 0.40 V the
+mean delay is 15.9 ns at tt and 154.6 ns at ss. The fit of t = a / (VN − b)^α + c
+that holds dly_nvc_1 within 2.4 % misses dly_cs_1 by 19.5 % (tt) and 57.8 % (ss)
+over that range, with α at its upper bound of 2. No row holds dly_cs_1 to a fit.
+
+.. image:: vn_sweep_dly_cs_1.png
+
+.. list-table:: dly_cs_1, extracted, 0.02 ns input slew into 5 fF (the same runs from 0.40 V)
+   :header-rows: 1
+
+   * - VN (V)
+     - tt rise (ps)
+     - tt fall (ps)
+     - tt mean (ps)
+     - ss rise (ps)
+     - ss fall (ps)
+     - ss mean (ps)
+   * - 0.400
+     - 7874
+     - 23930
+     - 15902
+     - 63801
+     - 245339
+     - 154570
+   * - 0.500
+     - 1565
+     - 3195
+     - 2380
+     - 5651
+     - 14932
+     - 10292
+   * - 0.600
+     - 604
+     - 913
+     - 758
+     - 1292
+     - 2219
+     - 1755
+   * - 0.650
+     - 434
+     - 591
+     - 512
+     - 805
+     - 1187
+     - 996
+   * - 0.700
+     - 334
+     - 419
+     - 376
+     - 562
+     - 739
+     - 650
+   * - 0.800
+     - 231
+     - 257
+     - 244
+     - 352
+     - 393
+     - 373
+   * - 0.900
+     - 186
+     - 189
+     - 188
+     - 275
+     - 277
+     - 276
+   * - 1.000
+     - 163
+     - 157
+     - 160
+     - 241
+     - 233
+     - 237
+   * - 1.080
+     -
+     -
+     -
+     - 227
+     - 226
+     - 227
+   * - 1.100
+     - 151
+     - 142
+     - 146
+     -
+     -
+     -
+   * - 1.200
+     - 144
+     - 137
+     - 140
+     -
+     -
+     -

@@ -449,3 +449,15 @@ def test_provenance_leaves_out_the_run_outputs(tmp_path):
     assert "uncommitted" in study_report.provenance([], tmp_path)
     (tmp_path / "code.py").write_text("b\n")
     assert "uncommitted" in study_report.provenance(["out.rst"], tmp_path)
+
+
+def test_rows_cli_takes_the_run_outputs_and_every_result(tmp_path, monkeypatch):
+    pattern = netlists(tmp_path, ["dly_a", "kit_b", "inv"])
+    results = [result_json(tmp_path, corner, pattern) for corner in TEMPERATURE_CORNERS[:2]]
+    out = tmp_path / "rows.txt"
+    monkeypatch.chdir(tmp_path)
+    rc = study_report.main(["rows", "--out", str(out), "--output", "lib", "--output", "doc/study.rst"]
+                           + [str(path) for path in results])
+    assert rc == 0
+    _, rows = study_report.read_rows(out)
+    assert sorted({row.corner for row in rows}) == ["tt_150", "tt_m40"] and len(rows) == 4

@@ -346,7 +346,9 @@ METAL2_HALF = VIA_HALF + rule("Mn.c")
 METAL2_END = VIA_HALF + rule("M2.c1")
 JOG_BOTTOM = snap(N_TOP + rule("Gat.c") + rule("Gat.b"))
 NODE_TOP = snap(GAP_Y - PIN_HALF - rule("M1.b"), up=False)
-ADDED_BOTTOM = snap(GAP_Y + PIN_HALF + rule("M1.b"))
+# the added gates' Metal2 keeps Mn.b from the Metal2 of a Via1 on the input pin, so that a router reaches A
+ADDED_BOTTOM = snap(max(GAP_Y + PIN_HALF + rule("M1.b"),
+                        GAP_Y + VIA_HALF + rule("M2.c1") + rule("Mn.b") + METAL2_HALF - rule("V1.a") / 2 - rule("V1.c")))
 ADDED_TOP = snap(ADDED_BOTTOM + rule("V1.a") + 2 * rule("V1.c"))
 ADDED_LENGTH = max(2 * VIA_PAD, snap(rule("M1.d") / (ADDED_TOP - ADDED_BOTTOM)))
 

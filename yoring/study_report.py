@@ -420,7 +420,8 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="command", required=True)
     rows = sub.add_parser("rows", help="write the temperature rows from the study's JSON of those corners")
     rows.add_argument("--out", default=TEMPERATURES)
-    rows.add_argument("--outputs", nargs="*", default=[], help="other files of the same run, left out of its provenance")
+    rows.add_argument("--output", action="append", default=[], dest="outputs",
+                      help="another file or folder that the same run writes, left out of its provenance; repeatable")
     rows.add_argument("results", nargs="+")
     rep = sub.add_parser("report", help="check the temperature rows and write the report")
     rep.add_argument("--temperatures", default=TEMPERATURES)
