@@ -151,7 +151,7 @@ VN_CELLS := $(shell $(PYTHON) -c "import tomllib; c = tomllib.load(open('$(CONFI
 vn-study: $(VN_CELLS:%=build/extracted/%.spice) | $(PY)
 	$(PY) -m pip install --quiet -e ".[plot]"
 	for cell in $(VN_CELLS); do \
-		for corner in tt ss; do $(PY) -m yoring.vn_sweep --cell $$cell --corner $$corner --lowest 0.40 --fit || exit 1; done; \
+		for corner in tt ss; do $(PY) -m yoring.vn_sweep --cell $$cell --corner $$corner --lowest 0.40 --fit $$cell || exit 1; done; \
 		$(PY) -m yoring.vn_plot --cell $$cell --out doc/vn_sweep_$$cell.png \
 			tt=build/vn_sweep/$$cell/tt/$${cell}_sweep.csv ss=build/vn_sweep/$$cell/ss/$${cell}_sweep.csv || exit 1; \
 	done

@@ -126,7 +126,10 @@ contacted stack (``stack`` in ``yoring/devices.py``), in which every device keep
 its own width and every node has a contact column as tall as its widest
 neighbour. A gate narrower than a column beside it keeps Gat.d from that column's
 Activ. The gap of such a stage holds two rows: the gap track, and above it the
-added gates' contact with its Via1, so the p-row stands on y = 2.285 or higher.
+added gates' contact with its Via1, so the p-row stands on y = 2.33 or higher.
+That contact's Metal2 keeps Mn.b from the Metal2 of a Via1 on the input pin at the
+access column x = 0.48, because without that room a router finds no access point
+on A (the routed block first stopped on DRT-0073 for dly_cs_1's A).
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +144,7 @@ added gates' contact with its Via1, so the p-row stands on y = 2.285 or higher.
      - at most 0.325 µm
      - its VN contact under the output column keeps M1.b from the output strap
    * - p-row, with 0.75 µm added fingers
-     - at most 0.975 µm
+     - at most 0.955 µm
      - pSD.i under the frame's pSD band
    * - added PMOS
      - exactly two fingers
@@ -661,12 +664,139 @@ starved pull-down charge a large load at the same rate, and the first stage's
 control NMOS is the widest that the layout takes (0.325 µm), so that the first
 stage's output falls fast enough for a fast input into a small load.
 
-LSWEEP
+``benches/l_sweep_dly_cs_1.sp`` sweeps the L of the input and added devices
+with the control NMOS at 0.13 µm, and then the control NMOS's L with the others at
+0.13 µm, in the paper's set-up at VN = VDD. For each L it also steps VN from VDD
+down to 0.65 V in 25 mV steps and counts the reversals of the mean delay, with
+the slowest over the fastest mean delay. The chosen L is, as for the other
+elements, the shortest on the 0.13 µm step at which the mean delay is at least
+twice that of sg13g2_buf_1, here with no reversal. That is 0.13 µm for every
+device. A longer L in the input and added devices makes the added PMOS the weaker
+side and the mean delay then rises again towards VDD, and a longer control NMOS
+narrows the VN range from 3.4 to about 2.2 and leaves rise and fall further apart.
+The skew of 10.4 % at 0.13 µm is that of this set-up, a kit inverter's input with
+no wire. Over the Liberty table the cell stays within 9.7 %.
+
+.. list-table:: L of the input and added devices, schematic, tt, 27 °C (benches/l_sweep_dly_cs_1.sp at 0aabfbd, as make sweep runs it)
+   :header-rows: 1
+
+   * - L (µm)
+     - rise (ps)
+     - fall (ps)
+     - skew (%)
+     - rise energy (fJ)
+     - fall energy (fJ)
+     - mean over sg13g2_buf_1
+     - reversals, 0.65 V to VDD
+     - slowest over fastest
+   * - 0.13
+     - 128.3
+     - 115.6
+     - 10.4
+     - 7.02
+     - 6.76
+     - 2.25
+     - 0
+     - 3.41
+   * - 0.26
+     - 240.2
+     - 253.5
+     - 5.4
+     - 11.31
+     - 9.76
+     - 4.55
+     - 3
+     - 2.49
+   * - 0.39
+     - 369.8
+     - 441.8
+     - 17.7
+     - 15.52
+     - 12.96
+     - 7.48
+     - 5
+     - 2.10
+   * - 0.52
+     - 523.9
+     - 690.7
+     - 27.5
+     - 19.71
+     - 16.22
+     - 11.19
+     - 7
+     - 1.88
+   * - 0.65
+     - 701.1
+     - 1000.1
+     - 35.2
+     - 23.88
+     - 19.08
+     - 15.68
+     - 8
+     - 1.73
+
+.. list-table:: L of the control NMOS, the same run
+   :header-rows: 1
+
+   * - L (µm)
+     - rise (ps)
+     - fall (ps)
+     - skew (%)
+     - rise energy (fJ)
+     - fall energy (fJ)
+     - mean over sg13g2_buf_1
+     - reversals, 0.65 V to VDD
+     - slowest over fastest
+   * - 0.13
+     - 128.3
+     - 115.6
+     - 10.4
+     - 7.02
+     - 6.76
+     - 2.25
+     - 0
+     - 3.41
+   * - 0.26
+     - 138.1
+     - 128.8
+     - 6.9
+     - 7.62
+     - 7.38
+     - 2.46
+     - 0
+     - 2.18
+   * - 0.39
+     - 152.0
+     - 138.5
+     - 9.3
+     - 8.06
+     - 7.92
+     - 2.68
+     - 0
+     - 2.15
+   * - 0.52
+     - 167.6
+     - 149.1
+     - 11.6
+     - 8.46
+     - 8.46
+     - 2.92
+     - 0
+     - 2.21
+   * - 0.65
+     - 184.1
+     - 161.3
+     - 13.2
+     - 8.84
+     - 9.01
+     - 3.18
+     - 0
+     - 2.28
 
 The cell is nine sites (4.32 µm) wide, 16.33 µm². Each stage's n-row is one Activ
 of two widths, contacted at every node: VSS, the input gate, s, the control gate
-and the output, whose narrow end sits in an ear of Activ. The p-row is raised to
-y = 2.285 so that the gap holds the input gates' poly jog and, above the input pin,
+and the output, whose narrow end sits in an ear of Activ. The p-rows are raised to
+y = 2.345 so that the gap holds the input gates' poly jog and, above the input pin,
 the added gates' contact. An added PMOS of 1.5 µm cannot fit under the frame's pSD
 band, so each added PMOS is drawn as two fingers on either side of a VDD column,
 and LVS merges them. The p-row runs tail, added finger, VDD, added finger, tail, input
@@ -681,8 +811,9 @@ from a Via1 at the top of the first stage's node strap. Each control gate reache
 down to its own contact under the output column, whose Via1 lands on the VN track.
 s2 is contacted but left unconnected.
 
-A covers the access columns at x = 0.48 and 0.96, and X is the second stage's drain
-strap on the column at x = 3.84.
+A covers the access columns at x = 0.48 and 0.96, of which a Via1 can land at
+x = 0.48 only, because s1's Metal2 rises beside x = 0.96. X is the second stage's
+drain strap on the column at x = 3.84.
 
 .. list-table::
    :header-rows: 1
@@ -692,19 +823,19 @@ strap on the column at x = 3.84.
      - LEF
    * - A
      - input
-     - Metal1
+     - Metal1, ANTENNAGATEAREA 0.1690 µm²
    * - VN
      - input, bias
-     - Metal2 track, 0.105 µm inside each side
+     - Metal2 track, 0.105 µm inside each side, ANTENNAGATEAREA 0.0683 µm²
    * - X
      - output
-     - Metal1
+     - Metal1, ANTENNADIFFAREA 0.2740 µm²
    * - VDD, VSS
      - supply
      - Metal1 rails, SHAPE ABUTMENT
 
 Sign-off states VN as ``bias`` at VDD, as for dly_nvc_1. Rising and falling
-delays stay within 9.6 % of their mean at every table point at tt and 5.1 % at ss.
+delays stay within 9.7 % of their mean at every table point at tt and 5.1 % at ss.
 
 tie_hi and tie_lo
 ~~~~~~~~~~~~~~~~~

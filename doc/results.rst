@@ -60,17 +60,17 @@ yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
    * - dly_cs_1
      - tt
      - 16.33
-     - 102.9
-     - 94.1
-     - 33.6
+     - 102.8
+     - 94.0
+     - 33.7
      - 28.1
    * - dly_cs_1
      - ss
      - 16.33
-     - 161.8
-     - 156.5
-     - 50.0
-     - 46.0
+     - 161.7
+     - 156.3
+     - 50.2
+     - 46.1
    * - sg13g2_buf_1
      - typ
      - 7.26
@@ -275,13 +275,13 @@ dly_cs_1 is characterised with VN at VDD.
    * - A capacitance
      - 2.52 fF
      - 2.37 fF
-     - 2.45 fF
-     - 2.35 fF
+     - 2.40 fF
+     - 2.30 fF
    * - VN capacitance
      -
      -
-     - 1.55 fF
-     - 1.58 fF
+     - 1.54 fF
+     - 1.57 fF
    * - leakage, A low
      - 74.4 pW
      - 8.5 pW
@@ -295,17 +295,17 @@ dly_cs_1 is characterised with VN at VDD.
    * - energy, X rising, 0.02 ns and 1 fF
      - 5.00 fJ
      - 4.09 fJ
-     - 6.38 fJ
-     - 5.04 fJ
+     - 6.41 fJ
+     - 5.06 fJ
    * - energy, X falling, 0.02 ns and 1 fF
      - 8.09 fJ
      - 6.40 fJ
-     - 6.78 fJ
-     - 5.42 fJ
+     - 6.73 fJ
+     - 5.37 fJ
    * - worst \|rise − fall\| over the mean, 49 points
      - 8.4 %, at 1.2 ns and 1 fF
      - 5.6 %, at 1.2 ns and 1 fF
-     - 9.6 %, at 0.045 ns and 1 fF
+     - 9.7 %, at 0.045 ns and 1 fF
      - 5.1 %, at 0.1 ns and 1 fF
    * - points over 10 %
      - 0 of 49
@@ -316,7 +316,7 @@ dly_cs_1 is characterised with VN at VDD.
      - 747, 692 ps
      - 1160, 1080 ps
      - 1328, 1294 ps
-     - 2090, 2085 ps
+     - 2090, 2086 ps
 
 Each energy of both cells runs on into the tail run, because the node between two
 devices that are both off settles by leakage only. dly_cs_1's second stage pulls

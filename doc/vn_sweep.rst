@@ -256,7 +256,7 @@ stage's output up to about VN less a threshold, so near VDD a step up in VN
 weakens the first stage's pull-up a little while it strengthens both pull-downs.
 The mean delay still falls at every step.
 
-.. list-table:: Standalone runs of the bench on the extracted netlist (python3 -m yoring.vn_sweep --cell dly_cs_1 --corner CORNER, on the tree committed as 0aabfbd)
+.. list-table:: Standalone runs of the bench on the extracted netlist (python3 -m yoring.vn_sweep --cell dly_cs_1 --corner CORNER, on the tree of bf773a0)
    :header-rows: 1
 
    * - figure
@@ -269,11 +269,16 @@ The mean delay still falls at every step.
      - 3.66
      - 4.40
    * - slowest over fastest mean delay, 0.40 V to VDD
-     - 113.5
-     - 682.2
+     - 113.8
+     - 684.0
+
+``signoff run signoff/yoring.toml --only spec`` on the tree of the commit that
+added this sentence gives cs_vn_reversals 0 at tt and at ss as well. One bench
+sweeps both cells, because sign-off gives each bench a name of its own and the
+row's figure is ``vn_sweep.dly_cs_1_reversals``.
 
 ``make vn-study`` runs it from 0.40 V at tt and ss and plots it. At 0.40 V the
-mean delay is 15.9 ns at tt and 154.6 ns at ss. The fit of t = a / (VN − b)^α + c
+mean delay is 15.9 ns at tt and 154.8 ns at ss. The fit of t = a / (VN − b)^α + c
 that holds dly_nvc_1 within 2.4 % misses dly_cs_1 by 19.5 % (tt) and 57.8 % (ss)
 over that range, with α at its upper bound of 2. No row holds dly_cs_1 to a fit.
 
@@ -290,46 +295,46 @@ over that range, with α at its upper bound of 2. No row holds dly_cs_1 to a fit
      - ss fall (ps)
      - ss mean (ps)
    * - 0.400
-     - 7874
-     - 23930
-     - 15902
-     - 63801
-     - 245339
-     - 154570
+     - 7892
+     - 23963
+     - 15928
+     - 64044
+     - 245641
+     - 154842
    * - 0.500
-     - 1565
-     - 3195
-     - 2380
-     - 5651
-     - 14932
-     - 10292
+     - 1567
+     - 3200
+     - 2384
+     - 5664
+     - 14953
+     - 10309
    * - 0.600
      - 604
-     - 913
-     - 758
-     - 1292
-     - 2219
-     - 1755
+     - 914
+     - 759
+     - 1294
+     - 2221
+     - 1758
    * - 0.650
      - 434
      - 591
-     - 512
-     - 805
-     - 1187
-     - 996
+     - 513
+     - 806
+     - 1188
+     - 997
    * - 0.700
      - 334
      - 419
      - 376
-     - 562
+     - 563
      - 739
-     - 650
+     - 651
    * - 0.800
      - 231
      - 257
      - 244
      - 352
-     - 393
+     - 394
      - 373
    * - 0.900
      - 186
@@ -351,7 +356,7 @@ over that range, with α at its upper bound of 2. No row holds dly_cs_1 to a fit
      -
      - 227
      - 226
-     - 227
+     - 226
    * - 1.100
      - 151
      - 142
@@ -360,8 +365,8 @@ over that range, with α at its upper bound of 2. No row holds dly_cs_1 to a fit
      -
      -
    * - 1.200
-     - 144
-     - 137
+     - 143
+     - 136
      - 140
      -
      -

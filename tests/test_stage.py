@@ -169,12 +169,12 @@ def test_dly_cs_1_is_placed_on_nine_sites():
     assert cell.build().width == pytest.approx(sites * SITE)
 
 
-@pytest.mark.parametrize("w, ok", [(0.975, True), (0.98, False)])
+@pytest.mark.parametrize("w, ok", [(0.955, True), (0.96, False)])
 def test_current_starved_p_row_fits_under_the_implant_band(w, ok):
     if ok:
         stage.current_starved_p_bottom(current_starved(p=w))
     else:
-        with pytest.raises(ValueError, match="p-row of 0.98 does not fit"):
+        with pytest.raises(ValueError, match="p-row of 0.96 does not fit"):
             stage.current_starved_p_bottom(current_starved(p=w))
 
 

@@ -72,3 +72,8 @@ def test_sweep_of_the_extracted_cell_and_its_fit(tmp_path, pdk_root, process, vd
     assert result.a > 0 and result.b < 0.65 and result.c >= 0
     assert np.all(np.diff(result.delay(vn)) < 0)
     assert result.worst_pct <= 10
+
+
+def test_a_fit_of_a_cell_that_is_not_swept_is_refused(capsys):
+    assert vn_sweep.main(["--cell", "dly_cs_1", "--fit", "dly_nvc_1"]) == 1
+    assert "dly_nvc_1, which is not swept" in capsys.readouterr().err

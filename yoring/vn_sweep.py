@@ -127,39 +127,48 @@ def standalone(corner, out, netlist, kit_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yoring.vn_sweep", description=__doc__.splitlines()[0])
-    parser.add_argument("--cell", default="dly_nvc_1")
+    parser.add_argument("--cell", action="append", help="cell to sweep, repeatable (default: dly_nvc_1)")
     parser.add_argument("--lowest", type=float, default=LOWEST_V, help="lowest VN in V")
-    parser.add_argument("--fit", action="store_true", help="also print the fitted a, b, alpha, c and worst error")
+    parser.add_argument("--fit", action="append", default=[], metavar="CELL",
+                        help="also print the fitted a, b, alpha, c and worst error of this cell, repeatable")
     parser.add_argument("--corner", help="run outside sign-off at this corner of the limits, on --netlist")
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
     parser.add_argument("--out", default="build/vn_sweep")
     args = parser.parse_args(argv)
+    cells = args.cell or ["dly_nvc_1"]
     try:
+        unswept = sorted(set(args.fit) - set(cells))
+        if unswept:
+            raise SweepError(f"--fit names {', '.join(unswept)}, which is not swept")
         if args.corner:
             corner = read_corner(merge_limits([read_limits(path) for path in DEFAULT_FILES]), args.corner)
-            environ = standalone(corner, Path(args.out) / args.cell, args.netlist.format(cell=args.cell),
-                                 kit.ngspice_setup())
-        else:
-            environ = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "VDD")}
-        missing = [name for name, value in environ.items() if not value]
-        if missing:
-            raise SweepError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set: signoff runs this bench")
-        rows = sweep(environ["DIR"], kit.ngspice_setup(), environ["HEADER"], environ["NETLIST"], args.cell,
-                     float(environ["VDD"]), args.lowest)
-        means = [row[3] for row in rows]
-        with open(Path(environ["DIR"]) / f"{args.cell}_sweep.csv", "w", newline="") as f:
-            writer = csv.writer(f)
-            writer.writerow(["vn_v", "rise_ns", "fall_ns", "mean_ns"])
-            writer.writerows(rows)
-        print(f"{args.cell}_reversals = {reversals(means)}")
-        print(f"{args.cell}_range = {delay_range(means):.6g}")
-        if args.fit:
-            result = fit.fit([row[0] for row in rows], means)
-            print(f"{args.cell}_fit_a = {result.a:.6g}")
-            print(f"{args.cell}_fit_b = {result.b:.6g}")
-            print(f"{args.cell}_fit_alpha = {result.alpha:.6g}")
-            print(f"{args.cell}_fit_c = {result.c:.6g}")
-            print(f"{args.cell}_fit_worst_pct = {result.worst_pct:.6g}")
+        for cell in cells:
+            if args.corner:
+                environ = standalone(corner, Path(args.out) / cell, args.netlist.format(cell=cell),
+                                     kit.ngspice_setup())
+                folder = Path(environ["DIR"])
+            else:
+                environ = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "VDD")}
+                missing = [name for name, value in environ.items() if not value]
+                if missing:
+                    raise SweepError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set: signoff runs this bench")
+                folder = Path(environ["DIR"]) / cell
+            rows = sweep(folder, kit.ngspice_setup(), environ["HEADER"], environ["NETLIST"], cell,
+                         float(environ["VDD"]), args.lowest)
+            means = [row[3] for row in rows]
+            with open(folder / f"{cell}_sweep.csv", "w", newline="") as f:
+                writer = csv.writer(f)
+                writer.writerow(["vn_v", "rise_ns", "fall_ns", "mean_ns"])
+                writer.writerows(rows)
+            print(f"{cell}_reversals = {reversals(means)}")
+            print(f"{cell}_range = {delay_range(means):.6g}")
+            if cell in args.fit:
+                result = fit.fit([row[0] for row in rows], means)
+                print(f"{cell}_fit_a = {result.a:.6g}")
+                print(f"{cell}_fit_b = {result.b:.6g}")
+                print(f"{cell}_fit_alpha = {result.alpha:.6g}")
+                print(f"{cell}_fit_c = {result.c:.6g}")
+                print(f"{cell}_fit_worst_pct = {result.worst_pct:.6g}")
     except (SweepError, fit.FitError, kit.KitError, CornerError, OSError) as error:
         print(f"vn_sweep: {error}", file=sys.stderr)
         return 1
