@@ -477,6 +477,12 @@ and X on the column at x = 3.36.
      - supply
      - Metal1 rails, SHAPE ABUTMENT
 
+On the study bench at tt (``doc/study.rst``) dly_m2_1 gives 179.7 ps on
+14.52 µm², 12.4 ps/µm², where sg13g2_dlygate4sd2_1 gives 13.8 ps/µm² on the same
+area and sg13g2_dlygate4sd3_1 23.5 ps/µm² on 16.33 µm². Its worth beside them is
+its balance and energy: its rise and fall differ by 1.6 %, against 10.9 % and
+3.8 %, and it takes 0.078 fJ per ps of delay, against 0.153 and 0.113.
+
 The node between two series devices is not driven once both are off, so leakage
 moves it for microseconds after an edge, and the supply current takes that long
 to come back within 1 % of its leakage (12.6 µs at tt, 125 µs at ss). The
@@ -833,6 +839,12 @@ drain strap on the column at x = 3.84.
    * - VDD, VSS
      - supply
      - Metal1 rails, SHAPE ABUTMENT
+
+On the study bench at tt with VN at VDD, dly_cs_1 gives 163.0 ps on 16.33 µm²,
+10.0 ps/µm² and 0.083 fJ per ps, where sg13g2_dlygate4sd3_1 gives 23.5 ps/µm² and
+0.113 fJ per ps on the same area. It is larger and slower per µm² than the kit's
+longest delay cell because it is a controlled element: lowering VN to 0.65 V
+multiplies its delay by 3.7 at tt and 4.4 at ss, which no kit cell offers.
 
 Sign-off states VN as ``bias`` at VDD, as for dly_nvc_1. Rising and falling
 delays stay within 9.7 % of their mean at every table point at tt and 5.1 % at ss.

@@ -10,7 +10,6 @@ yoring/measure.py, with the load's capacitance taken from the charge that flows 
 import argparse
 import concurrent.futures
 import hashlib
-import json
 import os
 import sys
 import time
@@ -351,12 +350,6 @@ def study(cells, kit_cells, corner, bench, netlist_pattern, gds_pattern, work, k
     return out
 
 
-def to_json(result):
-    """JSON text whose first line names the generator."""
-    text = json.dumps(result, indent=1)
-    return "{" + text[3:] + "\n"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yoring.study", description=__doc__.splitlines()[0])
     parser.add_argument("--corner", required=True)
@@ -387,7 +380,7 @@ def main(argv=None):
         return 1
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(to_json(result))
+    out.write_text(characterise.to_json(result))
     return 0
 
 
