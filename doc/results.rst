@@ -321,7 +321,8 @@ dly_cs_1 is characterised with VN at VDD.
 Each energy of both cells runs on into the tail run, because the node between two
 devices that are both off settles by leakage only. dly_cs_1's second stage pulls
 down through a control NMOS of 0.2 µm, so into 100 fF its output slew passes the
-1.2 ns of the table's input slews at both corners, and dly_m2_1's does at ss. Their
+1.2 ns of the table's input slews at both corners. dly_m2_1's reaches 1.16 ns at
+ss, inside that index. Their
 delay against temperature and beside the kit's cells is in the study
 (``doc/study.rst``), and dly_cs_1's delay against VN is in the VN sweep results.
 
