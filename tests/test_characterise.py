@@ -419,3 +419,22 @@ def test_tail_gives_up_after_its_count():
     attempt, calls = attempts([lambda w: w] * ch.TAIL_TRIES)
     with pytest.raises(CharacteriseError, match=f"after {ch.TAIL_TRIES} tries"):
         ch.settle_tail(attempt, "here", 100.0)
+
+
+def test_settled_hands_an_unsettled_edge_at_its_rails_to_one_tail_run():
+    t = np.linspace(0.0, 8e-9, 81)
+    waves = {"time": t, "v(x)": np.where((t > 0.5e-9) & (t < 4.5e-9), 1.2, 0.0)}
+    runs = []
+
+    def run(window_ns, max_step_ns):
+        runs.append((window_ns, max_step_ns))
+        return waves, {"rise": 0.1e-9, "fall": 4.1e-9}
+
+    def figures(waves, times, tail):
+        if tail is None:
+            raise MeasureError("VDD current: does not settle within 1% of leakage")
+        return {"rise": {"settle_ns": 10.0}, "fall": {"settle_ns": 20.0}}, 20.0
+
+    result, window = ch.settled(4.0, run, figures, "v(x)", 1.2, "here")
+    assert window == 4.0 and result["tail"] is True
+    assert runs == [(4.0, None), (ch.TAIL_WINDOW_NS, ch.TAIL_WINDOW_NS / ch.TAIL_STEPS)]

@@ -372,3 +372,8 @@ def test_at_rails_just_inside_and_just_past_one_percent(level, ok):
 def test_at_rails_needs_samples_in_the_second_half():
     t = np.array([0.0, 1e-9])
     assert m.at_rails(t, np.zeros(2), [(0.0, 10e-9)], 1.2) is False
+
+
+def test_edge_windows_close_before_the_next_edge():
+    windows = m.edge_windows({"rise": 1e-9, "fall": 5e-9}, 9e-9)
+    assert windows == {"rise": (1e-9, 5e-9 - 1e-15), "fall": (5e-9, 9e-9)}

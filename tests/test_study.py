@@ -119,7 +119,7 @@ def test_deck_drives_a_through_the_inverter_and_loads_x():
     assert "vLOAD X XL 0" in lines and "cwire XL 0 5f" in lines
     # the driver's input falls first, so A rises first
     assert "vIN IN 0 pwl(0 1.2 0.2n 1.2 0.22n 0 3.2n 0 3.22n 1.2)" in lines
-    assert times["a_rise"] == pytest.approx(0.2e-9) and times["a_fall"] == pytest.approx(3.2e-9)
+    assert times["rise"] == pytest.approx(0.2e-9) and times["fall"] == pytest.approx(3.2e-9)
 
 
 # figures of one row

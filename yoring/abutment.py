@@ -70,7 +70,7 @@ def _macro(tokens, name):
         elif word == "OBS":
             while tokens.next(inside) != "END":
                 pass
-        elif word in ("CLASS", "SITE"):
+        elif word in ("CLASS", "SITE", "SIZE"):
             words = tokens.statement(inside)
             if not words:
                 raise AbutmentError(f"{tokens.origin}: MACRO {name} has an empty {word} statement")
@@ -81,8 +81,8 @@ def _macro(tokens, name):
             tokens.statement(inside)
 
 
-def macros(path):
-    """{name: (class words, site name)} of every MACRO in a LEF file."""
+def statements(path):
+    """{name: {keyword: words}} of the CLASS, SITE and SIZE statements of every MACRO in a LEF file."""
     path = Path(path)
     if not path.is_file():
         raise AbutmentError(f"LEF {path} does not exist")
@@ -92,11 +92,7 @@ def macros(path):
         word = tokens.next("the library")
         if word == "MACRO":
             name = tokens.next("a MACRO statement")
-            statements = _macro(tokens, name)
-            for keyword in ("CLASS", "SITE"):
-                if keyword not in statements:
-                    raise AbutmentError(f"{path}: MACRO {name} has no {keyword}")
-            found[name] = (statements["CLASS"], statements["SITE"][0])
+            found[name] = _macro(tokens, name)
         elif word in NAMED_BLOCKS:
             tokens.skip_to_end(tokens.next(word), word)
         elif word in KEYWORD_BLOCKS:
@@ -105,6 +101,33 @@ def macros(path):
             tokens.next("END")
         else:
             tokens.statement(word)
+    return found
+
+
+def macros(path):
+    """{name: (class words, site name)} of every MACRO in a LEF file."""
+    found = {}
+    for name, words in statements(path).items():
+        for keyword in ("CLASS", "SITE"):
+            if keyword not in words:
+                raise AbutmentError(f"{path}: MACRO {name} has no {keyword}")
+        found[name] = (words["CLASS"], words["SITE"][0])
+    return found
+
+
+def sizes(path):
+    """{name: (width, height)} in um of every MACRO in a LEF file that gives its SIZE."""
+    found = {}
+    for name, words in statements(path).items():
+        if "SIZE" not in words:
+            continue
+        size = words["SIZE"]
+        try:
+            if len(size) != 3 or size[1] != "BY":
+                raise ValueError
+            found[name] = (float(size[0]), float(size[2]))
+        except ValueError:
+            raise AbutmentError(f"{path}: SIZE of {name} is not 'SIZE W BY H ;' but {' '.join(size)}") from None
     return found
 
 

@@ -50,15 +50,20 @@ class CharacteriseError(RuntimeError):
     pass
 
 
-def characteriser_sha256(root=ROOT):
-    """Hash of the characteriser's sources, which hold its deck options, settle rule and indices."""
+def sources_sha256(names, root=ROOT, what="characteriser"):
+    """Hash of the named source files, each with its name, in the given order."""
     digest = hashlib.sha256()
-    for name in SOURCES:
+    for name in names:
         path = Path(root) / name
         if not path.is_file():
-            raise CharacteriseError(f"characteriser source {name} is missing")
+            raise CharacteriseError(f"{what} source {name} is missing")
         digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
     return digest.hexdigest()
+
+
+def characteriser_sha256(root=ROOT):
+    """Hash of the characteriser's sources, which hold its deck options, settle rule and indices."""
+    return sources_sha256(SOURCES, root)
 
 
 def kit_dir(kit, environ=None):
@@ -199,38 +204,53 @@ def leakage_state(job, levels, kit_path, kit):
             "levels": outputs}
 
 
-def arc_point(job, pin_in, pin_out, sense, slew_ns, load_pf, leak, kit_path, kit):
-    """Delays, slews, energies and input charge at one (slew, load) point."""
+def settled(window_ns, run, figures, output, vdd, where):
+    """A two-edge deck's figures once the supply current has settled after both edges.
+
+    run(window_ns, max_step_ns) runs the deck and returns (waves, times); figures(waves,
+    times, tail) measures it and returns (result, latest settle_ns), with tail the
+    (waves, times) of a tail run or None. The fine run's window grows as settle says, and
+    a tail run finishes the energies when the current settles only by leakage. Returns
+    the result and the fine run's window.
+    """
     last = {}
 
-    def deck(window_ns, max_step_ns=None):
-        return decks.transient(job.cell, job.ports, job.corner, pin_in, pin_out, slew_ns, load_pf, window_ns,
-                               job.bias, max_step_ns)
+    def attempt(window):
+        last["waves"], last["times"] = run(window, None)
+        return figures(last["waves"], last["times"], None)
 
-    def attempt(window_ns):
-        text, times = deck(window_ns)
-        waves = ngspice.run(job.folder, text, job.netlist, kit_path, kit)
-        last.update(waves=waves, times=times)
-        point = measure_point(waves, job.corner.vdd, pin_in, pin_out, sense, times, load_pf, leak)
-        return point, max(point[edge]["settle_ns"] for edge in ("rise", "fall"))
-
-    def tail(window_ns):
-        def tail_attempt(tail_ns):
-            text, times = deck(tail_ns, tail_ns / TAIL_STEPS)
-            waves = ngspice.run(job.folder.with_name(job.folder.name + "_tail"), text, job.netlist, kit_path, kit)
-            point = measure_point(last["waves"], job.corner.vdd, pin_in, pin_out, sense, last["times"], load_pf,
-                                  leak, (waves, times))
-            return point, max(point[edge]["settle_ns"] for edge in ("rise", "fall"))
-        point = settle_tail(tail_attempt, job.folder)
-        point["tail"] = True
-        return point
+    def tail(window):
+        result = settle_tail(lambda tail_ns: figures(last["waves"], last["times"],
+                                                     run(tail_ns, tail_ns / TAIL_STEPS)), where)
+        result["tail"] = True
+        return result
 
     def switched():
         waves, times = last["waves"], last["times"]
-        return measure.at_rails(waves["time"], waves[f"v({pin_out.lower()})"],
-                                [(times["rise"], times["fall"]), (times["fall"], waves["time"][-1])], job.corner.vdd)
+        windows = measure.edge_windows(times, waves["time"][-1])
+        return measure.at_rails(waves["time"], waves[output], list(windows.values()), vdd)
 
-    point, window = settle(2 * decks.ramp_ns(slew_ns) + 2.0 + 80.0 * load_pf, attempt, job.folder, tail, switched)
+    return settle(window_ns, attempt, where, tail, switched)
+
+
+def latest(point):
+    return point, max(point[edge]["settle_ns"] for edge in ("rise", "fall"))
+
+
+def arc_point(job, pin_in, pin_out, sense, slew_ns, load_pf, leak, kit_path, kit):
+    """Delays, slews, energies and input charge at one (slew, load) point."""
+
+    def run(window_ns, max_step_ns):
+        text, times = decks.transient(job.cell, job.ports, job.corner, pin_in, pin_out, slew_ns, load_pf, window_ns,
+                                      job.bias, max_step_ns)
+        folder = job.folder if max_step_ns is None else job.folder.with_name(job.folder.name + "_tail")
+        return ngspice.run(folder, text, job.netlist, kit_path, kit), times
+
+    def figures(waves, times, tail):
+        return latest(measure_point(waves, job.corner.vdd, pin_in, pin_out, sense, times, load_pf, leak, tail))
+
+    point, window = settled(2 * decks.ramp_ns(slew_ns) + 2.0 + 80.0 * load_pf, run, figures,
+                            f"v({pin_out.lower()})", job.corner.vdd, job.folder)
     point["window_ns"] = window
     return point
 
@@ -250,11 +270,12 @@ def measure_point(waves, vdd, pin_in, pin_out, sense, times, load_pf, leak, tail
     a, x = waves[f"v({pin_in.lower()})"], waves[f"v({pin_out.lower()})"]
     supply = -waves["i(vvdd)"]
     drawn = -waves[f"i(v{pin_in.lower()})"]
-    # each edge's window closes a femtosecond before the next edge starts
-    windows = {"rise": (times["rise"], times["fall"] - 1e-15, 1), "fall": (times["fall"], time_s[-1], 0)}
+    windows = measure.edge_windows(times, time_s[-1])
+    tail_windows = measure.edge_windows(tail[1], tail[0]["time"][-1]) if tail is not None else None
     point = {}
     by_output = {}
-    for edge, (start, end, state) in windows.items():
+    for edge, state in (("rise", 1), ("fall", 0)):
+        start, end = windows[edge]
         output_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
         delay = measure.delay(time_s, a, time_s, x, vdd, edge, output_edge, after=start, before=end)
         slew = measure.slew(time_s, x, vdd, output_edge, after=start, before=end, name=pin_out)
@@ -265,9 +286,7 @@ def measure_point(waves, vdd, pin_in, pin_out, sense, times, load_pf, leak, tail
         point[f"cap_{edge}"] = capacitance * 1e12
         by_output[output_edge] = (start, end, leak[state]["vdd_current_a"])
         if tail is not None:
-            tail_times, tail_end = tail[1], tail[0]["time"][-1]
-            by_output[output_edge] += ((tail_times["rise"], tail_times["fall"] - 1e-15) if edge == "rise"
-                                       else (tail_times["fall"], tail_end))
+            by_output[output_edge] += tail_windows[edge]
     if tail is None:
         energies = measure.energy_pair(time_s, supply, vdd, by_output["rise"], by_output["fall"],
                                        c_load=load_pf * 1e-12, name="VDD current")

@@ -239,6 +239,12 @@ def energy_pair_joined(fine, tail, vdd, rise, fall, c_load=0.0, fraction=SETTLE_
     return found
 
 
+def edge_windows(times, end, gap=1e-15):
+    """(start, end) of the window of each input edge of a two-edge deck: the rising edge's closes a
+    femtosecond before the falling edge starts, and the falling edge's at the end of the record."""
+    return {"rise": (times["rise"], times["fall"] - gap), "fall": (times["fall"], end)}
+
+
 def at_rails(t, v, windows, vdd, fraction=SETTLE_FRACTION):
     """Whether v stays within fraction of vdd of one rail through the second half of every (start, end) window."""
     t, v = waveform(t, v)

@@ -32,6 +32,33 @@ vVSS VSS 0 0
     return {name: float(found[name]) for name in names}
 
 
+def edge_measures(vdd, levels, start, middle, stop):
+    """.meas lines for both edges of A to X: delays at 50 %, X's slew between levels (fractions of VDD),
+    and the VDD charge of each window with the mean current over its last nanosecond."""
+    half, low, high = 0.5 * vdd, levels[0] * vdd, levels[1] * vdd
+    return f""".meas tran tr trig v(a) val={half} rise=1 targ v(x) val={half} rise=1
+.meas tran tf trig v(a) val={half} fall=1 targ v(x) val={half} fall=1
+.meas tran sr trig v(x) val={low} rise=1 targ v(x) val={high} rise=1
+.meas tran sf trig v(x) val={high} fall=1 targ v(x) val={low} fall=1
+.meas tran qr integ i(vVDD) from={start}n to={middle}n
+.meas tran qf integ i(vVDD) from={middle}n to={stop}n
+.meas tran ih avg i(vVDD) from={middle - 1}n to={middle}n
+.meas tran il avg i(vVDD) from={stop - 1}n to={stop}n
+"""
+
+
+EDGE_NAMES = ("tr", "tf", "sr", "sf", "qr", "qf", "ih", "il")
+
+
+def energies(found, vdd, window_ns, rising_load_charge):
+    """Energy of each edge in joules: VDD charge less leakage over its window, times VDD, less the load's
+    charge times VDD where X rose."""
+    window = window_ns * 1e-9
+    rise = vdd * (-found["qr"] + found["ih"] * window) - rising_load_charge * vdd
+    fall = vdd * (-found["qf"] + found["il"] * window)
+    return rise, fall
+
+
 def point(folder, kit_path, netlist, corner, cell, pins, slew_ns, load_pf):
     """Delays, slews and energies of a non-inverting cell at one input slew and load.
 
@@ -40,29 +67,18 @@ def point(folder, kit_path, netlist, corner, cell, pins, slew_ns, load_pf):
     """
     vdd = corner.vdd
     ramp = slew_ns / 0.6
-    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     start, middle, stop = 1.0, 1.0 + WINDOW_NS, 1.0 + 2 * WINDOW_NS
     body = f"""vA A 0 pwl(0 0 {start}n 0 {start + ramp}n {vdd} {middle}n {vdd} {middle + ramp}n 0)
 cX X 0 {load_pf}p
 xdut {' '.join(pins)} {cell}
 .tran 1p {stop}n
-.meas tran tr trig v(a) val={half} rise=1 targ v(x) val={half} rise=1
-.meas tran tf trig v(a) val={half} fall=1 targ v(x) val={half} fall=1
-.meas tran sr trig v(x) val={low} rise=1 targ v(x) val={high} rise=1
-.meas tran sf trig v(x) val={high} fall=1 targ v(x) val={low} fall=1
-.meas tran qr integ i(vVDD) from={start}n to={middle}n
-.meas tran qf integ i(vVDD) from={middle}n to={stop}n
-.meas tran ih avg i(vVDD) from={middle - 1}n to={middle}n
-.meas tran il avg i(vVDD) from={stop - 1}n to={stop}n
-.control
+{edge_measures(vdd, (0.2, 0.8), start, middle, stop)}.control
 set num_threads=1
 run
 .endc
 """
-    found = run(folder, kit_path, netlist, corner, body, ("tr", "tf", "sr", "sf", "qr", "qf", "ih", "il"))
-    window = WINDOW_NS * 1e-9
-    rise = vdd * (-found["qr"] + found["ih"] * window) - load_pf * 1e-12 * vdd ** 2
-    fall = vdd * (-found["qf"] + found["il"] * window)
+    found = run(folder, kit_path, netlist, corner, body, EDGE_NAMES)
+    rise, fall = energies(found, vdd, WINDOW_NS, load_pf * 1e-12 * vdd)
     return {"cell_rise": found["tr"] * 1e9, "cell_fall": found["tf"] * 1e9, "rise_transition": found["sr"] * 1e9,
             "fall_transition": found["sf"] * 1e9, "rise_power": rise * 1e12, "fall_power": fall * 1e12}
 
@@ -78,7 +94,7 @@ def between_inverters(folder, kit_path, netlist, corner, cell, pins, inverter, r
     vdd = corner.vdd
     ramp = ramp_ps * 1e-3
     start, middle, stop = 1.0, 1.0 + WINDOW_NS, 1.0 + 2 * WINDOW_NS
-    half, low, high = 0.5 * vdd, 0.1 * vdd, 0.9 * vdd
+    low, high = 0.1 * vdd, 0.9 * vdd
     body = f"""vDRV VDRV 0 {vdd}
 vIN IN 0 pwl(0 {vdd} {start}n {vdd} {start + ramp}n 0 {middle}n 0 {middle + ramp}n {vdd})
 xdrv A IN VDRV VSS {inverter}
@@ -87,27 +103,16 @@ vLOAD X XL 0
 cwire XL 0 {wire_ff}f
 xload YL XL VDRV VSS {inverter}
 .tran 1p {stop}n
-.meas tran tr trig v(a) val={half} rise=1 targ v(x) val={half} rise=1
-.meas tran tf trig v(a) val={half} fall=1 targ v(x) val={half} fall=1
-.meas tran sr trig v(x) val={low} rise=1 targ v(x) val={high} rise=1
-.meas tran sf trig v(x) val={high} fall=1 targ v(x) val={low} fall=1
-.meas tran ar trig v(a) val={low} rise=1 targ v(a) val={high} rise=1
+{edge_measures(vdd, (0.1, 0.9), start, middle, stop)}.meas tran ar trig v(a) val={low} rise=1 targ v(a) val={high} rise=1
 .meas tran af trig v(a) val={high} fall=1 targ v(a) val={low} fall=1
-.meas tran qr integ i(vVDD) from={start}n to={middle}n
-.meas tran qf integ i(vVDD) from={middle}n to={stop}n
-.meas tran ih avg i(vVDD) from={middle - 1}n to={middle}n
-.meas tran il avg i(vVDD) from={stop - 1}n to={stop}n
 .meas tran ql integ i(vLOAD) from={start}n to={middle}n
 .control
 set num_threads=1
 run
 .endc
 """
-    found = run(folder, kit_path, netlist, corner, body, ("tr", "tf", "sr", "sf", "ar", "af", "qr", "qf", "ih", "il",
-                                                           "ql"))
-    window = WINDOW_NS * 1e-9
-    rise = vdd * (-found["qr"] + found["ih"] * window) - found["ql"] * vdd
-    fall = vdd * (-found["qf"] + found["il"] * window)
+    found = run(folder, kit_path, netlist, corner, body, EDGE_NAMES + ("ar", "af", "ql"))
+    rise, fall = energies(found, vdd, WINDOW_NS, found["ql"])
     return {"rise": {"delay_ns": found["tr"] * 1e9, "transition_ns": found["sr"] * 1e9,
                      "input_transition_ns": found["ar"] * 1e9, "energy_pj": rise * 1e12},
             "fall": {"delay_ns": found["tf"] * 1e9, "transition_ns": found["sf"] * 1e9,

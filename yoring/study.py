@@ -9,14 +9,14 @@ yoring/measure.py, with the load's capacitance taken from the charge that flows 
 
 import argparse
 import concurrent.futures
-import hashlib
 import os
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from yoring import characterise, decks, measure, netlist, ngspice
+from yoring import abutment, characterise, decks, measure, netlist, ngspice
+from yoring.abutment import AbutmentError
 from yoring.config import ConfigError, listed_cells, read_toml
 from yoring.corners import CornerError, merge_limits, read_corner, read_limits
 from yoring.frame import HEIGHT
@@ -78,38 +78,19 @@ def delay_elements(cells):
 
 def bench_sha256(root=ROOT):
     """Hash of the bench's code and settings."""
-    digest = hashlib.sha256()
-    for name in SOURCES:
-        path = Path(root) / name
-        if not path.is_file():
-            raise StudyError(f"study source {name} is missing")
-        digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()
+    return characterise.sources_sha256(SOURCES, root, "study")
 
 
 def kit_widths(lef_path):
-    """{macro: width in um} from the SIZE statements of a LEF file."""
-    path = Path(lef_path)
-    if not path.is_file():
-        raise StudyError(f"kit LEF {path} does not exist")
-    widths, name = {}, None
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if len(words) >= 2 and words[0] == "MACRO":
-            name = words[1]
-        elif words[:1] == ["SIZE"] and name is not None:
-            try:
-                if len(words) < 4 or words[2] != "BY":
-                    raise ValueError
-                width, height = float(words[1]), float(words[3].rstrip(";"))
-            except ValueError:
-                raise StudyError(f"{path} line {number}: SIZE of {name} is not 'SIZE W BY H ;'") from None
-            if abs(height - HEIGHT) > 1e-6:
-                raise StudyError(f"{path}: {name} is {height} um high, not the row's {HEIGHT} um")
-            widths[name] = width
-        elif len(words) >= 2 and words[0] == "END" and words[1] == name:
-            name = None
-    return widths
+    """{macro: width in um} from the SIZE statements of a LEF file, every macro as high as the row."""
+    try:
+        found = abutment.sizes(lef_path)
+    except AbutmentError as error:
+        raise StudyError(str(error)) from None
+    for name, (_, height) in found.items():
+        if abs(height - HEIGHT) > 1e-6:
+            raise StudyError(f"{lef_path}: {name} is {height} um high, not the row's {HEIGHT} um")
+    return {name: width for name, (width, _) in found.items()}
 
 
 def area(cell, gds_pattern, kit_lef_widths):
@@ -198,7 +179,7 @@ def edges_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, windo
                         f"study {cell} at {corner.name}, window {decks.number(window_ns)} ns", max_step_ns is not None)
     lines.append(f"vIN IN 0 pwl(0 {vdd} {first} {vdd} {first_end} 0 {second} 0 {second_end} {vdd})")
     lines += decks.control(decks.analysis(stop, max_step_ns), ["v(IN)", "v(A)", "v(X)", "i(vVDD)", "i(vLOAD)"])
-    return "\n".join(lines) + "\n", {"a_rise": first_at, "a_fall": second_at, "stop": stop_at}
+    return "\n".join(lines) + "\n", {"rise": first_at, "fall": second_at, "stop": stop_at}
 
 
 @dataclass
@@ -232,10 +213,11 @@ def measure_edges(waves, vdd, times, sense, leak_low, leak_high, tail=None):
     time_s = waves["time"]
     a, x = waves["v(a)"], waves["v(x)"]
     supply, into_load = -waves["i(vvdd)"], waves["i(vload)"]
-    windows = {"rise": (times["a_rise"], times["a_fall"] - 1e-15, leak_high),
-               "fall": (times["a_fall"], time_s[-1], leak_low)}
+    windows = measure.edge_windows(times, time_s[-1])
+    tail_windows = measure.edge_windows(tail[1], tail[0]["time"][-1]) if tail is not None else None
     figures, by_output = {}, {}
-    for a_edge, (start, end, leak) in windows.items():
+    for a_edge, leak in (("rise", leak_high), ("fall", leak_low)):
+        start, end = windows[a_edge]
         x_edge = a_edge if sense == "positive_unate" else ("fall" if a_edge == "rise" else "rise")
         figures[x_edge] = {
             "delay_ns": measure.delay(time_s, a, time_s, x, vdd, a_edge, x_edge, after=start, before=end) * 1e9,
@@ -246,9 +228,7 @@ def measure_edges(waves, vdd, times, sense, leak_low, leak_high, tail=None):
         }
         by_output[x_edge] = (start, end, leak)
         if tail is not None:
-            tail_times, tail_end = tail[1], tail[0]["time"][-1]
-            by_output[x_edge] += ((tail_times["a_rise"], tail_times["a_fall"] - 1e-15) if a_edge == "rise"
-                                  else (tail_times["a_fall"], tail_end))
+            by_output[x_edge] += tail_windows[a_edge]
     start, end = by_output["rise"][:2]
     load_charge = measure.charge(time_s, into_load, start, end, name="load current")
     c_load = measure.pin_capacitance(load_charge, vdd)
@@ -269,35 +249,17 @@ def study_cell(job, kit_path, kit):
     leaks = {high: leakage(job, high, kit_path, kit) for high in (False, True)}
     sense = characterise.sense_of(job.cell, "A", "X", leaks[False]["x"], leaks[True]["x"], job.corner.vdd)
 
-    last = {}
-
-    def run(window_ns, folder, max_step_ns=None):
+    def run(window_ns, max_step_ns):
         deck, times = edges_deck(job.corner, job.cell, job.ports, job.inverter, job.inverter_ports, job.bench,
                                  job.bias, window_ns, max_step_ns)
-        return ngspice.run(job.folder / folder, deck, job.netlist, kit_path, kit), times
+        folder = job.folder / ("edges" if max_step_ns is None else "tail")
+        return ngspice.run(folder, deck, job.netlist, kit_path, kit), times
 
-    def figures(tail=None):
-        found = measure_edges(last["waves"], job.corner.vdd, last["times"], sense, leaks[False]["vdd_current_a"],
-                              leaks[True]["vdd_current_a"], tail)
-        return found, max(found[edge]["settle_ns"] for edge in ("rise", "fall"))
+    def figures(waves, times, tail):
+        return characterise.latest(measure_edges(waves, job.corner.vdd, times, sense, leaks[False]["vdd_current_a"],
+                                                 leaks[True]["vdd_current_a"], tail))
 
-    def attempt(window_ns):
-        last["waves"], last["times"] = run(window_ns, "edges")
-        return figures()
-
-    def tail(window_ns):
-        found = characterise.settle_tail(
-            lambda tail_ns: figures(run(tail_ns, "tail", tail_ns / characterise.TAIL_STEPS)), job.folder)
-        found["tail"] = True
-        return found
-
-    def switched():
-        waves, times = last["waves"], last["times"]
-        return measure.at_rails(waves["time"], waves["v(x)"],
-                                [(times["a_rise"], times["a_fall"]), (times["a_fall"], waves["time"][-1])],
-                                job.corner.vdd)
-
-    found, window = characterise.settle(FIRST_WINDOW_NS, attempt, job.folder, tail, switched)
+    found, window = characterise.settled(FIRST_WINDOW_NS, run, figures, "v(x)", job.corner.vdd, job.folder)
     found.update({"sense": sense, "window_ns": window,
                   "leakage_pw": {"A0": leaks[False]["vdd_current_a"] * job.corner.vdd * 1e12,
                                  "A1": leaks[True]["vdd_current_a"] * job.corner.vdd * 1e12}})
