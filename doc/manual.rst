@@ -485,7 +485,7 @@ its balance and energy: its rise and fall differ by 1.6 %, against 10.9 % and
 
 The node between two series devices is not driven once both are off, so leakage
 moves it for microseconds after an edge, and the supply current takes that long
-to come back within 1 % of its leakage (12.6 µs at tt, 125 µs at ss). The
+to come back within 1 % of its leakage (up to 12.7 µs at tt and 127 µs at ss). The
 characteriser finishes such an edge's energy in a tail run (see
 Characterisation).
 
@@ -597,12 +597,15 @@ limit the current, and that the gates of the added PMOS take the source of the
 first added NMOS. That source must be a node of the stack and not VSS, or the added
 PMOS would always be fully on, so the control NMOS sits between the output and the
 input NMOS. The added PMOS sits at VDD because, next to the output, its gate-source
-voltage falls as the output rises and the delay of a schematic screening deck rose
-again as VN approached VDD. With the added PMOS at VDD, s1 still follows the first
+voltage falls as the output rises, and in two of the three sizes screened that way
+the mean delay at ss rose again as VN approached VDD. With the added PMOS at VDD, s1 still follows the first
 stage's output up to about VN less a threshold, so a higher VN weakens the first
-stage's pull-up a little while it strengthens both pull-downs. The narrow control
-NMOS keeps the pull-downs' gain the larger, and the mean delay falls at every step
-of VN (see VN sweep results).
+stage's pull-up a little while it strengthens both pull-downs. Of 18 sizes screened
+with the control NMOS as wide as the input NMOS (both stages alike), 12 gave
+reversals near VDD and the other 6 left rise and fall 16 % or more apart at
+VN = VDD. With a narrower control NMOS the search found sizes that gave neither,
+and with the chosen sizes the mean delay falls at every step of VN (see VN sweep
+results).
 
 .. list-table::
    :header-rows: 1
@@ -1067,7 +1070,7 @@ tightens ngspice's charge tolerance to 1e-18 C, because with the default of
 10 fC its steps pass over a tail that carries about 0.1 fC. Against a run with a
 step of 1/200000 of the window the tail's charge then differs by under 1 %, where
 it differed by 28 % without it (dly_m2_1 on the study bench at tt, on the tree of
-9ab18ed). Only the energy comes from the tail run. Delays, slews and pin
+9ab18ed with the tail run's changes that 273cf8d then committed). Only the energy comes from the tail run. Delays, slews and pin
 capacitance stay those of the fine run, whose second edge then starts before the
 first edge's internal nodes have settled.
 

@@ -3,11 +3,14 @@ Results
 
 The figures below come from the Liberty files that ``make views`` (tt and ss at
 27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from the extracted netlists.
-Those of dly_inv2_1 were first written at ee0ce8f, those of dly_nvc_1, tie_hi
-and tie_lo at 5ad8ff3, and those of dly_m2_1 and dly_cs_1 at the commit that added
-this sentence. The files were written again at dbc00c4 and then, with the tail run
-of the characteriser, at that same commit, and the figures of the earlier cells did
-not change. The kit's figures are read from
+Those of dly_inv2_1 were first written at ee0ce8f, and those of dly_nvc_1, tie_hi
+and tie_lo at 5ad8ff3. The files were written again at dbc00c4, and with the tail
+run of the characteriser from 0d4b187 on. The figures of dly_m2_1 and dly_cs_1 below
+are those of the files written at 1a05646. Every file was last written on the tree
+of 4fa2cd1, whose characteriser differs from 1a05646's in its code only. Against
+the tt and ss files of bab3cc2, the earlier cells' tables are the same there,
+except that dly_inv2_1's rising energy at ss moved by at most 0.02 % at the two
+largest loads. The kit's figures are read from
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``,
 the kit's typical and slow Liberty files. The kit's slow file is at 125 °C, while
 yoring's ss corner is at 27 °C, so the two slow columns are not at the same

@@ -272,8 +272,8 @@ The mean delay still falls at every step.
      - 113.8
      - 684.0
 
-``signoff run signoff/yoring.toml --only spec`` on the tree of the commit that
-added this sentence gives cs_vn_reversals 0 at tt and at ss as well. One bench
+The whole sign-off run of CI at 344adec gives cs_vn_reversals 0 at tt and at ss
+as well, with the same ranges. One bench
 sweeps both cells, because sign-off gives each bench a name of its own and the
 row's figure is ``vn_sweep.dly_cs_1_reversals``.
 
