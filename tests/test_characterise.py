@@ -159,16 +159,36 @@ def test_layout_without_the_cell_or_file(tmp_path):
 
 # decks
 
-def test_ramp_has_the_table_slew_from_20_to_80_percent():
-    deck, times = decks.transient("dly_inv2_1", ["A", "X", "VDD", "VSS"], corner(), "A", "X", 0.18, 0.015, 3.0)
+@pytest.mark.parametrize("direction, levels", [("rise", [0, 0, 1.2]), ("fall", [1.2, 1.2, 0])])
+def test_edge_deck_starts_from_the_level_before_its_ramp(direction, levels):
+    deck, times = decks.edge("dly_inv2_1", ["A", "X", "VDD", "VSS"], corner(), "A", "X", 0.18, 0.015, 3.0, direction)
     pwl = re.search(r"pwl\(([^)]*)\)", deck).group(1).split()
     t = [float(x.rstrip("n")) for x in pwl[0::2]]
     v = [float(x) for x in pwl[1::2]]
-    assert v == [0, 0, 1.2, 1.2, 0]
+    # the operating point is taken at the first level, so the edge starts from a settled cell
+    assert v == levels and t[0] == 0
     assert (t[2] - t[1]) * 0.6 == pytest.approx(0.18, rel=1e-6)
-    assert (t[4] - t[3]) * 0.6 == pytest.approx(0.18, rel=1e-6)
-    assert times["rise"] == pytest.approx(t[1] * 1e-9) and times["fall"] == pytest.approx(t[3] * 1e-9)
+    assert times["start"] == pytest.approx(t[1] * 1e-9)
+    assert times["stop"] == pytest.approx((t[1] + 3.0) * 1e-9)
     assert "cX X 0 0.015p" in deck and "set num_threads=1" in deck and ".lib cornerMOSlv.lib mos_tt" in deck
+    assert "method=gear" in deck
+
+
+@pytest.mark.parametrize("start_ns, ok", [(1e3, True), (1e5, False), (1e7, False)])
+def test_a_ramp_that_the_deck_would_write_shorter_is_refused(start_ns, ok):
+    # nine digits keep a 33.3 ps ramp at 1 us, write it 1 % short at 100 us and as a step at 10 ms
+    if ok:
+        _, starts = decks.toggles("0", "1.2", [start_ns], 0.0333)
+        assert starts == [pytest.approx(start_ns * 1e-9)]
+    else:
+        with pytest.raises(decks.DeckError, match="is written as"):
+            decks.toggles("0", "1.2", [start_ns], 0.0333)
+
+
+def test_toggles_alternate_between_the_two_levels():
+    pwl, starts = decks.toggles("1.2", "0", [0.2, 3.2, 6.2], 0.02)
+    assert pwl == "0 1.2 0.2n 1.2 0.22n 0 3.2n 0 3.22n 1.2 6.2n 1.2 6.22n 0"
+    assert starts == [pytest.approx(x * 1e-9) for x in (0.2, 3.2, 6.2)]
 
 
 def test_ss_deck_uses_its_models_and_supply():
@@ -240,6 +260,30 @@ def test_committed_liberty_against_an_independent_deck(tmp_path, pdk_root, proce
     for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         got = timing.one(key).table()[2][i, j]
         assert got == pytest.approx(ref[key], rel=0.01), (key, got, ref[key])
+
+
+# a stacked cell's energy at the cold slow corner: its inner node recovers slowest there, and the
+# committed figure of the falling edge once read 11.14 fJ against 6.3 fJ from a settled start
+STACKED_ENERGY_TOLERANCE = 0.03
+
+
+def test_committed_energy_of_a_stacked_cell_at_the_cold_slow_corner(tmp_path, pdk_root):
+    extracted = ROOT / "build/extracted/dly_m2_1.spice"
+    assert extracted.is_file(), "build/extracted/dly_m2_1.spice is missing: run make first"
+    process, vdd, temp = "ss", 1.08, -40
+    x = liberty.cells(liberty.read(committed(process, vdd, temp)))["dly_m2_1"].one("pin", "X")
+    timing, power = x.one("timing"), x.one("internal_power")
+    slew, load = 0.02, 0.001
+    for edge in ("rise", "fall"):
+        ref = plain.settled_edge(tmp_path / edge, pdk_root / KIT, extracted, Corner("plain", process, vdd, temp),
+                                 "dly_m2_1", ["A", "X", "VDD", "VSS"], edge, slew, load)
+        energy = liberty.smallest_point(power.one(f"{edge}_power"))
+        delay = liberty.smallest_point(timing.one(f"cell_{edge}"))
+        assert energy == pytest.approx(ref["energy_pj"], rel=STACKED_ENERGY_TOLERANCE), (edge, energy, ref)
+        assert delay == pytest.approx(ref["delay_ns"], rel=0.01), (edge, delay, ref)
+    # the two edges' energies differ by far more than the tolerance, so a swap would show
+    rise, fall = (liberty.smallest_point(power.one(f"{edge}_power")) for edge in ("rise", "fall"))
+    assert abs(rise - fall) > 4 * STACKED_ENERGY_TOLERANCE * max(rise, fall)
 
 
 def _independent_leakage(folder, pdk, netlist, level, vdd, process, temp):
@@ -341,12 +385,13 @@ def test_settle_gives_up_after_its_count():
 
 
 def test_settle_retries_a_current_that_does_not_settle_and_stops_on_other_faults():
-    unsettled = MeasureError("VDD current: does not settle within 1% of leakage")
+    unsettled = MeasureError("VDD current: does not fall within 0.10% of its peak")
     attempt, calls = attempts([unsettled, lambda w: 0.1 * w])
     assert ch.settle(4.0, attempt, "here")[1] == 8.0
     attempt, calls = attempts([unsettled] * ch.SETTLE_TRIES)
-    with pytest.raises(CharacteriseError, match="does not settle"):
-        ch.settle(4.0, attempt, "here")
+    with pytest.raises(CharacteriseError, match="slew 0.02 ns: VDD current: does not fall within"):
+        ch.settle(4.0, attempt, "dly_m2_1 at ss_m40, A fall, slew 0.02 ns")
+    assert len(calls) == ch.SETTLE_TRIES
     attempt, calls = attempts([MeasureError("output: no rise through 0.6")])
     with pytest.raises(CharacteriseError, match="no rise"):
         ch.settle(4.0, attempt, "here")
@@ -355,7 +400,7 @@ def test_settle_retries_a_current_that_does_not_settle_and_stops_on_other_faults
 
 def test_settle_refuses_a_garbled_figure():
     attempt, calls = attempts([float("nan")] * ch.SETTLE_TRIES)
-    with pytest.raises(CharacteriseError, match="settles nan"):
+    with pytest.raises(CharacteriseError, match="closes nan"):
         ch.settle(4.0, attempt, "here")
 
 
@@ -380,61 +425,3 @@ def test_only_an_input_held_high_adds_its_current(levels):
     high = [pin for pin, bit in levels.items() if bit][0]
     power = ch.leakage_power(100e-12, currents, levels, VDD, "here")
     assert power == pytest.approx(100e-12 + currents[high] * VDD)
-
-
-def test_settle_goes_to_the_tail_at_once_when_the_outputs_are_at_their_rails():
-    unsettled = MeasureError("VDD current: does not settle within 1% of leakage")
-    attempt, calls = attempts([unsettled] * ch.SETTLE_TRIES)
-    tails = []
-    result = ch.settle(4.0, attempt, "here", lambda w: tails.append(w) or {"tail": w}, lambda: True)
-    assert result == ({"tail": 4.0}, 4.0) and calls == [4.0] and tails == [4.0]
-
-
-def test_settle_doubles_before_the_tail_while_an_output_moves():
-    unsettled = MeasureError("VDD current: does not settle within 1% of leakage")
-    attempt, calls = attempts([unsettled] * ch.SETTLE_TRIES)
-    tails = []
-    result = ch.settle(4.0, attempt, "here", lambda w: tails.append(w) or {"tail": w}, lambda: False)
-    assert calls == [4.0, 8.0, 16.0] and tails == [16.0] and result == ({"tail": 16.0}, 16.0)
-
-
-def test_settle_with_a_tail_still_stops_on_other_faults():
-    attempt, calls = attempts([MeasureError("output: no rise through 0.6")])
-    with pytest.raises(CharacteriseError, match="no rise"):
-        ch.settle(4.0, attempt, "here", lambda w: {"tail": w}, lambda: True)
-
-
-def test_tail_window_grows_by_its_factor_until_the_current_settles_in_its_first_half():
-    attempt, calls = attempts([lambda w: 0.5 * w + 1, lambda w: 0.5 * w])
-    assert ch.settle_tail(attempt, "here", 100.0) == {"window": 100.0 * ch.TAIL_FACTOR}
-    assert calls == [100.0, 100.0 * ch.TAIL_FACTOR]
-
-
-def test_tail_gives_up_after_its_count():
-    unsettled = MeasureError("VDD current: does not settle within 1% of leakage")
-    attempt, calls = attempts([unsettled] * ch.TAIL_TRIES)
-    with pytest.raises(CharacteriseError, match=r"\(tail\).*does not settle"):
-        ch.settle_tail(attempt, "here", 100.0)
-    assert len(calls) == ch.TAIL_TRIES
-    attempt, calls = attempts([lambda w: w] * ch.TAIL_TRIES)
-    with pytest.raises(CharacteriseError, match=f"after {ch.TAIL_TRIES} tries"):
-        ch.settle_tail(attempt, "here", 100.0)
-
-
-def test_settled_hands_an_unsettled_edge_at_its_rails_to_one_tail_run():
-    t = np.linspace(0.0, 8e-9, 81)
-    waves = {"time": t, "v(x)": np.where((t > 0.5e-9) & (t < 4.5e-9), 1.2, 0.0)}
-    runs = []
-
-    def run(window_ns, max_step_ns):
-        runs.append((window_ns, max_step_ns))
-        return waves, {"rise": 0.1e-9, "fall": 4.1e-9}
-
-    def figures(waves, times, tail):
-        if tail is None:
-            raise MeasureError("VDD current: does not settle within 1% of leakage")
-        return {"rise": {"settle_ns": 10.0}, "fall": {"settle_ns": 20.0}}, 20.0
-
-    result, window = ch.settled(4.0, run, figures, "v(x)", 1.2, "here")
-    assert window == 4.0 and result["tail"] is True
-    assert runs == [(4.0, None), (ch.TAIL_WINDOW_NS, ch.TAIL_WINDOW_NS / ch.TAIL_STEPS)]

@@ -35,6 +35,13 @@ def test_c_is_never_negative():
     assert result.c >= 0
 
 
+def test_a_clamped_c_is_zero_and_wins():
+    # the curve's own c is -20 ps, so the best fit is one whose c was clamped
+    result = fit.fit(VN, 0.05 / (VN - 0.47) ** 2 - 0.02)
+    assert result.c == 0.0
+    assert result.worst_pct == pytest.approx(7.80, abs=0.1)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_points_in_either_order(order):
     forward = fit.fit(VN, model())

@@ -181,79 +181,115 @@ def test_span_of_nothing():
 
 # energy
 
-LEAK_HIGH = 1e-10  # after the output rises
-LEAK_LOW = 2e-10   # after it falls
+LEAK = 1e-10
 CLOAD = 10e-15
+PEAK = 1e-3
+STEP = 1e-12
 
 
-def two_edges():
-    # the supply current of one rising and one falling output edge, with a load of 10 fF
-    pts = [(0, LEAK_LOW), (1 * NS, LEAK_LOW), (1.05 * NS, 1e-3), (1.1 * NS, LEAK_HIGH),
-           (5 * NS, LEAK_HIGH), (5.02 * NS, 5e-4), (5.2 * NS, LEAK_LOW), (9 * NS, LEAK_LOW)]
-    t, i = np.array(pts).T
-    return t, i
+def pulse(stop=5 * NS, after=0.0, start=1 * NS, width=0.1 * NS):
+    """A triangle of PEAK from start over width on top of LEAK, sampled every STEP, with after added past it."""
+    t = np.arange(0.0, stop + STEP / 2, STEP)
+    rise = np.clip((t - start) / (0.5 * width), 0, 1)
+    fall = np.clip((start + width - t) / (0.5 * width), 0, 1)
+    i = LEAK + PEAK * np.minimum(rise, fall)
+    return t, i + np.where(t > start + width, after, 0.0)
 
 
 def test_energy_by_hand_on_both_edges():
-    t, i = two_edges()
-    # rising edge, above 100 pA from 1 ns: 0.5*0.05n*(1e-10 + 1e-3 - 1e-10) + 0.5*0.05n*(1e-3 - 1e-10) = 5e-14 C less
-    # 2.5e-21; times 1.2 V is 6e-14 J, less C*VDD^2 = 10f * 1.44 = 1.44e-14 J: 4.56e-14 J
-    q_rise = 0.5 * 0.05e-9 * 1e-3 + 0.5 * 0.05e-9 * (1e-3 - 1e-10)
-    e_rise = q_rise * VDD - CLOAD * VDD ** 2
-    # falling edge, above 200 pA from 5 ns: 0.5*0.02n*(-1e-10 + 5e-4 - 2e-10) + 0.5*0.18n*(5e-4 - 2e-10);
-    # times 1.2 V, nothing taken for the load, which discharges into VSS
-    q_fall = 0.5 * 0.02e-9 * (-1e-10 + 5e-4 - 2e-10) + 0.5 * 0.18e-9 * (5e-4 - 2e-10)
-    e_fall = q_fall * VDD
-    assert e_rise == pytest.approx(4.56e-14, rel=1e-6)
-    assert e_fall == pytest.approx(6.0e-14, rel=1e-6)
-    r = m.energy_pair(t, i, VDD, (1 * NS, 5 * NS, LEAK_HIGH), (5 * NS, 9 * NS, LEAK_LOW), c_load=CLOAD)
-    assert r["rise"] == pytest.approx(e_rise, rel=1e-6)
-    assert r["fall"] == pytest.approx(e_fall, rel=1e-6)
-    assert r["sum"] == pytest.approx(e_rise + e_fall, rel=1e-6)
-    assert r["rise_end"] == pytest.approx(1.1 * NS, rel=1e-6)
-    assert r["fall_end"] == pytest.approx(5.2 * NS, rel=1e-6)
+    t, i = pulse()
+    # the triangle holds 0.5 * 0.1 ns * 1 mA = 50 fC beyond leakage
+    q = 0.5 * 0.1e-9 * PEAK
+    rise, rise_end = m.energy(t, i, VDD, 0.5 * NS, LEAK, CLOAD, True)
+    fall, fall_end = m.energy(t, i, VDD, 0.5 * NS, LEAK, CLOAD, False)
+    assert rise == pytest.approx(q * VDD - CLOAD * VDD ** 2, rel=1e-6)
+    assert fall == pytest.approx(q * VDD, rel=1e-6)
+    # the step that ends the triangle averages 5 uA over two steps around 1.1 ns; the bound of 1 uA is
+    # reached 0.8 ps after it
+    assert rise_end == fall_end == pytest.approx(1.1008 * NS, abs=1e-15)
 
 
-def test_energy_leakage_over_the_window_is_taken_off():
-    # a flat current at leakage for the whole window is no energy at all
-    t = np.linspace(0, 5 * NS, 11)
-    e, end = m.energy(t, np.full(11, LEAK_HIGH), VDD, 0, LEAK_HIGH)
-    assert e == 0.0 and end == 0.0
+def test_energy_window_of_an_exponential_by_hand():
+    tau = 0.1 * NS
+    t = np.arange(0.0, 3 * NS, STEP)
+    i = LEAK + PEAK * np.exp(-(t - 0.5 * NS) / tau) * (t >= 0.5 * NS)
+    _, end = m.energy(t, i, VDD, 0.5 * NS, LEAK, 0.0, False)
+    # the current less leakage reaches 0.1 % of its peak tau * ln(1000) after the edge
+    assert end - 0.5 * NS == pytest.approx(tau * np.log(1000), abs=2 * STEP)
 
 
-@pytest.mark.parametrize("tail, ok", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
-def test_energy_tail_just_inside_and_just_past_one_percent(tail, ok):
-    t = np.array([0, 1, 1.05, 1.1, 5]) * NS
-    i = np.array([LEAK_HIGH, LEAK_HIGH, 1e-3, LEAK_HIGH * tail, LEAK_HIGH * tail])
+@pytest.mark.parametrize("share, ok", [(0.00099, True), (0.00101, False), (-0.00099, True), (-0.00101, False)])
+def test_energy_window_just_inside_and_just_past_its_bound(share, ok):
+    # a current that stays beyond leakage by a share of the peak after the triangle
+    t, i = pulse(after=share * PEAK)
     if ok:
-        e, end = m.energy(t, i, VDD, 1 * NS, LEAK_HIGH)
-        assert end == pytest.approx(1.1 * NS, rel=1e-6)
+        _, end = m.energy(t, i, VDD, 0.5 * NS, LEAK, 0.0, False)
+        assert end == pytest.approx(1.1 * NS, abs=STEP)
     else:
-        with pytest.raises(MeasureError, match="does not settle within 1% of leakage"):
-            m.energy(t, i, VDD, 1 * NS, LEAK_HIGH)
+        with pytest.raises(MeasureError, match=r"does not fall within 0.10% of its peak"):
+            m.energy(t, i, VDD, 0.5 * NS, LEAK, 0.0, False)
+
+
+def test_energy_window_that_closes_late_in_the_record():
+    # 0.2 % of the peak until 4 ns, then leakage: the window closes at 4 ns
+    t, i = pulse()
+    i = i + np.where((t > 1.1 * NS) & (t <= 4 * NS), 0.002 * PEAK, 0.0)
+    _, end = m.energy(t, i, VDD, 0.5 * NS, LEAK, 0.0, False)
+    assert end == pytest.approx(4 * NS, abs=2 * STEP)
+
+
+@pytest.mark.parametrize("alternating, closes", [(True, True), (False, False)])
+def test_energy_window_averages_out_ringing_from_step_to_step(alternating, closes):
+    # ringing of 0.5 % of the peak that changes sign every step, as the trapezoidal rule gives, closes
+    # the window; the same excess of one sign does not
+    t, i = pulse()
+    after = t > 1.1 * NS
+    signs = np.where(np.arange(t.size) % 2 == 0, 1.0, -1.0) if alternating else np.ones(t.size)
+    i = i + np.where(after, 0.005 * PEAK * signs, 0.0)
+    if closes:
+        _, end = m.energy(t, i, VDD, 0.5 * NS, LEAK, 0.0, False)
+        assert end < 1.11 * NS
+    else:
+        with pytest.raises(MeasureError, match="does not fall within"):
+            m.energy(t, i, VDD, 0.5 * NS, LEAK, 0.0, False)
 
 
 @pytest.mark.parametrize("big_first", [True, False])
 def test_energy_window_ends_after_the_later_of_two_unequal_excursions(big_first):
-    a, b = (1e-3, 1e-6) if big_first else (1e-6, 1e-3)
-    pts = [(0, LEAK_HIGH), (1 * NS, LEAK_HIGH), (1.1 * NS, a), (1.2 * NS, LEAK_HIGH), (2 * NS, LEAK_HIGH),
-           (2.1 * NS, b), (2.2 * NS, LEAK_HIGH), (5 * NS, LEAK_HIGH)]
-    t, i = np.array(pts).T
-    e, end = m.energy(t, i, VDD, 1 * NS, LEAK_HIGH)
-    assert end == pytest.approx(2.2 * NS, rel=1e-6)
-    assert e == pytest.approx((a + b - 2 * LEAK_HIGH) * 0.1e-9 * VDD, rel=1e-6)
+    a, b = (PEAK, 0.01 * PEAK) if big_first else (0.01 * PEAK, PEAK)
+    t = np.arange(0.0, 5 * NS, STEP)
+    i = (LEAK + a * ((t > 1.0 * NS) & (t <= 1.1 * NS)) + b * ((t > 2.0 * NS) & (t <= 2.1 * NS)))
+    e, end = m.energy(t, i, VDD, 0.5 * NS, LEAK, 0.0, False)
+    assert end == pytest.approx(2.1 * NS, abs=2 * STEP)
+    assert e == pytest.approx((a + b) * 0.1e-9 * VDD, rel=1e-3)
 
 
-def test_energy_needs_a_positive_leakage():
-    t, i = two_edges()
-    with pytest.raises(MeasureError, match="no relative bound"):
-        m.energy(t, i, VDD, 1 * NS, 0.0)
+def test_energy_to_the_end_of_the_window_given():
+    # the window may end before the record does, as a held edge's ends where the next edge starts
+    t, i = pulse()
+    i = i + np.where(t > 3 * NS, PEAK, 0.0)
+    _, end = m.energy(t, i, VDD, 0.5 * NS, LEAK, 0.0, False, t_end=3 * NS - 1e-15)
+    assert end == pytest.approx(1.1 * NS, abs=STEP)
+    with pytest.raises(MeasureError, match="does not fall within"):
+        m.energy(t, i, VDD, 0.5 * NS, LEAK, 0.0, False)
+
+
+def test_energy_of_a_current_at_leakage_throughout_is_refused():
+    t = np.linspace(0, 5 * NS, 11)
+    with pytest.raises(MeasureError, match="no current beyond leakage"):
+        m.energy(t, np.full(11, LEAK), VDD, 0, LEAK, 0.0, False)
 
 
 def test_energy_with_negative_load():
-    t, i = two_edges()
+    t, i = pulse()
     with pytest.raises(MeasureError, match="negative"):
-        m.energy(t, i, VDD, 1 * NS, LEAK_HIGH, c_load=-1e-15)
+        m.energy(t, i, VDD, 1 * NS, LEAK, -1e-15, True)
+
+
+def test_energy_needs_the_load_and_the_edge_given():
+    t, i = pulse()
+    with pytest.raises(TypeError):
+        m.energy(t, i, VDD, 1 * NS, LEAK, output_rises=True)
 
 
 # garbled input, for every function that takes a waveform
@@ -268,7 +304,7 @@ def _calls():
         ("delay_out", lambda t, v: m.delay(t_ok, np.linspace(0, VDD, 5), t, v, VDD, "rise", "rise")),
         ("charge", lambda t, v: m.charge(t, v, 0, 1e-10)),
         ("leakage", lambda t, v: m.leakage(t, v, VDD)),
-        ("energy", lambda t, v: m.energy(t, v, VDD, 0, 1e-10)),
+        ("energy", lambda t, v: m.energy(t, v, VDD, 0, 1e-10, 0.0, False)),
     ]
 
 
@@ -311,69 +347,3 @@ def test_output_already_past_half_swing_at_the_window_start_is_refused():
     to, vo = edge(0.2 * NS, 0.1 * NS, 0, VDD)
     with pytest.raises(MeasureError, match="output: no rise"):
         m.delay(ti, vi, to, vo, VDD, "rise", "rise", after=0.5 * NS, before=3 * NS)
-
-
-# a fine record that ends before the current settles, and a tail run of the same edge
-
-def decay(start, stop, step, leak=1e-11, peak=1e-6, tau=1e-9, edge=0.0):
-    t = np.arange(start, stop, step)
-    return t, leak + peak * np.exp(-(t - edge) / tau) * (t >= edge)
-
-
-def test_joined_energy_by_hand():
-    leak, peak, tau = 1e-11, 1e-6, 1e-9
-    fine = decay(0.0, 10e-9, 1e-12, leak, peak, tau)
-    tail = decay(0.0, 100e-9, 1e-11, leak, peak, tau, edge=5e-9)
-    assert fine[1][-1] - leak > 0.01 * leak
-    energy, end = m.energy_joined(fine, tail, 1.2, 0.0, fine[0][-1], 5e-9, leak)
-    settled = tau * np.log(peak / (0.01 * leak))
-    assert end == pytest.approx(settled, rel=1e-3)
-    assert energy == pytest.approx(1.2 * (peak * tau - 0.01 * leak * tau), rel=1e-3)
-    rises, _ = m.energy_joined(fine, tail, 1.2, 0.0, fine[0][-1], 5e-9, leak, c_load=1e-15, output_rises=True)
-    assert rises == pytest.approx(energy - 1e-15 * 1.44, rel=1e-9)
-
-
-def test_joined_energy_of_a_tail_already_settled_is_the_fine_record_alone():
-    fine = decay(0.0, 30e-9, 1e-12)
-    tail = decay(0.0, 100e-9, 1e-11)
-    energy, end = m.energy_joined(fine, tail, 1.2, 0.0, 25e-9, 0.0, 1e-11)
-    assert end == pytest.approx(25e-9)
-    assert energy == pytest.approx(1.2 * m.charge(*fine, 0.0, 25e-9, baseline=1e-11))
-
-
-def test_joined_energy_refuses_a_tail_that_does_not_settle_and_a_fine_record_ending_early():
-    fine = decay(0.0, 10e-9, 1e-12)
-    with pytest.raises(m.MeasureError, match=r"\(tail\): does not settle"):
-        m.energy_joined(fine, decay(0.0, 15e-9, 1e-11), 1.2, 0.0, fine[0][-1], 0.0, 1e-11)
-    with pytest.raises(m.MeasureError, match="before its edge"):
-        m.energy_joined(fine, decay(0.0, 100e-9, 1e-11), 1.2, 5e-9, 5e-9, 0.0, 1e-11)
-
-
-def test_joined_pair_keeps_rise_and_fall_apart():
-    leak = 1e-11
-    t = np.arange(0.0, 20e-9, 1e-12)
-    i = leak + 1e-6 * np.exp(-t / 1e-9) + 2e-6 * np.exp(-(t - 10.05e-9) / 1e-9) * (t >= 10.05e-9)
-    tail_t = np.arange(0.0, 200e-9, 1e-11)
-    tail_i = leak + 1e-6 * np.exp(-tail_t / 1e-9) + 2e-6 * np.exp(-(tail_t - 100.05e-9) / 1e-9) * (tail_t >= 100.05e-9)
-    found = m.energy_pair_joined((t, i), (tail_t, tail_i), 1.0, (0.0, 10e-9 - 1e-15, leak, 0.0, 100e-9 - 1e-15),
-                                 (10e-9, t[-1], leak, 100e-9, tail_t[-1]))
-    assert found["fall"] == pytest.approx(2 * found["rise"], rel=1e-3)
-    assert found["sum"] == pytest.approx(found["rise"] + found["fall"])
-
-
-@pytest.mark.parametrize("level, ok", [(1.2 * 0.991, True), (1.2 * 0.989, False), (1.2 * 0.009, True),
-                                       (1.2 * 0.011, False)])
-def test_at_rails_just_inside_and_just_past_one_percent(level, ok):
-    t = np.linspace(0.0, 10e-9, 101)
-    v = np.where(t < 4e-9, 0.6, level)
-    assert m.at_rails(t, v, [(0.0, 10e-9)], 1.2) is ok
-
-
-def test_at_rails_needs_samples_in_the_second_half():
-    t = np.array([0.0, 1e-9])
-    assert m.at_rails(t, np.zeros(2), [(0.0, 10e-9)], 1.2) is False
-
-
-def test_edge_windows_close_before_the_next_edge():
-    windows = m.edge_windows({"rise": 1e-9, "fall": 5e-9}, 9e-9)
-    assert windows == {"rise": (1e-9, 5e-9 - 1e-15), "fall": (5e-9, 9e-9)}

@@ -57,6 +57,15 @@ def test_worst_of_two_unequal_misses_in_either_order(tmp_path, first_larger):
     assert figure["over"] == 2
 
 
+def test_judge_prints_both_delays_in_ps():
+    figure = {"worst_pct": 1.0, "slew_ns": 0.02, "load_pf": 0.001, "rise_ns": 0.1206, "fall_ns": 0.1194,
+              "over": 0, "points": 49}
+    lines, ok = skew.judge({"yoring_tt_1p20V_27C": {"dly_inv2_1": figure}}, set())
+    assert ok
+    assert lines == ["pass dly_inv2_1 yoring_tt_1p20V_27C: worst 1.0 % at 0.02 ns, 1 fF "
+                     "(120.6 against 119.4 ps), 0 of 49 points over 10 %"]
+
+
 def test_a_miss_needs_its_row(tmp_path, capsys):
     lib = library(tmp_path, FLAT, [[0.1, 0.1, 0.13], [0.2, 0.2, 0.2]])
     assert skew.main(["--pending", str(pending(tmp_path)), str(lib)]) == 1

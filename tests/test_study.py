@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import shutil
@@ -32,14 +33,29 @@ def test_bench_file_of_the_project():
     assert bench.driver == bench.load == "sg13g2_inv_1"
     assert (bench.ramp_ps, bench.wire_ff) == (20, 5)
     assert "sg13g2_dlygate4sd3_1" in bench.kit_cells
+    assert bench.hold_cells == ("dly_cs_1", "dly_m2_1") and bench.hold_ns == 3
+
+
+GOOD_BENCH = 'kit_cells = ["a"]\ndriver = "d"\nload = "d"\nramp_ps = 20\nwire_ff = 5\nhold_cells = ["c"]\nhold_ns = 3\n'
+
+
+def bench_text(**changes):
+    """The good bench file with keys replaced (as TOML text) or left out (None)."""
+    lines = [line for line in GOOD_BENCH.splitlines() if line.split(" = ")[0] not in changes]
+    lines += [f"{key} = {value}" for key, value in changes.items() if value is not None]
+    return "\n".join(lines) + "\n"
 
 
 @pytest.mark.parametrize("text, message", [
-    ('driver = "sg13g2_inv_1"\nload = "sg13g2_inv_1"\nramp_ps = 20\nwire_ff = 5\n', "no kit_cells"),
-    ('kit_cells = ["a"]\ndriver = "d"\nload = "d"\nramp_ps = 0\nwire_ff = 5\n', "ramp_ps must be"),
-    ('kit_cells = ["a"]\ndriver = "d"\nload = "d"\nramp_ps = 20\nwire_ff = "5"\n', "wire_ff must be"),
-    ('kit_cells = []\ndriver = "d"\nload = "d"\nramp_ps = 20\nwire_ff = 5\n', "kit_cells must be"),
-    ('kit_cells = ["a"]\ndriver = "d"\nload = "d"\nramp_ps = 20\nwire_ff = 5\nfanout = 4\n', "unknown key fanout"),
+    (bench_text(kit_cells=None), "no kit_cells"),
+    (bench_text(hold_cells=None), "no hold_cells"),
+    (bench_text(hold_ns=None), "no hold_ns"),
+    (bench_text(ramp_ps="0"), "ramp_ps must be"),
+    (bench_text(wire_ff='"5"'), "wire_ff must be"),
+    (bench_text(hold_ns="-3"), "hold_ns must be"),
+    (bench_text(kit_cells="[]"), "kit_cells must be"),
+    (bench_text(hold_cells='"dly_m2_1"'), "hold_cells must be"),
+    (bench_text(fanout="4"), "unknown key fanout"),
     ('kit_cells = ["a"\n', "bench"),
 ])
 def test_bad_bench_file_is_refused(tmp_path, text, message):
@@ -110,16 +126,29 @@ def test_cli_with_a_missing_netlist_writes_nothing(tmp_path, capsys):
     assert "does not exist" in capsys.readouterr().err
 
 
-def test_deck_drives_a_through_the_inverter_and_loads_x():
+def test_good_bench_text_is_read(tmp_path):
+    path = tmp_path / "study.toml"
+    path.write_text(GOOD_BENCH)
+    bench = study.read_bench(path)
+    assert (bench.hold_cells, bench.hold_ns) == (("c",), 3.0)
+
+
+@pytest.mark.parametrize("a_starts_high, pwl", [
+    (False, "pwl(0 1.2 0.2n 1.2 0.22n 0)"),
+    (True, "pwl(0 0 0.2n 0 0.22n 1.2 3.2n 1.2 3.22n 0 6.2n 0 6.22n 1.2)"),
+])
+def test_deck_drives_a_through_the_inverter_and_loads_x(a_starts_high, pwl):
     bench = study.Bench(("k",), "inv", "inv", 20, 5)
+    edges = [0.2] if not a_starts_high else [0.2, 3.2, 6.2]
     deck, times = study.edges_deck(Corner("tt", "tt", 1.2, 27), "dly_a", ["A", "X", "VDD", "VSS"], "inv",
-                                   ["Y", "A", "VDD", "VSS"], bench, {}, 3.0)
+                                   ["Y", "A", "VDD", "VSS"], bench, {}, a_starts_high, edges, 3.0)
     lines = deck.splitlines()
     assert "xdrv A IN VDRV VSS inv" in lines and "xload YL XL VDRV VSS inv" in lines
     assert "vLOAD X XL 0" in lines and "cwire XL 0 5f" in lines
-    # the driver's input falls first, so A rises first
-    assert "vIN IN 0 pwl(0 1.2 0.2n 1.2 0.22n 0 3.2n 0 3.22n 1.2)" in lines
-    assert times["rise"] == pytest.approx(0.2e-9) and times["fall"] == pytest.approx(3.2e-9)
+    # the driver's input starts at the other level from A, and the run from its operating point
+    assert f"vIN IN 0 {pwl}" in lines
+    assert times["starts"] == [pytest.approx(x * 1e-9) for x in edges]
+    assert times["stop"] == pytest.approx((edges[-1] + 3.0) * 1e-9)
 
 
 # figures of one row
@@ -157,6 +186,21 @@ def test_worst_and_best_of_unequal_delays_in_both_orders(order):
     names = ["tt_m40", "tt", "tt_150"][::order]
     assert study_report.worst(rows, names) == (pytest.approx(0.15), "tt_150", 150)
     assert study_report.best(rows, names) == (pytest.approx(0.10), "tt_m40", -40)
+
+
+MIDDLE_CORNERS = [("tt_m40", -40), ("tt", 27), ("tt_125", 125), ("tt_150", 150)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("means, worst, best", [
+    ((0.12, 0.16, 0.09, 0.11), ("tt", 27), ("tt_125", 125)),
+    ((0.12, 0.09, 0.16, 0.11), ("tt_125", 125), ("tt", 27)),
+])
+def test_worst_and_best_inside_the_temperature_range(order, means, worst, best):
+    rows = [row(name, mean, temp=temp) for (name, temp), mean in zip(MIDDLE_CORNERS, means)][::order]
+    names = [name for name, _ in MIDDLE_CORNERS][::order]
+    assert study_report.worst(rows, names) == (pytest.approx(0.16), *worst)
+    assert study_report.best(rows, names) == (pytest.approx(0.09), *best)
 
 
 def test_worst_is_not_taken_from_a_corner_left_out():
@@ -320,7 +364,8 @@ def result_json(tmp_path, corner, pattern, cells=("dly_a", "kit_b")):
     data = {"generator": "yoring/study.py", "corner": {"name": corner.name, "process": corner.process,
                                                       "vdd": corner.vdd, "temp": corner.temp},
             "bench": {"driver": "inv", "driver_netlist": pattern.format(cell="inv"),
-                      "driver_netlist_sha256": characterise.sha256(pattern.format(cell="inv"))},
+                      "driver_netlist_sha256": characterise.sha256(pattern.format(cell="inv")),
+                      "hold_cells": ["dly_a"], "hold_ns": 3.0},
             "characteriser_sha256": "a" * 64, "bench_sha256": "b" * 64, "cells": {}}
     for cell in cells:
         data["cells"][cell] = {"netlist": pattern.format(cell=cell),
@@ -330,6 +375,9 @@ def result_json(tmp_path, corner, pattern, cells=("dly_a", "kit_b")):
                                         "input_slew_ns": 0.012},
                                "fall": {"delay_ns": 0.09, "transition_ns": 0.04, "energy_pj": 0.02,
                                         "input_slew_ns": 0.009}}
+        if cell == "dly_a":
+            data["cells"][cell]["hold"] = {"hold_ns": 3.0, "rise": {"delay_ns": 0.105, "energy_pj": 0.008},
+                                           "fall": {"delay_ns": 0.085, "energy_pj": 0.017}}
     path = tmp_path / f"{corner.name}.json"
     path.write_text(json.dumps(data))
     return path
@@ -358,6 +406,40 @@ def test_garbled_result_is_refused(tmp_path, change, message):
         study_report.read_result(path)
 
 
+def test_holds_read_back_and_reach_the_report(tmp_path):
+    pattern = netlists(tmp_path, ["dly_a", "kit_b", "inv"])
+    path = result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern)
+    holds = study_report.read_holds(path)
+    assert list(holds) == ["dly_a"]
+    assert holds["dly_a"]["fall_delay_ns"] == 0.09 and holds["dly_a"]["held_fall_delay_ns"] == 0.085
+    assert holds["dly_a"]["rise_energy_pj"] == 0.01 and holds["dly_a"]["held_rise_energy_pj"] == 0.008
+    lines = study_report.hold_table([("tt", holds)], 3.0)
+    # settled then held: rise delay, fall delay, rise energy, fall energy
+    assert lines[-11:-1] == ["   * - dly_a", "     - tt", "     - 110.0", "     - 105.0", "     - 90.0", "     - 85.0",
+                             "     - 10.00", "     - 8.00", "     - 20.00", "     - 17.00"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d["cells"]["dly_a"].pop("hold"), "'hold'"),
+    (lambda d: d["bench"].pop("hold_cells"), "'hold_cells'"),
+    (lambda d: d["cells"]["dly_a"]["hold"]["fall"].update(delay_ns="fast"), "hold fall delay_ns"),
+    (lambda d: d["cells"]["dly_a"]["hold"].update(hold_ns=6.0), "held 6 ns, the bench's hold is 3 ns"),
+])
+def test_garbled_holds_are_refused(tmp_path, change, message):
+    pattern = netlists(tmp_path, ["dly_a", "kit_b", "inv"])
+    path = result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(StudyReportError, match=message):
+        study_report.read_holds(path)
+
+
+def test_holds_of_a_missing_file(tmp_path):
+    with pytest.raises(StudyReportError, match="can't be read"):
+        study_report.read_holds(tmp_path / "none.json")
+
+
 def test_result_that_is_not_json(tmp_path):
     path = tmp_path / "tt.json"
     path.write_text("{ study")
@@ -365,13 +447,42 @@ def test_result_that_is_not_json(tmp_path):
         study_report.read_result(path)
 
 
-def test_report_table_and_temperature_figures(tmp_path):
+def write_report(results, rows, corners, bias=None):
+    return study_report.report(results, rows, "commit 0000000", corners,
+                               study.Bench(("kit_b",), "inv", "inv", 20, 5), bias or {}, "commit 1111111")
+
+
+def sample_report(tmp_path):
     path, pattern = rows_file(tmp_path)
     results = [study_report.read_result(result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern))]
     _, rows = study_report.read_rows(path)
     corners = [Corner("tt_m40", "tt", 1.2, -40), Corner("tt", "tt", 1.2, 27)] + TEMPERATURE_CORNERS[1:]
-    text = study_report.report(results, rows, "commit 0000000", corners, study.Bench(("kit_b",), "inv", "inv", 20, 5),
-                               {"dly_a": {"VN": 1.0}}, "commit 1111111")
+    return write_report(results, rows, corners, {"dly_a": {"VN": 1.0}})
+
+
+def section(text, title):
+    """Lines under a heading of the report, up to the next heading."""
+    lines = text.splitlines()
+    start = lines.index(title) + 2
+    for end in range(start, len(lines) - 1):
+        if lines[end + 1] and set(lines[end + 1]) == {"-"} and len(lines[end + 1]) == len(lines[end]):
+            return lines[start:end]
+    return lines[start:]
+
+
+def table_rows(lines):
+    """Cells of each list-table row below the header."""
+    rows = []
+    for line in lines:
+        if line.startswith("   * - "):
+            rows.append([line.removeprefix("   * - ")])
+        elif line.startswith("     - ") and rows:
+            rows[-1].append(line.removeprefix("     - "))
+    return rows[1:]
+
+
+def test_report_table_and_temperature_figures(tmp_path):
+    text = sample_report(tmp_path)
     assert "dly_a at VN = VDD" in text and "``make corners`` at commit 0000000" in text
     # dly_a at tt: 110 and 90 ps, 20 % skew, 30 fJ over 100 ps
     table = text.split("tt: tt, 1.2 V, 27 °C\n")[2]
@@ -380,6 +491,22 @@ def test_report_table_and_temperature_figures(tmp_path):
     # rise of 0.1 + 0.001 * temp ns and fall of 0.1 ns: a mean of 80 ps at -40 and 175 ps at 150
     figures_part = text.split("Over temperature")[1]
     assert "     - 175.0 at 150\n     - 80.0 at -40\n     - 2.188" in figures_part
+
+
+def test_report_table_of_a_corner_holds_its_own_rows(tmp_path):
+    tt = table_rows(section(sample_report(tmp_path), "tt: tt, 1.2 V, 27 °C"))
+    # a mean of 100 ps at tt, against 80 to 175 ps at the temperature corners
+    assert [(cells[0], cells[2], cells[3], cells[4]) for cells in tt] == [("dly_a", "110.0", "90.0", "100.0"),
+                                                                          ("kit_b", "110.0", "90.0", "100.0")]
+
+
+def test_report_load_range_over_every_row():
+    corners = [Corner("tt_m40", "tt", 1.2, -40), Corner("tt", "tt", 1.2, 27), Corner("tt_150", "tt", 1.2, 150)]
+    loads = {"tt_m40": (8.05, 8.11), "tt": (7.98, 8.05), "tt_150": (8.05, 8.05)}
+    rows = {corner.name: {cell: Row(cell, corner.name, "tt", 1.2, corner.temp, dict(figures(), load_ff=load))
+                          for cell, load in zip(("dly_a", "kit_b"), loads[corner.name])} for corner in corners}
+    text = write_report([("tt", rows["tt"], {})], [*rows["tt_m40"].values(), *rows["tt_150"].values()], corners)
+    assert "is 7.98 to 8.11 fF over every row" in text
 
 
 def test_report_cli_refuses_stale_rows(tmp_path, capsys):
@@ -403,31 +530,83 @@ def test_report_cli_refuses_a_missing_corner(tmp_path, capsys):
 
 # the committed figures against the committed Liberty
 
-def nearest_mean(lib_path, cell, slew_ns, load_pf):
+DRIFT_PAIRS = [(process, vdd, cell) for process, vdd in (("tt", 1.2), ("ss", 1.08))
+               for cell in study.delay_elements(LISTED)]
+# Study and Liberty drifts were measured to agree within 0.42 % (0.0042 in ln, dly_cs_1 at ss) for
+# every pair. The band is set at 1 %, over twice that, to leave room for the next characterisation.
+DRIFT_BAND = 0.01
+# a drift this close to 1 passes the band with its hot and cold ends exchanged
+FLAT_DRIFTS = {("ss", "dly_cs_1"): "the ss drift of dly_cs_1 is 1.006, so the band can't tell 150 C from -40 C"}
+
+
+def table_delay(index_1, index_2, values, slew, load):
+    # the study's input slews reach down to 8 ps, below the first index of 20 ps, so the table is
+    # extended linearly past its edge as a timer extrapolates
+    i = int(np.clip(np.searchsorted(index_1, slew, side="right") - 1, 0, index_1.size - 2))
+    j = int(np.clip(np.searchsorted(index_2, load, side="right") - 1, 0, index_2.size - 2))
+    u = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def liberty_mean(lib_path, cell, entry):
     timing = liberty.cells(liberty.read(lib_path))[cell].one("pin", "X").one("timing")
-    slews, loads, rise = timing.one("cell_rise").table()
-    fall = timing.one("cell_fall").table()[2]
-    i, j = int(np.argmin(abs(slews - slew_ns))), int(np.argmin(abs(loads - load_pf)))
-    return 0.5 * (rise[i, j] + fall[i, j])
+    load = 1e-3 * entry["load_ff"]
+    delays = []
+    for edge in ("rise", "fall"):
+        slews, loads, values = timing.one(f"cell_{edge}").table()
+        delays.append(table_delay(slews, loads, values, entry[f"{edge}_input_slew_ns"], load))
+    return 0.5 * sum(delays)
 
 
-@pytest.mark.parametrize("process, vdd", [("tt", 1.2), ("ss", 1.08)])
-def test_drift_against_the_temperature_liberty(process, vdd):
+def liberty_drift(rows, process, vdd, cell):
+    ends = {}
+    for entry in rows:
+        if entry.temp in study_report.DRIFT_TEMPS:
+            library = ROOT / "lib" / f"{Corner('', process, vdd, entry.temp).library}.lib"
+            ends[entry.temp] = liberty_mean(library, cell, entry)
+    cold, hot = study_report.DRIFT_TEMPS
+    return ends[hot] / ends[cold]
+
+
+def drifts_agree(measured, from_liberty):
+    return abs(math.log(measured / from_liberty)) <= DRIFT_BAND
+
+
+def cell_rows(process, cell):
     _, rows = study_report.read_rows(ROOT / study_report.TEMPERATURES)
-    checked = 0
-    for cell in study.delay_elements(LISTED):
-        mine = [r for r in rows if r.cell == cell and r.process == process]
-        measured = study_report.drift(mine, process)
-        ends = {}
-        for r in mine:
-            if r.temp in (-40, 150):
-                slew = 0.5 * (r["rise_input_slew_ns"] + r["fall_input_slew_ns"])
-                library = ROOT / "lib" / f"{Corner('', process, vdd, r.temp).library}.lib"
-                ends[r.temp] = nearest_mean(library, cell, slew, 1e-3 * r["load_ff"])
-        from_liberty = ends[150] / ends[-40]
-        assert measured == pytest.approx(from_liberty, rel=0.2), (cell, measured, from_liberty)
-        checked += 1
-    assert checked >= 1
+    return [entry for entry in rows if entry.cell == cell and entry.process == process]
+
+
+@pytest.mark.parametrize("process, vdd, cell", DRIFT_PAIRS)
+def test_drift_against_the_temperature_liberty(process, vdd, cell):
+    rows = cell_rows(process, cell)
+    measured, from_liberty = study_report.drift(rows, process), liberty_drift(rows, process, vdd, cell)
+    assert drifts_agree(measured, from_liberty), (measured, from_liberty)
+
+
+def exchanged_pairs():
+    pairs = []
+    for process, vdd, cell in DRIFT_PAIRS:
+        reason = FLAT_DRIFTS.get((process, cell))
+        marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+        pairs.append(pytest.param(process, vdd, cell, marks=marks))
+    return pairs
+
+
+@pytest.mark.parametrize("process, vdd, cell", exchanged_pairs())
+def test_drift_with_hot_and_cold_exchanged_fails(process, vdd, cell):
+    rows = cell_rows(process, cell)
+    cold, hot = study_report.DRIFT_TEMPS
+    exchanged = [dataclasses.replace(entry, temp={cold: hot, hot: cold}.get(entry.temp, entry.temp))
+                 for entry in rows]
+    measured, from_liberty = study_report.drift(exchanged, process), liberty_drift(rows, process, vdd, cell)
+    assert not drifts_agree(measured, from_liberty), (measured, from_liberty)
+
+
+def test_flat_drifts_are_pairs_of_the_study():
+    assert set(FLAT_DRIFTS) <= {(process, cell) for process, _, cell in DRIFT_PAIRS}
 
 
 def test_provenance_outside_git(tmp_path):

@@ -159,67 +159,37 @@ def test_wiring_energy_of_dly_inv2_1_against_a_hand_sum(tmp_path, pdk_root):
         assert difference == pytest.approx(hand[edge], abs=WIRING_TOLERANCE_PJ), (edge, difference, hand[edge])
 
 
-# the tail run of a series stack against plain decks
+# a stacked cell held for a few nanoseconds, against a plain deck
 
-def plain_charges(folder, kit_path, combined, corner, cell, pins, bench, window_ns, ends_ns, max_step_ns=None):
-    """Supply charge after each edge over [from, to] ns, the load's charge on the rising edge, and the leakage
-    at the end of each half, from a plain deck with .meas at default options."""
-    vdd, start = corner.vdd, 1.0
-    ramp = bench.ramp_ps * 1e-3
-    middle, stop = start + window_ns, start + 2 * window_ns
-    step = f" 0 {max_step_ns}n" if max_step_ns else ""
-    # with steps of microseconds the default integration rings and the default charge tolerance
-    # passes over the leakage tail
-    options = ".option method=gear chgtol=1e-18\n" if max_step_ns else ""
-    (rise_from, rise_to), (fall_from, fall_to) = ends_ns
-    body = f"""vDRV VDRV 0 {vdd}
-vIN IN 0 pwl(0 {vdd} {start}n {vdd} {start + ramp}n 0 {middle}n 0 {middle + ramp}n {vdd})
-xdrv A IN VDRV VSS {bench.driver}
-xdut {' '.join(pins)} {cell}
-vLOAD X XL 0
-cwire XL 0 {bench.wire_ff}f
-xload YL XL VDRV VSS {bench.driver}
-{options}.tran 1p {stop}n{step}
-.meas tran qr integ i(vVDD) from={start + rise_from}n to={start + rise_to}n
-.meas tran qf integ i(vVDD) from={middle + fall_from}n to={middle + fall_to}n
-.meas tran ql integ i(vLOAD) from={start}n to={middle}n
-.meas tran ih avg i(vVDD) from={middle - 0.1 * window_ns}n to={middle}n
-.meas tran il avg i(vVDD) from={stop - 0.1 * window_ns}n to={stop}n
-.control
-set num_threads=1
-run
-.endc
-"""
-    return plain.run(folder, kit_path, combined, corner, body, ("qr", "qf", "ql", "ih", "il"))
+# at ss the two decks agree within 0.01 % on delay and 1.1 % on energy, the plain deck's fixed window
+# taking in more of the inner node's slow recovery; a held edge is 3.9 % to 4.6 % faster than a settled one
+HOLD_TOLERANCE = {"delay_ns": 0.01, "energy_pj": 0.03}
 
 
-def test_stacked_cell_energy_through_the_tail_run_against_plain_decks(tmp_path, pdk_root):
-    corner, kit, kit_path = tools(pdk_root)
+def test_held_edges_of_a_stacked_cell_against_a_plain_deck(tmp_path, pdk_root):
+    limits = read_limits(LIMITS)
+    corner, kit = read_corner(limits, "ss"), limits["kit"]
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    kit_path = characterise.kit_dir(kit)
     bench = study.read_bench(ROOT / study.BENCH)
     cell = "dly_m2_1"
+    assert cell in bench.hold_cells
     cell_path, inverter_path = extracted(cell), extracted(bench.driver)
 
     result = study.study([cell], [], corner, bench, str(EXTRACTED / "{cell}.spice"), str(ROOT / "build/gds/{cell}.gds"),
                          tmp_path / "bench", kit, workers=1, log=lambda line: None)
     found = result["cells"][cell]
-    assert found.get("tail"), "dly_m2_1's supply current settled in the fine run, so the tail run was not exercised"
-    settled = {edge: found[edge]["settle_ns"] for edge in ("rise", "fall")}
-    assert min(settled.values()) > 1000
 
-    # a fine deck up to 5 ns after each edge, and a coarse one from there to the bench's settle time
     combined = tmp_path / "plain.spice"
     combined.write_text(cell_path.read_text() + "\n" + inverter_path.read_text())
     pins = netlist.subckt(cell_path, cell).ports
-    fine = plain_charges(tmp_path / "fine", kit_path, combined, corner, cell, pins, bench, 5.0, ((0, 5), (0, 5)))
-    window = 4 * max(settled.values())
-    tail = plain_charges(tmp_path / "tail", kit_path, combined, corner, cell, pins, bench, window,
-                         ((5, settled["rise"]), (5, settled["fall"])), window / 2000)
-    vdd = corner.vdd
-    second = {"rise": vdd * (tail["ih"] * settled["rise"] * 1e-9 - fine["qr"] - tail["qr"] - fine["ql"]),
-              "fall": vdd * (tail["il"] * settled["fall"] * 1e-9 - fine["qf"] - tail["qf"])}
+    second = plain.held_between_inverters(tmp_path / "plain", kit_path, combined, corner, cell, pins, bench.driver,
+                                          bench.ramp_ps, bench.wire_ff, bench.hold_ns)
+    for figure, tolerance in HOLD_TOLERANCE.items():
+        rise, fall = found["hold"]["rise"][figure], found["hold"]["fall"][figure]
+        assert abs(rise - fall) > 2 * tolerance * max(rise, fall), f"{figure}: rise and fall are too close"
+        for edge in ("rise", "fall"):
+            assert second[edge][figure] == pytest.approx(found["hold"][edge][figure], rel=tolerance), (edge, figure)
 
-    # the tail holds a few per cent of the rising edge's energy, so a fixed 5 ns window alone falls short
-    rise, fall = found["rise"]["energy_pj"], found["fall"]["energy_pj"]
-    assert abs(rise - fall) > 2 * ENERGY_TOLERANCE * max(rise, fall)
-    for edge in ("rise", "fall"):
-        assert second[edge] * 1e12 == pytest.approx(found[edge]["energy_pj"], rel=ENERGY_TOLERANCE), (edge, second, found[edge])
+    # the settled fall is slower than the held one, by more than the tolerance
+    assert found["fall"]["delay_ns"] > (1 + 2 * HOLD_TOLERANCE["delay_ns"]) * found["hold"]["fall"]["delay_ns"]

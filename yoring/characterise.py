@@ -1,7 +1,9 @@
 """Characterises cells in ngspice on their extracted netlists and writes the results as JSON.
 
 The input is a straight ramp whose 20-80 % time is the table slew, and the load is an
-ideal capacitor, as sign-off simulates the tables again.
+ideal capacitor, as sign-off simulates the tables again. Each edge of each table point
+is a run of its own from the DC operating point, because a node between two series
+devices remembers the edge before for microseconds and no single hold serves every point.
 """
 
 import argparse
@@ -30,12 +32,6 @@ SLEWS_NS = (0.02, 0.045, 0.1, 0.2, 0.4, 0.7, 1.2)
 LOADS_PF = (0.001, 0.003, 0.008, 0.018, 0.035, 0.06, 0.1)
 SUPPLIES = ("VDD", "VSS")
 SETTLE_TRIES = 3
-# series stacks leave internal nodes that leakage moves for microseconds after an edge, so
-# the supply current of such a cell settles in a tail run with a coarse step
-TAIL_WINDOW_NS = 1e5
-TAIL_FACTOR = 10
-TAIL_TRIES = 5
-TAIL_STEPS = 2000
 # an output within 10 % of a rail counts as that rail when the arc's sense is decided
 RAIL_FRACTION = 0.1
 # leakage below the current resolution (abstol) times about a volt is simulator noise
@@ -126,51 +122,26 @@ def leakage_power(supply_w, input_currents, levels, vdd, where):
     return 0.0 if abs(power) < LEAK_RESOLUTION_W else power
 
 
-def settle(window_ns, attempt, where, tail=None, switched=None):
-    """Run attempt(window) until the supply current settles in the first half of the window.
+def settle(window_ns, attempt, where):
+    """Run attempt(window) until the energy window closes in the first half of the run's window.
 
     attempt returns (result, settle_ns) or raises measure.MeasureError. The window is
-    doubled after each miss, SETTLE_TRIES times at most. When the current has not settled
-    by the end of the window and tail is given, tail(window) finishes the result, at once
-    if switched() says that the outputs were at their rails through the second half of the
-    window and after the last window otherwise.
+    doubled after each miss, SETTLE_TRIES times at most, and a window still open after
+    the last try fails and names where.
     """
     for count in range(1, SETTLE_TRIES + 1):
         try:
             result, late = attempt(window_ns)
         except measure.MeasureError as error:
-            if "does not settle" not in str(error):
+            if "does not fall within" not in str(error) or count == SETTLE_TRIES:
                 raise CharacteriseError(f"{where}: {error}") from None
-            if tail is not None and switched is not None and switched():
-                return tail(window_ns), window_ns
-            if count == SETTLE_TRIES:
-                if tail is None:
-                    raise CharacteriseError(f"{where}: {error}") from None
-                return tail(window_ns), window_ns
         else:
             if late <= 0.5 * window_ns:
                 return result, window_ns
             if count == SETTLE_TRIES:
-                raise CharacteriseError(f"{where}: supply current settles {late:.4g} ns into a {window_ns:.4g} ns "
-                                        f"window after {SETTLE_TRIES} tries")
+                raise CharacteriseError(f"{where}: energy window closes {late:.4g} ns into a {window_ns:.4g} ns "
+                                        f"run after {SETTLE_TRIES} tries")
         window_ns *= 2
-
-
-def settle_tail(attempt, where, window_ns=TAIL_WINDOW_NS):
-    """Run attempt(window) on windows TAIL_FACTOR times longer each until the current settles in the first half."""
-    for count in range(1, TAIL_TRIES + 1):
-        try:
-            result, late = attempt(window_ns)
-        except measure.MeasureError as error:
-            if "does not settle" not in str(error) or count == TAIL_TRIES:
-                raise CharacteriseError(f"{where} (tail): {error}") from None
-        else:
-            if late <= 0.5 * window_ns:
-                return result
-            if count == TAIL_TRIES:
-                raise CharacteriseError(f"{where} (tail): supply current settles {late:.4g} ns into a "
-                                        f"{window_ns:.4g} ns window after {TAIL_TRIES} tries")
-        window_ns *= TAIL_FACTOR
 
 
 @dataclass
@@ -204,54 +175,36 @@ def leakage_state(job, levels, kit_path, kit):
             "levels": outputs}
 
 
-def settled(window_ns, run, figures, output, vdd, where):
-    """A two-edge deck's figures once the supply current has settled after both edges.
+def edge_point(job, pin_in, pin_out, sense, direction, slew_ns, load_pf, leak, kit_path, kit):
+    """Delay, slew, energy and input capacitance of one input edge at one (slew, load) point, from a run
+    that starts at the DC operating point."""
+    where = (f"{job.cell} at {job.corner.name}, {pin_in} {direction}, slew {slew_ns:g} ns, load {load_pf:g} pF "
+             f"({job.folder})")
 
-    run(window_ns, max_step_ns) runs the deck and returns (waves, times); figures(waves,
-    times, tail) measures it and returns (result, latest settle_ns), with tail the
-    (waves, times) of a tail run or None. The fine run's window grows as settle says, and
-    a tail run finishes the energies when the current settles only by leakage. Returns
-    the result and the fine run's window.
-    """
-    last = {}
+    def attempt(window_ns):
+        try:
+            text, times = decks.edge(job.cell, job.ports, job.corner, pin_in, pin_out, slew_ns, load_pf, window_ns,
+                                     direction, job.bias)
+        except decks.DeckError as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        waves = ngspice.run(job.folder, text, job.netlist, kit_path, kit)
+        found = measure_edge(waves, job.corner.vdd, pin_in, pin_out, sense, direction, times, load_pf, leak)
+        return found, found["settle_ns"]
 
-    def attempt(window):
-        last["waves"], last["times"] = run(window, None)
-        return figures(last["waves"], last["times"], None)
-
-    def tail(window):
-        result = settle_tail(lambda tail_ns: figures(last["waves"], last["times"],
-                                                     run(tail_ns, tail_ns / TAIL_STEPS)), where)
-        result["tail"] = True
-        return result
-
-    def switched():
-        waves, times = last["waves"], last["times"]
-        windows = measure.edge_windows(times, waves["time"][-1])
-        return measure.at_rails(waves["time"], waves[output], list(windows.values()), vdd)
-
-    return settle(window_ns, attempt, where, tail, switched)
-
-
-def latest(point):
-    return point, max(point[edge]["settle_ns"] for edge in ("rise", "fall"))
+    found, window = settle(2 * decks.ramp_ns(slew_ns) + 2.0 + 80.0 * load_pf, attempt, where)
+    found["window_ns"] = window
+    return found
 
 
 def arc_point(job, pin_in, pin_out, sense, slew_ns, load_pf, leak, kit_path, kit):
-    """Delays, slews, energies and input charge at one (slew, load) point."""
-
-    def run(window_ns, max_step_ns):
-        text, times = decks.transient(job.cell, job.ports, job.corner, pin_in, pin_out, slew_ns, load_pf, window_ns,
-                                      job.bias, max_step_ns)
-        folder = job.folder if max_step_ns is None else job.folder.with_name(job.folder.name + "_tail")
-        return ngspice.run(folder, text, job.netlist, kit_path, kit), times
-
-    def figures(waves, times, tail):
-        return latest(measure_point(waves, job.corner.vdd, pin_in, pin_out, sense, times, load_pf, leak, tail))
-
-    point, window = settled(2 * decks.ramp_ns(slew_ns) + 2.0 + 80.0 * load_pf, run, figures,
-                            f"v({pin_out.lower()})", job.corner.vdd, job.folder)
-    point["window_ns"] = window
+    """Both edges at one (slew, load) point, keyed by the output's edge, each run on its own."""
+    point = {}
+    for direction in ("rise", "fall"):
+        edge_job = Job(job.corner, job.cell, job.ports, job.netlist, job.folder / direction, job.bias)
+        found = edge_point(edge_job, pin_in, pin_out, sense, direction, slew_ns, load_pf, leak, kit_path, kit)
+        point[found.pop("output_edge")] = found
+        point[f"cap_{direction}"] = found.pop("cap_pf")
+    point["energy_sum_pj"] = point["rise"]["energy_pj"] + point["fall"]["energy_pj"]
     return point
 
 
@@ -264,41 +217,25 @@ def bias_capacitance(job, pin, inputs, kit_path, kit):
     return measure.pin_capacitance(charge, job.corner.vdd) * 1e12
 
 
-def measure_point(waves, vdd, pin_in, pin_out, sense, times, load_pf, leak, tail=None):
-    """Figures of one point; with tail, (waves, times) of a tail run, each edge's energy runs on into it."""
+def measure_edge(waves, vdd, pin_in, pin_out, sense, direction, times, load_pf, leak):
+    """Figures of one input edge; leak holds the leakage of each input state (0 and 1)."""
     time_s = waves["time"]
     a, x = waves[f"v({pin_in.lower()})"], waves[f"v({pin_out.lower()})"]
     supply = -waves["i(vvdd)"]
     drawn = -waves[f"i(v{pin_in.lower()})"]
-    windows = measure.edge_windows(times, time_s[-1])
-    tail_windows = measure.edge_windows(tail[1], tail[0]["time"][-1]) if tail is not None else None
-    point = {}
-    by_output = {}
-    for edge, state in (("rise", 1), ("fall", 0)):
-        start, end = windows[edge]
-        output_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-        delay = measure.delay(time_s, a, time_s, x, vdd, edge, output_edge, after=start, before=end)
-        slew = measure.slew(time_s, x, vdd, output_edge, after=start, before=end, name=pin_out)
-        charge = measure.charge(time_s, drawn, start, end, baseline=leak[state]["input_current_a"][pin_in],
-                                name=f"{pin_in} current")
-        capacitance = measure.pin_capacitance(charge, vdd if edge == "rise" else -vdd)
-        point[output_edge] = {"delay_ns": delay * 1e9, "slew_ns": slew * 1e9}
-        point[f"cap_{edge}"] = capacitance * 1e12
-        by_output[output_edge] = (start, end, leak[state]["vdd_current_a"])
-        if tail is not None:
-            by_output[output_edge] += tail_windows[edge]
-    if tail is None:
-        energies = measure.energy_pair(time_s, supply, vdd, by_output["rise"], by_output["fall"],
-                                       c_load=load_pf * 1e-12, name="VDD current")
-    else:
-        energies = measure.energy_pair_joined((time_s, supply), (tail[0]["time"], -tail[0]["i(vvdd)"]), vdd,
-                                              by_output["rise"], by_output["fall"], load_pf * 1e-12,
-                                              name="VDD current")
-    for output_edge in ("rise", "fall"):
-        point[output_edge]["energy_pj"] = energies[output_edge] * 1e12
-        point[output_edge]["settle_ns"] = (energies[f"{output_edge}_end"] - by_output[output_edge][0]) * 1e9
-    point["energy_sum_pj"] = energies["sum"] * 1e12
-    return point
+    start, end = times["start"], time_s[-1]
+    state = 1 if direction == "rise" else 0
+    output_edge = direction if sense == "positive_unate" else ("fall" if direction == "rise" else "rise")
+
+    delay = measure.delay(time_s, a, time_s, x, vdd, direction, output_edge, after=start, before=end)
+    slew = measure.slew(time_s, x, vdd, output_edge, after=start, before=end, name=pin_out)
+    charge = measure.charge(time_s, drawn, start, end, baseline=leak[state]["input_current_a"][pin_in],
+                            name=f"{pin_in} current")
+    capacitance = measure.pin_capacitance(charge, vdd if direction == "rise" else -vdd)
+    energy, closes = measure.energy(time_s, supply, vdd, start, leak[state]["vdd_current_a"], load_pf * 1e-12,
+                                    output_edge == "rise", name="VDD current")
+    return {"output_edge": output_edge, "delay_ns": delay * 1e9, "slew_ns": slew * 1e9, "cap_pf": capacitance * 1e12,
+            "energy_pj": energy * 1e12, "settle_ns": (closes - start) * 1e9}
 
 
 def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, areas, work, kit, workers=None,
@@ -418,7 +355,8 @@ def characterise(cells, corner, netlist_pattern, verilog_pattern, gds_pattern, a
                               "rise_settle_ns": table("rise", "settle_ns"),
                               "fall_settle_ns": table("fall", "settle_ns"),
                               "energy_sum_pj": [[point["energy_sum_pj"] for point in row] for row in grid],
-                              "window_ns": [[point["window_ns"] for point in row] for row in grid]}]
+                              "rise_window_ns": table("rise", "window_ns"),
+                              "fall_window_ns": table("fall", "window_ns")}]
         out["cells"][cell] = entry
     out["seconds"] = round(time.monotonic() - started, 1)
     log(f"characterised {', '.join(cells)} at {corner.name} in {out['seconds']} s with {workers} workers")
@@ -502,7 +440,7 @@ def main(argv=None):
         corner = read_corner(limits, args.corner)
         result = characterise(args.cells, corner, args.netlist, args.verilog, args.gds, _parse_areas(args.area),
                               args.work, kit, args.workers, args.slews, args.loads, bias=read_bias(args.config))
-    except (CharacteriseError, SimulationError, CornerError, ViewError) as error:
+    except (CharacteriseError, SimulationError, CornerError, ViewError, decks.DeckError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

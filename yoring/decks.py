@@ -8,26 +8,24 @@ MAX_STEP_PS = 1.0
 # with the default trapezoidal rule the supply current rings by tens of nA after an edge
 # and never comes within 1 % of a leakage of tens of pA; gear damps it
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 itl4=10"
-# a tail run's steps grow to microseconds, and the default charge tolerance of 10 fC would let
-# them skip over a leakage tail that carries a tenth of a femtocoulomb
-TAIL_OPTIONS = "chgtol=1e-18"
+
+
+class DeckError(ValueError):
+    pass
 
 
 def number(value):
     return f"{value:.6g}"
 
 
-def header(corner, title, bias=None, tail=False):
-    """Models, options and supplies, with each bias pin held at its share of VDD (1 for VDD, 0 for VSS).
-
-    A tail run gets the tighter charge tolerance of TAIL_OPTIONS.
-    """
+def header(corner, title, bias=None):
+    """Models, options and supplies, with each bias pin held at its share of VDD (1 for VDD, 0 for VSS)."""
     return "\n".join([
         f"* {title}",
         f".lib cornerMOSlv.lib mos_{corner.process}",
         ".include cell.spice",
         f".temp {number(corner.temp)}",
-        f".option {OPTIONS}" + (f" {TAIL_OPTIONS}" if tail else ""),
+        f".option {OPTIONS}",
         f"vVDD VDD 0 {number(corner.vdd)}",
         "vVSS VSS 0 0",
     ] + [f"v{pin} {pin} 0 {number(share * corner.vdd)}" for pin, share in (bias or {}).items()])
@@ -75,34 +73,44 @@ def seconds(ns):
     return text, float(text[:-1]) * 1e-9
 
 
-def analysis(stop, max_step_ns=None):
-    """A transient to stop, its step no longer than MAX_STEP_PS or than max_step_ns when given."""
-    if max_step_ns is None:
-        return f"tran {number(MAX_STEP_PS)}p {stop}"
-    return f"tran {number(MAX_STEP_PS)}p {stop} 0 {number(max_step_ns)}n"
+def toggles(first, second, starts_ns, length_ns):
+    """PWL points that start flat at first and ramp to the other level at each start, alternately.
 
-
-def transient(cell, ports, corner, pin_in, pin_out, slew_ns, load_pf, window_ns, bias=None, max_step_ns=None):
-    """Deck with one rising then one falling straight ramp on pin_in and a capacitor on pin_out.
-
-    Returns the deck and the edges' start times and the stop time in seconds, as written.
+    Returns the text and each ramp's start in seconds, as written. The times as written
+    must keep each ramp's length to a part in a thousand, so that a long lead can't
+    shorten or collapse a ramp.
     """
-    ramp = ramp_ns(slew_ns)
-    rise_start, rise_at = seconds(LEAD_NS)
-    rise_end, _ = seconds(LEAD_NS + ramp)
-    fall_start, fall_at = seconds(LEAD_NS + window_ns)
-    fall_end, _ = seconds(LEAD_NS + window_ns + ramp)
-    stop, stop_at = seconds(LEAD_NS + 2 * window_ns)
+    points, starts = [f"0 {first}"], []
+    levels = (second, first)
+    for k, start_ns in enumerate(starts_ns):
+        begin, begin_at = seconds(start_ns)
+        end, end_at = seconds(start_ns + length_ns)
+        if abs((end_at - begin_at) * 1e9 - length_ns) > 1e-3 * length_ns:
+            raise DeckError(f"a {length_ns:.6g} ns ramp at {start_ns:.6g} ns is written as {begin} to {end}")
+        points += [f"{begin} {levels[(k + 1) % 2]}", f"{end} {levels[k % 2]}"]
+        starts.append(begin_at)
+    return " ".join(points), starts
+
+
+def edge(cell, ports, corner, pin_in, pin_out, slew_ns, load_pf, window_ns, direction, bias=None):
+    """Deck with one straight ramp on pin_in, rising or falling, and a capacitor on pin_out.
+
+    The run starts from the DC operating point with pin_in at the ramp's first level, so
+    every edge starts from the same settled state. Returns the deck and the edge's start
+    and the stop time in seconds, as written.
+    """
     vdd = number(corner.vdd)
-    pwl = f"0 0 {rise_start} 0 {rise_end} {vdd} {fall_start} {vdd} {fall_end} 0"
-    lines = [header(corner, f"{cell} {pin_in}->{pin_out} at {corner.name}, "
-                            f"slew {number(slew_ns)} ns, load {number(load_pf)} pF", bias, max_step_ns is not None)]
+    low, high = ("0", vdd) if direction == "rise" else (vdd, "0")
+    pwl, (start_at,) = toggles(low, high, [LEAD_NS], ramp_ns(slew_ns))
+    stop, stop_at = seconds(LEAD_NS + window_ns)
+    lines = [header(corner, f"{cell} {pin_in} {direction} ->{pin_out} at {corner.name}, "
+                            f"slew {number(slew_ns)} ns, load {number(load_pf)} pF", bias)]
     lines.append(f"v{pin_in} {pin_in} 0 pwl({pwl})")
     lines.append(f"c{pin_out} {pin_out} 0 {number(load_pf)}p")
     lines.append(f"xdut {' '.join(ports)} {cell}")
     vectors = [f"v({pin_in})", f"v({pin_out})", "i(vVDD)", f"i(v{pin_in})"]
-    lines += control(analysis(stop, max_step_ns), vectors)
-    return "\n".join(lines) + "\n", {"rise": rise_at, "fall": fall_at, "stop": stop_at}
+    lines += control(f"tran {number(MAX_STEP_PS)}p {stop}", vectors)
+    return "\n".join(lines) + "\n", {"start": start_at, "stop": stop_at}
 
 
 def bias_charge(cell, ports, corner, pin, bias, inputs, ramp_ns=0.1, stop_ns=2.0):

@@ -5,7 +5,8 @@ import numpy as np
 DELAY_LEVEL = 0.5
 SLEW_LEVELS = (0.2, 0.8)
 TRANSITION_LEVELS = (0.1, 0.9)
-SETTLE_FRACTION = 0.01
+# the energy window closes once the supply current less leakage stays within this share of its peak
+WINDOW_FRACTION = 1e-3
 
 
 class MeasureError(ValueError):
@@ -143,119 +144,57 @@ def leakage(t, i, vdd, name="supply current"):
     return mean(t, i, name) * float(vdd)
 
 
-def settle_time(t, i, t_start, leakage_current, t_end=None, fraction=SETTLE_FRACTION, name="supply current"):
-    """First time after which |i - leakage_current| stays within fraction * |leakage_current| up to t_end.
+def window_end(t, i, t_start, leakage_current, t_end=None, fraction=WINDOW_FRACTION, name="supply current"):
+    """First time after t_start from which the current less leakage, averaged over two steps, stays within
+    fraction of its peak up to t_end; the peak is the largest |i - leakage_current| in the window.
 
-    Counted from t_start; if the current is inside the bound from t_start on, that is t_start.
+    Averaging over two steps takes out the step-to-step ringing of the integrator. A window
+    whose current is still outside the bound at t_end is refused.
     """
     t, i = waveform(t, i, name)
     end = t[-1] if t_end is None else float(t_end)
-    if not leakage_current > 0:
-        raise MeasureError(f"{name}: leakage current {leakage_current:.6g} A gives no relative bound")
-    bound = fraction * leakage_current
     tw, iw = _window(t, i, t_start, end, name)
-    dev = np.abs(iw - leakage_current)
-    out = np.nonzero(dev > bound)[0]
+    excess = iw - leakage_current
+    peak = float(np.max(np.abs(excess)))
+    if not peak > 0:
+        raise MeasureError(f"{name}: no current beyond leakage {leakage_current:.6g} A in [{t_start:.6g}, {end:.6g}] s")
+    if tw.size < 3:
+        raise MeasureError(f"{name}: {tw.size} samples in [{t_start:.6g}, {end:.6g}] s can't be averaged over two steps")
+
+    # mean over the two steps around each inner sample
+    areas = 0.5 * (excess[1:] + excess[:-1]) * np.diff(tw)
+    averaged = np.abs((areas[1:] + areas[:-1]) / (tw[2:] - tw[:-2]))
+    centres = tw[1:-1]
+    bound = fraction * peak
+    out = np.nonzero(averaged > bound)[0]
     if out.size == 0:
         return float(t_start)
     k = out[-1]
-    if k == tw.size - 1:
+    if k == averaged.size - 1:
         raise MeasureError(
-            f"{name}: does not settle within {fraction:.0%} of leakage {leakage_current:.6g} A "
-            f"by {end:.6g} s (still {dev[-1]:.6g} A off, bound {bound:.6g} A)")
-    # interpolate where the deviation re-enters the bound
-    d0, d1 = dev[k], dev[k + 1]
-    return float(tw[k] + (d0 - bound) / (d0 - d1) * (tw[k + 1] - tw[k]))
+            f"{name}: does not fall within {fraction:.2%} of its peak {peak:.6g} A by {end:.6g} s "
+            f"(still {averaged[-1]:.6g} A beyond leakage, bound {bound:.6g} A)")
+    high, low = averaged[k], averaged[k + 1]
+    return float(centres[k] + (high - bound) / (high - low) * (centres[k + 1] - centres[k]))
 
 
-def energy(t, i, vdd, t_start, leakage_current, c_load=0.0, output_rises=False, t_end=None,
-           fraction=SETTLE_FRACTION, name="supply current"):
+def energy(t, i, vdd, t_start, leakage_current, c_load, output_rises, t_end=None, fraction=WINDOW_FRACTION,
+           name="supply current"):
     """Energy of one transition, in joules for seconds, amperes, volts and farads.
 
-    i is the current drawn from the supply at vdd. The window runs from t_start until
-    the current is back within fraction of leakage_current; the charge drawn in it
-    times vdd, less the leakage energy over the window, less c_load * vdd**2 when the
-    output rises (the supply charged the load). Returns (energy, window end).
+    i is the current drawn from the supply at vdd. The window runs from t_start to
+    window_end; the charge drawn in it times vdd, less the leakage energy over the window,
+    less c_load * vdd**2 when the output rises (the supply charged the load). Returns
+    (energy, window end).
     """
     if c_load < 0:
         raise MeasureError(f"load capacitance {c_load:.6g} F is negative")
-    ts = settle_time(t, i, t_start, leakage_current, t_end, fraction, name)
-    if ts == t_start:
-        return 0.0, ts
-    q = charge(t, i, t_start, ts, baseline=leakage_current, name=name)
+    closes = window_end(t, i, t_start, leakage_current, t_end, fraction, name)
+    q = charge(t, i, t_start, closes, baseline=leakage_current, name=name) if closes > t_start else 0.0
     e = q * vdd
     if output_rises:
         e -= c_load * vdd * vdd
-    return float(e), ts
-
-
-def energy_pair(t, i, vdd, rise, fall, c_load=0.0, fraction=SETTLE_FRACTION, name="supply current"):
-    """Energies of the edge where the output rises and the one where it falls, and their sum.
-
-    rise and fall are (t_start, t_end, leakage_current) of each edge's window, the
-    leakage being that of the state the edge ends in. Returns a dict with rise, fall,
-    sum and each window's end (rise_end, fall_end).
-    """
-    er, ter = energy(t, i, vdd, rise[0], rise[2], c_load, True, rise[1], fraction, name)
-    ef, tef = energy(t, i, vdd, fall[0], fall[2], c_load, False, fall[1], fraction, name)
-    return {"rise": er, "fall": ef, "sum": er + ef, "rise_end": ter, "fall_end": tef}
-
-
-def energy_joined(fine, tail, vdd, start, fine_end, tail_start, leakage_current, c_load=0.0, output_rises=False,
-                  tail_end=None, fraction=SETTLE_FRACTION, name="supply current"):
-    """Energy of one transition from a fine record that ends before the supply current settles and a tail record.
-
-    fine and tail are (t, i) of two runs of the same edge, which starts at start in the
-    fine run and at tail_start in the tail run. The charge is the fine run's from start to
-    fine_end and the tail run's from there until its current is back within fraction of
-    leakage_current. Returns (energy, window end on the fine run's time).
-    """
-    if c_load < 0:
-        raise MeasureError(f"load capacitance {c_load:.6g} F is negative")
-    if not fine_end > start:
-        raise MeasureError(f"{name}: the fine record ends at {fine_end:.6g} s, before its edge at {start:.6g} s")
-    offset = tail_start - start
-    settled = settle_time(*tail, fine_end + offset, leakage_current, tail_end, fraction, f"{name} (tail)")
-    q = charge(*fine, start, fine_end, baseline=leakage_current, name=name)
-    if settled > fine_end + offset:
-        q += charge(*tail, fine_end + offset, settled, baseline=leakage_current, name=f"{name} (tail)")
-    e = q * vdd
-    if output_rises:
-        e -= c_load * vdd * vdd
-    return float(e), float(settled - offset)
-
-
-def energy_pair_joined(fine, tail, vdd, rise, fall, c_load=0.0, fraction=SETTLE_FRACTION, name="supply current"):
-    """As energy_pair, with each edge's charge running on into a tail run (energy_joined).
-
-    fine and tail are (t, i) records; rise and fall are (start, end, leakage_current,
-    tail_start, tail_end) of each edge in the two runs.
-    """
-    found = {}
-    for edge, (start, end, current, tail_start, tail_end) in (("rise", rise), ("fall", fall)):
-        found[edge], found[f"{edge}_end"] = energy_joined(fine, tail, vdd, start, end, tail_start, current, c_load,
-                                                          edge == "rise", tail_end, fraction, name)
-    found["sum"] = found["rise"] + found["fall"]
-    return found
-
-
-def edge_windows(times, end, gap=1e-15):
-    """(start, end) of the window of each input edge of a two-edge deck: the rising edge's closes a
-    femtosecond before the falling edge starts, and the falling edge's at the end of the record."""
-    return {"rise": (times["rise"], times["fall"] - gap), "fall": (times["fall"], end)}
-
-
-def at_rails(t, v, windows, vdd, fraction=SETTLE_FRACTION):
-    """Whether v stays within fraction of vdd of one rail through the second half of every (start, end) window."""
-    t, v = waveform(t, v)
-    for start, end in windows:
-        late = (t >= 0.5 * (start + end)) & (t < end)
-        if not late.any():
-            return False
-        low, high = v[late].min(), v[late].max()
-        if not (high < fraction * vdd or low > (1 - fraction) * vdd):
-            return False
-    return True
+    return float(e), closes
 
 
 def span(values):

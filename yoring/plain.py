@@ -118,3 +118,92 @@ run
             "fall": {"delay_ns": found["tf"] * 1e9, "transition_ns": found["sf"] * 1e9,
                      "input_transition_ns": found["af"] * 1e9, "energy_pj": fall * 1e12},
             "load_ff": found["ql"] / vdd * 1e15}
+
+
+def settled_edge(folder, kit_path, netlist, corner, cell, pins, direction, slew_ns, load_pf):
+    """Delay and energy of one edge of A to X from the DC operating point, at one input slew and load.
+
+    A second copy of the cell, on its own supply, holds A at the level that the edge ends
+    at, and its mean supply current is the leakage. Energy is the VDD charge less that
+    leakage over the WINDOW_NS after the edge starts, times VDD, less C*VDD^2 where X rises.
+    """
+    vdd = corner.vdd
+    ramp = slew_ns / 0.6
+    start, stop = 1.0, 1.0 + WINDOW_NS
+    first, last = (0, vdd) if direction == "rise" else (vdd, 0)
+    unknown = [pin for pin in pins if pin not in ("A", "X", "VDD", "VSS")]
+    if unknown:
+        raise SimulationError(f"{cell}: the plain deck drives no {', '.join(unknown)}")
+    held = {"A": "AH", "X": "XH", "VDD": "VDDH", "VSS": "VSS"}
+    body = f"""vA A 0 pwl(0 {first} {start}n {first} {start + ramp}n {last})
+cX X 0 {load_pf}p
+xdut {' '.join(pins)} {cell}
+vVDDH VDDH 0 {vdd}
+vAH AH 0 {last}
+xheld {' '.join(held[pin] for pin in pins)} {cell}
+.tran 1p {stop}n
+.meas tran d trig v(a) val={0.5 * vdd} {direction}=1 targ v(x) val={0.5 * vdd} {direction}=1
+.meas tran q integ i(vVDD) from={start}n to={stop}n
+.meas tran leak avg i(vVDDH) from={start}n to={stop}n
+.control
+set num_threads=1
+run
+.endc
+"""
+    found = run(folder, kit_path, netlist, corner, body, ("d", "q", "leak"))
+    energy = vdd * (-found["q"] + found["leak"] * WINDOW_NS * 1e-9)
+    if direction == "rise":
+        energy -= load_pf * 1e-12 * vdd * vdd
+    return {"delay_ns": found["d"] * 1e9, "energy_pj": energy * 1e12}
+
+
+def held_between_inverters(folder, kit_path, netlist, corner, cell, pins, inverter, ramp_ps, wire_ff, hold_ns):
+    """Delay and energy of each edge of a non-inverting cell between two kit inverters, hold_ns after the
+    edge before.
+
+    A starts high and settled, then falls, rises and falls again hold_ns apart; the rise
+    and the second fall are measured. Two more copies of the cell, on supplies of their
+    own, hold A high and low, and their mean supply currents are the leakage. Energy is
+    the VDD charge less leakage from an edge to the next (the second fall: over WINDOW_NS),
+    times VDD, less the charge into the load times VDD where X rose.
+    """
+    vdd = corner.vdd
+    ramp = ramp_ps * 1e-3
+    first, rise, fall = 1.0, 1.0 + hold_ns, 1.0 + 2 * hold_ns
+    stop = fall + WINDOW_NS
+    unknown = [pin for pin in pins if pin not in ("A", "X", "VDD", "VSS")]
+    if unknown:
+        raise SimulationError(f"{cell}: the plain deck drives no {', '.join(unknown)}")
+    high = {"A": "AH", "X": "XH", "VDD": "VDDH", "VSS": "VSS"}
+    low = {"A": "AL", "X": "XL0", "VDD": "VDDL", "VSS": "VSS"}
+    body = f"""vDRV VDRV 0 {vdd}
+vIN IN 0 pwl(0 0 {first}n 0 {first + ramp}n {vdd} {rise}n {vdd} {rise + ramp}n 0 {fall}n 0 {fall + ramp}n {vdd})
+xdrv A IN VDRV VSS {inverter}
+xdut {' '.join(pins)} {cell}
+vLOAD X XL 0
+cwire XL 0 {wire_ff}f
+xload YL XL VDRV VSS {inverter}
+vVDDH VDDH 0 {vdd}
+vAH AH 0 {vdd}
+xhigh {' '.join(high[pin] for pin in pins)} {cell}
+vVDDL VDDL 0 {vdd}
+vAL AL 0 0
+xlow {' '.join(low[pin] for pin in pins)} {cell}
+.tran 1p {stop}n
+.meas tran tr trig v(a) val={0.5 * vdd} rise=1 targ v(x) val={0.5 * vdd} rise=1
+.meas tran tf trig v(a) val={0.5 * vdd} fall=2 targ v(x) val={0.5 * vdd} fall=2
+.meas tran qr integ i(vVDD) from={rise}n to={fall}n
+.meas tran qf integ i(vVDD) from={fall}n to={stop}n
+.meas tran ql integ i(vLOAD) from={rise}n to={fall}n
+.meas tran ih avg i(vVDDH) from={first}n to={stop}n
+.meas tran il avg i(vVDDL) from={first}n to={stop}n
+.control
+set num_threads=1
+run
+.endc
+"""
+    found = run(folder, kit_path, netlist, corner, body, ("tr", "tf", "qr", "qf", "ql", "ih", "il"))
+    rise_energy = vdd * (-found["qr"] + found["ih"] * hold_ns * 1e-9) - found["ql"] * vdd
+    fall_energy = vdd * (-found["qf"] + found["il"] * WINDOW_NS * 1e-9)
+    return {"rise": {"delay_ns": found["tr"] * 1e9, "energy_pj": rise_energy * 1e12},
+            "fall": {"delay_ns": found["tf"] * 1e9, "energy_pj": fall_energy * 1e12}}

@@ -30,7 +30,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 NETLIST_PATTERN = "build/extracted/{cell}.spice"
 LEAD_NS = 0.2
-# each edge's first window; characterise.settle doubles it until the supply current settles in its first half
+# each edge's first run after the edge; characterise.settle doubles it until the energy window closes in its
+# first half
 FIRST_WINDOW_NS = 3.0
 DELAY_ELEMENT_PREFIX = "dly_"
 PINS = ("A", "X")
@@ -47,6 +48,8 @@ class Bench:
     load: str
     ramp_ps: float
     wire_ff: float
+    hold_cells: tuple = ()
+    hold_ns: float = 3.0
 
 
 def read_bench(path=BENCH):
@@ -54,7 +57,7 @@ def read_bench(path=BENCH):
         table = read_toml(path, "study bench")
     except ConfigError as error:
         raise StudyError(str(error)) from None
-    known = {"kit_cells", "driver", "ramp_ps", "load", "wire_ff"}
+    known = {"kit_cells", "driver", "ramp_ps", "load", "wire_ff", "hold_cells", "hold_ns"}
     unknown = sorted(set(table) - known)
     if unknown:
         raise StudyError(f"{path}: unknown key {', '.join(unknown)}")
@@ -64,11 +67,14 @@ def read_bench(path=BENCH):
     cells = table["kit_cells"]
     if not isinstance(cells, list) or not cells or not all(isinstance(c, str) and c for c in cells):
         raise StudyError(f"{path}: kit_cells must be a list of cell names")
-    for key in ("ramp_ps", "wire_ff"):
+    holds = table["hold_cells"]
+    if not isinstance(holds, list) or not all(isinstance(c, str) and c for c in holds):
+        raise StudyError(f"{path}: hold_cells must be a list of cell names")
+    for key in ("ramp_ps", "wire_ff", "hold_ns"):
         if isinstance(table[key], bool) or not isinstance(table[key], (int, float)) or not table[key] > 0:
             raise StudyError(f"{path}: {key} must be a positive number, not {table[key]!r}")
     return Bench(tuple(cells), str(table["driver"]), str(table["load"]), float(table["ramp_ps"]),
-                 float(table["wire_ff"]))
+                 float(table["wire_ff"]), tuple(holds), float(table["hold_ns"]))
 
 
 def delay_elements(cells):
@@ -143,9 +149,9 @@ def cell_nodes(ports, cell, bias):
     return {port: port for port in ports}
 
 
-def bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias, title, tail=False):
+def bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias, title):
     """Models, supplies, the driver, the cell, the load's sense source, wire and inverter."""
-    lines = [decks.header(corner, title, bias, tail), f"vDRV VDRV 0 {decks.number(corner.vdd)}",
+    lines = [decks.header(corner, title, bias), f"vDRV VDRV 0 {decks.number(corner.vdd)}",
              instance("xdrv", inverter_ports, inverter_nodes(inverter_ports, inverter, "IN", "A"), inverter),
              instance("xdut", ports, cell_nodes(ports, cell, bias), cell),
              "vLOAD X XL 0",
@@ -163,23 +169,26 @@ def leakage_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, a_h
     return "\n".join(lines) + "\n"
 
 
-def edges_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, window_ns, max_step_ns=None):
-    """The driver's input falls (A rises) and, one window later, rises (A falls).
+def edges_deck(corner, cell, ports, inverter, inverter_ports, bench, bias, a_starts_high, edges_ns, window_ns):
+    """A toggles through the driver at each time of edges_ns, from the DC operating point with A high when
+    a_starts_high, and the run ends window_ns after the last edge.
 
-    Returns the deck and the two edges' start times and the stop time in seconds, as written.
+    Returns the deck and each edge's start and the stop time in seconds, as written.
     """
-    ramp = bench.ramp_ps * 1e-3
-    first, first_at = decks.seconds(LEAD_NS)
-    first_end, _ = decks.seconds(LEAD_NS + ramp)
-    second, second_at = decks.seconds(LEAD_NS + window_ns)
-    second_end, _ = decks.seconds(LEAD_NS + window_ns + ramp)
-    stop, stop_at = decks.seconds(LEAD_NS + 2 * window_ns)
     vdd = decks.number(corner.vdd)
+    first, second = ("0", vdd) if a_starts_high else (vdd, "0")
+    try:
+        pwl, starts = decks.toggles(first, second, edges_ns, bench.ramp_ps * 1e-3)
+    except decks.DeckError as error:
+        raise StudyError(f"{cell}: {error}") from None
+    stop, stop_at = decks.seconds(edges_ns[-1] + window_ns)
     lines = bench_lines(corner, cell, ports, inverter, inverter_ports, bench, bias,
-                        f"study {cell} at {corner.name}, window {decks.number(window_ns)} ns", max_step_ns is not None)
-    lines.append(f"vIN IN 0 pwl(0 {vdd} {first} {vdd} {first_end} 0 {second} 0 {second_end} {vdd})")
-    lines += decks.control(decks.analysis(stop, max_step_ns), ["v(IN)", "v(A)", "v(X)", "i(vVDD)", "i(vLOAD)"])
-    return "\n".join(lines) + "\n", {"rise": first_at, "fall": second_at, "stop": stop_at}
+                        f"study {cell} at {corner.name}, A from {'high' if a_starts_high else 'low'}, "
+                        f"{len(edges_ns)} edges, window {decks.number(window_ns)} ns")
+    lines.append(f"vIN IN 0 pwl({pwl})")
+    lines += decks.control(f"tran {decks.number(decks.MAX_STEP_PS)}p {stop}",
+                           ["v(IN)", "v(A)", "v(X)", "i(vVDD)", "i(vLOAD)"])
+    return "\n".join(lines) + "\n", {"starts": starts, "stop": stop_at}
 
 
 @dataclass
@@ -203,66 +212,92 @@ def leakage(job, a_high, kit_path, kit):
     return {"vdd_current_a": power / job.corner.vdd, "x": float(waves["v(x)"][-1]), "a": float(waves["v(a)"][-1])}
 
 
-def measure_edges(waves, vdd, times, sense, leak_low, leak_high, tail=None):
-    """Delay, transition, input slew and energy of each output edge, and the load's capacitance.
+def measure_edge(waves, vdd, start, end, a_edge, sense, leak):
+    """Delay, transition, input slew and energy of the edge of A that starts at start, within [start, end].
 
-    An edge's window runs from its driver input's start to a femtosecond before the next
-    edge (or the record's end). leak_low and leak_high are the VDD currents with A low and
-    high. With tail, (waves, times) of a tail run, each edge's energy runs on into it.
+    leak is the VDD current in the state that the edge ends in. Where X rises, the load's
+    capacitance comes from the charge that flows into it, and its C·VDD² is taken off the
+    energy.
     """
     time_s = waves["time"]
     a, x = waves["v(a)"], waves["v(x)"]
-    supply, into_load = -waves["i(vvdd)"], waves["i(vload)"]
-    windows = measure.edge_windows(times, time_s[-1])
-    tail_windows = measure.edge_windows(tail[1], tail[0]["time"][-1]) if tail is not None else None
-    figures, by_output = {}, {}
-    for a_edge, leak in (("rise", leak_high), ("fall", leak_low)):
-        start, end = windows[a_edge]
-        x_edge = a_edge if sense == "positive_unate" else ("fall" if a_edge == "rise" else "rise")
-        figures[x_edge] = {
-            "delay_ns": measure.delay(time_s, a, time_s, x, vdd, a_edge, x_edge, after=start, before=end) * 1e9,
-            "transition_ns": measure.transition(time_s, x, vdd, x_edge, after=start, before=end, name="X") * 1e9,
-            "input_slew_ns": measure.slew(time_s, a, vdd, a_edge, after=start, before=end, name="A") * 1e9,
-            "input_transition_ns": measure.transition(time_s, a, vdd, a_edge, after=start, before=end,
-                                                      name="A") * 1e9,
-        }
-        by_output[x_edge] = (start, end, leak)
-        if tail is not None:
-            by_output[x_edge] += tail_windows[a_edge]
-    start, end = by_output["rise"][:2]
-    load_charge = measure.charge(time_s, into_load, start, end, name="load current")
-    c_load = measure.pin_capacitance(load_charge, vdd)
-    if tail is None:
-        energies = measure.energy_pair(time_s, supply, vdd, by_output["rise"], by_output["fall"], c_load=c_load,
-                                       name="VDD current")
-    else:
-        energies = measure.energy_pair_joined((time_s, supply), (tail[0]["time"], -tail[0]["i(vvdd)"]), vdd,
-                                              by_output["rise"], by_output["fall"], c_load, name="VDD current")
-    for x_edge in ("rise", "fall"):
-        figures[x_edge]["energy_pj"] = energies[x_edge] * 1e12
-        figures[x_edge]["settle_ns"] = (energies[f"{x_edge}_end"] - by_output[x_edge][0]) * 1e9
-    figures["load_ff"] = c_load * 1e15
-    return figures
+    x_edge = a_edge if sense == "positive_unate" else ("fall" if a_edge == "rise" else "rise")
+    found = {
+        "delay_ns": measure.delay(time_s, a, time_s, x, vdd, a_edge, x_edge, after=start, before=end) * 1e9,
+        "transition_ns": measure.transition(time_s, x, vdd, x_edge, after=start, before=end, name="X") * 1e9,
+        "input_slew_ns": measure.slew(time_s, a, vdd, a_edge, after=start, before=end, name="A") * 1e9,
+        "input_transition_ns": measure.transition(time_s, a, vdd, a_edge, after=start, before=end, name="A") * 1e9,
+    }
+    c_load = 0.0
+    if x_edge == "rise":
+        load_charge = measure.charge(time_s, waves["i(vload)"], start, end, name="load current")
+        c_load = measure.pin_capacitance(load_charge, vdd)
+        found["load_ff"] = c_load * 1e15
+    energy, closes = measure.energy(time_s, -waves["i(vvdd)"], vdd, start, leak, c_load, x_edge == "rise", end,
+                                    name="VDD current")
+    found["energy_pj"] = energy * 1e12
+    found["settle_ns"] = (closes - start) * 1e9
+    return x_edge, found
 
 
-def study_cell(job, kit_path, kit):
+def settled_edge(job, a_edge, sense, leaks, kit_path, kit):
+    """One edge of A from the DC operating point, its run lengthened until the energy window closes in its
+    first half."""
+    leak = leaks[a_edge == "rise"]["vdd_current_a"]
+
+    def attempt(window_ns):
+        deck, times = edges_deck(job.corner, job.cell, job.ports, job.inverter, job.inverter_ports, job.bench,
+                                 job.bias, a_edge == "fall", [LEAD_NS], window_ns)
+        waves = ngspice.run(job.folder / f"A_{a_edge}", deck, job.netlist, kit_path, kit)
+        x_edge, found = measure_edge(waves, job.corner.vdd, times["starts"][0], waves["time"][-1], a_edge, sense, leak)
+        found["x_edge"] = x_edge
+        return found, found["settle_ns"]
+
+    where = f"{job.cell} at {job.corner.name}, A {a_edge} ({job.folder})"
+    found, window = characterise.settle(FIRST_WINDOW_NS, attempt, where)
+    found["window_ns"] = window
+    return found.pop("x_edge"), found
+
+
+def held_edges(job, sense, leaks, kit_path, kit):
+    """Both edges of A, each hold_ns after the one before: A falls from its settled high level, rises after
+    the hold and falls after another. The rise must close its energy window before the fall starts."""
+    hold = job.bench.hold_ns
+    edges_ns = [LEAD_NS, LEAD_NS + hold, LEAD_NS + 2 * hold]
+    where = f"{job.cell} at {job.corner.name}, {hold:g} ns hold ({job.folder})"
+
+    def attempt(window_ns):
+        deck, times = edges_deck(job.corner, job.cell, job.ports, job.inverter, job.inverter_ports, job.bench,
+                                 job.bias, True, edges_ns, window_ns)
+        waves = ngspice.run(job.folder / "hold", deck, job.netlist, kit_path, kit)
+        _, rise_at, fall_at = times["starts"]
+        try:
+            first = measure_edge(waves, job.corner.vdd, rise_at, fall_at - 1e-15, "rise", sense,
+                                 leaks[True]["vdd_current_a"])
+        except measure.MeasureError as error:
+            raise StudyError(f"{where}: A rise: {error}") from None
+        second = measure_edge(waves, job.corner.vdd, fall_at, waves["time"][-1], "fall", sense,
+                              leaks[False]["vdd_current_a"])
+        return dict((first, second)), second[1]["settle_ns"]
+
+    found, window = characterise.settle(FIRST_WINDOW_NS, attempt, where)
+    found.update({"hold_ns": hold, "window_ns": window})
+    return found
+
+
+def study_cell(job, kit_path, kit, hold=False):
     leaks = {high: leakage(job, high, kit_path, kit) for high in (False, True)}
     sense = characterise.sense_of(job.cell, "A", "X", leaks[False]["x"], leaks[True]["x"], job.corner.vdd)
-
-    def run(window_ns, max_step_ns):
-        deck, times = edges_deck(job.corner, job.cell, job.ports, job.inverter, job.inverter_ports, job.bench,
-                                 job.bias, window_ns, max_step_ns)
-        folder = job.folder / ("edges" if max_step_ns is None else "tail")
-        return ngspice.run(folder, deck, job.netlist, kit_path, kit), times
-
-    def figures(waves, times, tail):
-        return characterise.latest(measure_edges(waves, job.corner.vdd, times, sense, leaks[False]["vdd_current_a"],
-                                                 leaks[True]["vdd_current_a"], tail))
-
-    found, window = characterise.settled(FIRST_WINDOW_NS, run, figures, "v(x)", job.corner.vdd, job.folder)
-    found.update({"sense": sense, "window_ns": window,
-                  "leakage_pw": {"A0": leaks[False]["vdd_current_a"] * job.corner.vdd * 1e12,
-                                 "A1": leaks[True]["vdd_current_a"] * job.corner.vdd * 1e12}})
+    found = {"sense": sense}
+    for a_edge in ("rise", "fall"):
+        x_edge, figures = settled_edge(job, a_edge, sense, leaks, kit_path, kit)
+        if "load_ff" in figures:
+            found["load_ff"] = figures.pop("load_ff")
+        found[x_edge] = figures
+    if hold:
+        found["hold"] = held_edges(job, sense, leaks, kit_path, kit)
+    found["leakage_pw"] = {"A0": leaks[False]["vdd_current_a"] * job.corner.vdd * 1e12,
+                           "A1": leaks[True]["vdd_current_a"] * job.corner.vdd * 1e12}
     return found
 
 
@@ -295,11 +330,13 @@ def study(cells, kit_cells, corner, bench, netlist_pattern, gds_pattern, work, k
     started = time.monotonic()
     workers = workers or os.cpu_count() or 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {cell: pool.submit(study_cell, item["job"], kit_path, kit) for cell, item in plan.items()}
+        futures = {cell: pool.submit(study_cell, item["job"], kit_path, kit, cell in bench.hold_cells)
+                   for cell, item in plan.items()}
         found = {cell: future.result() for cell, future in futures.items()}
     out = {"generator": GENERATOR, "kit": kit,
            "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
            "bench": {"driver": bench.driver, "ramp_ps": bench.ramp_ps, "load": bench.load, "wire_ff": bench.wire_ff,
+                     "hold_cells": list(bench.hold_cells), "hold_ns": bench.hold_ns,
                      "driver_netlist": inverter_path.as_posix(),
                      "driver_netlist_sha256": characterise.sha256(inverter_path)},
            "units": {"delay": "ns", "energy": "pJ", "load": "fF", "area": "um2", "leakage": "pW"},

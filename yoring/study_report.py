@@ -130,6 +130,37 @@ def read_result(path):
     return corner["name"], rows, hashes
 
 
+HOLD_FIGURES = ("delay_ns", "energy_pj")
+
+
+def read_holds(path):
+    """{cell: {settled and held figures}} of the cells that one corner's JSON gives after a hold; the
+    cells the bench names for it must all be there."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+        wanted = data["bench"]["hold_cells"]
+        hold_ns = float(data["bench"]["hold_ns"])
+        found = {}
+        for cell in wanted:
+            entry = data["cells"][cell]
+            figures = {"hold_ns": _number(entry["hold"]["hold_ns"], f"{path}: {cell} hold_ns")}
+            for edge in ("rise", "fall"):
+                for key in HOLD_FIGURES:
+                    figures[f"{edge}_{key}"] = _number(entry[edge][key], f"{path}: {cell} {edge} {key}")
+                    figures[f"held_{edge}_{key}"] = _number(entry["hold"][edge][key],
+                                                            f"{path}: {cell} hold {edge} {key}")
+            if figures["hold_ns"] != hold_ns:
+                raise StudyReportError(f"{path}: {cell} was held {figures['hold_ns']:g} ns, the bench's hold is "
+                                       f"{hold_ns:g} ns")
+            found[cell] = figures
+    except (OSError, json.JSONDecodeError) as error:
+        raise StudyReportError(f"{path}: can't be read ({error})") from None
+    except (KeyError, TypeError) as error:
+        raise StudyReportError(f"{path}: no {error} where the study writes it") from None
+    return found
+
+
 # the committed rows of the temperature corners
 
 def provenance(outputs=(), root=None):
@@ -362,7 +393,25 @@ def temperature_table(cells, rows, corners):
     return lines + [""]
 
 
-def report(results, temperature_rows, written, corners, bench, bias, made_at):
+def hold_table(holds, hold_ns):
+    """Delay and energy of each held cell from a settled start and after a hold, at each corner run now."""
+    heads = ["cell", "corner", "rise delay (ps)", f"after {hold_ns:g} ns", "fall delay (ps)", f"after {hold_ns:g} ns",
+             "rise energy (fJ)", f"after {hold_ns:g} ns", "fall energy (fJ)", f"after {hold_ns:g} ns"]
+    lines = [f".. list-table:: Settled start against a start {hold_ns:g} ns after the edge before", "   :header-rows: 1",
+             ""]
+    lines += ["   * - " + heads[0]] + [f"     - {head}" for head in heads[1:]]
+    for corner, by_cell in holds:
+        for cell, figures in by_cell.items():
+            values = [cell, corner]
+            for key, scale, digits in (("delay_ns", 1e3, 1), ("energy_pj", 1e3, 2)):
+                for edge in ("rise", "fall"):
+                    values += [f"{scale * figures[f'{edge}_{key}']:.{digits}f}",
+                               f"{scale * figures[f'held_{edge}_{key}']:.{digits}f}"]
+            lines += ["   * - " + values[0]] + [f"     - {value}" for value in values[1:]]
+    return lines + [""]
+
+
+def report(results, temperature_rows, written, corners, bench, bias, made_at, holds=()):
     """doc/study.rst from the corners just run and the committed temperature rows."""
     rows = [row for _, by_cell, _ in results for row in by_cell.values()] + list(temperature_rows)
     cells = list(results[0][1])
@@ -385,11 +434,13 @@ def report(results, temperature_rows, written, corners, bench, bias, made_at):
              "is the cell's alone. Voltage-controlled cells run with their bias pins as in their Liberty: "
              f"{biased}.",
              "",
+             "Each edge is run on its own from the DC operating point, so that it starts from the settled state. "
              "Delay is from 50 % of A to 50 % of X, transition from 10 % to 90 % of X. Energy per transition is the "
-             "charge drawn from the cell's VDD from the start of the driver's input edge until the supply current is "
-             "back within 1 % of its leakage, times VDD, less the leakage over that window, and less the load's "
-             "C·VDD² on the edge where X rises (``yoring/measure.py``). Area is the width times 3.78 µm. Skew is "
-             "\\|rise − fall\\| over the mean delay.",
+             "charge drawn from the cell's VDD from the start of the driver's input edge until the supply current, "
+             "less leakage and averaged over two time steps, stays within 0.1 % of its peak, times VDD, less the "
+             "leakage over that window, and less the load's C·VDD² on the edge where X rises "
+             "(``yoring/measure.py``). Area is the width times 3.78 µm. Skew is \\|rise − fall\\| over the mean "
+             "delay.",
              ""]
     for corner in corners:
         here = [row for row in rows if row.corner == corner.name]
@@ -405,6 +456,22 @@ def report(results, temperature_rows, written, corners, bench, bias, made_at):
               "corner above over the smallest. Worst and best are the largest and smallest mean delay of one "
               "process over its temperatures.", ""]
     lines += temperature_table(cells, rows, corners)
+    if holds:
+        hold_ns = {figures["hold_ns"] for _, by_cell in holds for figures in by_cell.values()}
+        if len(hold_ns) != 1:
+            raise StudyReportError(f"holds of {', '.join(f'{value:g}' for value in sorted(hold_ns))} ns in one report")
+        hold_ns = hold_ns.pop()
+        section = "After a hold"
+        held = sorted({cell for _, by_cell in holds for cell in by_cell})
+        lines += [section, "-" * len(section), "",
+                  f"A node between two series devices of {' and '.join(held)} keeps a memory of the edge before for "
+                  "microseconds, so their delay and energy depend on how long the input was held. The tables above "
+                  f"and the Liberty files start every edge from the settled state. Here each edge also starts "
+                  f"{hold_ns:g} ns after the edge before, as in a delay line that switches every few nanoseconds. "
+                  f"The run starts with A settled high, and A falls, rises and falls again {hold_ns:g} ns apart. The "
+                  "rise and the second fall are measured, and the rise's energy window must close before the fall "
+                  "starts.", ""]
+        lines += hold_table(holds, hold_ns)
     return "\n".join(lines)
 
 
@@ -460,8 +527,9 @@ def main(argv=None):
             hashes, temperature_rows = read_rows(args.temperatures)
             order = {name: k for k, name in enumerate(corner.name for corner in now + temperatures)}
             every = sorted(now + temperatures, key=lambda c: (c.process != "tt", c.process, c.temp, order[c.name]))
+            holds = [(read_result(path)[0], read_holds(path)) for path in args.results]
             text = report(results, temperature_rows, hashes.get("written", "an unnamed commit"), every, bench,
-                          characterise.read_bias(args.config), provenance([args.out]))
+                          characterise.read_bias(args.config), provenance([args.out]), holds)
     except (StudyReportError, study.StudyError, ConfigError, characterise.CharacteriseError) as error:
         print(f"study_report: {error}", file=sys.stderr)
         return 1
