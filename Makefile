@@ -41,7 +41,7 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise study corners sweep methods interpolation review vn-study block chain views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise study corners leftout sweep methods interpolation review vn-study block chain views test pytest signoff abutment clean
 
 all: $(LEF) $(LIB) $(VERILOG) study block
 
@@ -107,6 +107,10 @@ corners: $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) $(STUDY_TE
 	$(PY) -m pip install --quiet -e ".[plot]"
 	$(PY) -m yoring.study_plot --out doc/study_temperature.png doc/study_temperatures.txt $(STUDY)
 	$(MAKE) study
+
+# the charge that the energy window leaves out on the stacked cells, from one long plain run per edge
+leftout: $(LIB) | $(PY)
+	$(PY) -m yoring.leftout $(CORNERS)
 
 # schematic sweeps of L for each delay element, and the balance deck of dly_inv2_1
 SWEEP_FIGURES := ^(l|lout|rise|fall|buf_rise|buf_fall|skew_pct|erise_fj|efall_fj|mean_over_buf|pin|pout) 

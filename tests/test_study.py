@@ -532,11 +532,15 @@ def test_report_cli_refuses_a_missing_corner(tmp_path, capsys):
 
 DRIFT_PAIRS = [(process, vdd, cell) for process, vdd in (("tt", 1.2), ("ss", 1.08))
                for cell in study.delay_elements(LISTED)]
-# Study and Liberty drifts were measured to agree within 0.42 % (0.0042 in ln, dly_cs_1 at ss) for
-# every pair. The band is set at 1 %, over twice that, to leave room for the next characterisation.
+# Study and Liberty drifts agree within 0.39 % (0.0039 in ln, dly_cs_1 at ss) for every pair, from the
+# files that make corners wrote at the settled-start characteriser. The band is set at 1 %, over twice
+# that, to leave room for the next characterisation.
 DRIFT_BAND = 0.01
 # a drift this close to 1 passes the band with its hot and cold ends exchanged
-FLAT_DRIFTS = {("ss", "dly_cs_1"): "the ss drift of dly_cs_1 is 1.006, so the band can't tell 150 C from -40 C"}
+FLAT_DRIFTS = {
+    ("ss", "dly_cs_1"): "the ss drift of dly_cs_1 is 0.999, so the band can't tell 150 C from -40 C",
+    ("ss", "dly_m2_1"): "the ss drift of dly_m2_1 is 1.000, so the band can't tell 150 C from -40 C",
+}
 
 
 def table_delay(index_1, index_2, values, slew, load):

@@ -207,3 +207,53 @@ run
     fall_energy = vdd * (-found["qf"] + found["il"] * WINDOW_NS * 1e-9)
     return {"rise": {"delay_ns": found["tr"] * 1e9, "energy_pj": rise_energy * 1e12},
             "fall": {"delay_ns": found["tf"] * 1e9, "energy_pj": fall_energy * 1e12}}
+
+
+def left_out(folder, kit_path, netlist, corner, cell, pins, direction, slew_ns, load_pf, window_end_ns, stop_ns,
+             bias=None):
+    """Charge that an edge's energy window leaves out: from window_end_ns after the edge starts until the
+    supply current is back within 1 % of leakage, from one long run of the edge from its operating point.
+
+    The leakage is the mean supply current of a second copy of the cell that holds A at
+    the level the edge ends at. Returns, in coulombs and seconds, the charge beyond
+    leakage inside the window (window_c) and after it (left_c), and the time from the
+    edge's start to the current's return (settle_s). bias holds other pins at a share of VDD.
+    """
+    vdd = corner.vdd
+    ramp = slew_ns / 0.6
+    start = 1.0
+    first, last = (0, vdd) if direction == "rise" else (vdd, 0)
+    bias = bias or {}
+    unknown = [pin for pin in pins if pin not in ("A", "X", "VDD", "VSS") and pin not in bias]
+    if unknown:
+        raise SimulationError(f"{cell}: the plain deck drives no {', '.join(unknown)}")
+    held = {"A": "AH", "X": "XH", "VDD": "VDDH", "VSS": "VSS", **{pin: pin for pin in bias}}
+    sources = "".join(f"v{pin} {pin} 0 {share * vdd}\n" for pin, share in bias.items())
+    # steps of up to a thousandth of the run follow the leakage tail; the default charge tolerance
+    # of 10 fC would pass over it
+    body = f"""vA A 0 pwl(0 {first} {start}n {first} {start + ramp}n {last})
+{sources}cX X 0 {load_pf}p
+xdut {' '.join(pins)} {cell}
+vVDDH VDDH 0 {vdd}
+vAH AH 0 {last}
+xheld {' '.join(held[pin] for pin in pins)} {cell}
+.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18
+.control
+set num_threads=1
+tran 1p {stop_ns}n 0 {stop_ns / 1000}n
+meas tran leak avg i(vvddh) from={start}n to={stop_ns}n
+let excess = leak - i(vvdd)
+let deviation = abs(excess)
+let bound = 0.01 * abs(leak)
+meas tran back when deviation=$&bound cross=LAST
+meas tran window_c integ excess from={start}n to={start + window_end_ns}n
+meas tran left_c integ excess from={start + window_end_ns}n to=$&back
+let settle_s = back - {start}e-9
+print settle_s
+.endc
+"""
+    found = run(folder, kit_path, netlist, corner, body, ("leak", "back", "window_c", "left_c", "settle_s"))
+    if found["back"] >= stop_ns * 1e-9 * 0.999:
+        raise SimulationError(f"{cell} {direction} at {corner.name}: the current is not back within 1 % of leakage "
+                              f"by {stop_ns:g} ns")
+    return {"window_c": found["window_c"], "left_c": found["left_c"], "settle_s": found["settle_s"]}
