@@ -50,8 +50,9 @@ differs from the review's, the table says so.
      - Taps stand at row ends and between groups of four. The ring generator
        draws Metal2 straps at the track heights across every tap_1 or kit cell
        in a row of voltage-controlled cells.
-     - Sign-off's lvs of the dly_nvc_1 ring. Not built yet: dly_nvc_1 comes
-       with step 1's second part, its ring with step 4.
+     - Sign-off's lvs of the dly_nvc_1 ring. dly_nvc_1 and dly_cs_1 are drawn
+       with their VN tracks. Not built yet: the rings (step 4), pending as
+       ``plan:ring:dly_nvc_1`` and ``plan:ring:dly_cs_1``.
    * - R3
      - serious
      - Yosys's ``opt_clean -purge`` keeps only the delay elements and a
@@ -184,8 +185,11 @@ yet, so those three were not simulated.
      - Bias tracks end half a Metal2 space (0.105 µm) inside both sides of the
        cell. The ring generator straps the gaps, and the block leaves the join
        to the router.
-     - The frame draws tracks that way. No cell with a track is drawn yet
-       (dly_nvc_1), so no run shows it.
+     - ``tests/test_layout.py`` (``test_bias_tracks_stop_inside_the_sides``)
+       holds the track's ends on the frame. dly_nvc_1 and dly_cs_1 draw their
+       VN track that way, and their abutment runs place each beside itself and
+       the other in every flip, which keeps their track ends a Metal2 space
+       apart. No run joins two control voltages and looks for a short.
    * - S5
      - yes
      - spare_1 ties its gate inputs inside the cell, so no metal change can
@@ -252,3 +256,64 @@ gave the findings below. They were not simulated.
        (``lib/yoring_ss_1p08V_125C.lib``) beside the kit's slow file.
      - ``block/config.mk`` (``ADDITIONAL_SLOW_LIBS``) and ``yoring/chain.py``,
        whose slow corner reads the same two files; ``tests/test_chain.py``.
+
+Review of the energy window
+---------------------------
+
+Second simulations at the review of the landed study found the energy of both
+stacked cells wrong at ss −40 °C, and the plan now closes the energy window when
+the supply current, less leakage, stays within 0.1 % of its peak. One reading of
+that change, with the records of those simulations, gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 27 27
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - E1
+     - medium
+     - A stacked cell's delay depends on how long its input was held.
+       dly_m2_1's fall at ss 27 °C is 225.0 ps from a settled start and
+       214.6 ps 3 ns after a rise. At 1.2 ns and 100 fF at ss, dly_cs_1's
+       output is still at 81 % of VDD 3 ns after its edge, so no single hold
+       serves every table point.
+     - Every Liberty edge is a run of its own from the DC operating point,
+       the same at every table point. The study adds each stacked cell's
+       edges 3 ns after the edge before, labelled as such.
+     - Sign-off's arcs on dly_m2_1 at ss, which simulates each edge from the
+       settled state, and ``tests/test_characterise.py``
+       (``test_committed_energy_of_a_stacked_cell_at_the_cold_slow_corner``),
+       which holds the committed ss −40 °C delays and energies of dly_m2_1
+       against a plain deck of one settled edge. The held figures are held
+       against a plain three-edge deck in ``tests/test_study_second.py``
+       (``test_held_edges_of_a_stacked_cell_against_a_plain_deck``).
+   * - E2
+     - low
+     - The charge that the window leaves out has no end. dly_cs_1's recovery
+       charge at ss −40 °C is 11.2 fC by 41 ms, 13.2 fC by 3 s and 38.7 fC by
+       30 s, because the settled transient sits 0.6 to 0.9 fA above the
+       operating point's leakage.
+     - The manual's figure for the left-out charge ends where the supply
+       current is back within 1 % of leakage, and gives that time.
+     - ``make leftout`` (``yoring/leftout.py``), one long plain run of each
+       edge of dly_m2_1 and dly_cs_1 at tt and ss, whose table is in the
+       manual's characterisation section.
+   * - E3
+     - low
+     - Under trapezoidal defaults dly_m2_1's supply current rings by ±22 nA
+       (0.2 % of a 33.4 µA peak) for nanoseconds, which moves the window's
+       end from 0.68 ns to 3.52 ns while the energy moves only from 3.88 fJ to
+       3.91 fJ.
+     - Energy runs use ``method=gear`` at stated tolerances, the window closes
+       on the current averaged over two time steps, and a window still open at
+       the end of its run fails and names its point.
+     - ``tests/test_measure.py``: a window just inside and just past 0.1 % of
+       the peak, ringing that changes sign every step (closes) against an
+       excess of one sign (stays open and fails), and a record that never
+       falls below the bound, which fails. ``tests/test_characterise.py``
+       holds that the last try's failure names the point.
+

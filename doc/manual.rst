@@ -484,10 +484,11 @@ its balance and energy: its rise and fall differ by 1.6 %, against 10.9 % and
 3.8 %, and it takes 0.078 fJ per ps of delay, against 0.153 and 0.113.
 
 The node between two series devices is not driven once both are off, so leakage
-moves it for microseconds after an edge, and the supply current takes that long
-to come back within 1 % of its leakage (up to 12.7 µs at tt and 127 µs at ss). The
-characteriser finishes such an edge's energy in a tail run (see
-Characterisation).
+moves it for microseconds after an edge. Its delay therefore depends on how long
+the input was held, and the characteriser runs every edge from the settled state.
+The study gives its edges 3 ns after the edge before as well, and the
+characterisation section gives the charge of the slow recovery that the energy
+leaves out.
 
 dly_nvc_1
 ~~~~~~~~~
@@ -1013,20 +1014,54 @@ against 2.1 %, 2.7 % and 3.2 %). The script of that comparison was not kept.
 ``make interpolation`` holds the committed tt and ss tables, interpolated as a
 timer does, against a plain deck at two points between the indices.
 
-The energy of a transition is the charge drawn from VDD from the start of the
-input edge until the supply current is back within 1 % of its leakage, times VDD,
-less the leakage over the same window. On the edge where X rises, the load's
-C·VDD² is taken off as well, because VDD charged the load. When X falls the load
-discharges into VSS, and nothing is taken off. Liberty's ``rise_power`` and
-``fall_power`` hold these energies in pJ.
+Each edge of each table point is a run of its own, which starts from the DC
+operating point with the input at the level before its ramp. Every edge therefore
+starts from the settled state, the same at every point. In dly_m2_1 and dly_cs_1
+a node between two series devices that are both off is moved by leakage alone
+and keeps a memory of the edge before for microseconds, so an edge that followed
+another by a fixed hold would start from a state that depends on the point
+(design review, E1). Sign-off's arcs check simulates each edge from the settled
+state as well.
 
-ngspice's default trapezoidal integration leaves the supply current ringing by
-tens of nanoamperes after an edge, far above 1 % of a leakage of tens of
-picoamperes. The runs therefore use ``method=gear``, under which the current
-settles. ``make methods`` runs ``benches/methods_dly_inv2_1.sp`` on the
+The energy of a transition is the charge drawn from VDD from the start of the
+input edge until the supply current, less leakage, stays within 0.1 % of its
+peak, times VDD, less the leakage over the same window. On the edge where X
+rises, the load's C·VDD² is taken off as well, because VDD charged the load.
+When X falls the load discharges into VSS, and nothing is taken off. Liberty's
+``rise_power`` and ``fall_power`` hold these energies in pJ. A run starts
+``2 × ramp + 2 ns + 80 ns/pF × load`` long after its edge and is doubled, three
+runs at most, until the window closes in its first half. A window still open at
+the end of the last run fails the characterisation, and the message names the
+cell, corner, edge, input slew and load.
+
+The window closes on the peak and not on the leakage, because the recovery of a
+node between two series devices is a move between two leakage states that takes
+microseconds to seconds and has no clear end (design review, E2). A delay line
+that switches every few nanoseconds never completes it, so it is left out of the
+energy. ``make leftout`` gives its size at the smallest table point of each
+stacked cell at tt and ss, from one long plain run of each edge
+(``left_out`` in ``yoring/plain.py``), up to the time when the supply current is
+back within 1 % of leakage. The leakage is that of a second copy of the cell
+that holds A at the level the edge ends at. The run also integrates the charge
+inside the characterised window, and ``make leftout`` fails when that energy
+differs from the characterised one by more than 3 %.
+
+LEFTOUT_TABLE
+
+ngspice's default trapezoidal integration leaves the supply current ringing from
+step to step after an edge, by ±22 nA (0.2 % of a 33.4 µA peak) on dly_m2_1, which
+moves the end of a 0.1 % window by nanoseconds (design review, E3). The runs
+therefore use ``method=gear reltol=1e-4 abstol=1e-15 itl4=10`` (``OPTIONS`` in
+``yoring/decks.py``), and the window's end is taken on the current averaged over
+two time steps. ``make methods`` runs ``benches/methods_dly_inv2_1.sp`` on the
 extracted dly_inv2_1 at tt, with a 0.1 ns input slew into 15 fF, under both
 methods. At e6463d0 the delays differ by less than 0.001 ps (199.78 ps rising and
 198.89 ps falling under both).
+
+A deck writes its times with nine significant digits. ``decks.toggles`` refuses a
+ramp whose written length differs from the intended one by more than 0.1 %,
+because past about 10 µs of lead a 33 ps ramp would be written shorter, and past
+10 ms as a step.
 
 Leakage is the power drawn from VDD and from the source that holds the input, at
 each input level. An input held high feeds gate leakage into the cell from its
@@ -1055,24 +1090,6 @@ fails when a file
   has changed.
 
 Any change to those sources therefore needs ``make corners`` again.
-
-In a series stack the node between two devices that are both off is moved only
-by leakage, so after an edge the supply current of dly_m2_1 comes back within
-1 % of its leakage only after microseconds. A deck with a 1 ps step can't reach
-that. When the current has not settled by the end of an edge's window while the
-output has been within 1 % of a rail through the window's second half, or after
-the last doubling otherwise, a tail run of the same deck takes over. Its edges
-lie 100 µs apart, and its step may grow to 1/2000 of that. The edge's charge is
-the fine run's up to the end of its window and the tail run's from the same time
-after its own edge until the current has settled. The tail's window grows tenfold
-up to four times when the current settles late, to 1 s at most. The tail run
-tightens ngspice's charge tolerance to 1e-18 C, because with the default of
-10 fC its steps pass over a tail that carries about 0.1 fC. Against a run with a
-step of 1/200000 of the window the tail's charge then differs by under 1 %, where
-it differed by 28 % without it (dly_m2_1 on the study bench at tt, on the tree of
-9ab18ed with the tail run's changes that 273cf8d then committed). Only the energy comes from the tail run. Delays, slews and pin
-capacitance stay those of the fine run, whose second edge then starts before the
-first edge's internal nodes have settled.
 
 No ngspice run is bounded by the clock. Each deck has a fixed stop time and a
 maximum step of 1 ps, and ngspice gives up by its own counts: ``itl4 = 10``
@@ -1109,9 +1126,14 @@ cell's mean delay against temperature.
    * - bias pins
      - held as in the Liberty files (dly_nvc_1 at VN = VDD)
    * - edges
-     - the driver's input falls, then rises one window later. The window
-       starts at 3 ns and doubles until the supply current settles in its
-       first half, as in characterisation.
+     - each edge of A is a run of its own from the DC operating point, 3 ns
+       long after the edge and doubled until the energy window closes in its
+       first half, as in characterisation
+   * - held edges
+     - dly_m2_1 and dly_cs_1 (``hold_cells``) also start with A settled high,
+       and A falls, rises and falls again 3 ns apart. The rise and the second
+       fall are given apart in the report, and the rise's energy window must
+       close before the fall starts.
 
 The figures of each cell and corner are the delay from 50 % of A to 50 % of X,
 the 10 % to 90 % transition of X, the energy of each edge by the definition of

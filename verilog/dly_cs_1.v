@@ -7,6 +7,6 @@ module dly_cs_1 (A, VN, X);
 
   buf (X, A);
   specify
-    (A => X) = (0.102842, 0.0939694);
+    (A => X) = (0.102842, 0.096054);
   endspecify
 endmodule

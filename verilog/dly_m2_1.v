@@ -6,6 +6,6 @@ module dly_m2_1 (A, X);
 
   buf (X, A);
   specify
-    (A => X) = (0.131127, 0.136623);
+    (A => X) = (0.131127, 0.14105);
   endspecify
 endmodule

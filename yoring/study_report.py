@@ -395,8 +395,10 @@ def temperature_table(cells, rows, corners):
 
 def hold_table(holds, hold_ns):
     """Delay and energy of each held cell from a settled start and after a hold, at each corner run now."""
-    heads = ["cell", "corner", "rise delay (ps)", f"after {hold_ns:g} ns", "fall delay (ps)", f"after {hold_ns:g} ns",
-             "rise energy (fJ)", f"after {hold_ns:g} ns", "fall energy (fJ)", f"after {hold_ns:g} ns"]
+    heads = ["cell", "corner"]
+    for figure, unit in (("delay", "ps"), ("energy", "fJ")):
+        for edge in ("rise", "fall"):
+            heads += [f"{edge} {figure}, settled ({unit})", f"{edge} {figure}, after {hold_ns:g} ns ({unit})"]
     lines = [f".. list-table:: Settled start against a start {hold_ns:g} ns after the edge before", "   :header-rows: 1",
              ""]
     lines += ["   * - " + heads[0]] + [f"     - {head}" for head in heads[1:]]
