@@ -477,11 +477,11 @@ and X on the column at x = 3.36.
      - supply
      - Metal1 rails, SHAPE ABUTMENT
 
-On the study bench at tt (``doc/study.rst``) dly_m2_1 gives 179.7 ps on
-14.52 µm², 12.4 ps/µm², where sg13g2_dlygate4sd2_1 gives 13.8 ps/µm² on the same
+On the study bench at tt (``doc/study.rst``) dly_m2_1 gives 182.0 ps on
+14.52 µm², 12.5 ps/µm², where sg13g2_dlygate4sd2_1 gives 13.8 ps/µm² on the same
 area and sg13g2_dlygate4sd3_1 23.5 ps/µm² on 16.33 µm². Its worth beside them is
-its balance and energy: its rise and fall differ by 1.6 %, against 10.9 % and
-3.8 %, and it takes 0.078 fJ per ps of delay, against 0.153 and 0.113.
+its energy: it takes 0.075 fJ per ps of delay, against 0.153 and 0.113. Its rise
+and fall differ by 4.1 %, against 10.9 % and 3.8 %.
 
 The node between two series devices is not driven once both are off, so leakage
 moves it for microseconds after an edge. Its delay therefore depends on how long
@@ -844,8 +844,8 @@ drain strap on the column at x = 3.84.
      - supply
      - Metal1 rails, SHAPE ABUTMENT
 
-On the study bench at tt with VN at VDD, dly_cs_1 gives 163.0 ps on 16.33 µm²,
-10.0 ps/µm² and 0.083 fJ per ps, where sg13g2_dlygate4sd3_1 gives 23.5 ps/µm² and
+On the study bench at tt with VN at VDD, dly_cs_1 gives 164.0 ps on 16.33 µm²,
+10.0 ps/µm² and 0.079 fJ per ps, where sg13g2_dlygate4sd3_1 gives 23.5 ps/µm² and
 0.113 fJ per ps on the same area. It is larger and slower per µm² than the kit's
 longest delay cell because it is a controlled element: lowering VN to 0.65 V
 multiplies its delay by 3.7 at tt and 4.4 at ss, which no kit cell offers.
@@ -1046,7 +1046,95 @@ that holds A at the level the edge ends at. The run also integrates the charge
 inside the characterised window, and ``make leftout`` fails when that energy
 differs from the characterised one by more than 3 %.
 
-LEFTOUT_TABLE
+.. list-table:: Charge left out of the energy window at 0.02 ns and 1 fF (``make leftout`` on the tree of 2beeb78)
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - output edge
+     - energy (fJ)
+     - plain run (fJ)
+     - window (ns)
+     - left out (fC)
+     - left out × VDD (fJ)
+     - back within 1 % (µs)
+   * - dly_cs_1
+     - tt
+     - rise
+     - 6.19
+     - 6.19
+     - 0.42
+     - 0.178
+     - 0.214
+     - 4.2
+   * - dly_cs_1
+     - tt
+     - fall
+     - 6.38
+     - 6.36
+     - 0.87
+     - 0.342
+     - 0.410
+     - 17.6
+   * - dly_m2_1
+     - tt
+     - rise
+     - 4.79
+     - 4.80
+     - 0.46
+     - 0.177
+     - 0.213
+     - 12.4
+   * - dly_m2_1
+     - tt
+     - fall
+     - 7.98
+     - 7.97
+     - 0.67
+     - 0.304
+     - 0.365
+     - 8.4
+   * - dly_cs_1
+     - ss
+     - rise
+     - 4.82
+     - 4.82
+     - 0.62
+     - 0.217
+     - 0.234
+     - 64.7
+   * - dly_cs_1
+     - ss
+     - fall
+     - 5.01
+     - 5.00
+     - 1.09
+     - 0.406
+     - 0.438
+     - 278.3
+   * - dly_m2_1
+     - ss
+     - rise
+     - 3.88
+     - 3.89
+     - 0.67
+     - 0.197
+     - 0.213
+     - 125.2
+   * - dly_m2_1
+     - ss
+     - fall
+     - 6.32
+     - 6.31
+     - 0.69
+     - 0.372
+     - 0.401
+     - 108.3
+
+The left-out charge is 4 % to 8 % of the energy at 27 °C, and the current takes
+from 4 µs (dly_cs_1 rising at tt) to 278 µs (dly_cs_1 falling at ss) to come
+back within 1 % of leakage. A delay line that switches at 100 MHz pays at most a
+small part of it in each cycle.
 
 ngspice's default trapezoidal integration leaves the supply current ringing from
 step to step after an edge, by ±22 nA (0.2 % of a 33.4 µA peak) on dly_m2_1, which
@@ -1156,8 +1244,8 @@ spread from those rows and the tt and ss rows just run, and writes
 ``doc/study.rst``.
 
 Each kind of figure is held against a second one by a test. The agreements
-below are those of the tests' runs on 3a42f35 with the study's changes, before
-they were committed.
+below come from runs of those comparisons on the tree of 6bf0415, whose
+characteriser and bench wrote the committed files.
 
 .. list-table:: Second figures
    :header-rows: 1
@@ -1179,15 +1267,31 @@ they were committed.
        less the energy without them
      - 0.07 fJ under the hand sum of 0.78 fJ (rise) and 1.40 fJ (fall), tested
        at 0.1 fJ
-   * - energy on both edges of a cell that needs the tail run
-     - plain decks on dly_m2_1 at tt, a fine one to 5 ns after each edge and a
-       coarse one with the same charge tolerance from there to the bench's
-       settle time, each integrating with ``.meas``
-     - −0.14 % (rise) and +0.13 % (fall), tested at 1 %, on the tree of 273cf8d
+   * - delay and energy of a stacked cell after a 3 ns hold
+     - a plain deck of the three edges with ``.meas`` on dly_m2_1 at ss, whose
+       leakage comes from two copies of the cell that hold A high and low
+     - delay within 0.01 %, energy +0.78 % (rise) and +1.02 % (fall), tested
+       at 1 % and 3 %
+   * - delay and energy of a stacked cell in a temperature-corner Liberty file
+     - a plain deck of one settled edge with ``.meas`` on dly_m2_1 at ss −40 °C,
+       0.02 ns and 1 fF, whose leakage comes from a copy that holds A
+       (``tests/test_characterise.py``)
+     - delay within 0.03 %, energy +0.8 % (rise) and +1.2 % (fall), tested at
+       1 % and 3 %
+   * - energy inside the window, behind the left-out charge
+     - the long plain run of ``make leftout``, integrated up to the
+       characterised window's end
+     - within 0.3 %, required within 3 %
    * - drift
-     - the same ratio of the committed −40 °C and 150 °C Liberty at the table
-       point nearest the bench's input slew and load
-     - within 1.9 %, tested at 20 % (``tests/test_study.py``)
+     - the same ratio of the committed −40 °C and 150 °C Liberty, each edge
+       interpolated bilinearly at the bench's input slew and load
+       (``tests/test_study.py``)
+     - within 0.39 % (0.0039 in ln), tested at 1 %
+
+A drift with its hot and cold ends exchanged must fail the drift comparison. It
+does for six of the eight cell and process pairs. dly_cs_1 and dly_m2_1 at ss
+drift by 0.999 and 1.000, so their exchange can't be told apart. Those two cases
+are listed misses (``FLAT_DRIFTS``), which CI reports without failing.
 
 The device capacitances are in the transistor models and can't be summed by
 hand, so the hand sum takes the energy difference that the extracted wiring

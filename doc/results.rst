@@ -3,18 +3,107 @@ Results
 
 The figures below come from the Liberty files that ``make views`` (tt and ss at
 27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from the extracted netlists.
-Those of dly_inv2_1 were first written at ee0ce8f, and those of dly_nvc_1, tie_hi
-and tie_lo at 5ad8ff3. The files were written again at dbc00c4, and with the tail
-run of the characteriser from 0d4b187 on. The figures of dly_m2_1 and dly_cs_1 below
-are those of the files written at 1a05646. Every file was last written on the tree
-of 4fa2cd1, whose characteriser differs from 1a05646's in its code only. Against
-the tt and ss files of bab3cc2, the earlier cells' tables are the same there,
-except that dly_inv2_1's rising energy at ss moved by at most 0.02 % at the two
-largest loads. The kit's figures are read from
+Every file was last written by the characteriser of 6bf0415, which runs each edge
+of each table point from its DC operating point and closes the energy window when
+the supply current, less leakage, stays within 0.1 % of its peak. The files are
+committed at 7181f0c. The kit's figures are read from
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``,
 the kit's typical and slow Liberty files. The kit's slow file is at 125 °C, while
 yoring's ss corner is at 27 °C, so the two slow columns are not at the same
 temperature.
+
+What moved at 6bf0415
+---------------------
+
+Before 6bf0415 each table point ran one deck in which the falling input edge
+followed the rising one by the point's window, and the energy window ran until
+the supply current was back within 1 % of leakage, finished by a coarse tail run
+where the fine run ended first. At ss −40 °C the tail run's deck wrote its input
+edge as a step and joined the two records without comparing them, which put
+11.14 fJ into dly_m2_1's falling energy at 0.02 ns and 1 fF. The table gives the
+largest change of each figure over the 49 points of all eight files, against the
+files of 9c670b0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - figure
+     - largest change
+     - where
+   * - dly_inv2_1
+     - delay, slew
+     - none
+     -
+   * - dly_inv2_1
+     - rise, fall energy
+     - −0.41 %, −0.17 %
+     - tt 150 °C, at 100 fF
+   * - dly_nvc_1
+     - delay, slew
+     - none
+     -
+   * - dly_nvc_1
+     - rise, fall energy
+     - −2.28 %, −0.86 %
+     - tt 150 °C, at 100 fF
+   * - dly_m2_1
+     - rise delay and slew
+     - none
+     -
+   * - dly_m2_1
+     - fall delay
+     - +6.67 % (211.71 to 225.83 ps)
+     - ss −40 °C, 0.02 ns, 1 fF
+   * - dly_m2_1
+     - fall slew
+     - −4.43 % (66.36 to 63.43 ps)
+     - ss −40 °C, 1.2 ns, 1 fF
+   * - dly_m2_1
+     - rise energy
+     - −5.79 % (3.61 to 3.40 fJ)
+     - ss, 1.2 ns, 1 fF
+   * - dly_m2_1
+     - fall energy
+     - −43.05 % (11.14 to 6.34 fJ)
+     - ss −40 °C, 0.02 ns, 1 fF
+   * - dly_cs_1
+     - rise delay and slew
+     - none
+     -
+   * - dly_cs_1
+     - fall delay
+     - +3.90 % (157.54 to 163.69 ps)
+     - ss −40 °C, 0.02 ns, 1 fF
+   * - dly_cs_1
+     - fall slew
+     - −2.44 % (43.25 to 42.19 ps)
+     - tt −40 °C, 1.2 ns, 1 fF
+   * - dly_cs_1
+     - rise energy
+     - −4.70 % (5.06 to 4.82 fJ)
+     - ss, 0.02 ns, 1 fF
+   * - dly_cs_1
+     - fall energy
+     - −71.61 % (16.53 to 4.69 fJ)
+     - ss −40 °C, 1.2 ns, 1 fF
+
+The rising edge of every cell already started from the settled state, so its
+delay and slew did not move. The falling delay of the stacked cells grew, because
+their inner node now starts the edge settled instead of a window after the rise.
+The energies of the stacked cells fell by the recovery charge that the window now
+leaves out (see the manual's characterisation section), and those of dly_inv2_1
+and dly_nvc_1 by the RC tail past 0.1 % of the peak at the largest loads. The
+leakage, pin capacitances of dly_inv2_1 and dly_nvc_1, and the tie cells did not
+move. dly_m2_1's A capacitance grew by up to 2.7 % (ss −40 °C) and dly_cs_1's by
+up to 0.2 %, because the input charge of the falling edge now comes from a
+settled start.
+
+In the study (``doc/study.rst``) the same changes moved dly_m2_1's falling energy
+at ss −40 °C from 11.76 to 6.69 fJ and its falling delay there from 280.92 to
+295.56 ps (+5.21 %), dly_cs_1's falling delay at ss −40 °C by +2.34 % and its
+energies at ss by −4.46 % (rise) and −6.33 % (fall), and dly_m2_1's rising energy
+at ss by −4.85 %. No figure of the other cells moved by more than 0.16 %.
 
 Smallest table point
 --------------------
@@ -50,30 +139,30 @@ yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
      - tt
      - 14.52
      - 131.1
-     - 136.6
+     - 141.1
      - 33.2
-     - 34.1
+     - 34.0
    * - dly_m2_1
      - ss
      - 14.52
      - 212.2
-     - 214.1
+     - 224.8
      - 49.8
-     - 51.6
+     - 51.2
    * - dly_cs_1
      - tt
      - 16.33
      - 102.8
-     - 94.0
+     - 96.1
      - 33.7
-     - 28.1
+     - 28.0
    * - dly_cs_1
      - ss
      - 16.33
      - 161.7
-     - 156.3
+     - 161.9
      - 50.2
-     - 46.1
+     - 46.0
    * - sg13g2_buf_1
      - typ
      - 7.26
@@ -276,8 +365,8 @@ dly_cs_1 is characterised with VN at VDD.
      - dly_cs_1, tt
      - dly_cs_1, ss
    * - A capacitance
-     - 2.52 fF
-     - 2.37 fF
+     - 2.56 fF
+     - 2.42 fF
      - 2.40 fF
      - 2.30 fF
    * - VN capacitance
@@ -296,20 +385,20 @@ dly_cs_1 is characterised with VN at VDD.
      - 126.0 pW
      - 13.8 pW
    * - energy, X rising, 0.02 ns and 1 fF
-     - 5.00 fJ
-     - 4.09 fJ
-     - 6.41 fJ
-     - 5.06 fJ
+     - 4.79 fJ
+     - 3.88 fJ
+     - 6.19 fJ
+     - 4.82 fJ
    * - energy, X falling, 0.02 ns and 1 fF
-     - 8.09 fJ
-     - 6.40 fJ
-     - 6.73 fJ
-     - 5.37 fJ
+     - 7.98 fJ
+     - 6.32 fJ
+     - 6.38 fJ
+     - 5.01 fJ
    * - worst \|rise − fall\| over the mean, 49 points
-     - 8.4 %, at 1.2 ns and 1 fF
-     - 5.6 %, at 1.2 ns and 1 fF
-     - 9.7 %, at 0.045 ns and 1 fF
-     - 5.1 %, at 0.1 ns and 1 fF
+     - 7.3 %, at 0.02 ns and 1 fF
+     - 5.8 %, at 0.02 ns and 1 fF
+     - 8.1 %, at 1.2 ns and 1 fF
+     - 3.4 %, at 0.7 ns and 18 fF
    * - points over 10 %
      - 0 of 49
      - 0 of 49
@@ -321,8 +410,9 @@ dly_cs_1 is characterised with VN at VDD.
      - 1328, 1294 ps
      - 2090, 2086 ps
 
-Each energy of both cells runs on into the tail run, because the node between two
-devices that are both off settles by leakage only. dly_cs_1's second stage pulls
+Every edge of both cells starts from the settled state, and the energy leaves
+out the slow recovery of the node between two devices that are both off. The
+manual gives that charge at the smallest point (``make leftout``). dly_cs_1's second stage pulls
 down through a control NMOS of 0.2 µm, so into 100 fF its output slew passes the
 1.2 ns of the table's input slews at both corners. dly_m2_1's reaches 1.16 ns at
 ss, inside that index. Their
