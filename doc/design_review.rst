@@ -105,12 +105,14 @@ differs from the review's, the table says so.
        output edge of sg13g2_buf_1 and sg13g2_dlygate4sd3_1 is 1.46 to 7.50
        times smaller than the whole event, and the rising figure held the
        load's C·VDD². ``r6_energy_window.sp``.
-     - Energy is integrated from the start of the input edge until the supply
-       current is back within 1 % of leakage, less leakage and the load's
-       C·VDD², for both edges and their sum.
-     - The energy tests of ``tests/test_measure.py`` (a hand calculation on a
-       synthetic waveform, both edges, load fitted). The study's own bench
-       comes with the study.
+     - Energy is integrated from the start of the input edge, less leakage and
+       the load's C·VDD², for both edges and their sum. The window first ran
+       until the supply current was back within 1 % of leakage, and now closes
+       when the current less leakage stays within 0.1 % of its peak (E1 to E3
+       below).
+     - The energy tests of ``tests/test_measure.py`` (hand calculations on
+       synthetic waveforms, both edges, load fitted) and the study's second
+       figures in the manual.
    * - R7
      - moderate
      - A stand-in transmission gate (0.30/0.13 µm) behind sg13g2_inv_1 into

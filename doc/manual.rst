@@ -1131,10 +1131,9 @@ differs from the characterised one by more than 3 %.
      - 0.401
      - 108.3
 
-The left-out charge is 4 % to 8 % of the energy at 27 °C, and the current takes
-from 4 µs (dly_cs_1 rising at tt) to 278 µs (dly_cs_1 falling at ss) to come
-back within 1 % of leakage. A delay line that switches at 100 MHz pays at most a
-small part of it in each cycle.
+The left-out charge times VDD is 3.5 % to 8.7 % of the energy at 27 °C, and the
+current takes from 4.2 µs (dly_cs_1 rising at tt) to 278 µs (dly_cs_1 falling at
+ss) to come back within 1 % of leakage.
 
 ngspice's default trapezoidal integration leaves the supply current ringing from
 step to step after an edge, by ±22 nA (0.2 % of a 33.4 µA peak) on dly_m2_1, which

@@ -462,11 +462,12 @@ signoff/yoring.toml`` at 5ad8ff3 on the extracted netlists:
 Routed block
 ------------
 
-``make block`` routed ``yoring_block`` with two dly_inv2_1, two dly_nvc_1, tie_hi,
-tie_lo, a sg13g2_nand2_1 and a sg13g2_nor2_1, and placed 19 tap_1 and 895 fill
-cells (880 sg13g2_fill_2 and 15 sg13g2_fill_1) in a core of 60 by 60 µm. Its stage
-of ``.ci/run`` on a clean clone of be7d0b0 took 65 s on 8 cores. ``make chain`` at
-5ad8ff3 then gave the chain's delay from IN (0.1 ns input transition) to OUT (5 fF):
+``make block`` routed ``yoring_block`` with two each of dly_inv2_1, dly_nvc_1,
+dly_m2_1 and dly_cs_1 in a chain, tie_hi, tie_lo, a sg13g2_nand2_1 and a
+sg13g2_nor2_1, and placed 19 tap_1 and 877 fill cells (864 sg13g2_fill_2 and 13
+sg13g2_fill_1) in a core of 60 by 60 µm. ``make chain``, with the Liberty files
+committed at 7181f0c, then gave the chain's delay from IN
+(0.1 ns input transition) to OUT (5 fF):
 
 .. list-table::
    :header-rows: 1
@@ -475,14 +476,14 @@ of ``.ci/run`` on a clean clone of be7d0b0 took 65 s on 8 cores. ``make chain`` 
      - IN rising, OpenSTA and hand sum (ps)
      - IN falling, OpenSTA and hand sum (ps)
    * - tt, kit typical and yoring tt
-     - 599.5, 600.2
-     - 530.5, 531.2
+     - 1140.7, 1141.2
+     - 1080.8, 1081.3
    * - slow, kit and yoring at 1.08 V and 125 °C
-     - 945.7, 946.4
-     - 822.9, 823.6
+     - 1833.9, 1834.4
+     - 1708.8, 1709.4
 
-The hand sum is within 0.13 % of OpenSTA, while the two edges differ by 12 % to
-13 %, so a swapped edge would show. The slow corner is at 125 °C, because the kit ships its
+The hand sum is within 0.05 % of OpenSTA, while the two edges differ by 5.5 % to
+7.3 %, so a swapped edge would show. The slow corner is at 125 °C, because the kit ships its
 1.08 V Liberty at that temperature only.
 
 Sign-off

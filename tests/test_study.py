@@ -390,6 +390,15 @@ def test_result_reads_back(tmp_path):
     assert set(hashes["netlists"]) == {"dly_a", "kit_b", "inv"}
 
 
+def garbled_result(tmp_path, change):
+    pattern = netlists(tmp_path, ["dly_a", "kit_b", "inv"])
+    path = result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    return path
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda d: d["cells"]["dly_a"]["rise"].pop("delay_ns"), "no 'delay_ns'"),
     (lambda d: d.pop("bench_sha256"), "no 'bench_sha256'"),
@@ -397,13 +406,8 @@ def test_result_reads_back(tmp_path):
     (lambda d: d.update(cells={}), "holds no cell"),
 ])
 def test_garbled_result_is_refused(tmp_path, change, message):
-    pattern = netlists(tmp_path, ["dly_a", "kit_b", "inv"])
-    path = result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern)
-    data = json.loads(path.read_text())
-    change(data)
-    path.write_text(json.dumps(data))
     with pytest.raises(StudyReportError, match=message):
-        study_report.read_result(path)
+        study_report.read_result(garbled_result(tmp_path, change))
 
 
 def test_holds_read_back_and_reach_the_report(tmp_path):
@@ -426,13 +430,8 @@ def test_holds_read_back_and_reach_the_report(tmp_path):
     (lambda d: d["cells"]["dly_a"]["hold"].update(hold_ns=6.0), "held 6 ns, the bench's hold is 3 ns"),
 ])
 def test_garbled_holds_are_refused(tmp_path, change, message):
-    pattern = netlists(tmp_path, ["dly_a", "kit_b", "inv"])
-    path = result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern)
-    data = json.loads(path.read_text())
-    change(data)
-    path.write_text(json.dumps(data))
     with pytest.raises(StudyReportError, match=message):
-        study_report.read_holds(path)
+        study_report.read_holds(garbled_result(tmp_path, change))
 
 
 def test_holds_of_a_missing_file(tmp_path):

@@ -120,6 +120,21 @@ run
             "load_ff": found["ql"] / vdd * 1e15}
 
 
+RUN = """.control
+set num_threads=1
+run
+.endc
+"""
+
+
+def copy_nodes(cell, pins, names, bias=()):
+    """Nodes of a second copy of the cell: A, X and VDD renamed by names, VSS and the bias pins shared."""
+    unknown = [pin for pin in pins if pin not in ("A", "X", "VDD", "VSS") and pin not in bias]
+    if unknown:
+        raise SimulationError(f"{cell}: the plain deck drives no {', '.join(unknown)}")
+    return " ".join(names.get(pin, pin) for pin in pins)
+
+
 def settled_edge(folder, kit_path, netlist, corner, cell, pins, direction, slew_ns, load_pf):
     """Delay and energy of one edge of A to X from the DC operating point, at one input slew and load.
 
@@ -131,25 +146,18 @@ def settled_edge(folder, kit_path, netlist, corner, cell, pins, direction, slew_
     ramp = slew_ns / 0.6
     start, stop = 1.0, 1.0 + WINDOW_NS
     first, last = (0, vdd) if direction == "rise" else (vdd, 0)
-    unknown = [pin for pin in pins if pin not in ("A", "X", "VDD", "VSS")]
-    if unknown:
-        raise SimulationError(f"{cell}: the plain deck drives no {', '.join(unknown)}")
-    held = {"A": "AH", "X": "XH", "VDD": "VDDH", "VSS": "VSS"}
+    held = copy_nodes(cell, pins, {"A": "AH", "X": "XH", "VDD": "VDDH"})
     body = f"""vA A 0 pwl(0 {first} {start}n {first} {start + ramp}n {last})
 cX X 0 {load_pf}p
 xdut {' '.join(pins)} {cell}
 vVDDH VDDH 0 {vdd}
 vAH AH 0 {last}
-xheld {' '.join(held[pin] for pin in pins)} {cell}
+xheld {held} {cell}
 .tran 1p {stop}n
 .meas tran d trig v(a) val={0.5 * vdd} {direction}=1 targ v(x) val={0.5 * vdd} {direction}=1
 .meas tran q integ i(vVDD) from={start}n to={stop}n
 .meas tran leak avg i(vVDDH) from={start}n to={stop}n
-.control
-set num_threads=1
-run
-.endc
-"""
+{RUN}"""
     found = run(folder, kit_path, netlist, corner, body, ("d", "q", "leak"))
     energy = vdd * (-found["q"] + found["leak"] * WINDOW_NS * 1e-9)
     if direction == "rise":
@@ -171,11 +179,8 @@ def held_between_inverters(folder, kit_path, netlist, corner, cell, pins, invert
     ramp = ramp_ps * 1e-3
     first, rise, fall = 1.0, 1.0 + hold_ns, 1.0 + 2 * hold_ns
     stop = fall + WINDOW_NS
-    unknown = [pin for pin in pins if pin not in ("A", "X", "VDD", "VSS")]
-    if unknown:
-        raise SimulationError(f"{cell}: the plain deck drives no {', '.join(unknown)}")
-    high = {"A": "AH", "X": "XH", "VDD": "VDDH", "VSS": "VSS"}
-    low = {"A": "AL", "X": "XL0", "VDD": "VDDL", "VSS": "VSS"}
+    high = copy_nodes(cell, pins, {"A": "AH", "X": "XH", "VDD": "VDDH"})
+    low = copy_nodes(cell, pins, {"A": "AL", "X": "XL0", "VDD": "VDDL"})
     body = f"""vDRV VDRV 0 {vdd}
 vIN IN 0 pwl(0 0 {first}n 0 {first + ramp}n {vdd} {rise}n {vdd} {rise + ramp}n 0 {fall}n 0 {fall + ramp}n {vdd})
 xdrv A IN VDRV VSS {inverter}
@@ -185,10 +190,10 @@ cwire XL 0 {wire_ff}f
 xload YL XL VDRV VSS {inverter}
 vVDDH VDDH 0 {vdd}
 vAH AH 0 {vdd}
-xhigh {' '.join(high[pin] for pin in pins)} {cell}
+xhigh {high} {cell}
 vVDDL VDDL 0 {vdd}
 vAL AL 0 0
-xlow {' '.join(low[pin] for pin in pins)} {cell}
+xlow {low} {cell}
 .tran 1p {stop}n
 .meas tran tr trig v(a) val={0.5 * vdd} rise=1 targ v(x) val={0.5 * vdd} rise=1
 .meas tran tf trig v(a) val={0.5 * vdd} fall=2 targ v(x) val={0.5 * vdd} fall=2
@@ -197,11 +202,7 @@ xlow {' '.join(low[pin] for pin in pins)} {cell}
 .meas tran ql integ i(vLOAD) from={rise}n to={fall}n
 .meas tran ih avg i(vVDDH) from={first}n to={stop}n
 .meas tran il avg i(vVDDL) from={first}n to={stop}n
-.control
-set num_threads=1
-run
-.endc
-"""
+{RUN}"""
     found = run(folder, kit_path, netlist, corner, body, ("tr", "tf", "qr", "qf", "ql", "ih", "il"))
     rise_energy = vdd * (-found["qr"] + found["ih"] * hold_ns * 1e-9) - found["ql"] * vdd
     fall_energy = vdd * (-found["qf"] + found["il"] * WINDOW_NS * 1e-9)
@@ -224,10 +225,7 @@ def left_out(folder, kit_path, netlist, corner, cell, pins, direction, slew_ns, 
     start = 1.0
     first, last = (0, vdd) if direction == "rise" else (vdd, 0)
     bias = bias or {}
-    unknown = [pin for pin in pins if pin not in ("A", "X", "VDD", "VSS") and pin not in bias]
-    if unknown:
-        raise SimulationError(f"{cell}: the plain deck drives no {', '.join(unknown)}")
-    held = {"A": "AH", "X": "XH", "VDD": "VDDH", "VSS": "VSS", **{pin: pin for pin in bias}}
+    held = copy_nodes(cell, pins, {"A": "AH", "X": "XH", "VDD": "VDDH"}, bias)
     sources = "".join(f"v{pin} {pin} 0 {share * vdd}\n" for pin, share in bias.items())
     # steps of up to a thousandth of the run follow the leakage tail; the default charge tolerance
     # of 10 fC would pass over it
@@ -236,7 +234,7 @@ def left_out(folder, kit_path, netlist, corner, cell, pins, direction, slew_ns, 
 xdut {' '.join(pins)} {cell}
 vVDDH VDDH 0 {vdd}
 vAH AH 0 {last}
-xheld {' '.join(held[pin] for pin in pins)} {cell}
+xheld {held} {cell}
 .option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18
 .control
 set num_threads=1
