@@ -489,13 +489,19 @@ The hand sum is within 0.05 % of OpenSTA, while the two edges differ by 5.5 % to
 Sign-off
 --------
 
-``signoff run signoff/yoring.toml`` ends SIGNOFF OPEN. Every listed cell passes
-drc, abutment, lvs, pex, lef and rebuilt, and every cell but tap_1, which has no
-device, passes original. Every cell with a function passes logic and liberty at tt
-and ss, and arcs simulates the tables of dly_inv2_1 and dly_nvc_1 (the tie cells
-and tap_1 have no arc). ``signoff run signoff/abut_CELL.toml
---only abutment`` passes for every row cell, each laid beside all 84 row cells of
-sg13g2_stdcell in 339 junctions, and the check ``routed`` passes on the block.
-The rows nvc_vn_reversals, nvc_vn_range, tie_hi_level and tie_lo_level are met,
-and the faults check catches its four planted faults. The other specification rows stand in ``signoff/pending``,
-because the rings and the benches that they need are not built yet.
+``signoff run signoff/yoring.toml``, run by ``.ci/run`` on a clean clone of
+c3397ba, ends SIGNOFF OPEN. Every listed cell passes drc, abutment, lvs, pex, lef
+and rebuilt, and every cell but tap_1, which has no device, passes original.
+Every cell with a function passes logic and liberty at tt and ss. arcs simulates
+the tables of dly_inv2_1, dly_nvc_1, dly_m2_1 and dly_cs_1 at both corners and
+passes its 72 items (the tie cells and tap_1 have no arc). On dly_m2_1 at ss, whose
+edges now start from the settled state, it gives 536.6 ps from the table against
+537.0 ps from ngspice for the falling delay at 45 ps and 35 fF, and 10.19 fJ
+against 10.18 fJ for the energy of both edges at 20 ps and 1 fF. ``signoff run
+signoff/abut_CELL.toml --only abutment`` passes for every row cell, each laid
+beside all 84 row cells of sg13g2_stdcell in 339 junctions, and the check
+``routed`` passes on the block. The rows nvc_vn_reversals, nvc_vn_range,
+cs_vn_reversals, tie_hi_level and tie_lo_level are met. The faults check catches
+its four planted faults, and the three layout faults of dly_nvc_1 must fail that
+cell's own lvs. The other specification rows stand in ``signoff/pending``,
+because the rings, the cells and the benches that they need are not built yet.
