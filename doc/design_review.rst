@@ -286,8 +286,9 @@ that change, with the records of those simulations, gave the findings below.
      - Every Liberty edge is a run of its own from the DC operating point,
        the same at every table point. The study adds each stacked cell's
        edges 3 ns after the edge before, labelled as such.
-     - Sign-off's arcs on dly_m2_1 at ss, which simulates each edge from the
-       settled state, and ``tests/test_characterise.py``
+     - Sign-off's arcs on dly_m2_1 at ss, whose falling delay at 45 ps and
+       35 fF gives 537.0 ps against 536.6 ps in the table (526.7 ps before the
+       change), and ``tests/test_characterise.py``
        (``test_committed_energy_of_a_stacked_cell_at_the_cold_slow_corner``),
        which holds the committed ss −40 °C delays and energies of dly_m2_1
        against a plain deck of one settled edge. The held figures are held

@@ -1020,8 +1020,10 @@ starts from the settled state, the same at every point. In dly_m2_1 and dly_cs_1
 a node between two series devices that are both off is moved by leakage alone
 and keeps a memory of the edge before for microseconds, so an edge that followed
 another by a fixed hold would start from a state that depends on the point
-(design review, E1). Sign-off's arcs check simulates each edge from the settled
-state as well.
+(design review, E1). Sign-off's arcs check agrees. Its fresh run of dly_m2_1's
+falling delay at ss, 45 ps and 35 fF gives 537.0 ps, against 536.6 ps in the
+settled-start table and 526.7 ps in the table of 9c670b0, whose falling edge
+followed the rise by the point's window.
 
 The energy of a transition is the charge drawn from VDD from the start of the
 input edge until the supply current, less leakage, stays within 0.1 % of its

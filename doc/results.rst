@@ -18,9 +18,10 @@ What moved at 6bf0415
 Before 6bf0415 each table point ran one deck in which the falling input edge
 followed the rising one by the point's window, and the energy window ran until
 the supply current was back within 1 % of leakage, finished by a coarse tail run
-where the fine run ended first. At ss −40 °C the tail run's deck wrote its input
-edge as a step and joined the two records without comparing them, which put
-11.14 fJ into dly_m2_1's falling energy at 0.02 ns and 1 fF. The table gives the
+where the fine run ended first. A read of 9c670b0 found that at ss −40 °C the
+tail run's deck wrote its input edge as a step and that the two records were
+joined without comparing them, which put 11.14 fJ into dly_m2_1's falling energy
+at 0.02 ns and 1 fF. The table gives the
 largest change of each figure over the 49 points of all eight files, against the
 files of 9c670b0.
 
@@ -93,7 +94,8 @@ delay and slew did not move. The falling delay of the stacked cells grew, becaus
 their inner node now starts the edge settled instead of a window after the rise.
 The energies of the stacked cells fell by the recovery charge that the window now
 leaves out (see the manual's characterisation section), and those of dly_inv2_1
-and dly_nvc_1 by the RC tail past 0.1 % of the peak at the largest loads. The
+and dly_nvc_1 by the charge that flows after the new window closes, most at
+100 fF. The
 leakage, pin capacitances of dly_inv2_1 and dly_nvc_1, and the tie cells did not
 move. dly_m2_1's A capacitance grew by up to 2.7 % (ss −40 °C) and dly_cs_1's by
 up to 0.2 %, because the input charge of the falling edge now comes from a
