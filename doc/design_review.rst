@@ -291,7 +291,7 @@ that change, with the records of those simulations, gave the findings below.
        change), and ``tests/test_characterise.py``
        (``test_committed_energy_of_a_stacked_cell_at_the_cold_slow_corner``),
        which holds the committed ss −40 °C delays and energies of dly_m2_1
-       against a plain deck of one settled edge. The held figures are held
+       and dly_cs_1 against a plain deck of one settled edge. The held figures are held
        against a plain three-edge deck in ``tests/test_study_second.py``
        (``test_held_edges_of_a_stacked_cell_against_a_plain_deck``).
    * - E2

@@ -1274,11 +1274,11 @@ characteriser and bench wrote the committed files.
      - delay within 0.01 %, energy +0.78 % (rise) and +1.02 % (fall), tested
        at 1 % and 3 %
    * - delay and energy of a stacked cell in a temperature-corner Liberty file
-     - a plain deck of one settled edge with ``.meas`` on dly_m2_1 at ss −40 °C,
-       0.02 ns and 1 fF, whose leakage comes from a copy that holds A
-       (``tests/test_characterise.py``)
-     - delay within 0.03 %, energy +0.8 % (rise) and +1.2 % (fall), tested at
-       1 % and 3 %
+     - a plain deck of one settled edge with ``.meas`` on dly_m2_1 and dly_cs_1
+       at ss −40 °C, 0.02 ns and 1 fF, whose leakage comes from a copy that
+       holds A (``tests/test_characterise.py``)
+     - delay within 0.02 %, energy +0.9 % to +1.5 %, the plain deck's fixed
+       5 ns window taking in more of the slow recovery, tested at 1 % and 3 %
    * - energy inside the window, behind the left-out charge
      - the long plain run of ``make leftout``, integrated up to the
        characterised window's end

@@ -263,27 +263,34 @@ def test_committed_liberty_against_an_independent_deck(tmp_path, pdk_root, proce
 
 
 # a stacked cell's energy at the cold slow corner: its inner node recovers slowest there, and the
-# committed figure of the falling edge once read 11.14 fJ against 6.3 fJ from a settled start
+# committed figures of the falling edge once read 11.14 fJ (dly_m2_1) and 8.24 fJ (dly_cs_1)
 STACKED_ENERGY_TOLERANCE = 0.03
+STACKED_DELAY_TOLERANCE = 0.01
 
 
-def test_committed_energy_of_a_stacked_cell_at_the_cold_slow_corner(tmp_path, pdk_root):
-    extracted = ROOT / "build/extracted/dly_m2_1.spice"
-    assert extracted.is_file(), "build/extracted/dly_m2_1.spice is missing: run make first"
+@pytest.mark.parametrize("cell, bias", [("dly_m2_1", {}), ("dly_cs_1", {"VN": 1.0})])
+def test_committed_energy_of_a_stacked_cell_at_the_cold_slow_corner(tmp_path, pdk_root, cell, bias):
+    extracted = ROOT / f"build/extracted/{cell}.spice"
+    assert extracted.is_file(), f"build/extracted/{cell}.spice is missing: run make first"
     process, vdd, temp = "ss", 1.08, -40
-    x = liberty.cells(liberty.read(committed(process, vdd, temp)))["dly_m2_1"].one("pin", "X")
+    x = liberty.cells(liberty.read(committed(process, vdd, temp)))[cell].one("pin", "X")
     timing, power = x.one("timing"), x.one("internal_power")
     slew, load = 0.02, 0.001
+    pins = ch.subckt_ports(extracted, cell)
     for edge in ("rise", "fall"):
         ref = plain.settled_edge(tmp_path / edge, pdk_root / KIT, extracted, Corner("plain", process, vdd, temp),
-                                 "dly_m2_1", ["A", "X", "VDD", "VSS"], edge, slew, load)
+                                 cell, pins, edge, slew, load, bias)
         energy = liberty.smallest_point(power.one(f"{edge}_power"))
         delay = liberty.smallest_point(timing.one(f"cell_{edge}"))
         assert energy == pytest.approx(ref["energy_pj"], rel=STACKED_ENERGY_TOLERANCE), (edge, energy, ref)
-        assert delay == pytest.approx(ref["delay_ns"], rel=0.01), (edge, delay, ref)
-    # the two edges' energies differ by far more than the tolerance, so a swap would show
+        assert delay == pytest.approx(ref["delay_ns"], rel=STACKED_DELAY_TOLERANCE), (edge, delay, ref)
+
+    # a swap of the edges shows in the energy of dly_m2_1 and in the delay of dly_cs_1, whose two
+    # energies lie 2 % apart
     rise, fall = (liberty.smallest_point(power.one(f"{edge}_power")) for edge in ("rise", "fall"))
-    assert abs(rise - fall) > 4 * STACKED_ENERGY_TOLERANCE * max(rise, fall)
+    rise_delay, fall_delay = (liberty.smallest_point(timing.one(f"cell_{edge}")) for edge in ("rise", "fall"))
+    assert (abs(rise - fall) > 2 * STACKED_ENERGY_TOLERANCE * max(rise, fall)
+            or abs(rise_delay - fall_delay) > 2 * STACKED_DELAY_TOLERANCE * max(rise_delay, fall_delay))
 
 
 def _independent_leakage(folder, pdk, netlist, level, vdd, process, temp):

@@ -135,20 +135,23 @@ def copy_nodes(cell, pins, names, bias=()):
     return " ".join(names.get(pin, pin) for pin in pins)
 
 
-def settled_edge(folder, kit_path, netlist, corner, cell, pins, direction, slew_ns, load_pf):
+def settled_edge(folder, kit_path, netlist, corner, cell, pins, direction, slew_ns, load_pf, bias=None):
     """Delay and energy of one edge of A to X from the DC operating point, at one input slew and load.
 
     A second copy of the cell, on its own supply, holds A at the level that the edge ends
     at, and its mean supply current is the leakage. Energy is the VDD charge less that
     leakage over the WINDOW_NS after the edge starts, times VDD, less C*VDD^2 where X rises.
+    bias holds other pins at a share of VDD.
     """
     vdd = corner.vdd
     ramp = slew_ns / 0.6
     start, stop = 1.0, 1.0 + WINDOW_NS
     first, last = (0, vdd) if direction == "rise" else (vdd, 0)
-    held = copy_nodes(cell, pins, {"A": "AH", "X": "XH", "VDD": "VDDH"})
+    bias = bias or {}
+    held = copy_nodes(cell, pins, {"A": "AH", "X": "XH", "VDD": "VDDH"}, bias)
+    sources = "".join(f"v{pin} {pin} 0 {share * vdd}\n" for pin, share in bias.items())
     body = f"""vA A 0 pwl(0 {first} {start}n {first} {start + ramp}n {last})
-cX X 0 {load_pf}p
+{sources}cX X 0 {load_pf}p
 xdut {' '.join(pins)} {cell}
 vVDDH VDDH 0 {vdd}
 vAH AH 0 {last}
