@@ -135,6 +135,22 @@ def copy_nodes(cell, pins, names, bias=()):
     return " ".join(names.get(pin, pin) for pin in pins)
 
 
+def settled_circuit(cell, pins, corner, direction, slew_ns, load_pf, start, bias):
+    """A ramp on A from its settled level at start ns, a load on X, and a second copy of the cell on supply
+    VDDH with A held at the level that the edge ends at."""
+    vdd = corner.vdd
+    first, last = (0, vdd) if direction == "rise" else (vdd, 0)
+    held = copy_nodes(cell, pins, {"A": "AH", "X": "XH", "VDD": "VDDH"}, bias)
+    sources = "".join(f"v{pin} {pin} 0 {share * vdd}\n" for pin, share in bias.items())
+    return f"""vA A 0 pwl(0 {first} {start}n {first} {start + slew_ns / 0.6}n {last})
+{sources}cX X 0 {load_pf}p
+xdut {' '.join(pins)} {cell}
+vVDDH VDDH 0 {vdd}
+vAH AH 0 {last}
+xheld {held} {cell}
+"""
+
+
 def settled_edge(folder, kit_path, netlist, corner, cell, pins, direction, slew_ns, load_pf, bias=None):
     """Delay and energy of one edge of A to X from the DC operating point, at one input slew and load.
 
@@ -144,19 +160,8 @@ def settled_edge(folder, kit_path, netlist, corner, cell, pins, direction, slew_
     bias holds other pins at a share of VDD.
     """
     vdd = corner.vdd
-    ramp = slew_ns / 0.6
     start, stop = 1.0, 1.0 + WINDOW_NS
-    first, last = (0, vdd) if direction == "rise" else (vdd, 0)
-    bias = bias or {}
-    held = copy_nodes(cell, pins, {"A": "AH", "X": "XH", "VDD": "VDDH"}, bias)
-    sources = "".join(f"v{pin} {pin} 0 {share * vdd}\n" for pin, share in bias.items())
-    body = f"""vA A 0 pwl(0 {first} {start}n {first} {start + ramp}n {last})
-{sources}cX X 0 {load_pf}p
-xdut {' '.join(pins)} {cell}
-vVDDH VDDH 0 {vdd}
-vAH AH 0 {last}
-xheld {held} {cell}
-.tran 1p {stop}n
+    body = f"""{settled_circuit(cell, pins, corner, direction, slew_ns, load_pf, start, bias or {})}.tran 1p {stop}n
 .meas tran d trig v(a) val={0.5 * vdd} {direction}=1 targ v(x) val={0.5 * vdd} {direction}=1
 .meas tran q integ i(vVDD) from={start}n to={stop}n
 .meas tran leak avg i(vVDDH) from={start}n to={stop}n
@@ -223,22 +228,10 @@ def left_out(folder, kit_path, netlist, corner, cell, pins, direction, slew_ns, 
     leakage inside the window (window_c) and after it (left_c), and the time from the
     edge's start to the current's return (settle_s). bias holds other pins at a share of VDD.
     """
-    vdd = corner.vdd
-    ramp = slew_ns / 0.6
     start = 1.0
-    first, last = (0, vdd) if direction == "rise" else (vdd, 0)
-    bias = bias or {}
-    held = copy_nodes(cell, pins, {"A": "AH", "X": "XH", "VDD": "VDDH"}, bias)
-    sources = "".join(f"v{pin} {pin} 0 {share * vdd}\n" for pin, share in bias.items())
     # steps of up to a thousandth of the run follow the leakage tail; the default charge tolerance
     # of 10 fC would pass over it
-    body = f"""vA A 0 pwl(0 {first} {start}n {first} {start + ramp}n {last})
-{sources}cX X 0 {load_pf}p
-xdut {' '.join(pins)} {cell}
-vVDDH VDDH 0 {vdd}
-vAH AH 0 {last}
-xheld {held} {cell}
-.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18
+    body = f"""{settled_circuit(cell, pins, corner, direction, slew_ns, load_pf, start, bias or {})}.option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18
 .control
 set num_threads=1
 tran 1p {stop_ns}n 0 {stop_ns / 1000}n
