@@ -188,10 +188,11 @@ yet, so those three were not simulated.
        cell. The ring generator straps the gaps, and the block leaves the join
        to the router.
      - ``tests/test_layout.py`` (``test_bias_tracks_stop_inside_the_sides``)
-       holds the track's ends on the frame. dly_nvc_1 and dly_cs_1 draw their
-       VN track that way, and their abutment runs place each beside itself and
-       the other in every flip, which keeps their track ends a Metal2 space
-       apart. No run joins two control voltages and looks for a short.
+       holds the track's ends on the frame, and dly_nvc_1 and dly_cs_1 draw
+       their VN track that way. The whole run's abutment check lays 189
+       side-by-side junctions of the listed cells, these two among them, and
+       finds no violation. Which pairs of the two it lays was not read out,
+       and no run joins two control voltages and looks for a short.
    * - S5
      - yes
      - spare_1 ties its gate inputs inside the cell, so no metal change can

@@ -138,7 +138,7 @@ def test_good_bench_text_is_read(tmp_path):
     (True, "pwl(0 0 0.2n 0 0.22n 1.2 3.2n 1.2 3.22n 0 6.2n 0 6.22n 1.2)"),
 ])
 def test_deck_drives_a_through_the_inverter_and_loads_x(a_starts_high, pwl):
-    bench = study.Bench(("k",), "inv", "inv", 20, 5)
+    bench = study.Bench(("k",), "inv", "inv", 20, 5, (), 3.0)
     edges = [0.2] if not a_starts_high else [0.2, 3.2, 6.2]
     deck, times = study.edges_deck(Corner("tt", "tt", 1.2, 27), "dly_a", ["A", "X", "VDD", "VSS"], "inv",
                                    ["Y", "A", "VDD", "VSS"], bench, {}, a_starts_high, edges, 3.0)
@@ -448,7 +448,7 @@ def test_result_that_is_not_json(tmp_path):
 
 def write_report(results, rows, corners, bias=None):
     return study_report.report(results, rows, "commit 0000000", corners,
-                               study.Bench(("kit_b",), "inv", "inv", 20, 5), bias or {}, "commit 1111111")
+                               study.Bench(("kit_b",), "inv", "inv", 20, 5, (), 3.0), bias or {}, "commit 1111111")
 
 
 def sample_report(tmp_path):

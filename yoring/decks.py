@@ -5,8 +5,8 @@ from yoring import measure
 LEAD_NS = 0.1
 MAX_STEP_PS = 1.0
 
-# with the default trapezoidal rule the supply current rings by tens of nA after an edge
-# and never comes within 1 % of a leakage of tens of pA; gear damps it
+# with the default trapezoidal rule the supply current rings from step to step by about 0.2 % of
+# its peak, which moves the end of the 0.1 % energy window by nanoseconds; gear damps it
 OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 itl4=10"
 
 

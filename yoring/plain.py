@@ -9,6 +9,11 @@ import subprocess
 from yoring.ngspice import SimulationError, prepare
 
 WINDOW_NS = 5.0
+RUN = """.control
+set num_threads=1
+run
+.endc
+"""
 
 
 def run(folder, kit_path, netlist, corner, body, names):
@@ -72,11 +77,7 @@ def point(folder, kit_path, netlist, corner, cell, pins, slew_ns, load_pf):
 cX X 0 {load_pf}p
 xdut {' '.join(pins)} {cell}
 .tran 1p {stop}n
-{edge_measures(vdd, (0.2, 0.8), start, middle, stop)}.control
-set num_threads=1
-run
-.endc
-"""
+{edge_measures(vdd, (0.2, 0.8), start, middle, stop)}{RUN}"""
     found = run(folder, kit_path, netlist, corner, body, EDGE_NAMES)
     rise, fall = energies(found, vdd, WINDOW_NS, load_pf * 1e-12 * vdd)
     return {"cell_rise": found["tr"] * 1e9, "cell_fall": found["tf"] * 1e9, "rise_transition": found["sr"] * 1e9,
@@ -106,11 +107,7 @@ xload YL XL VDRV VSS {inverter}
 {edge_measures(vdd, (0.1, 0.9), start, middle, stop)}.meas tran ar trig v(a) val={low} rise=1 targ v(a) val={high} rise=1
 .meas tran af trig v(a) val={high} fall=1 targ v(a) val={low} fall=1
 .meas tran ql integ i(vLOAD) from={start}n to={middle}n
-.control
-set num_threads=1
-run
-.endc
-"""
+{RUN}"""
     found = run(folder, kit_path, netlist, corner, body, EDGE_NAMES + ("ar", "af", "ql"))
     rise, fall = energies(found, vdd, WINDOW_NS, found["ql"])
     return {"rise": {"delay_ns": found["tr"] * 1e9, "transition_ns": found["sr"] * 1e9,
@@ -118,13 +115,6 @@ run
             "fall": {"delay_ns": found["tf"] * 1e9, "transition_ns": found["sf"] * 1e9,
                      "input_transition_ns": found["af"] * 1e9, "energy_pj": fall * 1e12},
             "load_ff": found["ql"] / vdd * 1e15}
-
-
-RUN = """.control
-set num_threads=1
-run
-.endc
-"""
 
 
 def copy_nodes(cell, pins, names, bias=()):

@@ -48,8 +48,8 @@ class Bench:
     load: str
     ramp_ps: float
     wire_ff: float
-    hold_cells: tuple = ()
-    hold_ns: float = 3.0
+    hold_cells: tuple
+    hold_ns: float
 
 
 def read_bench(path=BENCH):
