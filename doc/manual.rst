@@ -1245,8 +1245,11 @@ spread from those rows and the tt and ss rows just run, and writes
 ``doc/study.rst``.
 
 Each kind of figure is held against a second one by a test. The agreements
-below come from runs of those comparisons on the tree of 6bf0415, whose
-characteriser and bench wrote the committed files.
+below come from runs of those comparisons on the tree of 6bf0415 and its
+successors up to dd97b0d. The committed files were written again on the tree of
+e67a885, whose characteriser and bench differ from 6bf0415's only in a comment
+and in two defaults of the bench's settings that ``benches/study.toml`` sets,
+and every figure came out the same.
 
 .. list-table:: Second figures
    :header-rows: 1

@@ -5,8 +5,10 @@ The figures below come from the Liberty files that ``make views`` (tt and ss at
 27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from the extracted netlists.
 Every file was last written by the characteriser of 6bf0415, which runs each edge
 of each table point from its DC operating point and closes the energy window when
-the supply current, less leakage, stays within 0.1 % of its peak. The files are
-committed at 7181f0c. The kit's figures are read from
+the supply current, less leakage, stays within 0.1 % of its peak. The files were
+committed at 7181f0c, and written again on the tree of e67a885, whose
+characteriser differs from 6bf0415's only in a comment of ``yoring/decks.py``.
+Every figure came out the same, and only the characteriser's hash changed. The kit's figures are read from
 ``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``,
 the kit's typical and slow Liberty files. The kit's slow file is at 125 °C, while
 yoring's ss corner is at 27 °C, so the two slow columns are not at the same
