@@ -10,7 +10,7 @@ STUDY_CORNERS := tt_m40 tt_125 tt_150 ss_m40 ss_125 ss_150
 CORNER_FILES := signoff/yoring.limits.toml benches/corners.toml
 
 # Liberty files are named by process, voltage and temperature, as the kit names its own
-LIBRARIES := $(shell $(PYTHON) -m yoring.corners $(CORNER_FILES))
+LIBRARIES := $(shell $(PYTHON) -m yoring.characterise.corners $(CORNER_FILES))
 library = build/lib/$(patsubst $(1):%,%,$(filter $(1):%,$(LIBRARIES))).lib
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -27,9 +27,10 @@ STUDY_KIT := $(shell $(PYTHON) -c "import tomllib; b = tomllib.load(open('$(STUD
 KIT_EXTRACTED := $(STUDY_KIT:%=build/extracted/%.spice)
 STUDY := $(CORNERS:%=build/study/%.json)
 STUDY_TEMPERATURES := $(STUDY_CORNERS:%=build/study/%.json)
-CHARACTERISER := $(SHARED) yoring/characterise.py yoring/decks.py yoring/ngspice.py yoring/measure.py \
-	yoring/corners.py yoring/liberty.py $(CORNER_FILES)
-SHARED := yoring/rules.py yoring/layers.py yoring/kit.py yoring/views.py yoring/netlist.py yoring/config.py
+CHARACTERISER := $(SHARED) $(addprefix yoring/characterise/,characterise.py decks.py ngspice.py measure.py corners.py \
+	liberty.py) $(CORNER_FILES)
+SHARED := yoring/layout/rules.py yoring/layout/layers.py yoring/kit.py yoring/views/cell.py yoring/views/netlist.py \
+	yoring/config.py
 
 # the kit is fixed; a PDK left in the environment for another kit must not leak in
 override PDK := ihp-sg13g2
@@ -41,7 +42,7 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise study corners leftout sweep methods interpolation review vn-study block chain views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise study corners leftout bias-charge sweep methods interpolation review vn-study block chain antenna views test pytest signoff abutment clean
 
 all: $(LEF) $(LIB) $(VERILOG) study block
 
@@ -55,13 +56,13 @@ $(PY): pyproject.toml
 
 cells: $(GDS)
 
-build/gds/%.gds: cells/$$*/$$*.py $(SHARED) yoring/devices.py yoring/frame.py yoring/drawing.py yoring/stage.py | $(PY)
-	$(PY) -m yoring.build $*
+build/gds/%.gds: cells/$$*/$$*.py $(SHARED) $(addprefix yoring/layout/,devices.py frame.py drawing.py stage.py) | $(PY)
+	$(PY) -m yoring.layout.build $*
 
 lef: $(LEF)
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v cells/$$*/$$*.spice $(SHARED) yoring/lef.py
-	$(PY) -m yoring.lef $*
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v cells/$$*/$$*.spice $(SHARED) yoring/views/lef.py
+	$(PY) -m yoring.views.lef $*
 
 extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
@@ -75,42 +76,46 @@ $(KIT_EXTRACTED) &:
 characterise: $(LIB)
 
 build/char/%.json: $(EXTRACTED) $(CHARACTERISER)
-	$(PY) -m yoring.characterise --corner $* $(CORNER_FILES:%=--limits %) \
+	$(PY) -m yoring.characterise.characterise --corner $* $(CORNER_FILES:%=--limits %) \
 		--netlist 'build/extracted/{cell}.spice' --out $@ $(CELLS)
 
 define liberty_rule
-$(call library,$(1)): build/char/$(1).json yoring/liberty.py yoring/characterise.py
-	$$(PY) -m yoring.liberty --corner $(1) --results $$< --out $$@
+$(call library,$(1)): build/char/$(1).json yoring/characterise/liberty.py yoring/characterise/characterise.py
+	$$(PY) -m yoring.characterise.liberty --corner $(1) --results $$< --out $$@
 endef
 $(foreach corner,$(CORNERS) $(STUDY_CORNERS),$(eval $(call liberty_rule,$(corner))))
 
-build/verilog/%.v: cells/$$*/$$*.v $(TT_LIB) yoring/verilog.py yoring/liberty.py
-	$(PY) -m yoring.verilog --liberty $(TT_LIB) --out build/verilog $*
+build/verilog/%.v: cells/$$*/$$*.v $(TT_LIB) yoring/views/verilog.py yoring/characterise/liberty.py
+	$(PY) -m yoring.views.verilog --liberty $(TT_LIB) --out build/verilog $*
 
 # every delay element beside the kit's delay and buffer cells, each between two extracted
 # kit inverters; the temperature rows come from the committed file that make corners writes
-build/study/%.json: $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) $(CHARACTERISER) yoring/study.py $(STUDY_BENCH) | $(PY)
-	$(PY) -m yoring.study --corner $* $(CORNER_FILES:%=--limits %) --out $@
+build/study/%.json: $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) $(CHARACTERISER) yoring/study/study.py $(STUDY_BENCH) | $(PY)
+	$(PY) -m yoring.study.study --corner $* $(CORNER_FILES:%=--limits %) --out $@
 
 study: doc/study.rst
 
-doc/study.rst: $(STUDY) doc/study_temperatures.txt yoring/study_report.py | $(PY)
-	$(PY) -m yoring.study_report report --out $@ $(STUDY)
+doc/study.rst: $(STUDY) doc/study_temperatures.txt yoring/study/report.py | $(PY)
+	$(PY) -m yoring.study.report report --out $@ $(STUDY)
 
 # the temperature corners, which CI does not rebuild; each file carries the hashes of the
 # netlists it came from, and make pytest and make study fail when one is stale
 corners: $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) $(STUDY_TEMPERATURES) $(STUDY)
 	mkdir -p lib
 	cp $(foreach corner,$(STUDY_CORNERS),$(call library,$(corner))) lib/
-	$(PY) -m yoring.study_report rows --out doc/study_temperatures.txt \
+	$(PY) -m yoring.study.report rows --out doc/study_temperatures.txt \
 		--output lib --output doc/study.rst --output doc/study_temperature.png $(STUDY_TEMPERATURES)
 	$(PY) -m pip install --quiet -e ".[plot]"
-	$(PY) -m yoring.study_plot --out doc/study_temperature.png doc/study_temperatures.txt $(STUDY)
+	$(PY) -m yoring.study.temperature_plot --out doc/study_temperature.png doc/study_temperatures.txt $(STUDY)
 	$(MAKE) study
 
 # the charge that the energy window leaves out on the stacked cells, from one long plain run per edge
 leftout: $(LIB) | $(PY)
-	$(PY) -m yoring.leftout $(CORNERS)
+	$(PY) -m yoring.study.leftout $(CORNERS)
+
+# the charge of each bias source over an edge's energy window, which the internal power leaves out
+bias-charge: $(TT_LIB) | $(PY)
+	$(PY) -m yoring.study.bias_charge --corner tt $(CORNER_FILES:%=--limits %) --liberty $(TT_LIB)
 
 # schematic sweeps of L for each delay element, and the balance deck of dly_inv2_1
 SWEEP_FIGURES := ^(l|lout|rise|fall|buf_rise|buf_fall|skew_pct|erise_fj|efall_fj|mean_over_buf|pin|pout) 
@@ -134,7 +139,7 @@ methods: build/extracted/dly_inv2_1.spice
 
 # the committed tt and ss tables, interpolated as a timer does, against a plain deck
 interpolation: $(EXTRACTED) | $(PY)
-	$(PY) -m yoring.interpolation --at 0.3,0.033 --at 0.8,0.07 $(LIB:build/%=%)
+	$(PY) -m yoring.characterise.interpolation --at 0.3,0.033 --at 0.8,0.07 $(LIB:build/%=%)
 
 # the decks behind the figures of doc/design_review.rst, each in a folder of its own
 REVIEW := $(basename $(notdir $(wildcard benches/review/*.sp)))
@@ -155,8 +160,8 @@ VN_CELLS := $(shell $(PYTHON) -c "import tomllib; c = tomllib.load(open('$(CONFI
 vn-study: $(VN_CELLS:%=build/extracted/%.spice) | $(PY)
 	$(PY) -m pip install --quiet -e ".[plot]"
 	for cell in $(VN_CELLS); do \
-		for corner in tt ss; do $(PY) -m yoring.vn_sweep --cell $$cell --corner $$corner --lowest 0.40 --fit $$cell || exit 1; done; \
-		$(PY) -m yoring.vn_plot --cell $$cell --out doc/vn_sweep_$$cell.png \
+		for corner in tt ss; do $(PY) -m yoring.study.vn_sweep --cell $$cell --corner $$corner --lowest 0.40 --fit $$cell || exit 1; done; \
+		$(PY) -m yoring.study.vn_plot --cell $$cell --out doc/vn_sweep_$$cell.png \
 			tt=build/vn_sweep/$$cell/tt/$${cell}_sweep.csv ss=build/vn_sweep/$$cell/ss/$${cell}_sweep.csv || exit 1; \
 	done
 
@@ -174,7 +179,11 @@ $(BLOCK_RESULTS)/6_final.gds: block/config.mk block/cells.mk block/yoring_block.
 
 # the chain's delay from IN to OUT by OpenSTA on the routed block, against a hand sum of its arcs
 chain: block | $(PY)
-	$(PY) -m yoring.chain tt slow
+	$(PY) -m yoring.block.chain tt slow
+
+# the kit's antenna rules on the routed block, which sign-off leaves out
+antenna: block | $(PY)
+	$(PY) -m yoring.block.antenna --gds $(BLOCK_RESULTS)/6_final.gds --top yoring_block --out build/antenna/yoring_block
 
 # copy the views just built over the committed ones
 views: all
@@ -183,21 +192,21 @@ views: all
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 
-# pytest, the whole sign-off run and every abutment run side by side; -k lets
-# sign-off run after a failing test
+# pytest, the whole sign-off run, every abutment run and the antenna rules side by side;
+# -k lets sign-off run after a failing test
 test: all
-	$(MAKE) -k -O -j$(shell nproc) pytest signoff abutment
+	$(MAKE) -k -O -j$(shell nproc) pytest signoff abutment antenna
 
 pytest: all
-	$(PY) -m pytest -q
-	$(PY) -m yoring.liberty --stale lib/*.lib
-	$(PY) -m yoring.skew $(LIB:build/%=%)
+	$(PY) -m pytest -q -rx
+	$(PY) -m yoring.characterise.liberty --stale lib/*.lib
+	$(PY) -m yoring.characterise.skew $(LIB:build/%=%)
 
 signoff: all
 	signoff run $(CONFIG)
 
 # each row cell beside every row cell of sg13g2_stdcell, in a configuration of its own
-# that yoring/abutment.py writes, because one run lays at most 500 junctions
+# that yoring/layout/abutment.py writes, because one run lays at most 500 junctions
 abutment: $(ABUTMENT)
 
 abutment-%: all

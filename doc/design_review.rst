@@ -83,7 +83,7 @@ differs from the review's, the table says so.
        monotonic rule holds the mean delay, and the fit uses the alpha-power
        form within 10 %.
      - Specification rows nvc_vn_reversals and nvc_vn_range, run by the
-       ``vn_sweep`` bench (``yoring/vn_sweep.py``) from 0.65 V at tt and ss;
+       ``vn_sweep`` bench (``yoring/study/vn_sweep.py``) from 0.65 V at tt and ss;
        ``tests/test_vn_sweep.py``, which fits the sweep of the extracted cell at
        both corners within 10 %; ``tests/test_fit.py``; and the planted fault
        ``fit_sign``, which the fit's test catches.
@@ -94,11 +94,13 @@ differs from the review's, the table says so.
        27 °C. The divider toggles once, at 2.5 ns on the first swing, and never
        after 5 ns. ``r5_tg_ring.sp``. The review's ss, −40 °C and 150 °C cases
        were not worked again.
-     - Each element of the dly_tg_1 ring is followed by a kit sg13g2_buf_1, and
-       a ring of the buffers alone is simulated beside it. A ring whose output
-       does not toggle fails its bench.
+     - Each element of the dly_tg_1 ring is followed by a buffer, and a ring of
+       the buffers alone is simulated beside it. The plan first placed a kit
+       sg13g2_buf_1 there, and since S1 the buffer is dly_tg_1's own output
+       buffer. A ring whose output does not toggle fails its bench.
      - Specification row ring_dly_tg_1 and a bench case on a ring that does not
-       toggle. Not built yet: steps 4 and 6.
+       toggle. Not built yet: steps 4 and 6, pending as
+       ``plan:ring:dly_tg_1``, whose text gives the cell's own buffer.
    * - R6
      - moderate
      - With 5 fF of load at tt, the charge drawn from VDD during the 10–90 %
@@ -161,7 +163,7 @@ yet, so those three were not simulated.
        supplies that charge only when X rises. dly_inv2_1 at tt with a 0.02 ns
        input edge and 15 fF of load draws 10.02 fJ from VDD on the falling edge
        of X, which the old definition would report as −11.58 fJ
-       (``python3 -m yoring.characterise --corner tt --slews 0.02 --loads 0.015``
+       (``python3 -m yoring.characterise.characterise --corner tt --slews 0.02 --loads 0.015``
        on the extracted netlist at e6463d0).
      - The load's C·VDD² is taken off the rising edge of X only, in the study
        and in Liberty's internal power.
@@ -172,7 +174,7 @@ yet, so those three were not simulated.
      - The six corners that CI does not characterise could keep delays of an
        older layout after a cell changes, and every row would still pass.
      - Every Liberty file carries the sha256 of the characteriser's sources and
-       of each cell's extracted netlist. ``python3 -m yoring.liberty --stale``
+       of each cell's extracted netlist. ``python3 -m yoring.characterise.liberty --stale``
        fails on a file that is missing, does not parse or holds no cell, lacks a
        cell listed in ``signoff/yoring.toml``, was written by a characteriser
        whose sources hash otherwise, has other table indices, or holds a cell
@@ -225,7 +227,7 @@ gave the findings below. They were not simulated.
        2,824 (18 %) and 19 give 7,125 (7 %), and the same ones are skipped on
        every run. A cell that breaks a rule beside one kit cell in one flip
        could pass.
-     - ``yoring/abutment.py`` writes ``signoff/abut_CELL.toml`` for each row
+     - ``yoring/layout/abutment.py`` writes ``signoff/abut_CELL.toml`` for each row
        cell, naming that cell and every kit row cell (339 junctions, all laid).
        The whole run keeps the pairs of yoring cells.
      - ``make test`` runs ``signoff run signoff/abut_CELL.toml --only
@@ -246,7 +248,7 @@ gave the findings below. They were not simulated.
        differs, a listed cell or corner has no row, or a line can't be read,
        and computes worst, best, drift and spread from it and from the tt and
        ss rows just run.
-     - ``yoring/study_report.py`` (``stale``) in ``make study``, which
+     - ``yoring/study/report.py`` (``stale``) in ``make study``, which
        ``.ci/run`` runs; ``tests/test_study.py`` holds a case for each way the
        file can be stale or garbled, and compares each cell's drift with the
        committed −40 °C and 150 °C Liberty at the nearest table point.
@@ -257,7 +259,7 @@ gave the findings below. They were not simulated.
        yoring cells, and a hand sum from the same files would agree with it.
      - The block's slow corner is timed with yoring's ss Liberty at 125 °C
        (``lib/yoring_ss_1p08V_125C.lib``) beside the kit's slow file.
-     - ``block/config.mk`` (``ADDITIONAL_SLOW_LIBS``) and ``yoring/chain.py``,
+     - ``block/config.mk`` (``ADDITIONAL_SLOW_LIBS``) and ``yoring/block/chain.py``,
        whose slow corner reads the same two files; ``tests/test_chain.py``.
 
 Review of the energy window
@@ -303,7 +305,7 @@ that change, with the records of those simulations, gave the findings below.
        operating point's leakage.
      - The manual's figure for the left-out charge ends where the supply
        current is back within 1 % of leakage, and gives that time.
-     - ``make leftout`` (``yoring/leftout.py``), one long plain run of each
+     - ``make leftout`` (``yoring/study/leftout.py``), one long plain run of each
        edge of dly_m2_1 and dly_cs_1 at tt and ss, whose table is in the
        manual's characterisation section.
    * - E3
@@ -321,3 +323,96 @@ that change, with the records of those simulations, gave the findings below.
        falls below the bound, which fails. ``tests/test_characterise.py``
        holds that the last try's failure names the point.
 
+Review of the delay grades, the ring hold and the grouped package
+-----------------------------------------------------------------
+
+The plan then added a rule for the charge of bias pins, a pending row for every
+listed miss, the package grouped by job, and delay grades of the fixed elements
+against the kit's delay gates. One reviewer read these with the parts not built
+yet (the rings of every element, step 6 and the DLL figures at the fast
+corners), running stand-ins and the extracted cells on the study bench. The
+figures in the cases are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 27 27
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - F1
+     - serious
+     - Long channels cannot meet the grades' drift. The kit's three delay gates
+       drift by 1.065, 1.154 and 1.347 (150 °C over −40 °C) at tt. A two-stage
+       stand-in with a long-channel first stage drifts by 1.32 at L = 0.5 µm
+       (165 ps) and by 1.45 at L = 1.0 µm (318 ps), worse than
+       sg13g2_dlygate4sd3_1 at a shorter delay. sg13g2_dlygate4sd1_1 has four
+       stages, all at L = 0.13 µm, so the plan's "longer inner channels, as the
+       kit does" was wrong for it as well.
+     - Drift is compared as its distance from 1. Each grade is first found on
+       a schematic stand-in that meets all six figures at once. A grade with no
+       such point is reported beside its kit gate with the figure that it
+       misses, and no bar is set.
+     - The stand-in sweep that the delay grades start with. Not built yet:
+       later work, pending as ``plan:later:grades``.
+   * - F2
+     - medium
+     - A settled start overstates the stacked cells' stage delay in a ring.
+       Driven at its ring's half-period (about 1.5 ns at tt and 2.3 ns at ss),
+       dly_m2_1's mean stage delay is 1.4 % and 2.0 % below its settled value,
+       and its falling edge 2.7 % and 3.8 % below. dly_cs_1's mean is 0.7 % and
+       1.1 % below. That spends up to 40 % of the ring's 5 % budget.
+     - In the ring prediction each stage edge follows the opposite edge by the
+       ring's half-period, taken from a first prediction and refined once.
+     - Specification rows ring_dly_m2_1 and ring_dly_cs_1, which stand in
+       ``signoff/pending`` as ``yoring:spec:ring_dly_m2_1`` and
+       ``yoring:spec:ring_dly_cs_1``. Not built yet: step 4 (ring generator),
+       pending as ``plan:ring:dly_m2_1`` and ``plan:ring:dly_cs_1``.
+   * - F3
+     - medium
+     - Moving modules makes every committed temperature file stale. The
+       characteriser's hash covers the file names as well as their contents,
+       and ``tests/faults/fit_sign.patch`` named ``yoring/fit.py``.
+     - The package was grouped by job at MOVECOMMIT. On the moved tree the
+       temperature Liberty files, ``doc/study_temperatures.txt`` and the study
+       were written again and compared figure by figure with the files from
+       before the move, and the fault patches were regenerated against the new
+       paths.
+     - The stale check of ``make pytest``
+       (``python3 -m yoring.characterise.liberty --stale``) and the study's
+       check of its temperature rows (``stale`` in ``yoring/study/report.py``),
+       which refuse a file written before the move.
+   * - F4
+     - low
+     - The mismatch target delay cannot be common to every element, because
+       the tuning windows do not overlap (dly_nvc_1 172 to 210 ps, dly_cs_1
+       269 to 329 ps).
+     - Each element's target is the geometric middle of its own common tuning
+       window.
+     - The study's mismatch rows. Not built yet: step 7, pending as
+       ``plan:study:mismatch``.
+   * - F5
+     - low
+     - The zero-drift control voltage is undefined for the fixed elements,
+       which have no control input.
+     - It is reported for the voltage-controlled elements, and the fixed
+       elements report drift. A p-controlled stand-in has a zero-drift point as
+       well (at tt, 103 to 110 ps at VP = 0 and 415 to 239 ps at VP = 0.55 V).
+     - Not built yet: step 7, pending as ``plan:study:zero_drift``.
+   * - F6
+     - low
+     - The two gate elements would count energy differently, because the
+       driver's share (R7) was named for dly_tg_1 only.
+     - The study adds the driver's extra energy for dly_tg_1 and dly_tg_st_1
+       alike. The Liberty internal power of both is the cell's own VDD charge,
+       as for every cell.
+     - Not built yet: step 6, with dly_tg_1 and dly_tg_st_1, pending as
+       ``plan:cell:dly_tg_1`` and ``plan:cell:dly_tg_st_1``.
+
+The review also found that the pending list still described the dly_tg_1 ring
+with a kit buffer after each element, which S1 had replaced with the cell's own
+buffer. The row ``plan:ring:dly_tg_1`` now says that dly_tg_1 carries its own
+output buffer and that a ring of that buffer alone is run beside it, and R5
+above reads the same way.

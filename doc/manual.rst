@@ -3,8 +3,8 @@ yoring reference manual
 
 yoring cells share the row frame of sg13g2_stdcell, so that they can be placed in
 any row beside the kit's cells. Each layout is drawn by its generator in
-``cells/CELL/CELL.py`` from the device primitives of ``yoring/devices.py`` and the
-rule values of ``yoring/rules.py``. Each rule value is keyed by the kit's rule name
+``cells/CELL/CELL.py`` from the device primitives of ``yoring/layout/devices.py`` and the
+rule values of ``yoring/layout/rules.py``. Each rule value is keyed by the kit's rule name
 and cites its section of *SG13G2 Layout Rules*, and a test compares every value
 with the one that the kit's KLayout decks read. Most come from the decks' value
 table. M2.c1 is written into the maximal deck's own rule and is read from there.
@@ -57,12 +57,12 @@ Some kit cells (sg13g2_dfrbpq_1 and sg13g2_fill_1 among those that sign-off's
 abutment check places by default) draw n+ Activ about 0.1 µm from their sides. The
 pSD over a kit cell's p-devices reaches 0.07 µm into its neighbour in 73 of the 84
 row cells, and further in the others, up to 0.16 µm in sg13g2_buf_2, sg13g2_buf_8,
-sg13g2_decap_4 and sg13g2_slgcp_1 (``KIT_PSD_REACH`` in ``yoring/frame.py``). A
+sg13g2_decap_4 and sg13g2_slgcp_1 (``KIT_PSD_REACH`` in ``yoring/layout/frame.py``). A
 yoring cell that draws tie Activ or pSD beyond the frame's keeps it clear of both,
 as tap_1 does.
 
 Sign-off's abutment check places only three kit cells beside a library's own.
-``python3 -m yoring.abutment`` reads the kit's LEF and writes
+``python3 -m yoring.layout.abutment`` reads the kit's LEF and writes
 ``signoff/abut_CELL.toml`` for every row cell listed in ``signoff/yoring.toml``.
 Each names that one cell and all 84 row cells of sg13g2_stdcell on CoreSite in
 ``library.abuts``, the CORE SPACER and CORE ANTENNACELL macros among them, so that
@@ -74,7 +74,7 @@ differ from what the generator writes.
 Stages
 ------
 
-A logic stage is drawn by ``yoring/stage.py`` from its device sizes alone, so
+A logic stage is drawn by ``yoring/layout/stage.py`` from its device sizes alone, so
 that a cell can be re-sized or given more fingers without moving a shape by
 hand. Each stage is an n-device under a p-device with a common gate. The
 n-devices hang from y = 1.415 and the p-devices stand on y = 2.06, which leaves
@@ -122,7 +122,7 @@ The width is rounded up to whole sites.
 
 A current-starved stage (``current_starved_inverter``) is given as an input NMOS,
 a control NMOS, an input PMOS and an added PMOS of two fingers. Each row is a
-contacted stack (``stack`` in ``yoring/devices.py``), in which every device keeps
+contacted stack (``stack`` in ``yoring/layout/devices.py``), in which every device keeps
 its own width and every node has a contact column as tall as its widest
 neighbour. A gate narrower than a column beside it keeps Gat.d from that column's
 Activ. The gap of such a stage holds two rows: the gap track, and above it the
@@ -905,7 +905,7 @@ The LEF class is CORE WELLTAP, and the Liberty cell is ``dont_use`` and
 Routed block
 ------------
 
-``yoring/block.py`` writes the top ``block/yoring_block.v`` and the fragment
+``yoring/block/top.py`` writes the top ``block/yoring_block.v`` and the fragment
 ``block/cells.mk`` from the cell list, and ``make block`` runs
 OpenROAD-flow-scripts on its ihp-sg13g2 platform with ``block/config.mk``. The
 top chains two instances of every delay element from IN to OUT, then a
@@ -947,7 +947,16 @@ through a Via2 to Metal2, and short Metal2 stubs land on the cells' VN tracks.
 Sign-off's ``routed`` check holds the block's GDS to the kit's DRC and LVS and
 confirms that every row cell is in it.
 
-``python3 -m yoring.chain`` (``make chain``) times the chain with OpenSTA on the
+Sign-off does not check antenna rules, while the block's wires end on thin gates.
+``make antenna`` (``yoring/block/antenna.py``, part of ``make test``) therefore runs
+the kit's own antenna deck on the routed GDS (``run_drc.py --antenna_only``, 31
+rules from Ant.a to Ant.g) and fails on any marker, on a run that writes no
+report, and on a report that can't be read or lists no rule. The row
+``yoring:antenna`` in ``signoff/pending`` stands until sign-off checks antennas.
+Its test holds a 0.15/0.13 µm gate with a Metal1 plate on either side of the
+Ant.b ratio of 200 (3.80 µm² passes, 4.00 µm² fails).
+
+``python3 -m yoring.block.chain`` (``make chain``) times the chain with OpenSTA on the
 routed netlist and its SPEF, at tt with the kit's typical Liberty and yoring's tt
 file, and at the slow corner with the kit's ``sg13g2_stdcell_slow_1p08V_125C.lib``
 and yoring's ss file at 125 °C. It adds up, as a hand sum, each cell arc from the
@@ -957,7 +966,7 @@ OpenSTA's wire delays.
 Characterisation
 ----------------
 
-``yoring/characterise.py`` runs ngspice 45 on the netlist that ``signoff
+``yoring/characterise/characterise.py`` runs ngspice 45 on the netlist that ``signoff
 extract`` writes from the drawn layout, with the kit's ``.spiceinit`` and the
 ``mos_tt`` or ``mos_ss`` section of ``cornerMOSlv.lib``. Each run has its own
 folder and one thread, and runs are spread over as many workers as the machine
@@ -1036,13 +1045,66 @@ runs at most, until the window closes in its first half. A window still open at
 the end of the last run fails the characterisation, and the message names the
 cell, corner, edge, input slew and load.
 
+The leakage taken off an edge's energy is that of the state after the edge, in
+which the input is held at the level that the edge ends at (A high after a rising
+input edge, A low after a falling one). The ``rise_power`` and ``fall_power``
+tables of the Liberty files hold the energies computed in this way.
+
+dly_nvc_1 and dly_cs_1 have a bias pin VN, which the characteriser holds at VDD
+from a source of its own, as sign-off does (``bias`` in ``signoff/yoring.toml``).
+On each edge that source also delivers or takes back charge, through the gate
+capacitance of the control device. This charge returns to the source over a full
+cycle, so it is left out of the internal power. ``make bias-charge`` runs each
+edge of these cells at tt, 0.2 ns and 18 fF with the characteriser's deck, settle
+rule and leakage states, and integrates the current of each bias source over the
+edge's energy window, less that source's current in the state after the edge.
+The run fails when a VDD energy differs from the Liberty figure by more than one
+part in 10⁵. Where VN is joined to VDD, VDD delivers this charge as well, and the
+energy of the edge changes by the charge times VDD. In dly_cs_1 part of the
+charge returns after the window closes, in a tail of a few nanoamperes, so its
+two figures do not cancel.
+
+.. list-table:: Charge delivered by VN per edge at tt, 0.2 ns and 18 fF (``make bias-charge`` on the tree of COMMIT)
+   :header-rows: 1
+
+   * - cell
+     - output edge
+     - VDD energy (fJ)
+     - VN charge (fC)
+     - charge × VDD (fJ)
+     - of VDD energy (%)
+   * - dly_cs_1
+     - rise
+     - 6.245
+     - 0.365
+     - 0.438
+     - 7.01
+   * - dly_cs_1
+     - fall
+     - 6.458
+     - −0.237
+     - −0.284
+     - −4.40
+   * - dly_nvc_1
+     - rise
+     - 2.044
+     - 0.012
+     - 0.015
+     - 0.72
+   * - dly_nvc_1
+     - fall
+     - 4.174
+     - −0.013
+     - −0.015
+     - −0.36
+
 The window closes on the peak and not on the leakage, because the recovery of a
 node between two series devices is a move between two leakage states that takes
 microseconds to seconds and has no clear end (design review, E2). A delay line
 that switches every few nanoseconds never completes it, so it is left out of the
 energy. ``make leftout`` gives its size at the smallest table point of each
 stacked cell at tt and ss, from one long plain run of each edge
-(``left_out`` in ``yoring/plain.py``), up to the time when the supply current is
+(``left_out`` in ``yoring/characterise/plain.py``), up to the time when the supply current is
 back within 1 % of leakage. The leakage is that of a second copy of the cell
 that holds A at the level the edge ends at. The run also integrates the charge
 inside the characterised window, and ``make leftout`` fails when that energy
@@ -1141,7 +1203,7 @@ ngspice's default trapezoidal integration leaves the supply current ringing from
 step to step after an edge, by ±22 nA (0.2 % of a 33.4 µA peak) on dly_m2_1, which
 moves the end of a 0.1 % window by nanoseconds (design review, E3). The runs
 therefore use ``method=gear reltol=1e-4 abstol=1e-15 itl4=10`` (``OPTIONS`` in
-``yoring/decks.py``), and the window's end is taken on the current averaged over
+``yoring/characterise/decks.py``), and the window's end is taken on the current averaged over
 two time steps. ``make methods`` runs ``benches/methods_dly_inv2_1.sp`` on the
 extracted dly_inv2_1 at tt, with a 0.1 ns input slew into 15 fF, under both
 methods. At e6463d0 the delays differ by less than 0.001 ps (199.78 ps rising and
@@ -1158,16 +1220,16 @@ driver's supply, so that power is counted where it is dissipated. Pin
 capacitance is the charge drawn through the input over its swing, averaged over
 the 49 points of the table, with its spread given as the capacitance range.
 
-``python3 -m yoring.skew`` reads the tt and ss Liberty files and fails when a
+``python3 -m yoring.characterise.skew`` reads the tt and ss Liberty files and fails when a
 table point's \|rise − fall\| exceeds 10 % of their mean without a row
 ``skew:CELL:LIBRARY`` in ``signoff/pending``, or when such a row stands over no
 miss. ``make pytest`` runs it.
 
 Each Liberty file names in its header the sha256 of the characteriser's sources
-(``yoring/characterise.py``, ``corners.py``, ``decks.py``, ``liberty.py``,
+(``yoring/characterise/characterise.py``, ``corners.py``, ``decks.py``, ``liberty.py``,
 ``measure.py``, ``netlist.py`` and ``ngspice.py``, which hold the deck options, the
 settle rule and the indices), and for each cell the sha256 of the extracted netlist
-that it was characterised from. ``python3 -m yoring.liberty --stale lib/*.lib``
+that it was characterised from. ``python3 -m yoring.characterise.liberty --stale lib/*.lib``
 guards the Liberty files of corners that CI does not characterise again, and
 fails when a file
 
@@ -1183,7 +1245,7 @@ Any change to those sources therefore needs ``make corners`` again.
 No ngspice run is bounded by the clock. Each deck has a fixed stop time and a
 maximum step of 1 ps, and ngspice gives up by its own counts: ``itl4 = 10``
 iterations at a time point before it cuts the step, and an abort once the step
-falls below its minimum. ``yoring/ngspice.py`` fails the run on that abort
+falls below its minimum. ``yoring/characterise/ngspice.py`` fails the run on that abort
 ("timestep too small"), on any line that starts with "error" or "fatal", on a
 singular matrix, an iteration limit or an aborted analysis, and on a non-zero
 exit code.
@@ -1193,7 +1255,7 @@ Study
 
 The study puts every delay element of the library beside the kit's
 sg13g2_buf_1, sg13g2_buf_2, sg13g2_dlygate4sd1_1, sg13g2_dlygate4sd2_1 and
-sg13g2_dlygate4sd3_1, on one bench (``yoring/study.py``, settings in
+sg13g2_dlygate4sd3_1, on one bench (``yoring/study/study.py``, settings in
 ``benches/study.toml``). Every cell is the netlist that ``signoff extract``
 writes from its layout, and the kit's cells are extracted the same way. Its
 tables are in ``doc/study.rst``, and ``doc/study_temperature.png`` plots each
@@ -1237,7 +1299,7 @@ every corner over the smallest.
 six temperature corners and writes their rows into
 ``doc/study_temperatures.txt``, with the sha256 of every netlist that it ran (the
 driver's among them), of the characteriser's sources and of
-``yoring/study.py`` and ``benches/study.toml``. ``make study`` refuses that file
+``yoring/study/study.py`` and ``benches/study.toml``. ``make study`` refuses that file
 when a hash differs, when a cell of the bench or a temperature corner has no row,
 when a row is given twice or lies at another process, voltage or temperature than
 its corner, or when a line can't be read. It then computes worst, best, drift and

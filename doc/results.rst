@@ -1,121 +1,20 @@
 Results
 =======
 
-The figures below come from the Liberty files that ``make views`` (tt and ss at
-27 °C) and ``make corners`` (−40, 125 and 150 °C) wrote from the extracted netlists.
-Every file was last written by the characteriser of 6bf0415, which runs each edge
-of each table point from its DC operating point and closes the energy window when
-the supply current, less leakage, stays within 0.1 % of its peak. The files were
-committed at 7181f0c, and written again on the tree of e67a885, whose
-characteriser differs from 6bf0415's only in a comment of ``yoring/decks.py``.
-Every figure came out the same, and only the characteriser's hash changed. The kit's figures are read from
-``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``,
-the kit's typical and slow Liberty files. The kit's slow file is at 125 °C, while
-yoring's ss corner is at 27 °C, so the two slow columns are not at the same
-temperature.
-
-What moved at 6bf0415
----------------------
-
-Before 6bf0415 each table point ran one deck in which the falling input edge
-followed the rising one by the point's window, and the energy window ran until
-the supply current was back within 1 % of leakage, finished by a coarse tail run
-where the fine run ended first. A read of 9c670b0 found that at ss −40 °C the
-tail run's deck wrote its input edge as a step and that the two records were
-joined without comparing them, which put 11.14 fJ into dly_m2_1's falling energy
-at 0.02 ns and 1 fF. The table gives the
-largest change of each figure over the 49 points of all eight files, against the
-files of 9c670b0.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - figure
-     - largest change
-     - where
-   * - dly_inv2_1
-     - delay, slew
-     - none
-     -
-   * - dly_inv2_1
-     - rise, fall energy
-     - −0.41 %, −0.17 %
-     - tt 150 °C, at 100 fF
-   * - dly_nvc_1
-     - delay, slew
-     - none
-     -
-   * - dly_nvc_1
-     - rise, fall energy
-     - −2.28 %, −0.86 %
-     - tt 150 °C, at 100 fF
-   * - dly_m2_1
-     - rise delay and slew
-     - none
-     -
-   * - dly_m2_1
-     - fall delay
-     - +6.67 % (211.71 to 225.83 ps)
-     - ss −40 °C, 0.02 ns, 1 fF
-   * - dly_m2_1
-     - fall slew
-     - −4.43 % (66.36 to 63.43 ps)
-     - ss −40 °C, 1.2 ns, 1 fF
-   * - dly_m2_1
-     - rise energy
-     - −5.79 % (3.61 to 3.40 fJ)
-     - ss, 1.2 ns, 1 fF
-   * - dly_m2_1
-     - fall energy
-     - −43.05 % (11.14 to 6.34 fJ)
-     - ss −40 °C, 0.02 ns, 1 fF
-   * - dly_cs_1
-     - rise delay and slew
-     - none
-     -
-   * - dly_cs_1
-     - fall delay
-     - +3.90 % (157.54 to 163.69 ps)
-     - ss −40 °C, 0.02 ns, 1 fF
-   * - dly_cs_1
-     - fall slew
-     - −2.44 % (43.25 to 42.19 ps)
-     - tt −40 °C, 1.2 ns, 1 fF
-   * - dly_cs_1
-     - rise energy
-     - −4.70 % (5.06 to 4.82 fJ)
-     - ss, 0.02 ns, 1 fF
-   * - dly_cs_1
-     - fall energy
-     - −71.61 % (16.53 to 4.69 fJ)
-     - ss −40 °C, 1.2 ns, 1 fF
-
-The rising edge of every cell already started from the settled state, so its
-delay and slew did not move. The falling delay of the stacked cells grew, because
-their inner node now starts the edge settled instead of a window after the rise.
-The energies of the stacked cells fell by the recovery charge that the window now
-leaves out (see the manual's characterisation section), and those of dly_inv2_1
-and dly_nvc_1 by the charge that flows after the new window closes, most at
-100 fF. The
-leakage, pin capacitances of dly_inv2_1 and dly_nvc_1, and the tie cells did not
-move. dly_m2_1's A capacitance grew by up to 2.7 % (ss −40 °C) and dly_cs_1's by
-up to 0.2 %, because the input charge of the falling edge now comes from a
-settled start.
-
-In the study (``doc/study.rst``) the same changes moved dly_m2_1's falling energy
-at ss −40 °C from 11.76 to 6.69 fJ and its falling delay there from 280.92 to
-295.56 ps (+5.21 %), dly_cs_1's falling delay at ss −40 °C by +2.34 % and its
-energies at ss by −4.46 % (rise) and −6.33 % (fall), and dly_m2_1's rising energy
-at ss by −4.85 %. No figure of the other cells moved by more than 0.16 %.
-
 Smallest table point
 --------------------
+
+yoring's figures are read from the Liberty files that ``make views`` writes at tt
+and ss (27 °C) and ``make corners`` writes at −40, 125 and 150 °C, both from the
+extracted netlists. The kit's figures are read from its typical and slow files,
+``sg13g2_stdcell_typ_1p20V_25C.lib`` and ``sg13g2_stdcell_slow_1p08V_125C.lib``.
+The kit's slow file is at 125 °C while yoring's ss corner is at 27 °C, so the two
+slow rows are not at the same temperature.
 
 yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
 0.0186 ns into 1 fF. Slews are from 20 % to 80 %.
 
-.. list-table::
+.. list-table:: yoring rows written by ``make views`` on the tree of e67a885
    :header-rows: 1
 
    * - cell
@@ -199,7 +98,7 @@ yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
 dly_inv2_1
 ----------
 
-.. list-table::
+.. list-table:: Written by ``make views`` on the tree of e67a885
    :header-rows: 1
 
    * - figure
@@ -227,15 +126,15 @@ dly_inv2_1
      - 0 of 49
      - 0 of 49
 
-``python3 -m yoring.skew`` gives the skew rows, and the minimum-length input
+``python3 -m yoring.characterise.skew`` gives the skew rows, and the minimum-length input
 stage keeps the cell's input capacitance at a third of that of the first version
 (4.34 fF at tt in the Liberty of 6f25833).
 
-``make interpolation`` runs a plain ngspice deck (``yoring/plain.py``) on the
+``make interpolation`` runs a plain ngspice deck (``yoring/characterise/plain.py``) on the
 extracted netlist at two points between the table's indices, against the Liberty
 interpolated bilinearly, as a timer does:
 
-.. list-table::
+.. list-table:: Written by ``make interpolation`` on the tree of RUNCOMMIT
    :header-rows: 1
 
    * - corner
@@ -272,7 +171,7 @@ dly_inv2_1 over temperature
 The table gives the smallest table point, 0.02 ns into 1 fF, the cell's leakage
 (the mean of its two input states) and the worst skew over the 49 points.
 
-.. list-table::
+.. list-table:: Written by ``make views`` and ``make corners`` on the tree of e67a885
    :header-rows: 1
 
    * - corner
@@ -360,7 +259,7 @@ dly_m2_1 and dly_cs_1
 
 dly_cs_1 is characterised with VN at VDD.
 
-.. list-table::
+.. list-table:: Written by ``make views`` on the tree of e67a885
    :header-rows: 1
 
    * - figure
@@ -436,10 +335,10 @@ pull-downs 0.535 µm at most: into 100 fF its slew (20 % to 80 %) reaches 0.90 n
 tt and 1.42 ns at ss, past the 1.2 ns of the table's input slews. Its delay against
 VN is in the VN sweep results.
 
-The tie cells' output levels, from the ``tie_dc`` bench of ``signoff run
-signoff/yoring.toml`` at 5ad8ff3 on the extracted netlists:
+The tie cells' output levels were simulated on the extracted netlists, and their
+leakage is read from the Liberty files.
 
-.. list-table::
+.. list-table:: Levels from ``tie_dc`` in ``signoff run signoff/yoring.toml`` at 5ad8ff3, leakage from ``make views`` on the tree of e67a885
    :header-rows: 1
 
    * - figure
@@ -469,11 +368,10 @@ Routed block
 ``make block`` routed ``yoring_block`` with two each of dly_inv2_1, dly_nvc_1,
 dly_m2_1 and dly_cs_1 in a chain, tie_hi, tie_lo, a sg13g2_nand2_1 and a
 sg13g2_nor2_1, and placed 19 tap_1 and 877 fill cells (864 sg13g2_fill_2 and 13
-sg13g2_fill_1) in a core of 60 by 60 µm. ``make chain``, with the Liberty files
-committed at 7181f0c, then gave the chain's delay from IN
-(0.1 ns input transition) to OUT (5 fF):
+sg13g2_fill_1) in a core of 60 by 60 µm. ``make chain`` then gave the chain's
+delay from IN (0.1 ns input transition) to OUT (5 fF):
 
-.. list-table::
+.. list-table:: Written by ``make chain`` with the Liberty files committed at 7181f0c
    :header-rows: 1
 
    * - corner
@@ -509,3 +407,104 @@ cs_vn_reversals, tie_hi_level and tie_lo_level are met. The faults check catches
 its four planted faults, and the three layout faults of dly_nvc_1 must fail that
 cell's own lvs. The other specification rows stand in ``signoff/pending``,
 because the rings, the cells and the benches that they need are not built yet.
+
+What moved at 6bf0415
+---------------------
+
+Since 6bf0415 the characteriser runs each edge of each table point from its DC
+operating point, and the energy window closes when the supply current, less
+leakage, stays within 0.1 % of its peak. The Liberty files that it wrote were
+committed at 7181f0c. They were written again on the tree of e67a885, whose
+characteriser differs from 6bf0415's only in a comment of
+``yoring/characterise/decks.py``. Every figure came out the same, and only the
+characteriser's hash changed.
+
+Before 6bf0415 each table point ran one deck in which the falling input edge
+followed the rising one by the point's window. The energy window ran until the
+supply current was back within 1 % of leakage, finished by a coarse tail run
+where the fine run ended first. A read of 9c670b0 found that at ss −40 °C the
+tail run's deck wrote its input edge as a step and that the two records were
+joined without comparing them, which put 11.14 fJ into dly_m2_1's falling energy
+at 0.02 ns and 1 fF. The table gives the largest change of each figure over the
+49 points of all eight files.
+
+.. list-table:: Files of 6bf0415's characteriser against those of 9c670b0
+   :header-rows: 1
+
+   * - cell
+     - figure
+     - largest change
+     - where
+   * - dly_inv2_1
+     - delay, slew
+     - none
+     -
+   * - dly_inv2_1
+     - rise, fall energy
+     - −0.41 %, −0.17 %
+     - tt 150 °C, at 100 fF
+   * - dly_nvc_1
+     - delay, slew
+     - none
+     -
+   * - dly_nvc_1
+     - rise, fall energy
+     - −2.28 %, −0.86 %
+     - tt 150 °C, at 100 fF
+   * - dly_m2_1
+     - rise delay and slew
+     - none
+     -
+   * - dly_m2_1
+     - fall delay
+     - +6.67 % (211.71 to 225.83 ps)
+     - ss −40 °C, 0.02 ns, 1 fF
+   * - dly_m2_1
+     - fall slew
+     - −4.43 % (66.36 to 63.43 ps)
+     - ss −40 °C, 1.2 ns, 1 fF
+   * - dly_m2_1
+     - rise energy
+     - −5.79 % (3.61 to 3.40 fJ)
+     - ss, 1.2 ns, 1 fF
+   * - dly_m2_1
+     - fall energy
+     - −43.05 % (11.14 to 6.34 fJ)
+     - ss −40 °C, 0.02 ns, 1 fF
+   * - dly_cs_1
+     - rise delay and slew
+     - none
+     -
+   * - dly_cs_1
+     - fall delay
+     - +3.90 % (157.54 to 163.69 ps)
+     - ss −40 °C, 0.02 ns, 1 fF
+   * - dly_cs_1
+     - fall slew
+     - −2.44 % (43.25 to 42.19 ps)
+     - tt −40 °C, 1.2 ns, 1 fF
+   * - dly_cs_1
+     - rise energy
+     - −4.70 % (5.06 to 4.82 fJ)
+     - ss, 0.02 ns, 1 fF
+   * - dly_cs_1
+     - fall energy
+     - −71.61 % (16.53 to 4.69 fJ)
+     - ss −40 °C, 1.2 ns, 1 fF
+
+The rising edge of every cell already started from the settled state, so its
+delay and slew did not move. The falling delay of the stacked cells grew, because
+their inner node now starts the edge settled instead of a window after the rise.
+The energies of the stacked cells fell by the recovery charge that the window now
+leaves out (see the manual's characterisation section), and those of dly_inv2_1
+and dly_nvc_1 by the charge that flows after the new window closes, most at
+100 fF. The leakage, the pin capacitances of dly_inv2_1 and dly_nvc_1 and the
+tie cells did not move. dly_m2_1's A capacitance grew by up to 2.7 % (ss −40 °C)
+and dly_cs_1's by up to 0.2 %, because the input charge of the falling edge now
+comes from a settled start.
+
+In the study (``doc/study.rst``) the same changes moved dly_m2_1's falling energy
+at ss −40 °C from 11.76 to 6.69 fJ and its falling delay there from 280.92 to
+295.56 ps (+5.21 %), dly_cs_1's falling delay at ss −40 °C by +2.34 % and its
+energies at ss by −4.46 % (rise) and −6.33 % (fall), and dly_m2_1's rising energy
+at ss by −4.85 %. No figure of the other cells moved by more than 0.16 %.

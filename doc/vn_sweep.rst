@@ -5,7 +5,7 @@ dly_nvc_1 is driven by a ramp of 0.02 ns (20 % to 80 %) into 5 fF on its extract
 netlist, with VN held at each point. The sweep runs from VDD down to 0.65 V in
 25 mV steps, and each point's stop time is twenty times the mean delay of the
 point before it, and 4 ns at least. A point whose rising or falling delay does not trigger fails the
-bench and names its VN. The bench is ``yoring/vn_sweep.py``, which sign-off runs
+bench and names its VN. The bench is ``yoring/study/vn_sweep.py``, which sign-off runs
 as ``vn_sweep`` at tt and ss for the rows nvc_vn_reversals (at most 0) and
 nvc_vn_range (at least 2).
 
@@ -26,7 +26,7 @@ Both edges are controlled, because each inverter's pull-down runs through a
 control device. The falling edge of X, which the second inverter's pull-down
 makes, is the slower one at low VN.
 
-The delay is fitted to t = a / (VN − b)^α + c by ``yoring/fit.py``, with b below
+The delay is fitted to t = a / (VN − b)^α + c by ``yoring/study/fit.py``, with b below
 the lowest VN, c at least zero and α between 1 and 2. The fit over the gated
 points:
 
@@ -256,7 +256,7 @@ stage's output up to about VN less a threshold, so near VDD a step up in VN
 weakens the first stage's pull-up a little while it strengthens both pull-downs.
 The mean delay still falls at every step.
 
-.. list-table:: Standalone runs of the bench on the extracted netlist (python3 -m yoring.vn_sweep --cell dly_cs_1 --corner CORNER, on the tree of bf773a0)
+.. list-table:: Standalone runs of the bench on the extracted netlist (python3 -m yoring.study.vn_sweep --cell dly_cs_1 --corner CORNER, on the tree of bf773a0)
    :header-rows: 1
 
    * - figure

@@ -2,8 +2,9 @@ import json
 
 import pytest
 
-from yoring import chain, liberty
-from yoring.chain import ChainError
+from yoring.block import chain
+from yoring.block.chain import ChainError
+from yoring.characterise import liberty
 
 from conftest import ROOT
 

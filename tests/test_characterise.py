@@ -5,13 +5,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from yoring import characterise as ch
-from yoring import decks, plain
-from yoring import liberty
-from yoring.characterise import CharacteriseError
-from yoring.corners import Corner, CornerError
-from yoring.measure import MeasureError
-from yoring.views import ViewError
+from yoring.characterise import characterise as ch
+from yoring.characterise import decks, plain
+from yoring.characterise import liberty
+from yoring.characterise.characterise import CharacteriseError
+from yoring.characterise.corners import Corner, CornerError
+from yoring.characterise.measure import MeasureError
+from yoring.views import netlist
+from yoring.views.cell import ViewError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -205,7 +206,7 @@ def test_cli_tap_cell_gets_leakage_and_area(tmp_path, pdk_root):
     rc = ch.main(["--corner", "tt", "--limits", str(LIMITS), "--netlist", SCHEMATIC, "--out", str(out),
                   "--gds", str(tmp_path / "{cell}.gds"), "--work", str(tmp_path / "char"), "tap_1"])
     assert rc == 0
-    assert out.read_text().splitlines()[0] == '{"generator": "yoring/characterise.py",'
+    assert out.read_text().splitlines()[0] == '{"generator": "yoring/characterise/characterise.py",'
     tap = json.loads(out.read_text())["cells"]["tap_1"]
     assert tap["area_um2"] == pytest.approx(0.48 * 3.78)
     assert "arcs" not in tap and len(tap["leakage"]) == 1
@@ -233,6 +234,28 @@ def test_ngspice_liberty_against_an_independent_deck(tmp_path, pdk_root):
         assert got[key] == pytest.approx(ref[key], rel=0.03), (key, got[key], ref[key])
     # rise and fall differ by more than the tolerance, so a swap would show
     assert abs(ref["cell_rise"] - ref["cell_fall"]) > 0.1 * ref["cell_rise"]
+
+
+# thin-oxide NMOS of the kit: toxo = 2.2404 nm and epsroxo = 3.9 in sg13g2_lv_nmos of
+# sg13g2_moslv_parm.lib, toxo scaled by sg13g2_lv_nmos_toxo = 1.0 at mos_tt in cornerMOSlv.lib
+NMOS_TOX_M = 2.2404e-9
+OXIDE_PERMITTIVITY = 3.9 * 8.854e-12
+
+
+def test_bias_pin_of_dly_nvc_1_gets_about_its_gate_capacitance(tmp_path, pdk_root):
+    cell = "dly_nvc_1"
+    data = ch.characterise([cell], corner("tt"), SCHEMATIC, VERILOG, "", {cell: 8.0}, tmp_path / "char", KIT,
+                           slews=(0.06,), loads=(0.005,), log=lambda *a: None, bias={cell: {"VN": 1.0}})
+    vn = data["cells"][cell]["pins"]["VN"]
+    assert vn["direction"] == "input" and vn["bias_share_of_vdd"] == 1.0
+    assert (tmp_path / "char" / "tt" / cell / "bias_VN").is_dir()
+
+    # VN gates the two footer devices only, and their channels form as it rises
+    schematic = ROOT / "cells" / cell / f"{cell}.spice"
+    area_m2 = netlist.gate_areas(netlist.subckt(schematic, cell))["VN"] * 1e-12
+    hand_pf = area_m2 * OXIDE_PERMITTIVITY / NMOS_TOX_M * 1e12
+    assert hand_pf == pytest.approx(1.66e-3, rel=0.01)
+    assert 0.5 * hand_pf < vn["capacitance_pf"] < 2 * hand_pf, (vn["capacitance_pf"], hand_pf)
 
 
 # sign-off simulates tt and ss again; these corners only make corners writes
@@ -432,3 +455,45 @@ def test_only_an_input_held_high_adds_its_current(levels):
     high = [pin for pin, bit in levels.items() if bit][0]
     power = ch.leakage_power(100e-12, currents, levels, VDD, "here")
     assert power == pytest.approx(100e-12 + currents[high] * VDD)
+
+
+# an inverting arc measured on a made-up record
+
+def inverting_record(direction, delay_ns, charge_c, input_pf, leak, vdd=VDD, start_ns=0.1):
+    """Waves of a cell whose X falls when A rises, 50 % to 50 % after delay_ns, with 0.1 ns ramps.
+
+    A draws input_pf times its swing and VDD draws charge_c, each as a triangle from the
+    start of the edge and on top of the leakage of the state that A ends in.
+    """
+    t = np.linspace(0.0, 3e-9, 3001)
+    first, last = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
+    a = np.interp(t, [start_ns * 1e-9, (start_ns + 0.1) * 1e-9], [first, last])
+    middle = (start_ns + 0.05 + delay_ns) * 1e-9
+    x = np.interp(t, [middle - 0.05e-9, middle + 0.05e-9], [last, first])
+
+    def triangle(charge, length_ns):
+        corners = np.array([start_ns, start_ns + 0.25 * length_ns, start_ns + length_ns]) * 1e-9
+        return np.interp(t, corners, [0.0, 2 * charge / (length_ns * 1e-9), 0.0])
+
+    state = leak[1 if direction == "rise" else 0]
+    drawn = state["input_current_a"]["A"] + triangle(input_pf * 1e-12 * (last - first), 0.1)
+    supply = state["vdd_current_a"] + triangle(charge_c, 0.4)
+    return {"time": t, "v(a)": a, "v(x)": x, "i(vvdd)": -supply, "i(va)": -drawn}, {"start": start_ns * 1e-9}
+
+
+def test_inverting_arc_gives_the_other_edge_and_its_own_delay():
+    leak = {0: {"input_current_a": {"A": 0.0}, "vdd_current_a": 3e-9},
+            1: {"input_current_a": {"A": 4e-10}, "vdd_current_a": 1e-9}}
+    input_pf, load_pf = 0.002, 0.002
+    # X rises as A falls: 3.9 fC from VDD, of which the load takes 2.4 fC, leaves 1.8 fJ
+    planted = {"rise": ("fall", 0.04, 1.0e-15, 1.2e-3), "fall": ("rise", 0.07, 3.9e-15, 1.8e-3)}
+    assert planted["rise"][1] != planted["fall"][1]
+    for direction, (output_edge, delay_ns, charge_c, energy_pj) in planted.items():
+        waves, times = inverting_record(direction, delay_ns, charge_c, input_pf, leak)
+        found = ch.measure_edge(waves, VDD, "A", "X", "negative_unate", direction, times, load_pf, leak)
+        assert found["output_edge"] == output_edge
+        assert found["delay_ns"] == pytest.approx(delay_ns, abs=1e-4)
+        assert found["slew_ns"] == pytest.approx(0.06, abs=1e-4)
+        assert found["cap_pf"] == pytest.approx(input_pf, rel=1e-3)
+        assert found["energy_pj"] == pytest.approx(energy_pj, rel=1e-3)
+        assert 0 < found["settle_ns"] <= 0.4

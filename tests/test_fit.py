@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from yoring import fit
-from yoring.fit import FitError
+from yoring.study import fit
+from yoring.study.fit import FitError
 
 VN = np.round(np.arange(0.65, 1.2001, 0.025), 3)
 

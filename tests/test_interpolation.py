@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from yoring import interpolation
-from yoring.interpolation import InterpolationError, bilinear
+from yoring.characterise import interpolation
+from yoring.characterise.interpolation import InterpolationError, bilinear
 
 from conftest import ROOT
 

@@ -1,7 +1,7 @@
 import pytest
 
-from yoring import leftout
-from yoring.leftout import LeftOutError
+from yoring.study import leftout
+from yoring.study.leftout import LeftOutError
 
 VDD = 1.2
 

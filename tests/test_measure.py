@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from yoring import measure as m
-from yoring.measure import MeasureError
+from yoring.characterise import measure as m
+from yoring.characterise.measure import MeasureError
 
 VDD = 1.2
 NS = 1e-9

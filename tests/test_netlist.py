@@ -1,7 +1,7 @@
 import pytest
 
-from yoring import netlist
-from yoring.netlist import NetlistError
+from yoring.views import netlist
+from yoring.views.netlist import NetlistError
 
 from conftest import ROOT
 

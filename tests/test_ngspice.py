@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from yoring import ngspice
-from yoring.ngspice import SimulationError
+from yoring.characterise import ngspice
+from yoring.characterise.ngspice import SimulationError
 
 from conftest import ROOT
 

@@ -1,7 +1,7 @@
 import pytest
 
 from yoring import kit
-from yoring.rules import RULES, deck_key, half_space, snap
+from yoring.layout.rules import RULES, deck_key, half_space, snap
 
 
 def test_every_rule_matches_the_kit_deck():

@@ -3,8 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from yoring import liberty, skew
-from yoring.skew import SkewError
+from yoring.characterise import liberty, skew
+from yoring.characterise.skew import SkewError
 
 from conftest import ROOT
 

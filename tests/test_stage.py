@@ -2,12 +2,13 @@ import importlib.util
 
 import pytest
 
-from yoring import build, lef, stage
-from yoring.devices import sg13_lv_nmos
-from yoring.drawing import Drawing
-from yoring.frame import SITE, frame
-from yoring.rules import rule
-from yoring.stage import Device
+from yoring.layout import build, stage
+from yoring.layout.devices import sg13_lv_nmos
+from yoring.layout.drawing import Drawing
+from yoring.layout.frame import SITE, frame
+from yoring.layout.rules import rule
+from yoring.layout.stage import Device
+from yoring.views import lef
 
 from conftest import ROOT
 

@@ -7,9 +7,10 @@ import numpy as np
 import pytest
 
 from conftest import LISTED, ROOT
-from yoring import characterise, liberty, study, study_report
-from yoring.corners import Corner
-from yoring.study_report import Row, StudyReportError
+from yoring.characterise import characterise, liberty
+from yoring.characterise.corners import Corner
+from yoring.study import report, study
+from yoring.study.report import Row, StudyReportError
 
 CASES = ROOT / "tests" / "cases"
 TEMPERATURE_CORNERS = [Corner("tt_m40", "tt", 1.2, -40), Corner("tt_150", "tt", 1.2, 150),
@@ -168,14 +169,14 @@ def test_garbled_figure_is_refused(key, value):
     values = figures()
     values[key] = value
     with pytest.raises(StudyReportError, match=key):
-        study_report.checked_row("c", "tt", "tt", 1.2, 27, values, "here")
+        report.checked_row("c", "tt", "tt", 1.2, 27, values, "here")
 
 
 def test_missing_figure_is_refused():
     values = figures()
     del values["fall_energy_pj"]
     with pytest.raises(StudyReportError, match="no fall_energy_pj"):
-        study_report.checked_row("c", "tt", "tt", 1.2, 27, values, "here")
+        report.checked_row("c", "tt", "tt", 1.2, 27, values, "here")
 
 
 # worst, best, drift and spread
@@ -184,8 +185,8 @@ def test_missing_figure_is_refused():
 def test_worst_and_best_of_unequal_delays_in_both_orders(order):
     rows = [row("tt_m40", 0.10, temp=-40), row("tt", 0.12, temp=27), row("tt_150", 0.15, temp=150)][::order]
     names = ["tt_m40", "tt", "tt_150"][::order]
-    assert study_report.worst(rows, names) == (pytest.approx(0.15), "tt_150", 150)
-    assert study_report.best(rows, names) == (pytest.approx(0.10), "tt_m40", -40)
+    assert report.worst(rows, names) == (pytest.approx(0.15), "tt_150", 150)
+    assert report.best(rows, names) == (pytest.approx(0.10), "tt_m40", -40)
 
 
 MIDDLE_CORNERS = [("tt_m40", -40), ("tt", 27), ("tt_125", 125), ("tt_150", 150)]
@@ -199,51 +200,51 @@ MIDDLE_CORNERS = [("tt_m40", -40), ("tt", 27), ("tt_125", 125), ("tt_150", 150)]
 def test_worst_and_best_inside_the_temperature_range(order, means, worst, best):
     rows = [row(name, mean, temp=temp) for (name, temp), mean in zip(MIDDLE_CORNERS, means)][::order]
     names = [name for name, _ in MIDDLE_CORNERS][::order]
-    assert study_report.worst(rows, names) == (pytest.approx(0.16), *worst)
-    assert study_report.best(rows, names) == (pytest.approx(0.09), *best)
+    assert report.worst(rows, names) == (pytest.approx(0.16), *worst)
+    assert report.best(rows, names) == (pytest.approx(0.09), *best)
 
 
 def test_worst_is_not_taken_from_a_corner_left_out():
     rows = [row("tt", 0.12), row("ss", 0.30, "ss")]
-    assert study_report.worst(rows, ["tt"])[1] == "tt"
+    assert report.worst(rows, ["tt"])[1] == "tt"
 
 
 @pytest.mark.parametrize("cold, hot, expected", [(0.10, 0.15, 1.5), (0.15, 0.10, 2 / 3)])
 def test_drift_is_hot_over_cold_either_way(cold, hot, expected):
     rows = [row("tt_150", hot, temp=150), row("tt", 0.12), row("tt_m40", cold, temp=-40),
             row("ss_m40", 9.0, "ss", -40)]
-    assert study_report.drift(rows, "tt") == pytest.approx(expected)
+    assert report.drift(rows, "tt") == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_is_largest_over_smallest_in_both_orders(order):
     rows = [row("tt", 0.12), row("ss", 0.30, "ss"), row("tt_m40", 0.10, temp=-40)][::order]
-    assert study_report.spread(rows, ["tt", "ss", "tt_m40"]) == pytest.approx(3.0)
+    assert report.spread(rows, ["tt", "ss", "tt_m40"]) == pytest.approx(3.0)
 
 
 def test_a_missing_corner_fails_every_figure():
     rows = [row("tt", 0.12), row("tt_m40", 0.10, temp=-40)]
-    for figure in (study_report.worst, study_report.best, study_report.spread):
+    for figure in (report.worst, report.best, report.spread):
         with pytest.raises(StudyReportError, match="no row at tt_150"):
             figure(rows, ["tt", "tt_m40", "tt_150"])
     with pytest.raises(StudyReportError, match="no tt row at 150"):
-        study_report.drift(rows, "tt")
+        report.drift(rows, "tt")
 
 
 def test_a_corner_given_twice_fails():
     rows = [row("tt", 0.12), row("tt", 0.13)]
     with pytest.raises(StudyReportError, match="two rows at tt"):
-        study_report.worst(rows, ["tt"])
+        report.worst(rows, ["tt"])
     with pytest.raises(StudyReportError, match="two tt rows at 150"):
-        study_report.drift([row("a", 0.1, temp=150), row("b", 0.2, temp=150), row("c", 0.1, temp=-40)], "tt")
+        report.drift([row("a", 0.1, temp=150), row("b", 0.2, temp=150), row("c", 0.1, temp=-40)], "tt")
 
 
 def test_a_garbled_corner_fails():
     bad = Row("dly_a", "tt_150", "tt", 1.2, 150, dict(figures(), rise_delay_ns=-0.3))
     with pytest.raises(StudyReportError, match="not positive"):
-        study_report.spread([row("tt", 0.12), bad], ["tt", "tt_150"])
+        report.spread([row("tt", 0.12), bad], ["tt", "tt_150"])
     with pytest.raises(StudyReportError, match="not positive"):
-        study_report.drift([bad, row("tt_m40", 0.1, temp=-40)], "tt")
+        report.drift([bad, row("tt_m40", 0.1, temp=-40)], "tt")
 
 
 # the committed temperature rows and their stale guard
@@ -263,18 +264,18 @@ def rows_file(tmp_path, cells=("dly_a", "kit_b"), corners=TEMPERATURE_CORNERS, d
                                         figures(0.1 + 0.001 * corner.temp)) for cell in cells}, hashes)
                for corner in corners]
     path = tmp_path / "temperatures.txt"
-    path.write_text(study_report.write_rows(results, "commit 0000000"))
+    path.write_text(report.write_rows(results, "commit 0000000"))
     return path, pattern
 
 
 def stale(path, pattern, cells=("dly_a", "kit_b"), characteriser="a" * 64, bench="b" * 64):
-    return study_report.stale(path, list(cells), "inv", TEMPERATURE_CORNERS, characteriser, bench, pattern)
+    return report.stale(path, list(cells), "inv", TEMPERATURE_CORNERS, characteriser, bench, pattern)
 
 
 def test_rows_file_reads_back(tmp_path):
     path, pattern = rows_file(tmp_path)
-    hashes, rows = study_report.read_rows(path)
-    assert path.read_text().startswith("# generated by yoring/study_report.py")
+    hashes, rows = report.read_rows(path)
+    assert path.read_text().startswith("# generated by yoring/study/report.py")
     assert hashes["written"] == "commit 0000000"
     assert len(rows) == 8 and rows[1].temp == -40 and rows[2].corner == "tt_150"
     assert rows[2]["rise_delay_ns"] == pytest.approx(0.25)
@@ -285,7 +286,7 @@ def test_rows_of_corners_run_from_other_netlists_are_refused():
     one = {"characteriser": "a" * 64, "bench": "b" * 64, "netlists": {}}
     two = dict(one, bench="c" * 64)
     with pytest.raises(StudyReportError, match="other netlists"):
-        study_report.write_rows([("tt_m40", {}, one), ("tt_150", {}, two)], "commit 0")
+        report.write_rows([("tt_m40", {}, one), ("tt_150", {}, two)], "commit 0")
 
 
 def test_stale_characteriser_bench_and_netlist(tmp_path):
@@ -361,7 +362,7 @@ def test_missing_rows_file_is_stale(tmp_path):
 # the report from the corners just run and the committed rows
 
 def result_json(tmp_path, corner, pattern, cells=("dly_a", "kit_b")):
-    data = {"generator": "yoring/study.py", "corner": {"name": corner.name, "process": corner.process,
+    data = {"generator": "yoring/study/study.py", "corner": {"name": corner.name, "process": corner.process,
                                                       "vdd": corner.vdd, "temp": corner.temp},
             "bench": {"driver": "inv", "driver_netlist": pattern.format(cell="inv"),
                       "driver_netlist_sha256": characterise.sha256(pattern.format(cell="inv")),
@@ -385,7 +386,7 @@ def result_json(tmp_path, corner, pattern, cells=("dly_a", "kit_b")):
 
 def test_result_reads_back(tmp_path):
     pattern = netlists(tmp_path, ["dly_a", "kit_b", "inv"])
-    name, rows, hashes = study_report.read_result(result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern))
+    name, rows, hashes = report.read_result(result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern))
     assert name == "tt" and rows["kit_b"]["fall_delay_ns"] == 0.09 and rows["kit_b"].skew == pytest.approx(0.2)
     assert set(hashes["netlists"]) == {"dly_a", "kit_b", "inv"}
 
@@ -407,17 +408,17 @@ def garbled_result(tmp_path, change):
 ])
 def test_garbled_result_is_refused(tmp_path, change, message):
     with pytest.raises(StudyReportError, match=message):
-        study_report.read_result(garbled_result(tmp_path, change))
+        report.read_result(garbled_result(tmp_path, change))
 
 
 def test_holds_read_back_and_reach_the_report(tmp_path):
     pattern = netlists(tmp_path, ["dly_a", "kit_b", "inv"])
     path = result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern)
-    holds = study_report.read_holds(path)
+    holds = report.read_holds(path)
     assert list(holds) == ["dly_a"]
     assert holds["dly_a"]["fall_delay_ns"] == 0.09 and holds["dly_a"]["held_fall_delay_ns"] == 0.085
     assert holds["dly_a"]["rise_energy_pj"] == 0.01 and holds["dly_a"]["held_rise_energy_pj"] == 0.008
-    lines = study_report.hold_table([("tt", holds)], 3.0)
+    lines = report.hold_table([("tt", holds)], 3.0)
     # settled then held: rise delay, fall delay, rise energy, fall energy
     assert lines[-11:-1] == ["   * - dly_a", "     - tt", "     - 110.0", "     - 105.0", "     - 90.0", "     - 85.0",
                              "     - 10.00", "     - 8.00", "     - 20.00", "     - 17.00"]
@@ -431,32 +432,32 @@ def test_holds_read_back_and_reach_the_report(tmp_path):
 ])
 def test_garbled_holds_are_refused(tmp_path, change, message):
     with pytest.raises(StudyReportError, match=message):
-        study_report.read_holds(garbled_result(tmp_path, change))
+        report.read_holds(garbled_result(tmp_path, change))
 
 
 def test_holds_of_a_missing_file(tmp_path):
     with pytest.raises(StudyReportError, match="can't be read"):
-        study_report.read_holds(tmp_path / "none.json")
+        report.read_holds(tmp_path / "none.json")
 
 
 def test_result_that_is_not_json(tmp_path):
     path = tmp_path / "tt.json"
     path.write_text("{ study")
     with pytest.raises(StudyReportError, match="not JSON"):
-        study_report.read_result(path)
+        report.read_result(path)
 
 
 def write_report(results, rows, corners, bias=None):
-    return study_report.report(results, rows, "commit 0000000", corners,
+    return report.report(results, rows, "commit 0000000", corners,
                                study.Bench(("kit_b",), "inv", "inv", 20, 5, (), 3.0), bias or {}, "commit 1111111")
 
 
-def sample_report(tmp_path):
+def sample_report(tmp_path, bias=None):
     path, pattern = rows_file(tmp_path)
-    results = [study_report.read_result(result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern))]
-    _, rows = study_report.read_rows(path)
+    results = [report.read_result(result_json(tmp_path, Corner("tt", "tt", 1.2, 27), pattern))]
+    _, rows = report.read_rows(path)
     corners = [Corner("tt_m40", "tt", 1.2, -40), Corner("tt", "tt", 1.2, 27)] + TEMPERATURE_CORNERS[1:]
-    return write_report(results, rows, corners, {"dly_a": {"VN": 1.0}})
+    return write_report(results, rows, corners, bias or {"dly_a": {"VN": 1.0}})
 
 
 def section(text, title):
@@ -492,6 +493,11 @@ def test_report_table_and_temperature_figures(tmp_path):
     assert "     - 175.0 at 150\n     - 80.0 at -40\n     - 2.188" in figures_part
 
 
+def test_report_gives_both_bias_pins_of_a_cell(tmp_path):
+    text = sample_report(tmp_path, {"dly_a": {"VN": 1.0, "VP": 0.0}})
+    assert "bias pins as in their Liberty: dly_a at VN = VDD and VP = 0." in text
+
+
 def test_report_table_of_a_corner_holds_its_own_rows(tmp_path):
     tt = table_rows(section(sample_report(tmp_path), "tt: tt, 1.2 V, 27 °C"))
     # a mean of 100 ps at tt, against 80 to 175 ps at the temperature corners
@@ -512,7 +518,7 @@ def test_report_cli_refuses_stale_rows(tmp_path, capsys):
     out = tmp_path / "study.rst"
     rows = tmp_path / "rows.txt"
     rows.write_text("# nothing\n")
-    rc = study_report.main(["report", "--temperatures", str(rows), "--out", str(out),
+    rc = report.main(["report", "--temperatures", str(rows), "--out", str(out),
                             str(ROOT / "build/study/tt.json"), str(ROOT / "build/study/ss.json")])
     assert rc == 1 and not out.exists()
     assert "stale or missing" in capsys.readouterr().err
@@ -522,7 +528,7 @@ def test_report_cli_refuses_a_missing_corner(tmp_path, capsys):
     out = tmp_path / "study.rst"
     tt = ROOT / "build/study/tt.json"
     assert tt.is_file(), "build/study/tt.json is missing: run make study first"
-    rc = study_report.main(["report", "--out", str(out), str(tt)])
+    rc = report.main(["report", "--out", str(out), str(tt)])
     assert rc == 1 and not out.exists()
     assert "results of tt given" in capsys.readouterr().err
 
@@ -566,10 +572,10 @@ def liberty_mean(lib_path, cell, entry):
 def liberty_drift(rows, process, vdd, cell):
     ends = {}
     for entry in rows:
-        if entry.temp in study_report.DRIFT_TEMPS:
+        if entry.temp in report.DRIFT_TEMPS:
             library = ROOT / "lib" / f"{Corner('', process, vdd, entry.temp).library}.lib"
             ends[entry.temp] = liberty_mean(library, cell, entry)
-    cold, hot = study_report.DRIFT_TEMPS
+    cold, hot = report.DRIFT_TEMPS
     return ends[hot] / ends[cold]
 
 
@@ -578,14 +584,14 @@ def drifts_agree(measured, from_liberty):
 
 
 def cell_rows(process, cell):
-    _, rows = study_report.read_rows(ROOT / study_report.TEMPERATURES)
+    _, rows = report.read_rows(ROOT / report.TEMPERATURES)
     return [entry for entry in rows if entry.cell == cell and entry.process == process]
 
 
 @pytest.mark.parametrize("process, vdd, cell", DRIFT_PAIRS)
 def test_drift_against_the_temperature_liberty(process, vdd, cell):
     rows = cell_rows(process, cell)
-    measured, from_liberty = study_report.drift(rows, process), liberty_drift(rows, process, vdd, cell)
+    measured, from_liberty = report.drift(rows, process), liberty_drift(rows, process, vdd, cell)
     assert drifts_agree(measured, from_liberty), (measured, from_liberty)
 
 
@@ -601,10 +607,10 @@ def exchanged_pairs():
 @pytest.mark.parametrize("process, vdd, cell", exchanged_pairs())
 def test_drift_with_hot_and_cold_exchanged_fails(process, vdd, cell):
     rows = cell_rows(process, cell)
-    cold, hot = study_report.DRIFT_TEMPS
+    cold, hot = report.DRIFT_TEMPS
     exchanged = [dataclasses.replace(entry, temp={cold: hot, hot: cold}.get(entry.temp, entry.temp))
                  for entry in rows]
-    measured, from_liberty = study_report.drift(exchanged, process), liberty_drift(rows, process, vdd, cell)
+    measured, from_liberty = report.drift(exchanged, process), liberty_drift(rows, process, vdd, cell)
     assert not drifts_agree(measured, from_liberty), (measured, from_liberty)
 
 
@@ -612,8 +618,14 @@ def test_flat_drifts_are_pairs_of_the_study():
     assert set(FLAT_DRIFTS) <= {(process, cell) for process, _, cell in DRIFT_PAIRS}
 
 
+def test_each_flat_drift_is_a_listed_miss():
+    keys = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.startswith("miss:drift_exchanged:")]
+    assert sorted(keys) == sorted(f"miss:drift_exchanged:{process}:{cell}" for process, cell in FLAT_DRIFTS)
+
+
 def test_provenance_outside_git(tmp_path):
-    assert study_report.provenance(root=tmp_path) == "a tree outside git"
+    assert report.provenance(root=tmp_path) == "a tree outside git"
 
 
 def test_provenance_leaves_out_the_run_outputs(tmp_path):
@@ -627,10 +639,10 @@ def test_provenance_leaves_out_the_run_outputs(tmp_path):
     git("add", ".")
     git("commit", "-qm", "one")
     (tmp_path / "out.rst").write_text("b\n")
-    assert "uncommitted" not in study_report.provenance(["out.rst"], tmp_path)
-    assert "uncommitted" in study_report.provenance([], tmp_path)
+    assert "uncommitted" not in report.provenance(["out.rst"], tmp_path)
+    assert "uncommitted" in report.provenance([], tmp_path)
     (tmp_path / "code.py").write_text("b\n")
-    assert "uncommitted" in study_report.provenance(["out.rst"], tmp_path)
+    assert "uncommitted" in report.provenance(["out.rst"], tmp_path)
 
 
 def test_rows_cli_takes_the_run_outputs_and_every_result(tmp_path, monkeypatch):
@@ -638,8 +650,8 @@ def test_rows_cli_takes_the_run_outputs_and_every_result(tmp_path, monkeypatch):
     results = [result_json(tmp_path, corner, pattern) for corner in TEMPERATURE_CORNERS[:2]]
     out = tmp_path / "rows.txt"
     monkeypatch.chdir(tmp_path)
-    rc = study_report.main(["rows", "--out", str(out), "--output", "lib", "--output", "doc/study.rst"]
+    rc = report.main(["rows", "--out", str(out), "--output", "lib", "--output", "doc/study.rst"]
                            + [str(path) for path in results])
     assert rc == 0
-    _, rows = study_report.read_rows(out)
+    _, rows = report.read_rows(out)
     assert sorted({row.corner for row in rows}) == ["tt_150", "tt_m40"] and len(rows) == 4

@@ -3,8 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from yoring import characterise, netlist, plain, study
-from yoring.corners import read_corner, read_limits
+from yoring.characterise import characterise, plain
+from yoring.characterise.corners import Corner, read_corner, read_limits
+from yoring.study import study
+from yoring.views import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "yoring.limits.toml"
@@ -193,3 +195,17 @@ def test_held_edges_of_a_stacked_cell_against_a_plain_deck(tmp_path, pdk_root):
 
     # the settled fall is slower than the held one, by more than the tolerance
     assert found["fall"]["delay_ns"] > (1 + 2 * HOLD_TOLERANCE["delay_ns"]) * found["hold"]["fall"]["delay_ns"]
+
+
+def test_held_energies_take_off_the_leakage_of_each_state(monkeypatch):
+    # leakage of 1 uA held high and 0.5 uA held low, large enough to move both energies
+    found = {"tr": 50e-12, "tf": 80e-12, "qr": -20e-15, "qf": -15e-15, "ql": 5e-15, "ih": -1e-6, "il": -0.5e-6}
+    monkeypatch.setattr(plain, "run", lambda folder, kit_path, netlist, corner, body, names: found)
+    second = plain.held_between_inverters("here", "kit", "netlist", Corner("tt", "tt", 1.2, 27), "dly_m2_1",
+                                          ["A", "X", "VDD", "VSS"], "inv", 20, 5, 3.0)
+
+    # rise: 1.2 V * (20 fC - 1 uA * 3 ns - 5 fC into the load) = 14.4 fJ
+    # fall: 1.2 V * (15 fC - 0.5 uA * 5 ns) = 15.0 fJ
+    assert second["rise"]["energy_pj"] == pytest.approx(14.4e-3, rel=1e-9)
+    assert second["fall"]["energy_pj"] == pytest.approx(15.0e-3, rel=1e-9)
+    assert second["rise"]["delay_ns"] == pytest.approx(0.05) and second["fall"]["delay_ns"] == pytest.approx(0.08)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from yoring import fit, vn_sweep
-from yoring.vn_sweep import SweepError
+from yoring.study import fit, vn_sweep
+from yoring.study.vn_sweep import SweepError
 
 from conftest import ROOT
 

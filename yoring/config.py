@@ -3,6 +3,7 @@
 import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/yoring.toml"
 
 

@@ -1,7 +1,7 @@
 """dly_cs_1: current-starved cascaded inverters, with VN on the control NMOS at each output."""
 
-from yoring.frame import TRACKS, frame
-from yoring.stage import Device, current_starved_chain, current_starved_place
+from yoring.layout.frame import TRACKS, frame
+from yoring.layout.stage import Device, current_starved_chain, current_starved_place
 
 # (input NMOS, control NMOS, input PMOS, added PMOS); the added PMOS of the first stage is
 # 1.5 um in the schematic, above the 1.24 um that a p-device may reach, so each is drawn as

@@ -1,7 +1,7 @@
 """dly_inv2_1: cascaded inverter pair, a short input stage and a long-channel output stage."""
 
-from yoring.frame import frame
-from yoring.stage import Device, cell_sites, chain
+from yoring.layout.frame import frame
+from yoring.layout.stage import Device, cell_sites, chain
 
 
 FIRST = (Device(0.21, 0.13), Device(0.49, 0.13))

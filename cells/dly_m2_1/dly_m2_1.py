@@ -1,7 +1,7 @@
 """dly_m2_1: m-transistor cascaded inverters with m = 2, two devices in series on each side of each stage."""
 
-from yoring.frame import frame
-from yoring.stage import Device, cell_sites, chain
+from yoring.layout.frame import frame
+from yoring.layout.stage import Device, cell_sites, chain
 
 FIRST = (Device(0.30, 0.13, series=2), Device(0.59, 0.13, series=2))
 SECOND = (Device(0.61, 0.13, series=2), Device(1.24, 0.13, series=2))

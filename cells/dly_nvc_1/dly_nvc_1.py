@@ -1,7 +1,7 @@
 """dly_nvc_1: cascaded inverter pair whose pull-downs run through NMOS devices gated by VN."""
 
-from yoring.frame import TRACKS, frame
-from yoring.stage import Device, bus_contact_x, cell_sites, chain, control_bus, place
+from yoring.layout.frame import TRACKS, frame
+from yoring.layout.stage import Device, bus_contact_x, cell_sites, chain, control_bus, place
 
 FIRST = (Device(0.36, 0.13), Device(0.36, 0.13), Device(0.40, 0.13))
 SECOND = (Device(0.47, 0.13), Device(0.47, 0.13), Device(0.50, 0.13))

@@ -1,8 +1,8 @@
 """tap_1: two sites of well and substrate tie, for rows where substrate noise matters."""
 
-from yoring.devices import CONTACT
-from yoring.frame import HEIGHT, KIT_PSD_REACH, NWELL, frame
-from yoring.rules import half_space, rule
+from yoring.layout.devices import CONTACT
+from yoring.layout.frame import HEIGHT, KIT_PSD_REACH, NWELL, frame
+from yoring.layout.rules import half_space, rule
 
 # kit cells put n+ Activ within 0.1 of their sides, so the substrate tie body keeps
 # its pSD half a pSD space inside each side, which also leaves a full space between

@@ -1,7 +1,7 @@
 """tie_hi: constant 1, from a p-device whose gate a diode-connected n-device holds low."""
 
-from yoring.frame import SITE, frame
-from yoring.stage import PIN_HALF, Device, tie
+from yoring.layout.frame import SITE, frame
+from yoring.layout.stage import PIN_HALF, Device, tie
 
 N = Device(0.30, 0.13)
 P = Device(0.80, 0.13)

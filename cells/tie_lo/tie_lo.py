@@ -1,7 +1,7 @@
 """tie_lo: constant 0, from an n-device whose gate a diode-connected p-device holds high."""
 
-from yoring.frame import SITE, frame
-from yoring.stage import PIN_HALF, Device, tie
+from yoring.layout.frame import SITE, frame
+from yoring.layout.stage import PIN_HALF, Device, tie
 
 N = Device(0.60, 0.13)
 P = Device(0.30, 0.13)

@@ -25,7 +25,7 @@ This release holds the first seven cells. `doc/study.rst` puts each delay elemen
 | OpenROAD-flow-scripts in `$FLOW_HOME` | the routed block, on its ihp-sg13g2 platform |
 | OpenSTA, Yosys, Icarus Verilog | reading the Liberty and Verilog views |
 
-`signoff` is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+`signoff` is the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The same file lists every part of the architecture that is not built yet (`plan:` rows), every listed miss of the tests (`miss:` rows, each a strict expected failure that `pytest -rx` prints with its reason), and the antenna rules that sign-off leaves out (`yoring:antenna`), and CI prints it.
 
 The kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 
@@ -34,7 +34,7 @@ The kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 On a fresh machine, two commands build and check everything:
 
     make        # .venv, every listed cell drawn, extracted, characterised at tt and ss, views written to build/, the study at tt and ss, the routed block
-    make test   # pytest, the stale-Liberty and skew checks, signoff run signoff/yoring.toml and each row cell's abutment run
+    make test   # pytest, the stale-Liberty and skew checks, signoff run signoff/yoring.toml, each row cell's abutment run and the block's antenna rules
 
 Other targets:
 
@@ -55,8 +55,9 @@ Other targets:
 | `make vn-study` | each VN-controlled cell from VN = 0.40 V at tt and ss, outside sign-off, and its plot `doc/vn_sweep_CELL.png` |
 | `make abutment` | `signoff run signoff/abut_CELL.toml --only abutment` for each row cell, beside every row cell of sg13g2_stdcell |
 | `make views` | copies the LEF, Liberty and Verilog just built over the committed ones in `lef/`, `lib/` and `verilog/` |
+| `make antenna` | the kit's antenna rules (`run_drc.py --antenna_only`) on the routed block, which sign-off leaves out; fails on any marker |
 
-The cells are those listed in `signoff/yoring.toml`. Sign-off's `rebuilt` check compares the committed views with the ones just built. `python3 -m yoring.abutment` writes the abutment configurations `signoff/abut_CELL.toml` from that list and the kit's LEF, and a test fails when the committed ones differ.
+The cells are those listed in `signoff/yoring.toml`. Sign-off's `rebuilt` check compares the committed views with the ones just built. `python3 -m yoring.layout.abutment` writes the abutment configurations `signoff/abut_CELL.toml` from that list and the kit's LEF, and a test fails when the committed ones differ.
 
 ## Views
 
@@ -64,9 +65,21 @@ The cells are those listed in `signoff/yoring.toml`. Sign-off's `rebuilt` check 
 |---|---|---|
 | schematic | `cells/CELL/CELL.spice` | hand |
 | layout | `build/gds/CELL.gds` | `cells/CELL/CELL.py` |
-| LEF | `lef/CELL.lef` | `yoring/lef.py` |
+| LEF | `lef/CELL.lef` | `yoring/views/lef.py` |
 | extracted netlist | `build/extracted/CELL.spice` | `signoff extract` |
-| Liberty | `lib/yoring_tt_1p20V_27C.lib`, `lib/yoring_ss_1p08V_27C.lib` and the temperature corners | `yoring/characterise.py`, `yoring/liberty.py` |
-| Verilog | `verilog/CELL.v` | `yoring/verilog.py`, from `cells/CELL/CELL.v` |
+| Liberty | `lib/yoring_tt_1p20V_27C.lib`, `lib/yoring_ss_1p08V_27C.lib` and the temperature corners | `yoring/characterise/characterise.py`, `yoring/characterise/liberty.py` |
+| Verilog | `verilog/CELL.v` | `yoring/views/verilog.py`, from `cells/CELL/CELL.v` |
 
 Liberty files are named by process, voltage and temperature, as the kit names its own. A flow takes `lef/*.lef` and one Liberty file per corner. The LEF uses the kit's site CoreSite and needs the kit's technology LEF.
+
+## Source
+
+The Python package is grouped by job.
+
+| folder | holds |
+|---|---|
+| `yoring/layout/` | rule table, layers, device primitives, row frame, stage generator, cell build, abutment configurations |
+| `yoring/views/` | LEF and Verilog writers, the netlist reader, port directions and widths read from a cell's views |
+| `yoring/characterise/` | characteriser, its decks, ngspice runner and measurements, corners, Liberty, skew and interpolation checks, plain decks |
+| `yoring/study/` | study bench and report, VN sweep and fit, left-out and bias charge, plots |
+| `yoring/block/` | the block's generated top, the chain's timing against its arcs, the antenna check |
