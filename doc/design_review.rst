@@ -262,6 +262,110 @@ gave the findings below. They were not simulated.
      - ``block/config.mk`` (``ADDITIONAL_SLOW_LIBS``) and ``yoring/block/chain.py``,
        whose slow corner reads the same two files; ``tests/test_chain.py``.
 
+Review of the support cells, dly_npvc_st_1, the fast corner and the DLL figures
+-------------------------------------------------------------------------------
+
+The support cells, dly_npvc_st_1, the fast corners and the DLL figures were
+added to the plan after the first two elements of step 2 landed. One reviewer
+read them against the specification and worked the cases with ngspice runs on
+the kit's models and stand-ins of minimum-length devices. The figures in the
+cases are the review's. Most of these parts are not built yet, so most rows name
+the step that adds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 30 27 27
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - D1
+     - high
+     - The hand calculation from the oxide alone misses an inverted decap by
+       25 %. The kit's decap_4 sizes (NMOS 0.42/1.0 µm, PMOS 1.0/1.0 µm)
+       give 17.9 fF by an AC analysis at 1 MHz at tt, against 24.0 fF from
+       W·L·ε_ox/t_ox, and the error is −24 % to −27 % at every corner. The gap
+       shrinks only as L is cut, which would weaken the decap in order to pass.
+     - The hand calculation takes each device's own t_ox and adds the poly
+       depletion width and the inversion-layer centroid in series, each with
+       its source. The gate length is chosen for capacitance per area.
+     - Specification rows decap_4_capacitance and decap_8_capacitance, which
+       stand in ``signoff/pending`` as ``yoring:spec:decap_4_capacitance`` and
+       ``yoring:spec:decap_8_capacitance``. Not built yet: step 3, pending as
+       ``plan:cell:decap_4``, ``plan:cell:decap_8`` and ``plan:bench:decap``.
+   * - D2
+     - high
+     - The common tuning window misses the fast hot corner. On an
+       n-controlled stand-in the delay at VN = 0.65 V falls as temperature
+       rises (at ff, 375 ps at −40 °C and 240 ps at 150 °C). Over tt, ss and
+       ff_m40 the window is 343 ps over 203 ps (1.69), and with ff at 150 °C it
+       is 240 ps over 203 ps (1.18).
+     - ff is run at −40 °C, 125 °C and 150 °C, and the report names the corner
+       that sets each end of the window.
+     - The study's common tuning window. Not built yet: step 7, pending as
+       ``plan:corner:ff_m40``, ``plan:corner:ff_125``, ``plan:corner:ff_150``
+       and ``plan:study:tuning_window``.
+   * - D3
+     - medium
+     - A DC sweep from A cannot see the Schmitt trigger. With the restoring
+       pair in front, a sweep from A shows 1.0 mV of hysteresis, while the
+       trigger's own input, when forced, switches at 0.782 V and 0.440 V
+       (342 mV).
+     - The trigger's input net is labelled, keeps its name in the extracted
+       netlist and is driven directly, up and down, in a copy of the netlist.
+       The thresholds must agree with the closed form within 70 mV.
+     - Not built yet: step 2, with dly_npvc_st_1, pending as
+       ``plan:cell:dly_npvc_st_1`` and ``plan:bench:vnvp_sweep``.
+   * - D4
+     - medium
+     - Mismatch at VN = VDD hides the control device. 30 samples of
+       ``mos_tt_mismatch`` on an n-controlled stand-in give σ/mean of 1.8 % at
+       VN = 1.2 V and 9.8 % at VN = 0.65 V. In ngspice ``set rndseed`` did not
+       repeat the draws, while ``.options seed`` did.
+     - A controlled element is measured with its control at VDD and at the
+       control that gives its own target delay (F4 below), each sample with
+       ``.options seed``.
+     - The study's mismatch rows. Not built yet: step 7, pending as
+       ``plan:study:mismatch``.
+   * - D5
+     - medium
+     - A fill cell's current is zero by construction. The kit's extraction has
+       no NWell-to-substrate junction, so a fill netlist has no DC path and
+       gives exactly 0 A at 27 °C and 150 °C.
+     - The fill_dc bench fails when the netlist holds a device or joins the
+       rails, and the report says that its figure excludes the well junction.
+     - Specification rows fill_1_leakage and fill_2_leakage, which stand in
+       ``signoff/pending`` as ``yoring:spec:fill_1_leakage`` and
+       ``yoring:spec:fill_2_leakage``. Not built yet: step 3, pending as
+       ``plan:cell:fill_1``, ``plan:cell:fill_2`` and ``plan:bench:fill_dc``.
+   * - D6
+     - low
+     - The corner sentence named only ``mos_tt`` and ``mos_ss``.
+     - It names ``mos_ff`` as well.
+     - The characteriser takes the models' section from the corner's process
+       (``.lib cornerMOSlv.lib mos_{process}`` in
+       ``yoring/characterise/decks.py``), so an ff corner reads ``mos_ff``.
+       The ff corners themselves are not run yet: step 7.
+   * - D7
+     - low
+     - A 25 mV grid from 0.65 V ends at 1.075 V at ss and 1.300 V at ff, so
+       the point at VDD was never run.
+     - Every sweep ends exactly at VDD, or at VP = 0.
+     - The VN sweep of dly_nvc_1 and dly_cs_1 (``points`` in
+       ``yoring/study/vn_sweep.py``) runs VDD itself first and then every point
+       of the 25 mV grid from 0.65 V that lies below it. Where the grid misses
+       VDD the first step is shorter (5 mV at ss, 20 mV at ff). The VP sweep
+       and the VN and VP sweeps of the np elements are not built yet: steps 6
+       and 2, pending as ``plan:bench:vp_sweep`` and ``plan:bench:vnvp_sweep``.
+
+The review found four points sound. The decap gates are tied straight to the
+rails, as in the kit's own decap cells, and antenna_1's diode has the direction
+of the kit's sg13g2_antennanp. The ff corner at 1.32 V and −40 °C lies inside the
+model card's range, and 30 mismatch samples give σ within ×0.80 to ×1.34 at 95 %
+confidence.
+
 Review of the energy window
 ---------------------------
 

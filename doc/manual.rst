@@ -968,7 +968,8 @@ Characterisation
 
 ``yoring/characterise/characterise.py`` runs ngspice 45 on the netlist that ``signoff
 extract`` writes from the drawn layout, with the kit's ``.spiceinit`` and the
-``mos_tt`` or ``mos_ss`` section of ``cornerMOSlv.lib``. Each run has its own
+section of ``cornerMOSlv.lib`` that the corner's process names (``mos_tt`` and
+``mos_ss`` today, ``mos_ff`` with the fast corners of step 7). Each run has its own
 folder and one thread, and runs are spread over as many workers as the machine
 has cores.
 
@@ -1097,6 +1098,13 @@ two figures do not cancel.
      - −0.013
      - −0.015
      - −0.36
+
+``tests/test_bias_charge.py`` holds the figure at the cold slow corner (ss,
+−40 °C, same point), where the windows are longest, against a second simulation:
+two plain decks of each edge (``settled_edge`` in ``yoring/characterise/plain.py``),
+one with VN joined to VDD and one with VN on its own source, whose energies differ
+by the bias charge times VDD. The two agree within 5.4 % on every edge of both
+cells, and the test's bound is 8 %, so a factor of two or an exchanged edge fails.
 
 The window closes on the peak and not on the leakage, because the recovery of a
 node between two series devices is a move between two leakage states that takes
