@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 from yoring.characterise import characterise as ch
-from yoring.characterise import decks, plain
-from yoring.characterise import liberty
+from yoring.characterise import decks, liberty, plain
 from yoring.characterise.characterise import CharacteriseError
 from yoring.characterise.corners import Corner, CornerError
 from yoring.characterise.measure import MeasureError
