@@ -479,11 +479,12 @@ figures in the cases are the review's.
      - Moving modules makes every committed temperature file stale. The
        characteriser's hash covers the file names as well as their contents,
        and ``tests/faults/fit_sign.patch`` named ``yoring/fit.py``.
-     - The package was grouped by job at MOVECOMMIT. On the moved tree the
-       temperature Liberty files, ``doc/study_temperatures.txt`` and the study
-       were written again and compared figure by figure with the files from
-       before the move, and the fault patches were regenerated against the new
-       paths.
+     - The package was grouped by job at 044261d. On that tree ``make corners``
+       wrote the temperature Liberty files, ``doc/study_temperatures.txt`` and
+       the study again, and ``make views`` the LEF, tt and ss Liberty and
+       Verilog. Each was compared with its file from before the move with the
+       generator and hash lines left out, and every figure came out the same.
+       The fault patches were regenerated against the new paths.
      - The stale check of ``make pytest``
        (``python3 -m yoring.characterise.liberty --stale``) and the study's
        check of its temperature rows (``stale`` in ``yoring/study/report.py``),

@@ -1065,7 +1065,7 @@ energy of the edge changes by the charge times VDD. In dly_cs_1 part of the
 charge returns after the window closes, in a tail of a few nanoamperes, so its
 two figures do not cancel.
 
-.. list-table:: Charge delivered by VN per edge at tt, 0.2 ns and 18 fF (``make bias-charge`` on the tree of COMMIT)
+.. list-table:: Charge delivered by VN per edge at tt, 0.2 ns and 18 fF (``make bias-charge`` on the tree of 3d95075)
    :header-rows: 1
 
    * - cell

@@ -14,7 +14,7 @@ slow rows are not at the same temperature.
 yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
 0.0186 ns into 1 fF. Slews are from 20 % to 80 %.
 
-.. list-table:: yoring rows written by ``make views`` on the tree of e67a885
+.. list-table:: yoring rows written by ``make views`` on the tree of 3d95075
    :header-rows: 1
 
    * - cell
@@ -98,7 +98,7 @@ yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
 dly_inv2_1
 ----------
 
-.. list-table:: Written by ``make views`` on the tree of e67a885
+.. list-table:: Written by ``make views`` on the tree of 3d95075
    :header-rows: 1
 
    * - figure
@@ -134,7 +134,7 @@ stage keeps the cell's input capacitance at a third of that of the first version
 extracted netlist at two points between the table's indices, against the Liberty
 interpolated bilinearly, as a timer does:
 
-.. list-table:: Written by ``make interpolation`` on the tree of RUNCOMMIT
+.. list-table:: Written by ``make interpolation`` on the tree of 3d95075
    :header-rows: 1
 
    * - corner
@@ -171,7 +171,7 @@ dly_inv2_1 over temperature
 The table gives the smallest table point, 0.02 ns into 1 fF, the cell's leakage
 (the mean of its two input states) and the worst skew over the 49 points.
 
-.. list-table:: Written by ``make views`` and ``make corners`` on the tree of e67a885
+.. list-table:: Written by ``make views`` on the tree of 3d95075 and ``make corners`` on the tree of 044261d
    :header-rows: 1
 
    * - corner
@@ -259,7 +259,7 @@ dly_m2_1 and dly_cs_1
 
 dly_cs_1 is characterised with VN at VDD.
 
-.. list-table:: Written by ``make views`` on the tree of e67a885
+.. list-table:: Written by ``make views`` on the tree of 3d95075
    :header-rows: 1
 
    * - figure
@@ -338,7 +338,7 @@ VN is in the VN sweep results.
 The tie cells' output levels were simulated on the extracted netlists, and their
 leakage is read from the Liberty files.
 
-.. list-table:: Levels from ``tie_dc`` in ``signoff run signoff/yoring.toml`` at 5ad8ff3, leakage from ``make views`` on the tree of e67a885
+.. list-table:: Levels from ``tie_dc`` in ``signoff run signoff/yoring.toml`` at 5ad8ff3, leakage from ``make views`` on the tree of 3d95075
    :header-rows: 1
 
    * - figure
@@ -371,7 +371,7 @@ sg13g2_nor2_1, and placed 19 tap_1 and 877 fill cells (864 sg13g2_fill_2 and 13
 sg13g2_fill_1) in a core of 60 by 60 µm. ``make chain`` then gave the chain's
 delay from IN (0.1 ns input transition) to OUT (5 fF):
 
-.. list-table:: Written by ``make chain`` with the Liberty files committed at 7181f0c
+.. list-table:: Written by ``make chain`` on the tree of 3d95075
    :header-rows: 1
 
    * - corner
@@ -385,7 +385,8 @@ delay from IN (0.1 ns input transition) to OUT (5 fF):
      - 1708.8, 1709.4
 
 The hand sum is within 0.05 % of OpenSTA, while the two edges differ by 5.5 % to
-7.3 %, so a swapped edge would show. The slow corner is at 125 °C, because the kit ships its
+7.3 %, so a swapped edge would show. ``make antenna`` on the same routed block
+runs the kit's 31 antenna rules and finds no marker. The slow corner is at 125 °C, because the kit ships its
 1.08 V Liberty at that temperature only.
 
 Sign-off
@@ -417,7 +418,9 @@ leakage, stays within 0.1 % of its peak. The Liberty files that it wrote were
 committed at 7181f0c. They were written again on the tree of e67a885, whose
 characteriser differs from 6bf0415's only in a comment of
 ``yoring/characterise/decks.py``. Every figure came out the same, and only the
-characteriser's hash changed.
+characteriser's hash changed. The package grouped by job wrote them once more,
+the temperature corners on the tree of 044261d and tt and ss on that of 3d95075,
+and again only the generator and hash lines changed.
 
 Before 6bf0415 each table point ran one deck in which the falling input edge
 followed the rising one by the point's window. The energy window ran until the
