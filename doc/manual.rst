@@ -952,7 +952,8 @@ Sign-off does not check antenna rules, while the block's wires end on thin gates
 the kit's own antenna deck on the routed GDS (``run_drc.py --antenna_only``, 31
 rules from Ant.a to Ant.g) and fails on any marker, on a run that writes no
 report, and on a report that can't be read or lists no rule. The row
-``yoring:antenna`` in ``signoff/pending`` stands until sign-off checks antennas.
+``antenna:yoring_block`` in ``signoff/pending`` stands until sign-off checks antennas
+(sign-off refuses the key ``yoring:antenna``, which is not one of its checks).
 Its test holds a 0.15/0.13 µm gate with a Metal1 plate on either side of the
 Ant.b ratio of 200 (3.80 µm² passes, 4.00 µm² fails).
 
