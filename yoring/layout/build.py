@@ -1,12 +1,25 @@
 """Writes build/gds/CELL.gds from each cell's generator in cells/CELL/CELL.py."""
 
+import argparse
 import importlib.util
 import pathlib
 import sys
 
 from yoring.config import ROOT
-from yoring.views.cell import each_cell
 
+
+def each_cell(argv, description, out, write, **folders):
+    """Command line of the per-cell writers: write(cell, out_folder, args) for every cell named."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default=out)
+    for name, default in folders.items():
+        parser.add_argument(f"--{name}", default=default)
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in args.cells:
+        write(cell, folder, args)
 
 
 def generator(cell):

@@ -51,19 +51,3 @@ def cell_width(gds, cell, layer=LAYERS["prBoundary"]):
                         + (f" (layer {layer[0]} has datatypes {found})" if found else ""))
     xs = np.concatenate([p.points[:, 0] for p in polygons])
     return float((xs.max() - xs.min()) * library.unit / 1e-6)
-
-
-def each_cell(argv, description, out, write, **folders):
-    """Command line of the per-cell writers: write(cell, out_folder, args) for every cell named."""
-    import argparse
-
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--out", default=out)
-    for name, default in folders.items():
-        parser.add_argument(f"--{name}", default=default)
-    args = parser.parse_args(argv)
-    folder = Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell in args.cells:
-        write(cell, folder, args)

@@ -6,9 +6,10 @@ import sys
 import gdstk
 
 from yoring.config import ROOT
+from yoring.layout.build import each_cell
 from yoring.layout.layers import LAYERS
 from yoring.views import netlist
-from yoring.views.cell import ViewError, each_cell, verilog_directions
+from yoring.views.cell import ViewError, verilog_directions
 
 METALS = ("Metal1", "Metal2")
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
