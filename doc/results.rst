@@ -393,7 +393,7 @@ Sign-off
 --------
 
 ``signoff run signoff/yoring.toml``, run by ``.ci/run`` on a clean clone of
-c3397ba, ends SIGNOFF OPEN. Every listed cell passes drc, abutment, lvs, pex, lef
+e9e1e88, ends SIGNOFF OPEN. Every listed cell passes drc, abutment, lvs, pex, lef
 and rebuilt, and every cell but tap_1, which has no device, passes original.
 Every cell with a function passes logic and liberty at tt and ss. arcs simulates
 the tables of dly_inv2_1, dly_nvc_1, dly_m2_1 and dly_cs_1 at both corners and
@@ -408,6 +408,9 @@ cs_vn_reversals, tie_hi_level and tie_lo_level are met. The faults check catches
 its four planted faults, and the three layout faults of dly_nvc_1 must fail that
 cell's own lvs. The other specification rows stand in ``signoff/pending``,
 because the rings, the cells and the benches that they need are not built yet.
+In the same run ``make antenna`` finds no marker of the kit's 31 antenna rules on
+the routed block, and pytest passes 542 cases with the two listed misses of
+``signoff/pending`` as strict expected failures.
 
 What moved at 6bf0415
 ---------------------
