@@ -481,8 +481,8 @@ figures in the cases are the review's.
        and ``tests/faults/fit_sign.patch`` named ``yoring/fit.py``.
      - The package was grouped by job at 044261d. On that tree ``make corners``
        wrote the temperature Liberty files, ``doc/study_temperatures.txt`` and
-       the study again, and ``make views`` the LEF, tt and ss Liberty and
-       Verilog. Each was compared with its file from before the move with the
+       the study again, and ``make views`` on a2d74cc, whose code is the same,
+       wrote the LEF, tt and ss Liberty and Verilog. Each was compared with its file from before the move with the
        generator and hash lines left out, and every figure came out the same.
        The fault patches were regenerated against the new paths.
      - The stale check of ``make pytest``

@@ -950,7 +950,7 @@ confirms that every row cell is in it.
 Sign-off does not check antenna rules, while the block's wires end on thin gates.
 ``make antenna`` (``yoring/block/antenna.py``, part of ``make test``) therefore runs
 the kit's own antenna deck on the routed GDS (``run_drc.py --antenna_only``, 31
-rules from Ant.a to Ant.g) and fails on any marker, on a run that writes no
+rules from Ant.a to Ant.i) and fails on any marker, on a run that writes no
 report, and on a report that can't be read or lists no rule. The row
 ``antenna:yoring_block`` in ``signoff/pending`` stands until sign-off checks antennas
 (sign-off refuses the key ``yoring:antenna``, which is not one of its checks).
@@ -1104,8 +1104,10 @@ two figures do not cancel.
 −40 °C, same point), where the windows are longest, against a second simulation:
 two plain decks of each edge (``settled_edge`` in ``yoring/characterise/plain.py``),
 one with VN joined to VDD and one with VN on its own source, whose energies differ
-by the bias charge times VDD. The two agree within 5.4 % on every edge of both
-cells, and the test's bound is 8 %, so a factor of two or an exchanged edge fails.
+by the bias charge times VDD. On the tree of 3cb0355 the two agree within 5.4 %
+on every edge of both cells (+1.6 % and −5.4 % for dly_cs_1, −1.5 % and +2.5 % for
+dly_nvc_1), and the test's bound is 8 %, so a factor of two or an exchanged edge
+fails.
 
 The window closes on the peak and not on the leakage, because the recovery of a
 node between two series devices is a move between two leakage states that takes

@@ -14,7 +14,7 @@ slow rows are not at the same temperature.
 yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
 0.0186 ns into 1 fF. Slews are from 20 % to 80 %.
 
-.. list-table:: yoring rows written by ``make views`` on the tree of 3d95075
+.. list-table:: yoring rows written by ``make views`` on the tree of a2d74cc
    :header-rows: 1
 
    * - cell
@@ -98,7 +98,7 @@ yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
 dly_inv2_1
 ----------
 
-.. list-table:: Written by ``make views`` on the tree of 3d95075
+.. list-table:: Written by ``make views`` on the tree of a2d74cc
    :header-rows: 1
 
    * - figure
@@ -171,7 +171,7 @@ dly_inv2_1 over temperature
 The table gives the smallest table point, 0.02 ns into 1 fF, the cell's leakage
 (the mean of its two input states) and the worst skew over the 49 points.
 
-.. list-table:: Written by ``make views`` on the tree of 3d95075 and ``make corners`` on the tree of 044261d
+.. list-table:: Written by ``make views`` on the tree of a2d74cc and ``make corners`` on the tree of 044261d
    :header-rows: 1
 
    * - corner
@@ -259,7 +259,7 @@ dly_m2_1 and dly_cs_1
 
 dly_cs_1 is characterised with VN at VDD.
 
-.. list-table:: Written by ``make views`` on the tree of 3d95075
+.. list-table:: Written by ``make views`` on the tree of a2d74cc
    :header-rows: 1
 
    * - figure
@@ -338,7 +338,7 @@ VN is in the VN sweep results.
 The tie cells' output levels were simulated on the extracted netlists, and their
 leakage is read from the Liberty files.
 
-.. list-table:: Levels from ``tie_dc`` in ``signoff run signoff/yoring.toml`` at 5ad8ff3, leakage from ``make views`` on the tree of 3d95075
+.. list-table:: Levels from ``tie_dc`` in ``signoff run signoff/yoring.toml`` at 5ad8ff3, leakage from ``make views`` on the tree of a2d74cc
    :header-rows: 1
 
    * - figure
@@ -422,7 +422,8 @@ committed at 7181f0c. They were written again on the tree of e67a885, whose
 characteriser differs from 6bf0415's only in a comment of
 ``yoring/characterise/decks.py``. Every figure came out the same, and only the
 characteriser's hash changed. The package grouped by job wrote them once more,
-the temperature corners on the tree of 044261d and tt and ss on that of 3d95075,
+the temperature corners on the tree of 044261d (whose working copy differed only
+in the manual and the review table) and tt and ss on that of a2d74cc,
 and again only the generator and hash lines changed.
 
 Before 6bf0415 each table point ran one deck in which the falling input edge

@@ -46,6 +46,7 @@ Other targets:
 | `make study` | every delay element beside the kit's delay and buffer cells at tt and ss, with the committed temperature rows, into `doc/study.rst` |
 | `make corners` | Liberty and the study's rows at −40, 125 and 150 °C for tt and ss, written to `lib/` and `doc/study_temperatures.txt`, and the plot `doc/study_temperature.png` |
 | `make leftout` | the charge that the energy window leaves out on the stacked cells, from one long plain run of each edge at tt and ss |
+| `make bias-charge` | the charge that each bias source delivers over an edge's energy window at tt, which the internal power leaves out, beside the edge's VDD energy |
 | `make sweep` | the schematic L sweeps of the delay elements and the balance deck of dly_inv2_1 |
 | `make methods` | the extracted dly_inv2_1's delays under gear and trapezoidal integration |
 | `make interpolation` | the committed tt and ss tables against a plain deck between their indices |
