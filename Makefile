@@ -118,7 +118,7 @@ bias-charge: $(TT_LIB) | $(PY)
 	$(PY) -m yoring.study.bias_charge --corner tt $(CORNER_FILES:%=--limits %) --liberty $(TT_LIB)
 
 # schematic sweeps of L for each delay element, and the balance deck of dly_inv2_1
-SWEEP_FIGURES := ^(l|lout|rise|fall|buf_rise|buf_fall|skew_pct|erise_fj|efall_fj|mean_over_buf|pin|pout) 
+SWEEP_FIGURES := ^(l|lc|ls|lout|rise|fall|buf_rise|buf_fall|skew_pct|erise_fj|efall_fj|mean_over_buf|vn_pct|vp_pct|pin|pout) 
 
 sweep:
 	mkdir -p build/sweep
@@ -127,7 +127,7 @@ sweep:
 	cd build/sweep && for deck in l_sweep_*.sp balance_dly_inv2_1.sp; do \
 		echo "== $$deck"; ngspice -b $$deck > $${deck%.sp}.log 2>&1 || exit 1; \
 		grep -E '$(SWEEP_FIGURES)' $${deck%.sp}.log | \
-			awk '$$1 ~ /^(l|lout|pin|pout)$$/ && NR > 1 { print "" } { printf "%s %s  ", $$1, $$3 } END { print "" }'; \
+			awk '$$1 ~ /^(l|lc|ls|lout|pin|pout)$$/ && NR > 1 { print "" } { printf "%s %s  ", $$1, $$3 } END { print "" }'; \
 	done
 
 # delays of the extracted dly_inv2_1 under both integration methods
@@ -153,9 +153,9 @@ review-%:
 	cd build/review/$* && ngspice -b $*.sp > $*.log 2>&1
 	grep -E '^[a-z_0-9]+ *= *[-+0-9.e]+' build/review/$*/$*.log | sed 's/^/$*: /'
 
-# each VN-controlled cell from VN = 0.40 V to VDD at tt and ss, beyond the gated sweep, and its plot
+# each cell controlled by VN alone from VN = 0.40 V to VDD at tt and ss, beyond the gated sweep, and its plot
 VN_CELLS := $(shell $(PYTHON) -c "import tomllib; c = tomllib.load(open('$(CONFIG)', 'rb')); \
-	print(' '.join(e['name'] for e in c.get('cell', []) if 'VN' in e.get('bias', {})))")
+	print(' '.join(e['name'] for e in c.get('cell', []) if set(e.get('bias', {})) == {'VN'}))")
 
 vn-study: $(VN_CELLS:%=build/extracted/%.spice) | $(PY)
 	$(PY) -m pip install --quiet -e ".[plot]"

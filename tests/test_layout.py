@@ -7,8 +7,9 @@ from yoring.layout.drawing import Drawing
 from yoring.layout.frame import HEIGHT, SITE, access_points, frame
 from yoring.layout.rules import rule
 from yoring.views import lef
+from yoring.views.cell import verilog_directions
 
-from conftest import LISTED
+from conftest import LISTED, ROOT
 
 
 def test_contact_count_just_past_each_step():
@@ -92,7 +93,9 @@ def test_signal_pins_cover_two_access_points(cell):
     drawing = build.generator(cell).build()
     points = access_points(drawing.width)
     half = rule("V1.a") / 2
-    nets = {text for layer, text, _ in drawing.labels if layer == "Metal1.text" and text not in ("VDD", "VSS")}
+    ports = verilog_directions(ROOT / "cells" / cell / f"{cell}.v", cell)
+    nets = {text for layer, text, _ in drawing.labels if layer == "Metal1.text" and text in ports}
+    assert nets == {port for port in ports if port not in ("VDD", "VSS", "VN", "VP")}, cell
     for net in sorted(nets):
         boxes = [box for layer, text, (x, y) in drawing.labels if text == net
                  for box in drawing.on("Metal1.pin") if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
@@ -120,6 +123,17 @@ def test_lef_refuses_a_pin_without_a_label(tmp_path):
     drawing = frame("dly_inv2_1", 2)
     drawing.pin("Metal1", 0.3, 1.5, 0.8, 1.8, "A", label=False)
     with pytest.raises(lef.LefError, match="no label"):
+        lef.lef(write(tmp_path, drawing), "dly_inv2_1")
+
+
+def test_an_inner_net_label_adds_no_pin_but_a_port_label_off_its_pin_fails(tmp_path):
+    drawing = build.generator("dly_inv2_1").build()
+    drawing.rect("Metal1", 1.0, 2.5, 1.3, 2.9)
+    drawing.label("Metal1", 1.15, 2.7, "mid")
+    text = lef.lef(write(tmp_path, drawing), "dly_inv2_1")
+    assert "PIN mid" not in text and "PIN A" in text
+    drawing.label("Metal1", 1.15, 2.7, "X")
+    with pytest.raises(lef.LefError, match="label X on Metal1 lies on no pin shape"):
         lef.lef(write(tmp_path, drawing), "dly_inv2_1")
 
 

@@ -209,3 +209,66 @@ def test_current_starved_refuses_a_single_added_finger():
         stage.check_current_starved(Device(0.7, 0.13), Device(0.2, 0.13), Device(0.75, 0.26), Device(1.5, 0.13, 2))
     with pytest.raises(ValueError, match="at least one stage"):
         stage.current_starved_place([])
+
+
+# np-starved stages and the trigger of dly_npvc_st_1
+
+def dly_npvc_st_1():
+    return build.generator("dly_npvc_st_1")
+
+
+def np_stage(n=0.30, p=0.55):
+    return stage.NpStage(Device(n, 0.13), Device(n, 0.13), Device(p, 0.13), Device(p, 0.13))
+
+
+@pytest.mark.parametrize("p, match", [(0.635, None), (0.64, "VP landing at y = 2.835 comes within M1.b")])
+def test_the_vp_landing_clears_the_first_drain_strap(p, match):
+    if match is None:
+        dly_npvc_st_1().build(pair=np_stage(p=p))
+    else:
+        with pytest.raises(ValueError, match=match):
+            dly_npvc_st_1().build(pair=np_stage(p=p))
+
+
+@pytest.mark.parametrize("p, ok", [(0.84, True), (0.845, False)])
+def test_the_p_control_bus_clears_the_well_tie(p, ok):
+    stages = [np_stage(p=p)] * 2
+    drawing = frame("t", stage.cell_sites(stages), bias=("VN", "VP"))
+    drawn = stage.chain(drawing, stages, "A", "X")
+    sources, _ = stage.place(stages)
+    if ok:
+        stage.p_control_bus(drawing, drawn, stage.bus_contact_x(sources[1]), 2.94)
+    else:
+        with pytest.raises(ValueError, match="within Gat.d of the well tie"):
+            stage.p_control_bus(drawing, drawn, stage.bus_contact_x(sources[1]), 2.94)
+
+
+def test_an_np_stage_keeps_each_control_as_wide_as_its_input():
+    with pytest.raises(ValueError, match="the w of the input device"):
+        stage.NpStage(Device(0.30, 0.13), Device(0.35, 0.13), Device(0.55, 0.13), Device(0.55, 0.13)).check()
+    with pytest.raises(ValueError, match="their l must agree"):
+        stage.NpStage(Device(0.30, 0.13), Device(0.30, 0.26), Device(0.55, 0.13), Device(0.55, 0.13)).check()
+
+
+def test_dly_npvc_st_1_is_placed_on_sixteen_sites_with_x_on_a_column():
+    drawing = dly_npvc_st_1().build()
+    assert drawing.width == pytest.approx(16 * SITE)
+    x = [box for layer, box in drawing.rects if layer == "Metal1.pin"]
+    assert any(abs((box[0] + box[2]) / 2 - 15 * SITE) < 1e-6 for box in x)
+
+
+def test_the_trigger_refuses_a_device_narrower_than_its_contacts():
+    from yoring.layout.schmitt import Schmitt
+    sizes = dly_npvc_st_1().TRIGGER
+    narrow = Schmitt(sizes.n, sizes.p, Device(0.29, 0.13), Device(0.29, 0.13), sizes.out_n, sizes.out_p)
+    with pytest.raises(ValueError, match="narrower than its contacts"):
+        narrow.check()
+
+
+def test_the_trigger_input_is_labelled_and_no_pin():
+    drawing = dly_npvc_st_1().build()
+    labels = [(layer, text) for layer, text, _ in drawing.labels]
+    assert ("Metal1.text", "trig") in labels
+    pins = [box for layer, box in drawing.rects if layer == "Metal1.pin"]
+    x, y = next(point for _, text, point in drawing.labels if text == "trig")
+    assert not any(box[0] <= x <= box[2] and box[1] <= y <= box[3] for box in pins)

@@ -21,7 +21,8 @@ def test_no_sweep_without_room_below_vdd(vdd):
         vn_sweep.points(vdd)
 
 
-@pytest.mark.parametrize("means, count", [([3, 2, 1], 0), ([1, 2, 3], 2), ([3, 3, 1], 1), ([3, 1, 2], 1)])
+# means from the fast end, VN = VDD first
+@pytest.mark.parametrize("means, count", [([1, 2, 3], 0), ([3, 2, 1], 2), ([1, 3, 3], 1), ([2, 1, 3], 1)])
 def test_reversals(means, count):
     assert vn_sweep.reversals(means) == count
 
@@ -41,8 +42,17 @@ def test_garbled_delays(means):
 
 
 def test_a_point_that_does_not_trigger_names_its_vn():
-    with pytest.raises(SweepError, match="VN = 0.65 V the fall delay did not trigger"):
-        vn_sweep.measured("rise = 1.0e-10 targ= 1 trig= 0\n", 0.65)
+    log = "rise = 1.0e-10 targ= 1 trig= 0\nrise_transition = 6e-11\nfall_transition = 6e-11\n"
+    with pytest.raises(SweepError, match="at VN = 0.65 V the fall delay did not trigger"):
+        vn_sweep.measured(log, "VN", 0.65)
+
+
+def test_the_csv_ascends_in_vn_with_both_transitions(tmp_path):
+    rows = [vn_sweep.Row(1.2, 0.09, 0.1, 0.095, 0.08, 0.07), vn_sweep.Row(0.65, 0.3, 0.4, 0.35, 0.16, 0.57)]
+    vn_sweep.write_csv(tmp_path / "sweep.csv", "VN", rows)
+    lines = (tmp_path / "sweep.csv").read_text().splitlines()
+    assert lines[0] == "vn_v,rise_ns,fall_ns,mean_ns,rise_transition_ns,fall_transition_ns"
+    assert lines[1].startswith("0.65,") and lines[2].startswith("1.2,")
 
 
 def test_outside_signoff_it_stops(monkeypatch, capsys):
@@ -60,14 +70,16 @@ def test_sweep_of_the_extracted_cell_and_its_fit(tmp_path, pdk_root, process, vd
     header = tmp_path / "header.spice"
     header.write_text(f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{process}\n.temp 27\n")
     rows = vn_sweep.sweep(tmp_path, kit, header, netlist, "dly_nvc_1", vdd)
-    vn = [row[0] for row in rows]
-    means = [row[3] for row in rows]
+    vn = [row.control for row in rows]
+    means = [row.mean for row in rows]
     assert vn_sweep.reversals(means) == 0
 
-    # the range by hand from its two ends, the slowest at 0.65 V and the fastest at VDD
-    assert vn_sweep.delay_range(means) == pytest.approx(means[0] / means[-1])
-    assert vn[0] == 0.65 and vn[-1] == vdd
+    # the range by hand from its two ends, the fastest at VDD and the slowest at 0.65 V
+    assert vn_sweep.delay_range(means) == pytest.approx(means[-1] / means[0])
+    assert vn[0] == vdd and vn[-1] == 0.65
+    assert all(row.rise_transition > 0 and row.fall_transition > 0 for row in rows)
 
+    vn, means = vn[::-1], means[::-1]
     result = fit.fit(vn, means)
     assert result.a > 0 and result.b < 0.65 and result.c >= 0
     assert np.all(np.diff(result.delay(vn)) < 0)

@@ -27,6 +27,10 @@ class Drawing:
             self.labels.append((text_layer, net, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)))
         return box
 
+    def label(self, layer, x, y, net):
+        """A text label on a net's metal with no pin shape, so that it names an inner net and adds no port."""
+        self.labels.append((PIN_LAYERS[layer][1], net, (x, y)))
+
     def on(self, layer):
         return [box for name, box in self.rects if name == layer]
 

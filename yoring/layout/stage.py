@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 
 from yoring.layout.devices import (CONTACT, CONTACT_ACTIV, column_height, contact_span, gate_pitch, series_nmos,
                                    series_pmos, sg13_lv_nmos, sg13_lv_pmos, stack, stack_columns)
-from yoring.layout.frame import HEIGHT, NWELL, P_BAND, RAIL, SITE, SUBSTRATE_PSD, SUBSTRATE_TIE
+from yoring.layout.frame import HEIGHT, NWELL, P_BAND, RAIL, SITE, SUBSTRATE_PSD, SUBSTRATE_TIE, WELL_TIE
 from yoring.layout.rules import rule, snap
 
 GAP_Y = 1.68
@@ -49,6 +49,8 @@ class Stage:
     drains: list
     gates: list = field(default_factory=list)
     control: tuple = None
+    p_gates: list = field(default_factory=list)
+    p_control: tuple = None
 
 
 def stage_pitch(n, p):
@@ -179,6 +181,40 @@ def starved_inverter(drawing, source_x, n, control, p):
     return stage
 
 
+@dataclass(frozen=True)
+class NpStage:
+    """An inverter starved on both sides: a control NMOS at VSS gated by VN and a control PMOS at VDD gated by VP."""
+    n: Device
+    control_n: Device
+    control_p: Device
+    p: Device
+
+    def check(self):
+        check_sizes(self.n, self.p)
+        if any(device.fingers != 1 for device in (self.n, self.control_n, self.control_p, self.p)):
+            raise ValueError("an np-starved stage takes one finger for every device")
+        if self.control_n.w != self.n.w or self.control_p.w != self.p.w:
+            raise ValueError("each control device takes the w of the input device in series with it")
+        if self.control_n.l != self.control_p.l:
+            raise ValueError("the two control devices sit on the same columns, so their l must agree")
+
+    def extents(self, source_x):
+        return _columns(source_x, (self.n, self.control_n, self.p))
+
+    def draw(self, drawing, source_x):
+        self.check()
+        n, p = self.n, self.p
+        pitch = stage_pitch(n, p)
+        inner = control_inner(n, pitch)
+        nmos = series_nmos(drawing, source_x, snap(N_TOP - n.w), n.w, [self.control_n.l, n.l], inner)
+        pmos = series_pmos(drawing, source_x, P_BOTTOM, p.w, [self.control_p.l, p.l], inner)
+        join_gates(drawing, nmos.gate[1:], pmos.gate[1:])
+        gate = (nmos.gate[1][0] + nmos.gate[1][2]) / 2
+        pad = gate_contact(drawing, gate, n.l, pitch, nmos.gate[1][2])
+        return Stage(pad, rails_and_drains(drawing, nmos, pmos), nmos.gate[1:], nmos.gate[0], pmos.gate[1:],
+                     pmos.gate[0])
+
+
 def gap_wire(drawing, x0, x1):
     """Metal1 along the gap track, from one stage's output to the next stage's gate contact."""
     half = CONTACT / 2
@@ -205,6 +241,8 @@ def output_pin(drawing, stage, net):
 
 def _columns(source_x, stage):
     """Extents of a stage drawn from source_x: Activ, poly, first drain column and gate contact."""
+    if hasattr(stage, "extents"):
+        return stage.extents(source_x)
     n, p = stage[0], stage[-1]
     pitch = stage_pitch(n, p)
     if len(stage) == 3:
@@ -244,7 +282,10 @@ def place(stages):
     sources = []
     previous = None
     for index, stage in enumerate(stages):
-        check_sizes(stage[0], stage[-1])
+        if hasattr(stage, "check"):
+            stage.check()
+        else:
+            check_sizes(stage[0], stage[-1])
         source = snap(ACTIV_ENCLOSURE + rule("Act.b") / 2)
         while True:
             c = _columns(source, stage)
@@ -273,8 +314,14 @@ def cell_sites(stages):
 def chain(drawing, stages, input_net, output_net):
     """Inverters in series from input_net to output_net, each driving the next along the gap track."""
     sources, _ = place(stages)
-    drawn = [inverter(drawing, source, *stage) if len(stage) == 2 else starved_inverter(drawing, source, *stage)
-             for source, stage in zip(sources, stages)]
+    drawn = []
+    for source, stage in zip(sources, stages):
+        if hasattr(stage, "draw"):
+            drawn.append(stage.draw(drawing, source))
+        elif len(stage) == 2:
+            drawn.append(inverter(drawing, source, *stage))
+        else:
+            drawn.append(starved_inverter(drawing, source, *stage))
     input_pin(drawing, drawn[0], input_net)
     for before, after in zip(drawn, drawn[1:]):
         gap_wire(drawing, before.drains[0][0], after.gate_contact[2])
@@ -314,6 +361,44 @@ def control_bus(drawing, stages, x, track_y):
     drawing.rect("Via1", x - via, track_y - via, x + via, track_y + via)
     return drawing.rect("Metal1", x - via - rule("V1.c1"), track_y - via - rule("V1.c"),
                         x + via + rule("V1.c1"), track_y + via + rule("V1.c"))
+
+
+def p_control_bus(drawing, stages, x, track_y):
+    """Poly over the stages joining their control PMOS gates, and the contact and Via1 down to the bias track at x.
+
+    The mirror of control_bus: the bus keeps Gat.b above the input gates' end caps and
+    Gat.d below the well tie, and its contact keeps its Metal1 M1.b clear of the VDD rail.
+    """
+    gates = [gate for stage in stages for gate in stage.p_gates]
+    controls = [stage.p_control for stage in stages]
+    bottom = snap(max(gate[3] for gate in gates) + rule("Gat.b"))
+    top = bottom + 2 * PAD_HALF
+    centre = (top + bottom) / 2
+    if top > WELL_TIE[0] - rule("Gat.d") + 1e-9:
+        raise ValueError(f"the p control bus at y = {top:.3f} comes within Gat.d of the well tie; "
+                         "the starved p-devices are too wide")
+    for gate in controls:
+        drawing.rect("GatPoly", gate[0], gate[3], gate[2], top)
+    left = min(min(gate[0] for gate in controls), x - PAD_HALF)
+    right = max(max(gate[2] for gate in controls), x + PAD_HALF)
+    drawing.rect("GatPoly", left, bottom, right, top)
+
+    half = CONTACT / 2
+    highest = snap(HEIGHT - RAIL - rule("M1.b") - half - rule("M1.c1"), up=False)
+    if centre > highest:
+        centre = highest
+        drawing.rect("GatPoly", x - PAD_HALF, centre - PAD_HALF, x + PAD_HALF, centre + PAD_HALF)
+    via = rule("V1.a") / 2
+    landing = (x - via - rule("V1.c1"), track_y - via - rule("V1.c"), x + via + rule("V1.c1"), track_y + via + rule("V1.c"))
+    drains = [strap for stage in stages for strap in stage.drains]
+    for strap in drains:
+        if strap[0] - rule("M1.b") < landing[2] and landing[0] < strap[2] + rule("M1.b") \
+                and landing[1] < strap[3] + rule("M1.b") - 1e-9:
+            raise ValueError(f"the VP landing at y = {landing[1]:.3f} comes within M1.b of a drain strap")
+    drawing.rect("Cont", x - half, centre - half, x + half, centre + half)
+    drawing.rect("Metal1", x - half, track_y, x + half, centre + half + rule("M1.c1"))
+    drawing.rect("Via1", x - via, track_y - via, x + via, track_y + via)
+    return drawing.rect("Metal1", *landing)
 
 
 def bus_contact_x(next_source):

@@ -43,8 +43,12 @@ def inside(point, box):
     return box[0] - 1e-6 <= point[0] <= box[2] + 1e-6 and box[1] - 1e-6 <= point[1] <= box[3] + 1e-6
 
 
-def pin_nets(cell, metal):
-    """Pin rectangles of one metal grouped by net: each group holds the rectangles joined to a label."""
+def pin_nets(cell, metal, ports):
+    """Pin rectangles of one metal grouped by net: each group holds the rectangles joined to a label.
+
+    A label off every pin shape names an inner net (as trig in dly_npvc_st_1) and is passed over,
+    unless it names a port or a supply.
+    """
     boxes = [bbox(p) for p in shapes(cell, f"{metal}.pin")]
     parent = list(range(len(boxes)))
 
@@ -61,6 +65,8 @@ def pin_nets(cell, metal):
     nets = {}
     for label in labels(cell, f"{metal}.text"):
         hits = [i for i, box in enumerate(boxes) if inside(label.origin, box)]
+        if not hits and label.text not in ports and label.text not in SUPPLIES:
+            continue
         if not hits:
             raise LefError(f"{cell.name}: label {label.text} on {metal} lies on no pin shape")
         root = find(hits[0])
@@ -139,7 +145,7 @@ def lef(gds_path, cell_name, verilog=None, schematic=None):
     obs = []
     drains = {}
     for metal in METALS:
-        nets = pin_nets(cell, metal)
+        nets = pin_nets(cell, metal, ports)
         for net, boxes in nets.items():
             per_net.setdefault(net, []).append((metal, boxes))
         obs += [(metal, line) for line in obstructions(cell, metal, nets)]
