@@ -42,7 +42,7 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise study corners leftout bias-charge sweep methods interpolation review vn-study block chain antenna views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise study corners leftout bias-charge sweep methods interpolation review vn-study trigger block chain antenna views test pytest signoff abutment clean
 
 all: $(LEF) $(LIB) $(VERILOG) study block
 
@@ -165,6 +165,11 @@ vn-study: $(VN_CELLS:%=build/extracted/%.spice) | $(PY)
 			tt=build/vn_sweep/$$cell/tt/$${cell}_sweep.csv ss=build/vn_sweep/$$cell/ss/$${cell}_sweep.csv || exit 1; \
 	done
 
+# the thresholds of dly_npvc_st_1's trigger at every corner, its input driven directly; no
+# specification row holds them, so sign-off would not run them as a bench
+trigger: build/extracted/dly_npvc_st_1.spice | $(PY)
+	$(PY) -m yoring.study.trigger $(foreach corner,$(CORNERS) $(STUDY_CORNERS),--corner $(corner))
+
 # the routed block with every row cell, by the flow on the ihp-sg13g2 platform
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/yoring_block/base
 
@@ -192,10 +197,10 @@ views: all
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 
-# pytest, the whole sign-off run, every abutment run and the antenna rules side by side;
-# -k lets sign-off run after a failing test
+# pytest, the whole sign-off run, every abutment run, the antenna rules and the trigger's
+# thresholds side by side; -k lets sign-off run after a failing test
 test: all
-	$(MAKE) -k -O -j$(shell nproc) pytest signoff abutment antenna
+	$(MAKE) -k -O -j$(shell nproc) pytest signoff abutment antenna trigger
 
 pytest: all
 	$(PY) -m pytest -q -rx

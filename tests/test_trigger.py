@@ -222,16 +222,15 @@ def test_a_garbled_threshold_fails(values):
 
 # the command
 
-def test_outside_signoff_it_stops(monkeypatch, capsys):
-    for name in ("HEADER", "NETLIST", "DIR", "VDD"):
-        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
-    assert trigger.main([]) == 1
-    assert "not set" in capsys.readouterr().err
+def test_a_corner_must_be_named(capsys):
+    with pytest.raises(SystemExit):
+        trigger.main([])
+    assert "--corner" in capsys.readouterr().err
 
 
 def test_an_unknown_corner_stops(capsys):
-    assert trigger.main(["--corner", "ff_m40"]) == 1
-    assert "no corner 'ff_m40'" in capsys.readouterr().err
+    assert trigger.main(["--corner", "nokit"]) == 1
+    assert "no corner 'nokit'" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("rising, falling, code", [(0.77, 0.46, 0), (0.46, 0.77, 1)])
@@ -242,9 +241,7 @@ def test_the_bench_prints_the_closed_form_and_fails_without_hysteresis(monkeypat
               "rising": rising, "falling": falling, "closed_rising": 0.85, "closed_falling": 0.43}
     monkeypatch.setattr(trigger.kit, "ngspice_setup", lambda: tmp_path)
     monkeypatch.setattr(trigger, "bench", lambda *args: result)
-    for name, value in (("HEADER", "h"), ("NETLIST", "n"), ("DIR", str(tmp_path)), ("VDD", "1.2")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
-    assert trigger.main([]) == code
+    assert trigger.main(["--corner", "tt", "--out", str(tmp_path)]) == code
     out = capsys.readouterr()
     assert f"dly_npvc_st_1_hysteresis_mv = {(rising - falling) * 1e3:.1f}" in out.out
     assert f"dly_npvc_st_1_rising_error_mv = {abs(rising - 0.85) * 1e3:.1f}" in out.out

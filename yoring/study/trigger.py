@@ -1,4 +1,4 @@
-"""Switching thresholds of the Schmitt trigger in dly_npvc_st_1 against the square law, as a sign-off bench.
+"""Switching thresholds of the Schmitt trigger in dly_npvc_st_1 against the square law, at each corner named.
 
 The rising threshold is V+ = (VDD + Vt2 - Vt3 + r Vt1) / (1 + r) with r = sqrt(beta1 / beta3) of xsn1
 and xsn3, and the falling one is V- = (r (VDD - Vt1) + Vt3 - Vt2) / (1 + r) with r = sqrt(beta1 / beta3)
@@ -15,7 +15,6 @@ fold, where ngspice falls back on gmin or source stepping to reach the other bra
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -278,38 +277,30 @@ def bench(folder, kit_path, header, source, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yoring.study.trigger", description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", help="run outside sign-off at this corner of the limits, on --netlist")
+    parser.add_argument("--corner", action="append", required=True, help="corner of the limits, repeatable")
     parser.add_argument("--netlist", default=f"build/extracted/{CELL}.spice")
     parser.add_argument("--out", default="build/trigger")
     args = parser.parse_args(argv)
     try:
-        if args.corner:
-            corner = read_corner(merge_limits([read_limits(path) for path in DEFAULT_FILES]), args.corner)
-            kit_path = kit.ngspice_setup()
+        limits = merge_limits([read_limits(path) for path in DEFAULT_FILES])
+        kit_path = kit.ngspice_setup()
+        for name in args.corner:
+            corner = read_corner(limits, name)
             environ = standalone(corner, args.out, args.netlist, kit_path)
-        else:
-            environ = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "VDD")}
-            missing = [name for name, value in environ.items() if not value]
-            if missing:
-                raise TriggerError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set: signoff runs this bench")
-            kit_path = kit.ngspice_setup()
-        try:
-            vdd = float(environ["VDD"])
-        except ValueError:
-            raise TriggerError(f"VDD {environ['VDD']!r} is not a number") from None
-        result = bench(environ["DIR"], kit_path, environ["HEADER"], environ["NETLIST"], vdd)
+            result = bench(environ["DIR"], kit_path, environ["HEADER"], environ["NETLIST"], corner.vdd)
 
-        for role in ROLES:
-            instance = result["devices"][role]
-            print(f"{role} ({instance.name}): vth {result['vth'][role]:.4f} V, m W/L {result['beta'][role]:.4g}")
-        print(f"{CELL}_rising_v = {result['rising']:.4f}")
-        print(f"{CELL}_falling_v = {result['falling']:.4f}")
-        print(f"{CELL}_hysteresis_mv = {(result['rising'] - result['falling']) * 1e3:.1f}")
-        print(f"{CELL}_closed_rising_v = {result['closed_rising']:.4f}")
-        print(f"{CELL}_closed_falling_v = {result['closed_falling']:.4f}")
-        print(f"{CELL}_rising_error_mv = {abs(result['rising'] - result['closed_rising']) * 1e3:.1f}")
-        print(f"{CELL}_falling_error_mv = {abs(result['falling'] - result['closed_falling']) * 1e3:.1f}")
-        ordered(result["rising"], result["falling"])
+            print(f"# {name}")
+            for role in ROLES:
+                instance = result["devices"][role]
+                print(f"# {role} ({instance.name}): vth {result['vth'][role]:.4f} V, m W/L {result['beta'][role]:.4g}")
+            print(f"{CELL}_rising_v = {result['rising']:.4f}")
+            print(f"{CELL}_falling_v = {result['falling']:.4f}")
+            print(f"{CELL}_hysteresis_mv = {(result['rising'] - result['falling']) * 1e3:.1f}")
+            print(f"{CELL}_closed_rising_v = {result['closed_rising']:.4f}")
+            print(f"{CELL}_closed_falling_v = {result['closed_falling']:.4f}")
+            print(f"{CELL}_rising_error_mv = {abs(result['rising'] - result['closed_rising']) * 1e3:.1f}")
+            print(f"{CELL}_falling_error_mv = {abs(result['falling'] - result['closed_falling']) * 1e3:.1f}")
+            ordered(result["rising"], result["falling"])
     except (TriggerError, NetlistError, ngspice.SimulationError, kit.KitError, CornerError, OSError) as error:
         print(f"trigger: {error}", file=sys.stderr)
         return 1
