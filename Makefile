@@ -170,13 +170,14 @@ vn-study: $(VN_CELLS:%=build/extracted/%.spice) | $(PY)
 trigger: build/extracted/dly_npvc_st_1.spice | $(PY)
 	$(PY) -m yoring.study.trigger $(foreach corner,$(CORNERS) $(STUDY_CORNERS),--corner $(corner))
 
-# the routed block with every row cell, by the flow on the ihp-sg13g2 platform
+# the routed block with every row cell, by the flow on the ihp-sg13g2 platform; the platform's slow
+# corner reads the committed ss Liberty at 125 C
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/yoring_block/base
 
 block: $(BLOCK_RESULTS)/6_final.gds
 
 $(BLOCK_RESULTS)/6_final.gds: block/config.mk block/cells.mk block/yoring_block.v block/constraint.sdc \
-		$(wildcard block/*.tcl) $(GDS) $(LEF:build/%=%) $(LIB:build/%=%)
+		$(wildcard block/*.tcl) $(GDS) $(LEF:build/%=%) $(LIB:build/%=%) $(patsubst build/%,%,$(call library,ss_125))
 	rm -rf build/block
 	mkdir -p build/block
 	cd build/block && $(MAKE) -f $$FLOW_HOME/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
