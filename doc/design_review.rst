@@ -316,8 +316,15 @@ the step that adds them.
      - The trigger's input net is labelled, keeps its name in the extracted
        netlist and is driven directly, up and down, in a copy of the netlist.
        The thresholds must agree with the closed form within 70 mV.
-     - Not built yet: step 2, with dly_npvc_st_1, pending as
-       ``plan:cell:dly_npvc_st_1`` and ``plan:bench:vnvp_sweep``.
+     - ``make trigger`` (``yoring/study/trigger.py``) on the extracted
+       dly_npvc_st_1 at every corner, which ``make test`` runs. On the tree of
+       f680903 it gives 0.771 V and 0.463 V at tt (309 mV of hysteresis), and
+       0.701 V and 0.410 V at ss. ``tests/test_trigger.py`` holds the extracted cell within
+       70 mV of the closed form at tt (41 and 37 mV). At ss (84 and 88 mV) and
+       at ss, −40 °C (92 and 100 mV) the square law misses, and both stand as
+       strict expected failures with the rows
+       ``miss:trigger_closed_form:ss`` and ``miss:trigger_closed_form:ss_m40``
+       in ``signoff/pending``.
    * - D4
      - medium
      - Mismatch at VN = VDD hides the control device. 30 samples of
@@ -353,12 +360,15 @@ the step that adds them.
      - A 25 mV grid from 0.65 V ends at 1.075 V at ss and 1.300 V at ff, so
        the point at VDD was never run.
      - Every sweep ends exactly at VDD, or at VP = 0.
-     - The VN sweep of dly_nvc_1 and dly_cs_1 (``points`` in
-       ``yoring/study/vn_sweep.py``) runs VDD itself first and then every point
-       of the 25 mV grid from 0.65 V that lies below it. Where the grid misses
-       VDD the first step is shorter (5 mV at ss, 20 mV at ff). The VP sweep
-       and the VN and VP sweeps of the np elements are not built yet: steps 6
-       and 2, pending as ``plan:bench:vp_sweep`` and ``plan:bench:vnvp_sweep``.
+     - ``points`` in ``yoring/study/vn_sweep.py`` runs VDD itself first and
+       then every point of the 25 mV grid from 0.65 V that lies below it. Where
+       the grid misses VDD the first step is shorter (5 mV at ss, 20 mV at ff).
+       The VP sweep of the vnvp_sweep bench takes VDD less each of those points,
+       so it starts at exactly VP = 0 (0, 0.005, 0.03 … 0.43 V at ss). Both are
+       held by ``tests/test_vn_sweep.py`` and ``tests/test_vnvp_sweep.py`` at
+       1.2 V and 1.08 V, and sign-off runs both benches at tt and ss. The VP
+       sweep of dly_pvc_1 is not built yet: step 6, pending as
+       ``plan:bench:vp_sweep``.
 
 The review found four points sound. The decap gates are tied straight to the
 rails, as in the kit's own decap cells, and antenna_1's diode has the direction

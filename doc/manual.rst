@@ -150,6 +150,10 @@ on A (the routed block first stopped on DRT-0073 for dly_cs_1's A).
      - exactly two fingers
      -
 
+An np-starved stage (``NpStage``) and the Schmitt trigger with its output inverter
+(``Schmitt`` in ``yoring/layout/schmitt.py``) are placed by the same chain, and
+are described with dly_npvc_st_1, the cell that uses them.
+
 Cells
 -----
 
@@ -852,6 +856,577 @@ multiplies its delay by 3.7 at tt and 4.4 at ss, which no kit cell offers.
 
 Sign-off states VN as ``bias`` at VDD, as for dly_nvc_1. Rising and falling
 delays stay within 9.7 % of their mean at every table point at tt and 5.1 % at ss.
+
+dly_npvc_st_1
+~~~~~~~~~~~~~
+
+The np-voltage-controlled element with a Schmitt trigger of section 4.4 of
+*Comparison and Analysis of Delay Elements*: the np-voltage-controlled inverter
+pair of section 4.3, followed by the six-transistor Schmitt trigger of section
+2.2 and an output inverter. Each inverter of the pair pulls down through an NMOS
+gated by VN and pulls up through a PMOS gated by VP. Lowering VN or raising VP
+starves the pair, and the trigger restores a fast edge from the pair's slow one.
+The trigger inverts, so the output inverter is added to make X = A.
+
+The paper's figure is not legible in the text copy. Its text says that every
+charge and discharge of the pair passes a control transistor, one in each of the
+pull-up and pull-down networks, and that the element takes 4m + 4 transistors
+without the trigger and 4m + 10 with it. Each control device here sits at its
+rail, as in dly_nvc_1, so the node between it and the input device is held at the
+rail whenever the input device is off and keeps no memory of the last edge. The
+trigger is the usual six-transistor form: two input devices in series on each
+side, and a feedback device from each inner node to the opposite rail, gated by
+the trigger's output. The cell holds 16 transistors, the paper's 14 for m = 1 and
+the two of the output inverter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+     - w (µm)
+     - l (µm)
+   * - xpc1
+     - t1
+     - VP
+     - VDD
+     - 0.55
+     - 0.13
+   * - xp1
+     - mid
+     - A
+     - t1
+     - 0.55
+     - 0.13
+   * - xn1
+     - mid
+     - A
+     - u1
+     - 0.30
+     - 0.13
+   * - xnc1
+     - u1
+     - VN
+     - VSS
+     - 0.30
+     - 0.13
+   * - xpc2
+     - t2
+     - VP
+     - VDD
+     - 0.55
+     - 0.13
+   * - xp2
+     - trig
+     - mid
+     - t2
+     - 0.55
+     - 0.13
+   * - xn2
+     - trig
+     - mid
+     - u2
+     - 0.30
+     - 0.13
+   * - xnc2
+     - u2
+     - VN
+     - VSS
+     - 0.30
+     - 0.13
+   * - xsp1
+     - sxp
+     - trig
+     - VDD
+     - 0.60
+     - 0.13
+   * - xsp2
+     - sto
+     - trig
+     - sxp
+     - 0.60
+     - 0.13
+   * - xsp3
+     - sxp
+     - sto
+     - VSS
+     - 0.40
+     - 0.13
+   * - xsn1
+     - sxn
+     - trig
+     - VSS
+     - 0.36
+     - 0.13
+   * - xsn2
+     - sto
+     - trig
+     - sxn
+     - 0.36
+     - 0.13
+   * - xsn3
+     - sxn
+     - sto
+     - VDD
+     - 0.30
+     - 0.13
+   * - xon
+     - X
+     - sto
+     - VSS
+     - 0.55
+     - 0.13
+   * - xop
+     - X
+     - sto
+     - VDD
+     - 1.00
+     - 0.13
+
+Each edge of X passes one n-starved and one p-starved transition of the pair: a
+rising A falls mid through xn1 and xnc1 and raises trig through xp2 and xpc2. The
+pair's p-devices are 0.55 µm against 0.30 µm n-devices, so that both transitions
+take about the same time, and each control device is as wide as the input device
+in series with it. The trigger is sized for thresholds on either side of VDD/2
+(0.77 V and 0.46 V at tt), and the output inverter (0.55 and 1.00 µm) balances X
+into the table's loads. With VN at VDD and VP at 0, rising and falling delays stay
+within 7.6 % of their mean at every table point at tt and 3.9 % at ss
+(``python3 -m yoring.characterise.skew`` on the Liberty files committed at
+85c776d).
+
+L sweep
+^^^^^^^
+
+``benches/l_sweep_dly_npvc_st_1.sp`` sweeps the L of the four control devices with
+the others at 0.13 µm, and then the L of the trigger's six devices, in the paper's
+set-up: a kit inverter drives the element and another loads it, on a supply of its
+own. For each L it prints the delays, their skew, the energy of each edge, the
+mean delay over that of sg13g2_buf_1, and the response to each control: the
+mean delay at VN = 0.65 V (VP = 0) and at VP = 0.55 V (VN = VDD) over that at
+VN = VDD and VP = 0, less one. The chosen L is, as for the other elements, the
+shortest on the 0.13 µm step at which the mean delay is at least twice that of
+sg13g2_buf_1, here with both responses at least the 30 % that the specification
+asks of the VN and VP sweeps. That is 0.13 µm for every device.
+
+A longer control L narrows the VN response. The models give the shortest NMOS the
+highest threshold (0.456 V at 0.13 µm against 0.336 V at 0.26 µm, from an
+operating point at VGS = 0.65 V and tt whose deck was not kept), so at
+VN = 0.65 V the minimum length gives the slowest element, while at VN = VDD a
+longer device only adds delay. A longer trigger leaves the rising and falling
+delays further apart.
+
+.. list-table:: L of the control devices, schematic, tt, 27 °C (benches/l_sweep_dly_npvc_st_1.sp at f680903, as make sweep runs it)
+   :header-rows: 1
+
+   * - L (µm)
+     - rise (ps)
+     - fall (ps)
+     - skew (%)
+     - rise energy (fJ)
+     - fall energy (fJ)
+     - mean over sg13g2_buf_1
+     - VN response (%)
+     - VP response (%)
+   * - 0.13
+     - 272.5
+     - 273.2
+     - 0.3
+     - 14.40
+     - 15.21
+     - 5.03
+     - 147
+     - 113
+   * - 0.26
+     - 326.7
+     - 312.8
+     - 4.3
+     - 14.87
+     - 15.30
+     - 5.89
+     - 55
+     - 138
+   * - 0.39
+     - 374.6
+     - 349.7
+     - 6.9
+     - 15.30
+     - 15.42
+     - 6.67
+     - 47
+     - 149
+   * - 0.52
+     - 420.4
+     - 384.7
+     - 8.9
+     - 15.73
+     - 15.55
+     - 7.42
+     - 45
+     - 159
+   * - 0.65
+     - 464.1
+     - 417.4
+     - 10.6
+     - 16.19
+     - 15.70
+     - 8.12
+     - 45
+     - 167
+
+.. list-table:: L of the trigger's devices, the same run
+   :header-rows: 1
+
+   * - L (µm)
+     - rise (ps)
+     - fall (ps)
+     - skew (%)
+     - rise energy (fJ)
+     - fall energy (fJ)
+     - mean over sg13g2_buf_1
+     - VN response (%)
+     - VP response (%)
+   * - 0.13
+     - 272.5
+     - 273.2
+     - 0.3
+     - 14.40
+     - 15.21
+     - 5.03
+     - 147
+     - 113
+   * - 0.26
+     - 353.6
+     - 424.8
+     - 18.3
+     - 18.92
+     - 17.88
+     - 7.17
+     - 131
+     - 99
+   * - 0.39
+     - 458.8
+     - 586.7
+     - 24.5
+     - 23.09
+     - 20.90
+     - 9.63
+     - 118
+     - 88
+   * - 0.52
+     - 583.4
+     - 774.5
+     - 28.1
+     - 27.24
+     - 24.06
+     - 12.51
+     - 105
+     - 79
+   * - 0.65
+     - 725.3
+     - 989.8
+     - 30.8
+     - 31.44
+     - 27.32
+     - 15.80
+     - 94
+     - 71
+
+Layout
+^^^^^^
+
+The cell is 16 sites (7.68 µm) wide, 29.03 µm². The pair's stages are
+``NpStage`` in ``yoring/layout/stage.py``. Each side of a stage is one Activ
+holding the rail column, the control gate, bare diffusion, the input gate and
+the drain, and the n- and p-rows share their columns, so the input gates are
+joined across the gap and the drains by the usual strap. The VN bus runs under
+the n-devices as in dly_nvc_1. The VP bus is its mirror above the p-devices, Gat.b
+above the input gates' end caps and Gat.d below the well tie, and one contact, its
+Metal1 and one Via1 take it down to the VP track (Metal2, y = 2.94 µm). Both
+buses have their contact at x = 1.455 µm, between the stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit of an np-starved stage
+     - value
+     - rule that sets it
+   * - n-devices
+     - at most 0.535 µm
+     - the VN bus keeps Gat.d from the substrate tie
+   * - p-devices
+     - at most 0.84 µm
+     - the VP bus keeps Gat.d from the well tie
+   * - p-devices in this cell
+     - at most 0.635 µm
+     - the VP landing keeps M1.b from the first stage's drain strap
+
+The trigger and the output inverter are one stage of the chain (``Schmitt`` in
+``yoring/layout/schmitt.py``). The trigger's series devices share a contacted
+n-row and p-row: the rail, the first input gate, the inner node, the second input
+gate and sto. Both input gates are joined by the poly pad of the trig contact, which
+carries the text label trig on its Metal1 and no pin shape, so the net keeps its
+name in the extracted netlist. sto's contact sits right of its column, and its
+poly bar along the gap carries the gates of both feedback devices and of the
+output inverter. The feedback NMOS reaches VDD, and the feedback PMOS VSS, by a
+Metal1 strap across the gap where the other row has no device. The inner nodes
+reach their feedback devices in Metal2 at y = 1.25 µm (sxn) and y = 2.085 µm
+(sxp), between the bias tracks, and the LEF covers both with OBS. A covers the
+access columns at x = 0.48 and 0.96, and X is the output inverter's drain strap on
+the column at x = 7.20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - LEF
+   * - A
+     - input
+     - Metal1, ANTENNAGATEAREA 0.1105 µm²
+   * - VN
+     - input, bias
+     - Metal2 track at y = 0.84, 0.105 µm inside each side, ANTENNAGATEAREA 0.0780 µm²
+   * - VP
+     - input, bias
+     - Metal2 track at y = 2.94, 0.105 µm inside each side, ANTENNAGATEAREA 0.1430 µm²
+   * - X
+     - output
+     - Metal1, ANTENNADIFFAREA 0.5270 µm²
+   * - VDD, VSS
+     - supply
+     - Metal1 rails, SHAPE ABUTMENT
+
+Sign-off states VN as ``bias`` at VDD and VP as ``bias`` at 0. The Liberty files
+characterise the cell there and give VN and VP a capacitance each (the charge
+drawn as the pin rises from VSS to VDD with A low, 2.34 fF and 2.33 fF at tt) and
+no arc. In the routed block VP is a top-level port beside VN, and the router
+reaches both tracks.
+
+Trigger
+^^^^^^^
+
+A DC sweep from A cannot show the trigger's hysteresis, because the restoring pair
+in front of it switches within a millivolt. ``make trigger`` (``yoring/study/trigger.py``)
+therefore writes a copy of the extracted netlist in which trig is a port, and
+sweeps trig up from 0 and down from VDD in 1 mV steps with VN at VDD, VP at 0 and
+A low. Each threshold is the level of trig at which sto crosses VDD/2. ngspice's DC
+sweep keeps the branch that it is on up to the fold, so the down sweep starts from
+the high state.
+
+The closed form is the square law of the six-transistor trigger. For the rising
+threshold the input NMOS (xsn1) and the feedback NMOS (xsn3) carry equal saturation
+currents while the middle NMOS (xsn2) just reaches its threshold:
+V+ = (VDD + Vt2 − Vt3 + r·Vt1) / (1 + r), with r = √(β1/β3) and β = W/L. The falling
+threshold is the mirror on the PMOS side. Each Vt is the magnitude of the model's
+vth for that device at its own bias on the last point before sto switches, which
+takes in the body effect of the stacked and feedback devices.
+
+.. list-table:: Thresholds of the extracted cell (make trigger on the tree of f680903)
+   :header-rows: 1
+
+   * - corner
+     - rising (V)
+     - closed form (V)
+     - falling (V)
+     - closed form (V)
+     - hysteresis (mV)
+   * - tt, 1.2 V, 27 °C
+     - 0.771
+     - 0.812
+     - 0.463
+     - 0.425
+     - 309
+   * - tt, −40 °C
+     - 0.778
+     - 0.825
+     - 0.451
+     - 0.403
+     - 328
+   * - tt, 125 °C
+     - 0.760
+     - 0.788
+     - 0.483
+     - 0.464
+     - 277
+   * - tt, 150 °C
+     - 0.757
+     - 0.781
+     - 0.489
+     - 0.474
+     - 268
+   * - ss, 1.08 V, 27 °C
+     - 0.701
+     - 0.785
+     - 0.410
+     - 0.322
+     - 290
+   * - ss, −40 °C
+     - 0.705
+     - 0.796
+     - 0.402
+     - 0.301
+     - 303
+   * - ss, 125 °C
+     - 0.694
+     - 0.762
+     - 0.425
+     - 0.359
+     - 268
+   * - ss, 150 °C
+     - 0.692
+     - 0.755
+     - 0.430
+     - 0.369
+     - 261
+
+The closed form comes within 70 mV of both thresholds at every tt corner and at
+ss from 125 °C up, and ``tests/test_trigger.py`` holds the extracted cell to that
+at tt. At ss it misses, by 84 and 88 mV at 27 °C and by 92 and 100 mV at −40 °C,
+and both cases stand as strict expected failures and as
+``miss:trigger_closed_form`` rows in ``signoff/pending``. The square law puts the switch where the middle device reaches
+its threshold. On the last point of the rising sweep before sto switches,
+xsn2's gate-source voltage is 0.370 V against a vth of 0.551 V at ss, so it
+already conducts below threshold and the trigger switches earlier than the form
+predicts. At tt it is 0.401 V against 0.496 V. The hysteresis is 261 mV or more at every corner, so the two thresholds
+stay well apart.
+
+VN and VP sweeps
+^^^^^^^^^^^^^^^^
+
+``yoring/study/vnvp_sweep.py``, which sign-off runs as ``vnvp_sweep`` at tt and ss,
+drives the extracted cell by a ramp of 0.02 ns (20 % to 80 %) into 5 fF. It steps VN
+from VDD down to 0.65 V in 25 mV with VP at 0, and VP from 0 up to VDD − 0.65 V with
+VN at VDD. The VP points are VDD less each VN point, so both sweeps cover the same
+gate drive, and each ends exactly at VN = VDD or VP = 0 where the grid does not
+land there (at ss the VN points are 1.08, 1.075, 1.05 … 0.65 V and the VP points
+0, 0.005, 0.03 … 0.43 V). Each point's stop time is twenty times the mean delay of
+the point before it, and a point whose delay or transition does not trigger fails
+the bench and names its VN or VP. It prints each sweep's response, the slowest less
+the fastest mean delay over the fastest, for the rows npvc_st_vn_response and
+npvc_st_vp_response (at least 30 %), the reversals of each sweep, and the output's
+10 % to 90 % transitions at both ends.
+
+.. list-table:: signoff run signoff/yoring.toml on the tree of 85c776d
+   :header-rows: 1
+
+   * - figure
+     - tt, 1.2 V, 27 °C
+     - ss, 1.08 V, 27 °C
+   * - mean delay at VN = VDD, VP = 0 (ps)
+     - 265.2
+     - 433.2
+   * - mean delay at VN = 0.65 V (ps)
+     - 637.1
+     - 1229.5
+   * - mean delay at VP = VDD − 0.65 V (ps)
+     - 543.5
+     - 1015.6
+   * - VN response (%)
+     - 140.2
+     - 183.8
+   * - VP response (%)
+     - 104.9
+     - 134.4
+   * - reversals, VN and VP sweeps
+     - 0 and 0
+     - 0 and 0
+
+The bench also runs outside sign-off at the temperature corners. Both responses
+fall as the temperature rises, because the mean delay at the fast end grows (261
+to 275 ps at tt from −40 °C to 150 °C) while that at the slow end falls (800 to
+485 ps at VN = 0.65 V), and the smallest, 53.1 % for VP at tt and 150 °C, still clears the 30 % of the rows.
+
+.. list-table:: Outside sign-off, ``python3 -m yoring.study.vnvp_sweep --corner CORNER`` on the tree of f680903
+   :header-rows: 1
+
+   * - corner
+     - VN response (%)
+     - VP response (%)
+     - reversals, VN and VP sweeps
+   * - tt, −40 °C
+     - 206.8
+     - 147.9
+     - 0 and 0
+   * - tt, 125 °C
+     - 85.2
+     - 61.1
+     - 0 and 0
+   * - tt, 150 °C
+     - 76.2
+     - 53.1
+     - 0 and 0
+   * - ss, −40 °C
+     - 293.8
+     - 211.9
+     - 0 and 0
+   * - ss, 125 °C
+     - 99.5
+     - 69.0
+     - 0 and 0
+   * - ss, 150 °C
+     - 86.5
+     - 58.4
+     - 0 and 0
+
+Lowering VN slows X's falling edge more than its rising one (732 against 542 ps
+at 0.65 V at tt), and raising VP its rising edge (613 against 474 ps at 0.55 V).
+A DLL that holds one of the two controls at its rail can tune with the other alone.
+
+Signal integrity
+^^^^^^^^^^^^^^^^
+
+The paper finds this element's output transition nearly unchanged as its delay
+is tuned, at the cost of power, and that holds here. Across the whole of either
+sweep X's 10 % to 90 % transition grows by 20 % at most at tt and 25 % at ss
+(41 % at ss and −40 °C),
+while the mean delay changes by 105 % to 184 %. dly_nvc_1, whose second inverter
+drives X through its own starved pull-down, shows a falling transition 6.9 times
+longer at VN = 0.65 V than at VDD at tt and 8.1 times at ss. The same bench set-up
+measures both cells (0.02 ns into 5 fF).
+
+.. list-table:: X's 10 % to 90 % transitions in ps, rise and fall (signoff run signoff/yoring.toml on the tree of 85c776d)
+   :header-rows: 1
+
+   * - cell, end of sweep
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - dly_npvc_st_1, VN = VDD and VP = 0
+     - 60.1
+     - 60.7
+     - 89.4
+     - 91.9
+   * - dly_npvc_st_1, VN = 0.65 V
+     - 60.8
+     - 72.7
+     - 90.7
+     - 114.9
+   * - dly_npvc_st_1, VP = VDD − 0.65 V
+     - 68.8
+     - 61.1
+     - 105.7
+     - 92.5
+   * - dly_nvc_1, VN = VDD
+     - 83.0
+     - 82.7
+     - 127.2
+     - 127.6
+   * - dly_nvc_1, VN = 0.65 V
+     - 163.2
+     - 568.9
+     - 276.5
+     - 1039.1
+
+On the study bench at tt with VN at VDD and VP at 0, dly_npvc_st_1 gives 274.3 ps
+on 29.03 µm², 9.45 ps/µm², and 27.13 fJ for both edges, 0.099 fJ per ps. That is
+the most energy of yoring's elements (dly_nvc_1 takes 6.51 fJ for 105.8 ps), as
+the paper finds.
+sg13g2_dlygate4sd3_1 gives 384.3 ps for 43.42 fJ on 16.33 µm². The delay at
+VN = VDD and VP = 0 grows by 6.3 % from −40 °C to 150 °C at tt and falls by 1.9 %
+at ss (``doc/study.rst``).
 
 tie_hi and tie_lo
 ~~~~~~~~~~~~~~~~~

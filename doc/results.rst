@@ -14,7 +14,7 @@ slow rows are not at the same temperature.
 yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
 0.0186 ns into 1 fF. Slews are from 20 % to 80 %.
 
-.. list-table:: yoring rows written by ``make views`` on the tree of a2d74cc
+.. list-table:: yoring rows written by ``make views`` on the tree of a2d74cc, and for dly_npvc_st_1 read from the Liberty files committed at 85c776d
    :header-rows: 1
 
    * - cell
@@ -66,6 +66,20 @@ yoring's smallest point is a 0.02 ns input slew into 1 fF, and the kit's is
      - 161.9
      - 50.2
      - 46.0
+   * - dly_npvc_st_1
+     - tt
+     - 29.03
+     - 245.4
+     - 247.8
+     - 24.2
+     - 25.8
+   * - dly_npvc_st_1
+     - ss
+     - 29.03
+     - 403.1
+     - 408.5
+     - 36.4
+     - 39.5
    * - sg13g2_buf_1
      - typ
      - 7.26
@@ -362,30 +376,79 @@ leakage is read from the Liberty files.
      - 1.3 pW
      -
 
+dly_npvc_st_1
+-------------
+
+dly_npvc_st_1 is characterised with VN at VDD and VP at 0. Its trigger gives the
+output a sharp edge whatever the pair does, so at the smallest point its slews
+are about those of dly_nvc_1 while its delay is 3.8 times as long. Its output
+inverter (0.55 and 1.00 µm) drives 100 fF with a slew (20 % to 80 %) of 0.46 ns at
+tt and 0.70 ns at ss. The thresholds of the trigger, and the delay and output
+transition against VN and VP, are in the manual.
+
+.. list-table:: Read from the Liberty files committed at 85c776d
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - A capacitance
+     - 1.58 fF
+     - 1.52 fF
+   * - VN capacitance
+     - 2.34 fF
+     - 2.33 fF
+   * - VP capacitance
+     - 2.33 fF
+     - 2.26 fF
+   * - leakage, A low
+     - 205.4 pW
+     - 17.8 pW
+   * - leakage, A high
+     - 168.7 pW
+     - 15.8 pW
+   * - energy, X rising, 0.02 ns and 1 fF
+     - 12.54 fJ
+     - 9.78 fJ
+   * - energy, X falling, 0.02 ns and 1 fF
+     - 14.21 fJ
+     - 11.13 fJ
+   * - worst \|rise − fall\| over the mean, 49 points
+     - 7.6 %, at 1.2 ns and 1 fF
+     - 3.9 %, at 1.2 ns and 1 fF
+   * - points over 10 %
+     - 0 of 49
+     - 0 of 49
+
 Routed block
 ------------
 
 ``make block`` routed ``yoring_block`` with two each of dly_inv2_1, dly_nvc_1,
-dly_m2_1 and dly_cs_1 in a chain, tie_hi, tie_lo, a sg13g2_nand2_1 and a
-sg13g2_nor2_1, and placed 19 tap_1 and 877 fill cells (864 sg13g2_fill_2 and 13
-sg13g2_fill_1) in a core of 60 by 60 µm. ``make chain`` then gave the chain's
-delay from IN (0.1 ns input transition) to OUT (5 fF):
+dly_m2_1, dly_cs_1 and dly_npvc_st_1 in a chain, tie_hi, tie_lo, a sg13g2_nand2_1
+and a sg13g2_nor2_1, and placed 19 tap_1 and 861 fill cells (848 sg13g2_fill_2 and
+13 sg13g2_fill_1) in a core of 60 by 60 µm. VN and VP are top-level ports. The
+placer put the two dly_npvc_st_1 in neighbouring rows, one flipped, and the router
+joined their VP tracks by a Metal2 strap between the rows and reached them from
+Metal3. The first one's A is reached in Metal2 along its row from the dly_m2_1
+beside it, and the other signal pins of the two by Via1 and Via2 stacks from
+Metal3. ``make chain`` then gave the chain's delay from IN (0.1 ns input
+transition) to OUT (5 fF):
 
-.. list-table:: Written by ``make chain`` on the tree of 3d95075
+.. list-table:: Written by ``make chain`` on the tree of 2e69aa5
    :header-rows: 1
 
    * - corner
      - IN rising, OpenSTA and hand sum (ps)
      - IN falling, OpenSTA and hand sum (ps)
    * - tt, kit typical and yoring tt
-     - 1140.7, 1141.2
-     - 1080.8, 1081.3
+     - 1634.7, 1635.5
+     - 1582.1, 1582.7
    * - slow, kit and yoring at 1.08 V and 125 °C
-     - 1833.9, 1834.4
-     - 1708.8, 1709.4
+     - 2640.3, 2641.0
+     - 2522.1, 2522.6
 
-The hand sum is within 0.05 % of OpenSTA, while the two edges differ by 5.5 % to
-7.3 %, so a swapped edge would show. ``make antenna`` on the same routed block
+The hand sum is within 0.05 % of OpenSTA, while the two edges differ by 3.3 % to
+4.7 %, so a swapped edge would show. ``make antenna`` on the same routed block
 runs the kit's 31 antenna rules and finds no marker. The slow corner is at 125 °C, because the kit ships its
 1.08 V Liberty at that temperature only.
 

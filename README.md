@@ -2,13 +2,14 @@
 
 yoring is a cell library for IHP SG13G2 that shows how the classic CMOS delay elements behave from −40 °C to 150 °C, so that a DLL designer can choose one. It holds the ten delay elements of *Comparison and Analysis of Delay Elements* (Mahapatra, Tareen and Garimella, IEEE 2002), re-sized for the kit's 1.2 V thin-oxide devices, together with the support cells that a test chip needs. Every layout is drawn by Python with gdstk from the project's own device primitives and rule table, on the same row frame as sg13g2_stdcell, so that a yoring cell can be placed in a row beside the kit's cells.
 
-This release holds the first seven cells. `doc/study.rst` puts each delay element beside the kit's delay and buffer cells at tt and ss from −40 °C to 150 °C, on one bench between two extracted kit inverters.
+This release holds the first eight cells. `doc/study.rst` puts each delay element beside the kit's delay and buffer cells at tt and ss from −40 °C to 150 °C, on one bench between two extracted kit inverters.
 
 | cell | function | width | area |
 |---|---|---|---|
 | dly_cs_1 | current-starved inverter pair, X = A, delay set by VN | 4.32 µm (9 sites) | 16.33 µm² |
 | dly_inv2_1 | cascaded inverter pair, X = A | 3.84 µm (8 sites) | 14.52 µm² |
 | dly_m2_1 | inverter pair with two devices in series on each side, X = A | 3.84 µm (8 sites) | 14.52 µm² |
+| dly_npvc_st_1 | np-voltage-controlled inverter pair, Schmitt trigger and output inverter, X = A, delay set by VN and VP | 7.68 µm (16 sites) | 29.03 µm² |
 | dly_nvc_1 | n-voltage-controlled inverter pair, X = A, delay set by VN | 3.84 µm (8 sites) | 14.52 µm² |
 | tie_hi | constant 1 on HI | 1.44 µm (3 sites) | 5.44 µm² |
 | tie_lo | constant 0 on LO | 1.92 µm (4 sites) | 7.26 µm² |
@@ -34,7 +35,7 @@ The kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 On a fresh machine, two commands build and check everything:
 
     make        # .venv, every listed cell drawn, extracted, characterised at tt and ss, views written to build/, the study at tt and ss, the routed block
-    make test   # pytest, the stale-Liberty and skew checks, signoff run signoff/yoring.toml, each row cell's abutment run and the block's antenna rules
+    make test   # pytest, the stale-Liberty and skew checks, signoff run signoff/yoring.toml, each row cell's abutment run, the block's antenna rules and the trigger's thresholds
 
 Other targets:
 
@@ -53,7 +54,8 @@ Other targets:
 | `make review` | the decks of `benches/review/` behind the figures of the design review |
 | `make block` | the routed block `yoring_block` by OpenROAD-flow-scripts, in `build/block/` |
 | `make chain` | the block's delay from IN to OUT by OpenSTA at tt and at the slow corner, against a hand sum of its Liberty arcs |
-| `make vn-study` | each VN-controlled cell from VN = 0.40 V at tt and ss, outside sign-off, and its plot `doc/vn_sweep_CELL.png` |
+| `make vn-study` | each cell controlled by VN alone from VN = 0.40 V at tt and ss, outside sign-off, and its plot `doc/vn_sweep_CELL.png` |
+| `make trigger` | the thresholds of dly_npvc_st_1's Schmitt trigger at every corner, its input driven directly, against the square law |
 | `make abutment` | `signoff run signoff/abut_CELL.toml --only abutment` for each row cell, beside every row cell of sg13g2_stdcell |
 | `make views` | copies the LEF, Liberty and Verilog just built over the committed ones in `lef/`, `lib/` and `verilog/` |
 | `make antenna` | the kit's antenna rules (`run_drc.py --antenna_only`) on the routed block, which sign-off leaves out; fails on any marker |
@@ -79,8 +81,8 @@ The Python package is grouped by job.
 
 | folder | holds |
 |---|---|
-| `yoring/layout/` | rule table, layers, device primitives, row frame, stage generator, cell build, abutment configurations |
+| `yoring/layout/` | rule table, layers, device primitives, row frame, stage generator, Schmitt trigger, cell build, abutment configurations |
 | `yoring/views/` | LEF and Verilog writers, the netlist reader, port directions and widths read from a cell's views |
 | `yoring/characterise/` | characteriser, its decks, ngspice runner and measurements, corners, Liberty, skew and interpolation checks, plain decks |
-| `yoring/study/` | study bench and report, VN sweep and fit, left-out and bias charge, plots |
+| `yoring/study/` | study bench and report, VN and VP sweeps and fit, the trigger's thresholds, left-out and bias charge, plots |
 | `yoring/block/` | the block's generated top, the chain's timing against its arcs, the antenna check |
