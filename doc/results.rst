@@ -456,24 +456,27 @@ Sign-off
 --------
 
 ``signoff run signoff/yoring.toml``, run by ``.ci/run`` on a clean clone of
-e9e1e88, ends SIGNOFF OPEN. Every listed cell passes drc, abutment, lvs, pex, lef
+4b4c379, ends SIGNOFF OPEN. Every listed cell passes drc, abutment, lvs, pex, lef
 and rebuilt, and every cell but tap_1, which has no device, passes original.
-Every cell with a function passes logic and liberty at tt and ss. arcs simulates
-the tables of dly_inv2_1, dly_nvc_1, dly_m2_1 and dly_cs_1 at both corners and
-passes its 72 items (the tie cells and tap_1 have no arc). On dly_m2_1 at ss, whose
-edges now start from the settled state, it gives 536.6 ps from the table against
-537.0 ps from ngspice for the falling delay at 45 ps and 35 fF, and 10.19 fJ
-against 10.18 fJ for the energy of both edges at 20 ps and 1 fF. ``signoff run
-signoff/abut_CELL.toml --only abutment`` passes for every row cell, each laid
-beside all 84 row cells of sg13g2_stdcell in 339 junctions, and the check
-``routed`` passes on the block. The rows nvc_vn_reversals, nvc_vn_range,
-cs_vn_reversals, tie_hi_level and tie_lo_level are met. The faults check catches
-its four planted faults, and the three layout faults of dly_nvc_1 must fail that
-cell's own lvs. The other specification rows stand in ``signoff/pending``,
-because the rings, the cells and the benches that they need are not built yet.
-In the same run ``make antenna`` finds no marker of the kit's 31 antenna rules on
-the routed block, and pytest passes 542 cases with the two listed misses of
-``signoff/pending`` as strict expected failures.
+Every cell with a function passes logic and liberty at tt and ss, dly_npvc_st_1
+with VN at VDD and VP at 0. arcs simulates the tables of dly_inv2_1, dly_nvc_1,
+dly_m2_1, dly_cs_1 and dly_npvc_st_1 at both corners and passes its 90 items (the
+tie cells and tap_1 have no arc). On dly_npvc_st_1 at tt it gives 571.8 ps from the
+table against 572.1 ps from ngspice for the falling delay at 45 ps and 100 fF, and
+26.75 fJ against 26.87 fJ for the energy of both edges at 20 ps and 1 fF.
+``signoff run signoff/abut_CELL.toml --only abutment`` passes for every row cell,
+each laid beside all 84 row cells of sg13g2_stdcell in 339 junctions, and the
+check ``routed`` passes on the block. The rows nvc_vn_reversals, nvc_vn_range,
+cs_vn_reversals, npvc_st_vn_response, npvc_st_vp_response, tie_hi_level and
+tie_lo_level are met. The faults check catches its four planted faults, and the
+three layout faults of dly_nvc_1 must fail that cell's own lvs. The other
+specification rows stand in ``signoff/pending``, because the rings, the cells and
+the benches that they need are not built yet. In the same run ``make antenna``
+finds no marker of the kit's 31 antenna rules on the routed block, ``make
+trigger`` writes the trigger's thresholds at all eight corners, and pytest passes
+658 cases with the four listed misses of ``signoff/pending`` as strict expected
+failures. The run took 12 min 35 s on 8 cores, of which characterisation took
+294 s and the tests 295 s.
 
 What moved at 6bf0415
 ---------------------
