@@ -473,7 +473,7 @@ three layout faults of dly_nvc_1 must fail that cell's own lvs. The other
 specification rows stand in ``signoff/pending``, because the rings, the cells and
 the benches that they need are not built yet. In the same run ``make antenna``
 finds no marker of the kit's 31 antenna rules on the routed block, ``make
-trigger`` writes the trigger's thresholds at all eight corners, and pytest passes
+trigger`` prints the trigger's thresholds at all eight corners, and pytest passes
 658 cases with the four listed misses of ``signoff/pending`` as strict expected
 failures. The run took 12 min 35 s on 8 cores, of which characterisation took
 294 s and the tests 295 s.

@@ -261,14 +261,14 @@ MISSES = {
 @pytest.mark.parametrize("corner", [
     pytest.param(name, marks=[pytest.mark.xfail(strict=True, reason=MISSES[name])] if name in MISSES else [])
     for name in ("tt", "ss", "ss_m40")])
-def test_extracted_thresholds_lie_within_70_mv_of_the_square_law(corner, tmp_path):
+def test_extracted_thresholds_lie_within_70_mv_of_the_square_law(corner, tmp_path, monkeypatch):
     from yoring import kit
-    from yoring.characterise.corners import DEFAULT_FILES, merge_limits, read_corner, read_limits
-    from yoring.study.vn_sweep import standalone
+    from yoring.study.vn_sweep import corner_of, standalone
 
+    monkeypatch.chdir(ROOT)
     extracted = ROOT / "build" / "extracted" / "dly_npvc_st_1.spice"
     assert extracted.is_file(), f"{extracted} is missing; make extract writes it"
-    settings = read_corner(merge_limits([read_limits(ROOT / path) for path in DEFAULT_FILES]), corner)
+    settings = corner_of(corner)
     kit_path = kit.ngspice_setup()
     environ = standalone(settings, tmp_path, extracted, kit_path)
     result = trigger.bench(environ["DIR"], kit_path, environ["HEADER"], extracted, settings.vdd)

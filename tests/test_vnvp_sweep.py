@@ -248,20 +248,20 @@ def test_one_point_in_ngspice(tmp_path, pdk_root):
 # the slow ends of both sweeps at ss against a plain deck of their own
 
 @pytest.mark.parametrize("pin, value", [("VN", 0.65), ("VP", 0.43)])
-def test_slow_end_at_ss_against_a_plain_deck(tmp_path, pdk_root, pin, value):
+def test_slow_end_at_ss_against_a_plain_deck(tmp_path, monkeypatch, pin, value):
+    from yoring import kit
     from yoring.characterise import plain
-    from yoring.characterise.corners import DEFAULT_FILES, merge_limits, read_corner, read_limits
 
+    monkeypatch.chdir(ROOT)
     netlist = ROOT / "build/extracted/dly_npvc_st_1.spice"
     assert netlist.is_file(), "build/extracted/dly_npvc_st_1.spice is missing: run make first"
-    corner = read_corner(merge_limits([read_limits(ROOT / path) for path in DEFAULT_FILES]), "ss")
-    kit = pdk_root / "ihp-sg13g2"
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss\n.temp 27\n")
+    corner = vn_sweep.corner_of("ss")
+    kit_path = kit.ngspice_setup()
+    environ = vn_sweep.standalone(corner, tmp_path, netlist, kit_path)
     assert vn_sweep.points(corner.vdd, pin)[-1] == value
     pins = vn_sweep.ports(netlist, "dly_npvc_st_1")
-    bench = vn_sweep.run_point(tmp_path / "bench", kit, header, netlist, "dly_npvc_st_1", pins, corner.vdd, pin,
-                               value, 40.0)
+    bench = vn_sweep.run_point(tmp_path / "bench", kit_path, environ["HEADER"], netlist, "dly_npvc_st_1", pins,
+                               corner.vdd, pin, value, 40.0)
 
     # a straight 20 ps ramp on A in each direction, 20 ns apart, into 5 fF
     vdd = corner.vdd
@@ -273,12 +273,8 @@ vA A 0 pwl(0 0 1n 0 {1 + ramp}n {vdd} 21n {vdd} {21 + ramp}n 0)
 cX X 0 {vn_sweep.LOAD_FF}f
 xdut {' '.join(pins)} dly_npvc_st_1
 .tran 1p 41n
-.meas tran tr trig v(a) val={vdd / 2} rise=1 targ v(x) val={vdd / 2} rise=1
-.meas tran tf trig v(a) val={vdd / 2} fall=1 targ v(x) val={vdd / 2} fall=1
-.meas tran sr trig v(x) val={0.1 * vdd} rise=1 targ v(x) val={0.9 * vdd} rise=1
-.meas tran sf trig v(x) val={0.9 * vdd} fall=1 targ v(x) val={0.1 * vdd} fall=1
-{plain.RUN}"""
-    found = plain.run(tmp_path / "plain", kit, netlist, corner, body, ("tr", "tf", "sr", "sf"))
+{plain.edge_measures(vdd, (0.1, 0.9), 1, 21, 41)}{plain.RUN}"""
+    found = plain.run(tmp_path / "plain", kit_path, netlist, corner, body, ("tr", "tf", "sr", "sf"))
     for name, key in (("rise", "tr"), ("fall", "tf"), ("rise_transition", "sr"), ("fall_transition", "sf")):
         assert bench[name] == pytest.approx(found[key] * 1e9, rel=0.02), name
 

@@ -14,7 +14,7 @@ from yoring.layout.devices import CONTACT, sg13_lv_nmos, sg13_lv_pmos, stack, st
 from yoring.layout.frame import HEIGHT, TRACKS
 from yoring.layout.rules import rule, snap
 from yoring.layout.stage import (GAP_Y, N_TOP, P_BOTTOM, PAD_HALF, PIN_HALF, Device, Stage, check_sizes, contact_x,
-                                 join_gates, rails_and_drains, stage_pitch)
+                                 gate_contact, join_gates, rails_and_drains, stage_pitch)
 
 ENCLOSURE = CONTACT / 2 + rule("Cnt.c")
 STRAP_HALF = CONTACT / 2
@@ -92,12 +92,8 @@ class Schmitt:
         n_row = stack(drawing, x0, N_TOP, [self.n.w] * 2, [l] * 2, "n", hang=True)
         p_row = stack(drawing, x0, P_BOTTOM, [self.p.w] * 2, [l] * 2, "p")
         join_gates(drawing, n_row.gate, p_row.gate)
-        trig = contact_x(at["gates"][0], l)
-        drawing.rect("GatPoly", trig - PAD_HALF, GAP_Y - PAD_HALF, n_row.gate[-1][2], GAP_Y + PAD_HALF)
-        drawing.rect("Cont", trig - CONTACT / 2, GAP_Y - CONTACT / 2, trig + CONTACT / 2, GAP_Y + CONTACT / 2)
-        endcap = CONTACT / 2 + rule("M1.c1")
-        trig_metal = drawing.rect("Metal1", trig - endcap, GAP_Y - CONTACT / 2, trig + endcap, GAP_Y + CONTACT / 2)
-        drawing.label("Metal1", trig, GAP_Y, "trig")
+        trig_metal = gate_contact(drawing, at["gates"][0], l, None, n_row.gate[-1][2])
+        drawing.label("Metal1", (trig_metal[0] + trig_metal[2]) / 2, GAP_Y, "trig")
 
         # supplies and output column
         vss, vdd = n_row.columns[0], p_row.columns[0]
@@ -109,7 +105,7 @@ class Schmitt:
         # sto contact beside the output column, and the poly bar it drives
         sto = at["sto"]
         drawing.rect("Cont", sto - CONTACT / 2, GAP_Y - CONTACT / 2, sto + CONTACT / 2, GAP_Y + CONTACT / 2)
-        drawing.rect("Metal1", out, GAP_Y - CONTACT / 2, sto + endcap, GAP_Y + CONTACT / 2)
+        drawing.rect("Metal1", out, GAP_Y - CONTACT / 2, sto + CONTACT / 2 + rule("M1.c1"), GAP_Y + CONTACT / 2)
 
         # feedback devices
         feedback_n = stack(drawing, at["vdd_n"], N_TOP, [self.feedback_n.w], [self.feedback_n.l], "n", hang=True)

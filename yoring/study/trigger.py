@@ -22,8 +22,8 @@ import numpy as np
 
 from yoring import kit
 from yoring.characterise import ngspice
-from yoring.characterise.corners import DEFAULT_FILES, CornerError, merge_limits, read_corner, read_limits
-from yoring.study.vn_sweep import standalone
+from yoring.characterise.corners import CornerError
+from yoring.study.vn_sweep import corner_of, standalone
 from yoring.views import netlist
 from yoring.views.netlist import NetlistError
 
@@ -282,10 +282,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build/trigger")
     args = parser.parse_args(argv)
     try:
-        limits = merge_limits([read_limits(path) for path in DEFAULT_FILES])
         kit_path = kit.ngspice_setup()
         for name in args.corner:
-            corner = read_corner(limits, name)
+            corner = corner_of(name)
             environ = standalone(corner, args.out, args.netlist, kit_path)
             result = bench(environ["DIR"], kit_path, environ["HEADER"], environ["NETLIST"], corner.vdd)
 
