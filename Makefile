@@ -42,7 +42,7 @@ export PDK
 
 ABUTMENT := $(patsubst signoff/abut_%.toml,abutment-%,$(wildcard signoff/abut_*.toml))
 
-.PHONY: all venv cells lef extract characterise study corners leftout bias-charge sweep methods interpolation review vn-study trigger block chain antenna views test pytest signoff abutment clean
+.PHONY: all venv cells lef extract characterise study corners leftout bias-charge sweep methods interpolation review vn-study trigger support block chain antenna views test pytest signoff abutment clean
 
 all: $(LEF) $(LIB) $(VERILOG) study block
 
@@ -56,7 +56,7 @@ $(PY): pyproject.toml
 
 cells: $(GDS)
 
-build/gds/%.gds: cells/$$*/$$*.py $(SHARED) $(addprefix yoring/layout/,devices.py frame.py drawing.py stage.py) | $(PY)
+build/gds/%.gds: cells/$$*/$$*.py $(SHARED) $(addprefix yoring/layout/,devices.py frame.py drawing.py stage.py schmitt.py decap.py) | $(PY)
 	$(PY) -m yoring.layout.build $*
 
 lef: $(LEF)
@@ -118,7 +118,7 @@ bias-charge: $(TT_LIB) | $(PY)
 	$(PY) -m yoring.study.bias_charge --corner tt $(CORNER_FILES:%=--limits %) --liberty $(TT_LIB)
 
 # schematic sweeps of L for each delay element, and the balance deck of dly_inv2_1
-SWEEP_FIGURES := ^(l|lc|ls|lout|rise|fall|buf_rise|buf_fall|skew_pct|erise_fj|efall_fj|mean_over_buf|vn_pct|vp_pct|pin|pout) 
+SWEEP_FIGURES := ^(l|lc|ls|lout|rise|fall|buf_rise|buf_fall|skew_pct|erise_fj|efall_fj|mean_over_buf|vn_pct|vp_pct|pin|pout|fingers|area_um2|c_ff|c_ff_um2|leak_27_na|leak_150_na|split_c_ff|split_pct|f90_ghz|c1g_pct|nqs_f90_ghz|nqs_c1g_pct) 
 
 sweep:
 	mkdir -p build/sweep
@@ -169,6 +169,21 @@ vn-study: $(VN_CELLS:%=build/extracted/%.spice) | $(PY)
 # specification row holds them, so sign-off would not run them as a bench
 trigger: build/extracted/dly_npvc_st_1.spice | $(PY)
 	$(PY) -m yoring.study.trigger $(foreach corner,$(CORNERS) $(STUDY_CORNERS),--corner $(corner))
+
+# the decoupling and filler cells at every corner beside the kit's decaps, outside sign-off
+KIT_DECAPS := sg13g2_decap_4 sg13g2_decap_8
+KIT_LEF = $$PDK_ROOT/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+$(KIT_DECAPS:%=build/extracted/%.spice) &:
+	signoff extract $(CONFIG) --out build/signoff/extract_decaps $(KIT_DECAPS)
+
+support: $(EXTRACTED) $(KIT_DECAPS:%=build/extracted/%.spice) | $(PY)
+	for corner in $(CORNERS) $(STUDY_CORNERS); do \
+		echo "== $$corner"; \
+		$(PY) -m yoring.study.decap --corner $$corner $(foreach cell,decap_4 decap_8 $(KIT_DECAPS),--cell $(cell)) \
+			--lef 'lef/{cell}.lef' --lef $(KIT_LEF) || exit 1; \
+		$(PY) -m yoring.study.fill_dc --corner $$corner || exit 1; \
+	done
 
 # the routed block with every row cell, by the flow on the ihp-sg13g2 platform; the platform's slow
 # corner reads the committed ss Liberty at 125 C

@@ -19,10 +19,12 @@ export ADDITIONAL_SLOW_LIBS = $(YORING)/lib/yoring_ss_1p08V_125C.lib
 export DONT_USE_CELLS += $(YORING_DELAY_CELLS)
 export DONT_BUFFER_PORTS = 1
 
-# the platform's default also places the kit's decap cells after routing, which break M1.b
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# the library's own fillers; the platform's default adds the kit's decap cells after routing, which break M1.b
+export FILL_CELLS = $(YORING_FILL_CELLS)
+export YORING_DECAP_CELLS
 
 export TAPCELL_TCL = $(YORING)/block/tapcell.tcl
+export POST_TAPCELL_TCL = $(YORING)/block/decap.tcl
 export PRE_FLOORPLAN_TCL = $(YORING)/block/keep.tcl
 export PRE_PDN_TCL = $(YORING)/block/release.tcl
 export POST_PDN_TCL = $(YORING)/block/keep.tcl

@@ -11,6 +11,12 @@ from conftest import ROOT
 CASES = ROOT / "tests" / "cases"
 
 
+def lef_kind(cell):
+    if cell.startswith("tap"):
+        return "CORE WELLTAP"
+    return "CORE SPACER" if cell.startswith(("decap", "fill")) else "CORE"
+
+
 def project(tmp_path, cells, bias=None, lefs=None, lib_case="char_small.json"):
     config = tmp_path / "yoring.toml"
     lines = ["[library]", f"cells = {json.dumps(cells)}"]
@@ -19,8 +25,7 @@ def project(tmp_path, cells, bias=None, lefs=None, lib_case="char_small.json"):
     config.write_text("\n".join(lines) + "\n")
     (tmp_path / "lef").mkdir()
     for cell in lefs if lefs is not None else cells:
-        kind = "CORE WELLTAP" if cell.startswith("tap") else "CORE"
-        (tmp_path / "lef" / f"{cell}.lef").write_text(f"MACRO {cell}\n  CLASS {kind} ;\nEND {cell}\n")
+        (tmp_path / "lef" / f"{cell}.lef").write_text(f"MACRO {cell}\n  CLASS {lef_kind(cell)} ;\nEND {cell}\n")
     data = json.loads((CASES / lib_case).read_text())
     lib = tmp_path / "yoring_tt.lib"
     lib.write_text(liberty.write_liberty(data))
@@ -68,6 +73,35 @@ def test_bad_input_writes_no_top(tmp_path, capsys, cells, lefs, match):
     config, lef, lib = project(tmp_path, cells, lefs=lefs)
     code, out = run(tmp_path, config, lef, lib)
     assert code == 1 and match in capsys.readouterr().err
+    assert not out.exists()
+
+
+def with_spacers(tmp_path, spacers):
+    data = json.loads((CASES / "char_small.json").read_text())
+    for cell in spacers:
+        data["cells"][cell] = dict(data["cells"]["tap_1"], netlist=f"build/extracted/{cell}.spice")
+    (tmp_path / "case.json").write_text(json.dumps(data))
+    return tmp_path / "case.json"
+
+
+def test_decap_and_fill_cells_are_sorted_by_their_liberty_marks(tmp_path):
+    case = with_spacers(tmp_path, ["decap_4", "fill_2", "fill_1", "decap_8"])
+    config, lef, lib = project(tmp_path, ["dly_inv2_1", "fill_2", "decap_8", "fill_1", "decap_4"], lib_case=case)
+    code, out = run(tmp_path, config, lef, lib)
+    cells = (tmp_path / "block" / "cells.mk").read_text()
+    body = out.read_text().split("\n", 1)[1]
+    assert code == 0 and "decap" not in body and "fill" not in body
+    assert "YORING_DECAP_CELLS = decap_8 decap_4\n" in cells and "YORING_FILL_CELLS = fill_2 fill_1\n" in cells
+    assert "YORING_CELLS = dly_inv2_1 decap_8 decap_4 fill_2 fill_1\n" in cells
+
+
+def test_a_spacer_with_no_mark_writes_no_top(tmp_path, capsys):
+    case = with_spacers(tmp_path, ["fill_1"])
+    config, lef, lib = project(tmp_path, ["dly_inv2_1", "fill_1"], lib_case=case)
+    (tmp_path / "lef" / "fill_1.lef").write_text("MACRO fill_1\n  CLASS CORE SPACER ;\nEND fill_1\n")
+    lib.write_text(lib.read_text().replace("is_filler_cell : true;", ""))
+    code, out = run(tmp_path, config, lef, lib)
+    assert code == 1 and "fill_1 is marked neither decap nor fill" in capsys.readouterr().err
     assert not out.exists()
 
 

@@ -21,6 +21,8 @@ from yoring.config import ConfigError, listed_cells
 GENERATOR = "yoring/characterise/liberty.py"
 MAX_CAPACITANCE_PF = 0.1
 MAX_TRANSITION_NS = 1.2
+# the kit marks its own decoupling and filler cells so, and placers look for these
+MARKS = {"decap": "is_decap_cell", "fill": "is_filler_cell"}
 NETLIST_PATTERN = "build/extracted/{cell}.spice"
 DELAY_TEMPLATE = "delay_template_{n}x{m}"
 POWER_TEMPLATE = "energy_template_{n}x{m}"
@@ -167,6 +169,7 @@ def _cell(cell, entry, slews, loads, delay_template, power_template):
         footprint = re.sub(r"_\d+$", "", cell)
         out += [f'    cell_footprint : "{footprint}";', "    dont_touch : true;", "    dont_use : true;",
                 f"    cell_leakage_power : {num(total)};"]
+        out += [f"    {MARKS[footprint]} : true;"] if footprint in MARKS else []
         out += _pg_pins()
         out.append("  }")
         return out

@@ -1,0 +1,2 @@
+module decap_4 ();
+endmodule

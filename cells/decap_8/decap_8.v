@@ -1,0 +1,2 @@
+module decap_8 ();
+endmodule

@@ -1,0 +1,2 @@
+module fill_1 ();
+endmodule

@@ -1,0 +1,2 @@
+module fill_2 ();
+endmodule
