@@ -5,9 +5,10 @@ import tomllib
 import numpy as np
 import pytest
 
-from yoring.characterise import ngspice
+from yoring.characterise import liberty, ngspice
 from yoring.study import decap
 from yoring.study.decap import DecapError
+from yoring.study.vn_sweep import corner_of, standalone
 
 from conftest import ROOT
 
@@ -150,3 +151,16 @@ def test_the_area_is_the_size_of_the_macro_named_exactly():
 def test_a_garbled_or_missing_size_fails(cell, message):
     with pytest.raises(DecapError, match=message):
         decap.lef_area([str(CASES / "decap_sizes.lef")], cell)
+
+
+def test_leakage_matches_the_liberty_leakage_at_ss_m40(tmp_path, pdk_root):
+    # the bench's operating point against the characteriser's transient, where the current is least
+    corner = corner_of("ss_m40")
+    netlist = ROOT / "build" / "extracted" / "decap_4.spice"
+    environ = standalone(corner, tmp_path, netlist, pdk_root / "ihp-sg13g2")
+    _, leakage = decap.simulate(tmp_path / "ac", pdk_root / "ihp-sg13g2", environ["HEADER"], netlist, "decap_4",
+                                corner.vdd, corner.name)
+    cell = liberty.cells(liberty.read(ROOT / "lib" / "yoring_ss_1p08V_m40C.lib"))["decap_4"]
+    power_pw = float(cell.attr("cell_leakage_power"))
+    assert power_pw > 1
+    assert leakage * corner.vdd * 1e12 == pytest.approx(power_pw, rel=0.02)

@@ -13,14 +13,13 @@ import math
 import operator
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from yoring import kit
 from yoring.characterise import ngspice
 from yoring.characterise.corners import CornerError
-from yoring.study.vn_sweep import SweepError, corner_of, ports, settings
+from yoring.study.vn_sweep import SweepError, batch, corner_of, ports, settings
 
 CELLS = ["decap_4", "decap_8"]
 RAILS = ("VDD", "VSS")
@@ -418,16 +417,9 @@ def simulate(folder, kit_path, header, netlist, cell, vdd, corner):
     pins = ports(netlist, cell)
     if sorted(pin.upper() for pin in pins) != sorted(RAILS):
         raise DecapError(f"{cell} has ports {' '.join(pins)}, not VDD and VSS")
-    folder, environ = ngspice.prepare(folder, deck(header, cell, pins, vdd), netlist, kit_path)
+    folder, log, code = batch(folder, deck(header, cell, pins, vdd), netlist, kit_path)
     try:
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                 stdin=subprocess.DEVNULL, env=environ)
-    except FileNotFoundError:
-        raise DecapError("ngspice is not on PATH") from None
-    log = process.stdout + process.stderr
-    (folder / "ngspice.log").write_text(log)
-    try:
-        ngspice.check_log(log, process.returncode, folder)
+        ngspice.check_log(log, code, folder)
     except ngspice.SimulationError as error:
         raise DecapError(f"{cell} at {corner}: {error}") from None
     return ac_capacitance(log, cell, corner), reading(log, "leakage", "leakage", cell, corner)

@@ -8,7 +8,6 @@ before it is simulated.
 import argparse
 import math
 import re
-import subprocess
 import sys
 from collections import deque
 from pathlib import Path
@@ -16,7 +15,7 @@ from pathlib import Path
 from yoring import kit
 from yoring.characterise import ngspice
 from yoring.characterise.corners import CornerError
-from yoring.study.vn_sweep import SweepError, corner_of, settings
+from yoring.study.vn_sweep import SweepError, batch, corner_of, settings
 
 CELLS = ["fill_1", "fill_2"]
 RAILS = ("VDD", "VSS")
@@ -216,16 +215,9 @@ def figure(nanoamps):
 
 
 def leak_na(folder, kit_path, header, netlist, cell, ports, vdd):
-    folder, environ = ngspice.prepare(folder, deck(header, cell, ports, vdd), netlist, kit_path)
+    folder, log, code = batch(folder, deck(header, cell, ports, vdd), netlist, kit_path)
     try:
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                 stdin=subprocess.DEVNULL, env=environ)
-    except FileNotFoundError:
-        raise FillError("ngspice is not on PATH") from None
-    log = process.stdout + process.stderr
-    (folder / "ngspice.log").write_text(log)
-    try:
-        ngspice.check_log(log, process.returncode, folder)
+        ngspice.check_log(log, code, folder)
         return current_na(log)
     except (ngspice.SimulationError, FillError) as error:
         raise FillError(f"{cell} at VDD = {vdd} V: {error}") from None

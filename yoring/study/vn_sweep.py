@@ -164,8 +164,8 @@ def measured(text, pin, value):
     return times
 
 
-def run_point(folder, kit_path, header, netlist, cell, pins, vdd, pin, value, stop_ns):
-    text = deck(header, cell, pins, vdd, pin, value, stop_ns)
+def batch(folder, text, netlist, kit_path):
+    """ngspice -b on one deck in a folder of its own: the folder, the log (also kept there) and the exit code."""
     folder, environ = ngspice.prepare(folder, text, netlist, kit_path)
     try:
         process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -174,9 +174,15 @@ def run_point(folder, kit_path, header, netlist, cell, pins, vdd, pin, value, st
         raise SweepError("ngspice is not on PATH") from None
     log = process.stdout + process.stderr
     (folder / "ngspice.log").write_text(log)
+    return folder, log, process.returncode
+
+
+def run_point(folder, kit_path, header, netlist, cell, pins, vdd, pin, value, stop_ns):
+    text = deck(header, cell, pins, vdd, pin, value, stop_ns)
+    folder, log, code = batch(folder, text, netlist, kit_path)
     times = measured(log, pin, value)
     try:
-        ngspice.check_log(log, process.returncode, folder)
+        ngspice.check_log(log, code, folder)
     except ngspice.SimulationError as error:
         raise SweepError(f"at {pin} = {value} V: {error}") from None
     return times
