@@ -291,10 +291,19 @@ the step that adds them.
      - The hand calculation takes each device's own t_ox and adds the poly
        depletion width and the inversion-layer centroid in series, each with
        its source. The gate length is chosen for capacitance per area.
-     - Specification rows decap_4_capacitance and decap_8_capacitance, which
-       stand in ``signoff/pending`` as ``yoring:spec:decap_4_capacitance`` and
-       ``yoring:spec:decap_8_capacitance``. Not built yet: step 3, pending as
-       ``plan:cell:decap_4``, ``plan:cell:decap_8`` and ``plan:bench:decap``.
+     - Specification rows decap_4_capacitance and decap_8_capacitance, from
+       the ``decap`` bench (``yoring/study/decap.py``) at tt and ss. ``make
+       support`` on the tree of c619cc8 runs the same bench at all eight corners, on
+       yoring's decaps and the kit's. The hand calculation with the card's
+       geometry, overlaps, poly depletion and a 1 nm centroid lands 3.7 % to
+       7.8 % above the AC figure at every corner, for the kit's sg13g2_decap_4
+       (18.02 fF by AC against 18.93 fF at tt) as for decap_4 (26.95 fF
+       against 28.25 fF) and decap_8.
+       ``tests/test_decap.py`` holds the hand calculation to a card written
+       out term by term, the error to the 20 % bound from both sides, and the
+       AC figure to the charge of a 10 mV step at ss. The gate lengths were
+       chosen by ``benches/l_sweep_decap.sp`` for capacitance per area and the
+       channel's response at 1 GHz, not by the error.
    * - D2
      - high
      - The common tuning window misses the fast hot corner. On an
@@ -343,10 +352,12 @@ the step that adds them.
        gives exactly 0 A at 27 °C and 150 °C.
      - The fill_dc bench fails when the netlist holds a device or joins the
        rails, and the report says that its figure excludes the well junction.
-     - Specification rows fill_1_leakage and fill_2_leakage, which stand in
-       ``signoff/pending`` as ``yoring:spec:fill_1_leakage`` and
-       ``yoring:spec:fill_2_leakage``. Not built yet: step 3, pending as
-       ``plan:cell:fill_1``, ``plan:cell:fill_2`` and ``plan:bench:fill_dc``.
+     - Specification rows fill_1_leakage and fill_2_leakage, from the
+       ``fill_dc`` bench (``yoring/study/fill_dc.py``), which read 0 nA at
+       every corner (``make support`` on the tree of c619cc8). ``tests/test_fill_dc.py``
+       plants a device, rails joined by one node, by a resistor and by a chain
+       of two, and each fails before simulation. Its ngspice case at ss, −40 °C
+       reads 1.08 nA through a planted 1 GΩ, which is VDD/1 GΩ.
    * - D6
      - low
      - The corner sentence named only ``mos_tt`` and ``mos_ss``.

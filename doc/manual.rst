@@ -1477,6 +1477,286 @@ its 339 junctions.
 The LEF class is CORE WELLTAP, and the Liberty cell is ``dont_use`` and
 ``dont_touch``.
 
+decap_4 and decap_8
+~~~~~~~~~~~~~~~~~~~
+
+Gate-oxide decoupling between the rails. An n-device has its gate on VDD and its
+drain, source and bulk on VSS, and a p-device has its gate on VSS and the rest on
+VDD, so both channels are inverted whenever the supply is up. Both cells are drawn
+by ``yoring/layout/decap.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - n-device (W/L, fingers)
+     - p-device (W/L, fingers)
+     - gate area
+   * - decap_4
+     - 4 sites (1.92 µm)
+     - 0.85/1.03 µm, 1
+     - 1.24/1.03 µm, 1
+     - 2.15 µm²
+   * - decap_8
+     - 8 sites (3.84 µm)
+     - 1.70/1.285 µm, 2
+     - 2.48/1.285 µm, 2
+     - 5.37 µm²
+
+The n-channel runs from y = 0.48 to 1.33 and the p-channel from 2.06 to 3.30. The
+gap between them holds a contact for each gate of each finger, on opposite sides of
+the finger. The p-gate's contact sits Cnt.e below the p-channel (y = 1.76 to 1.92),
+and the n-channel stops where its gate's end cap keeps Gat.b from that contact's
+poly pad, which sets its top at 1.33. The n-gate's contact sits Cnt.e above the
+n-channel (y = 1.47 to 1.63), and its pad keeps Gat.b from the p-gate's end cap.
+The contact columns alternate between VSS straps, which rise to the p-gates'
+contacts, and VDD straps, which come down to the n-gates' contacts. The p-device
+is given the larger share of the height because its thinner oxide (1.97 nm against
+2.24 nm at tt) gives more capacitance per µm².
+
+A gate's capacitance and its tunnelling leakage both grow with its area, so the
+leakage per femtofarad is nearly fixed by the oxide (about 0.021 nA/fF at 27 °C at
+tt), and the length cannot buy a lower ratio. The length instead sets the
+capacitance per µm² of the cell, since fewer contact columns leave more of the
+width to the gates, and it sets how fast the channel can deliver its charge. The
+rule is the longest gates whose capacitance at 1 GHz stays within 5 % of that at
+1 MHz. The deck ``benches/l_sweep_decap.sp`` (``make sweep``) shows the trade at
+tt. The kit's PSP cards are quasi-static, so the roll-off is taken from the kit's
+non-quasi-static card (``rfmode=1``) against its own 1 MHz value, with a channel
+split into eight devices in series as a second estimate.
+
+.. list-table:: ``benches/l_sweep_decap.sp`` at tt, written by ``make sweep`` on the tree of c619cc8
+   :header-rows: 1
+
+   * - cell width
+     - fingers and L (µm)
+     - C at 1 MHz (fF)
+     - fF/µm² of cell
+     - leakage at 27 °C and 150 °C (nA)
+     - C at 1 GHz, NQS card and split channel
+   * - 4 sites
+     - 1 × 0.70
+     - 18.72
+     - 2.58
+     - 0.39, 0.80
+     - 99.8 %, 99.9 %
+   * - 4 sites
+     - 1 × 0.85
+     - 22.60
+     - 3.11
+     - 0.47, 0.96
+     - 99.6 %, 99.7 %
+   * - 4 sites
+     - 1 × 1.03 (decap_4)
+     - 27.26
+     - 3.76
+     - 0.56, 1.16
+     - 99.0 %, 99.1 %
+   * - 8 sites
+     - 1 × 2.00
+     - 52.32
+     - 3.60
+     - 1.06, 2.17
+     - 89.6 %, 90.5 %
+   * - 8 sites
+     - 1 × 2.95
+     - 76.86
+     - 5.29
+     - 1.53, 3.15
+     - 74.4 %, 75.7 %
+   * - 8 sites
+     - 2 × 1.00
+     - 52.38
+     - 3.61
+     - 1.11, 2.27
+     - 99.1 %, 99.3 %
+   * - 8 sites
+     - 2 × 1.285 (decap_8)
+     - 67.11
+     - 4.62
+     - 1.40, 2.88
+     - 97.7 %, 98.1 %
+   * - 8 sites
+     - 3 × 0.73
+     - 57.32
+     - 3.95
+     - 1.23, 2.52
+     - 99.8 %, 99.9 %
+
+The schematic figures leave out the wiring. The split channel's pieces are shorter
+than the cards' 0.13 µm minimum below 1.04 µm a finger, so there the NQS card's
+figure stands, and above it the two agree within 2 % of the 1 MHz value.
+
+decap_4 takes the longest single finger that its width holds. For decap_8 a single
+finger of 2.0 µm or more loses about 10 % at 1 GHz, and two fingers of 1.285 µm
+keep 97.7 %, so decap_8 has two. A user who needs less leakage places fewer
+decaps, because the ratio stays the same.
+
+The ``decap`` bench (``yoring/study/decap.py``) measures the capacitance between
+VDD and VSS of the extracted netlist by an AC analysis at 1 MHz, and the gate
+leakage from an operating point, at every corner. It compares the capacitance with
+a hand calculation that reads each device's PSP card at the corner's process:
+
+- the oxide thickness TOXO and permittivity EPSROXO, scaled by the corner's
+  ``sg13g2_lv_nmos_toxo`` or ``sg13g2_lv_pmos_toxo`` factor from
+  ``cornerMOSlv.lib`` (1.00 at tt, 1.04 at ss)
+- the card's own channel area, the drawn finger less the card's offsets (LAP,
+  WOT, DLQ, DWQ, LVARO, WVARO), as PSP 103 scales it
+- the two overlaps LOV with their own oxide TOXOVO, the outer fringe CFRW on both
+  sides and the gate-bulk overlap CGBOVL, all at full value because they are
+  accumulated at a decap's bias
+- in series with the oxide, the depleted poly gate, W_p = Q/(q NP) with
+  Q = C_ox (VDD − V_FB − 2φ_F) from the card's NP, NPL, VFBO, STVFBO and NSUBO,
+  following the treatment of polysilicon-gate depletion in Taur and Ning,
+  *Fundamentals of Modern VLSI Devices*
+- in series as well, an inversion-layer charge centroid of 1 nm, the textbook
+  value from the same book's treatment of quantum-mechanical effects in the
+  inversion layer (PSP's own QMC is not used)
+- the wiring capacitors that the extracted netlist lists between VDD and VSS
+
+Both series terms add (EPSROXO/11.7) times their depth to the oxide. The bench
+prints the difference of the AC figure from the hand calculation in percent of
+it, as a magnitude, for the rows decap_4_capacitance and decap_8_capacitance (at
+most 20 %). The signed figure and each device's terms are written beside it. The
+hand calculation comes out 3.7 % to 7.8 % high at every corner, for yoring's decaps
+and the kit's alike, and it misses most of the small fall of the capacitance with
+temperature. Its tests check it against a card whose NMOS and PMOS differ in every
+term, and check the AC figure against the charge that a 10 mV step of VDD moves, at
+ss.
+
+.. list-table:: The ``decap`` bench on the extracted netlists, written by ``make support`` on the tree of c619cc8
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - C (fF)
+     - fF/µm²
+     - hand calculation (fF), AC against it
+     - gate leakage (nA)
+   * - tt, 27 °C
+     - decap_4
+     - 26.95
+     - 3.71
+     - 28.25, −4.6 %
+     - 0.562
+   * -
+     - sg13g2_decap_4
+     - 18.02
+     - 2.48
+     - 18.93, −4.8 %
+     - 0.332
+   * -
+     - decap_8
+     - 67.08
+     - 4.62
+     - 70.38, −4.7 %
+     - 1.385
+   * -
+     - sg13g2_decap_8
+     - 35.70
+     - 2.81
+     - 37.52, −4.9 %
+     - 0.663
+   * - tt, 150 °C
+     - decap_4
+     - 26.49
+     - 3.65
+     - 28.18, −6.0 %
+     - 1.149
+   * -
+     - sg13g2_decap_4
+     - 17.71
+     - 2.44
+     - 18.88, −6.2 %
+     - 0.672
+   * -
+     - decap_8
+     - 65.92
+     - 4.54
+     - 70.20, −6.1 %
+     - 2.839
+   * -
+     - sg13g2_decap_8
+     - 35.08
+     - 2.76
+     - 37.42, −6.2 %
+     - 1.344
+   * - ss, 27 °C
+     - decap_4
+     - 26.08
+     - 3.59
+     - 27.75, −6.0 %
+     - 0.086
+   * -
+     - sg13g2_decap_4
+     - 17.48
+     - 2.41
+     - 18.63, −6.2 %
+     - 0.053
+   * -
+     - decap_8
+     - 64.90
+     - 4.47
+     - 69.12, −6.1 %
+     - 0.214
+   * -
+     - sg13g2_decap_8
+     - 34.61
+     - 2.73
+     - 36.92, −6.3 %
+     - 0.105
+   * - ss, 150 °C
+     - decap_4
+     - 25.59
+     - 3.53
+     - 27.68, −7.5 %
+     - 0.171
+   * -
+     - sg13g2_decap_4
+     - 17.15
+     - 2.36
+     - 18.58, −7.7 %
+     - 0.103
+   * -
+     - decap_8
+     - 63.68
+     - 4.39
+     - 68.95, −7.6 %
+     - 0.425
+   * -
+     - sg13g2_decap_8
+     - 33.97
+     - 2.67
+     - 36.83, −7.8 %
+     - 0.205
+
+The Liberty cells carry ``is_decap_cell``, as the kit's do, with ``dont_use`` and
+``dont_touch``, and the LEF class is CORE SPACER.
+
+fill_1 and fill_2
+~~~~~~~~~~~~~~~~~
+
+One and two sites of the row frame with no device: rails, both ties with a
+contact in every site, the NWell and the frame's pSD bands. They fill the gaps
+that placement leaves, so that every row keeps its ties and wells continuous.
+Sign-off's ``original`` check passes over cells with no device, and these differ
+from the kit's sg13g2_fill_1 and sg13g2_fill_2, which also draw a strip of Activ
+above the substrate tie and a poly island in the gap.
+
+The ``fill_dc`` bench (``yoring/study/fill_dc.py``) prints the current from VDD
+to VSS of each extracted netlist for the rows fill_1_leakage and fill_2_leakage
+(at most 1 nA). The kit's extraction and models carry no NWell-to-substrate
+junction, so a clean fill cell has no DC path, and its figure is the solver's
+floor and excludes the well junction. The bench therefore fails outright, before
+any simulation, when the cell's netlist holds any element other than a wiring
+capacitor or a plain resistor, or joins VDD and VSS through one node, a resistor,
+an inductor or a source. Its tests plant each case, and run ngspice at ss, −40 °C
+on a fill joined through 1 GΩ, which must read VDD/1 GΩ.
+
+The Liberty cells carry ``is_filler_cell``, the LEF class is CORE SPACER, and the
+block's ``FILL_CELLS`` names both.
+
 Routed block
 ------------
 
@@ -1485,8 +1765,10 @@ Routed block
 OpenROAD-flow-scripts on its ihp-sg13g2 platform with ``block/config.mk``. The
 top chains two instances of every delay element from IN to OUT, then a
 sg13g2_nand2_1 whose B tie_hi holds high and a sg13g2_nor2_1 whose B tie_lo holds
-low. Every bias pin is a top-level port (VN), and tap_1 is left to the flow's tap
-step. A new row cell enters the block when it is listed.
+low. Every bias pin is a top-level port (VN and VP), tap_1 is left to the flow's
+tap step, and the decoupling and filler cells are placed as the table below says.
+``top.py`` tells them apart by the ``is_decap_cell`` or ``is_filler_cell`` of their
+Liberty cell. A new row cell enters the block when it is listed.
 
 .. list-table::
    :header-rows: 1
@@ -1508,8 +1790,12 @@ step. A new row cell enters the block when it is listed.
    * - ``DONT_BUFFER_PORTS``
      - 1, so that VN gets no logic buffer
    * - ``FILL_CELLS``
-     - sg13g2_fill_1 and sg13g2_fill_2, because the platform's default also
-       places the kit's decap cells after routing, which break M1.b
+     - fill_1 and fill_2, because the platform's default also places the
+       kit's decap cells after routing, which break M1.b
+   * - ``POST_TAPCELL_TCL``
+     - ``block/decap.tcl`` places one decap_4 and one decap_8 after the taps
+       and before global placement, at the first free sites from the middle row
+       outwards, with the status FIRM, so that the placers go round them
    * - ``TAPCELL_TCL``
      - ``block/tapcell.tcl``: ``tapcell -distance 20 -tapcell_master tap_1`` in
        every row

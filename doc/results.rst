@@ -420,37 +420,253 @@ transition against VN and VP, are in the manual.
      - 0 of 49
      - 0 of 49
 
+Decoupling and filler cells
+---------------------------
+
+decap_4 holds 50 % more capacitance than sg13g2_decap_4 on the same four sites,
+and decap_8 holds 88 % more than sg13g2_decap_8, which is seven sites wide, so 64 %
+more per µm². The gate leakage grows with the capacitance, at about 0.021 nA/fF
+against the kit's 0.018 nA/fF at tt and 27 °C, and it about doubles from 27 °C to
+150 °C. The hand calculation lands 3.7 % to 7.8 % above every AC figure, always
+in the same direction for yoring's decaps and the kit's, against a bound of 20 %.
+
+.. list-table:: The ``decap`` bench on the extracted netlists, written by ``make support`` on the tree of c619cc8
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - C (fF)
+     - fF/µm²
+     - hand calculation (fF), AC against it
+     - gate leakage (nA)
+   * - tt, 27 °C
+     - decap_4
+     - 26.95
+     - 3.71
+     - 28.25, −4.6 %
+     - 0.562
+   * -
+     - sg13g2_decap_4
+     - 18.02
+     - 2.48
+     - 18.93, −4.8 %
+     - 0.332
+   * -
+     - decap_8
+     - 67.08
+     - 4.62
+     - 70.38, −4.7 %
+     - 1.385
+   * -
+     - sg13g2_decap_8
+     - 35.70
+     - 2.81
+     - 37.52, −4.9 %
+     - 0.663
+   * - ss, 27 °C
+     - decap_4
+     - 26.08
+     - 3.59
+     - 27.75, −6.0 %
+     - 0.086
+   * -
+     - sg13g2_decap_4
+     - 17.48
+     - 2.41
+     - 18.63, −6.2 %
+     - 0.053
+   * -
+     - decap_8
+     - 64.90
+     - 4.47
+     - 69.12, −6.1 %
+     - 0.214
+   * -
+     - sg13g2_decap_8
+     - 34.61
+     - 2.73
+     - 36.92, −6.3 %
+     - 0.105
+   * - tt, −40 °C
+     - decap_4
+     - 27.24
+     - 3.75
+     - 28.28, −3.7 %
+     - 0.339
+   * -
+     - sg13g2_decap_4
+     - 18.20
+     - 2.51
+     - 18.95, −3.9 %
+     - 0.202
+   * -
+     - decap_8
+     - 67.80
+     - 4.67
+     - 70.45, −3.8 %
+     - 0.835
+   * -
+     - sg13g2_decap_8
+     - 36.07
+     - 2.84
+     - 37.56, −4.0 %
+     - 0.404
+   * - tt, 125 °C
+     - decap_4
+     - 26.58
+     - 3.66
+     - 28.19, −5.7 %
+     - 1.007
+   * -
+     - sg13g2_decap_4
+     - 17.77
+     - 2.45
+     - 18.89, −5.9 %
+     - 0.590
+   * -
+     - decap_8
+     - 66.14
+     - 4.56
+     - 70.24, −5.8 %
+     - 2.487
+   * -
+     - sg13g2_decap_8
+     - 35.20
+     - 2.77
+     - 37.44, −6.0 %
+     - 1.179
+   * - tt, 150 °C
+     - decap_4
+     - 26.49
+     - 3.65
+     - 28.18, −6.0 %
+     - 1.149
+   * -
+     - sg13g2_decap_4
+     - 17.71
+     - 2.44
+     - 18.88, −6.2 %
+     - 0.672
+   * -
+     - decap_8
+     - 65.92
+     - 4.54
+     - 70.20, −6.1 %
+     - 2.839
+   * -
+     - sg13g2_decap_8
+     - 35.08
+     - 2.76
+     - 37.42, −6.2 %
+     - 1.344
+   * - ss, −40 °C
+     - decap_4
+     - 26.39
+     - 3.64
+     - 27.78, −5.0 %
+     - 0.054
+   * -
+     - sg13g2_decap_4
+     - 17.68
+     - 2.44
+     - 18.65, −5.2 %
+     - 0.033
+   * -
+     - decap_8
+     - 65.68
+     - 4.52
+     - 69.18, −5.1 %
+     - 0.134
+   * -
+     - sg13g2_decap_8
+     - 35.02
+     - 2.76
+     - 36.96, −5.2 %
+     - 0.067
+   * - ss, 125 °C
+     - decap_4
+     - 25.68
+     - 3.54
+     - 27.70, −7.3 %
+     - 0.150
+   * -
+     - sg13g2_decap_4
+     - 17.21
+     - 2.37
+     - 18.59, −7.4 %
+     - 0.090
+   * -
+     - decap_8
+     - 63.90
+     - 4.40
+     - 68.99, −7.4 %
+     - 0.373
+   * -
+     - sg13g2_decap_8
+     - 34.09
+     - 2.68
+     - 36.85, −7.5 %
+     - 0.181
+   * - ss, 150 °C
+     - decap_4
+     - 25.59
+     - 3.53
+     - 27.68, −7.5 %
+     - 0.171
+   * -
+     - sg13g2_decap_4
+     - 17.15
+     - 2.36
+     - 18.58, −7.7 %
+     - 0.103
+   * -
+     - decap_8
+     - 63.68
+     - 4.39
+     - 68.95, −7.6 %
+     - 0.425
+   * -
+     - sg13g2_decap_8
+     - 33.97
+     - 2.67
+     - 36.83, −7.8 %
+     - 0.205
+
+The fill_dc bench reads exactly 0 nA for fill_1 and fill_2 at all eight corners in
+the same run. The figure excludes the NWell-to-substrate junction, which the kit's
+extraction and models do not carry.
+
 Routed block
 ------------
 
 ``make block`` routed ``yoring_block`` with two each of dly_inv2_1, dly_nvc_1,
 dly_m2_1, dly_cs_1 and dly_npvc_st_1 in a chain, tie_hi, tie_lo, a sg13g2_nand2_1
-and a sg13g2_nor2_1, and placed 19 tap_1 and 861 fill cells (848 sg13g2_fill_2 and
-13 sg13g2_fill_1) in a core of 60 by 60 µm. VN and VP are top-level ports. The
-placer put the two dly_npvc_st_1 in neighbouring rows, one flipped, and the router
-joined their VP tracks by a Metal2 strap between the rows and reached them from
-Metal3. The first one's A is reached in Metal2 along its row from the dly_m2_1
-beside it, and the other signal pins of the two by Via1 and Via2 stacks from
-Metal3. ``make chain`` then gave the chain's delay from IN (0.1 ns input
-transition) to OUT (5 fF):
+and a sg13g2_nor2_1 in a core of 60 by 60 µm. ``block/decap.tcl`` placed decap_4
+and decap_8 side by side at the start of the middle row (x = 20.16 and 22.08 µm,
+y = 49.14 µm) before global placement, and they stayed there, fixed. The flow
+placed 19 tap_1 and 856 of yoring's fill cells (841 fill_2 and 15 fill_1). VN and
+VP are top-level ports. ``make chain`` then gave the chain's delay from IN (0.1 ns
+input transition) to OUT (5 fF):
 
-.. list-table:: Written by ``make chain`` on the tree of 2e69aa5
+.. list-table:: Written by ``make chain`` on the tree of c619cc8
    :header-rows: 1
 
    * - corner
      - IN rising, OpenSTA and hand sum (ps)
      - IN falling, OpenSTA and hand sum (ps)
    * - tt, kit typical and yoring tt
-     - 1634.7, 1635.5
-     - 1582.1, 1582.7
+     - 1633.8, 1634.5
+     - 1581.1, 1581.7
    * - slow, kit and yoring at 1.08 V and 125 °C
-     - 2640.3, 2641.0
-     - 2522.1, 2522.6
+     - 2638.8, 2639.4
+     - 2520.4, 2521.1
 
 The hand sum is within 0.05 % of OpenSTA, while the two edges differ by 3.3 % to
-4.7 %, so a swapped edge would show. ``make antenna`` on the same routed block
-runs the kit's 31 antenna rules and finds no marker. The slow corner is at 125 °C, because the kit ships its
-1.08 V Liberty at that temperature only.
+4.7 %, so a swapped edge would show. The delays moved by less than 0.1 % from the
+block of 2e69aa5, whose fillers were the kit's and which had no decap. ``make
+antenna`` on the same routed block runs the kit's 31 antenna rules and finds no
+marker. The slow corner is at 125 °C, because the kit ships its 1.08 V Liberty at
+that temperature only.
 
 Sign-off
 --------

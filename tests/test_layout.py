@@ -1,7 +1,7 @@
 import gdstk
 import pytest
 
-from yoring.layout import build
+from yoring.layout import build, decap
 from yoring.layout.devices import contact_count, dantenna, sg13_lv_nmos, sg13_lv_pmos, stack, stack_columns
 from yoring.layout.drawing import Drawing
 from yoring.layout.frame import HEIGHT, SITE, access_points, frame
@@ -179,3 +179,21 @@ def test_stack_refuses_sizes_below_the_rules():
         stack(Drawing("t"), 0, 0, [rule("Act.a") - 0.005], [0.13])
     with pytest.raises(ValueError, match="Gat.a"):
         stack(Drawing("t"), 0, 0, [0.5], [rule("Gat.a") - 0.005])
+
+
+def test_decap_gates_fill_the_cell_and_a_longer_one_is_refused():
+    assert decap.longest(4, 1) == pytest.approx(1.03)
+    assert decap.longest(8, 2) == pytest.approx(1.285)
+    drawing = decap.decap("decap_4", 4, 1)
+    gates = sorted(drawing.on("GatPoly"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]), reverse=True)[:2]
+    assert all(box[2] - box[0] == pytest.approx(1.03) for box in gates)
+    with pytest.raises(ValueError, match="do not fit"):
+        decap.decap("decap_4", 4, 1, l=1.035)
+
+
+def test_decap_gate_contacts_keep_the_gap_rules():
+    assert decap.N_CONTACT[0] - decap.N_TOP == pytest.approx(rule("Cnt.e"))
+    assert decap.P_CONTACT[1] + rule("Cnt.e") == pytest.approx(2.06)
+    assert decap.P_PAD_BOTTOM - (decap.N_TOP + rule("Gat.c")) >= rule("Gat.b") - 1e-9
+    assert (2.06 - rule("Gat.c")) - decap.N_PAD_TOP >= rule("Gat.b") - 1e-9
+    assert (decap.N_W, decap.P_W) == (0.85, 1.24)

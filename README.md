@@ -2,7 +2,7 @@
 
 yoring is a cell library for IHP SG13G2 that shows how the classic CMOS delay elements behave from −40 °C to 150 °C, so that a DLL designer can choose one. It holds the ten delay elements of *Comparison and Analysis of Delay Elements* (Mahapatra, Tareen and Garimella, IEEE 2002), re-sized for the kit's 1.2 V thin-oxide devices, together with the support cells that a test chip needs. Every layout is drawn by Python with gdstk from the project's own device primitives and rule table, on the same row frame as sg13g2_stdcell, so that a yoring cell can be placed in a row beside the kit's cells.
 
-This release holds the first eight cells. `doc/study.rst` puts each delay element beside the kit's delay and buffer cells at tt and ss from −40 °C to 150 °C, on one bench between two extracted kit inverters.
+This release holds the first twelve cells. `doc/study.rst` puts each delay element beside the kit's delay and buffer cells at tt and ss from −40 °C to 150 °C, on one bench between two extracted kit inverters.
 
 | cell | function | width | area |
 |---|---|---|---|
@@ -14,6 +14,10 @@ This release holds the first eight cells. `doc/study.rst` puts each delay elemen
 | tie_hi | constant 1 on HI | 1.44 µm (3 sites) | 5.44 µm² |
 | tie_lo | constant 0 on LO | 1.92 µm (4 sites) | 7.26 µm² |
 | tap_1 | well and substrate tie | 0.96 µm (2 sites) | 3.63 µm² |
+| decap_4 | gate-oxide decoupling between VDD and VSS, 27.0 fF at tt | 1.92 µm (4 sites) | 7.26 µm² |
+| decap_8 | gate-oxide decoupling between VDD and VSS, 67.1 fF at tt | 3.84 µm (8 sites) | 14.52 µm² |
+| fill_1 | filler with rails, ties and wells | 0.48 µm (1 site) | 1.81 µm² |
+| fill_2 | filler with rails, ties and wells | 0.96 µm (2 sites) | 3.63 µm² |
 
 ## Tools
 
@@ -48,7 +52,8 @@ Other targets:
 | `make corners` | Liberty and the study's rows at −40, 125 and 150 °C for tt and ss, written to `lib/` and `doc/study_temperatures.txt`, and the plot `doc/study_temperature.png` |
 | `make leftout` | the charge that the energy window leaves out on the stacked cells, from one long plain run of each edge at tt and ss |
 | `make bias-charge` | the charge that each bias source delivers over an edge's energy window at tt, which the internal power leaves out, beside the edge's VDD energy |
-| `make sweep` | the schematic L sweeps of the delay elements and the balance deck of dly_inv2_1 |
+| `make sweep` | the schematic L sweeps of the delay elements and the decaps, and the balance deck of dly_inv2_1 |
+| `make support` | decap_4 and decap_8 beside the kit's sg13g2_decap_4 and sg13g2_decap_8, and the fill cells' current, at all eight corners |
 | `make methods` | the extracted dly_inv2_1's delays under gear and trapezoidal integration |
 | `make interpolation` | the committed tt and ss tables against a plain deck between their indices |
 | `make review` | the decks of `benches/review/` behind the figures of the design review |
@@ -81,8 +86,8 @@ The Python package is grouped by job.
 
 | folder | holds |
 |---|---|
-| `yoring/layout/` | rule table, layers, device primitives, row frame, stage generator, Schmitt trigger, cell build, abutment configurations |
+| `yoring/layout/` | rule table, layers, device primitives, row frame, stage generator, Schmitt trigger, decaps, cell build, abutment configurations |
 | `yoring/views/` | LEF and Verilog writers, the netlist reader, port directions and widths read from a cell's views |
 | `yoring/characterise/` | characteriser, its decks, ngspice runner and measurements, corners, Liberty, skew and interpolation checks, plain decks |
-| `yoring/study/` | study bench and report, VN and VP sweeps and fit, the trigger's thresholds, left-out and bias charge, plots |
+| `yoring/study/` | study bench and report, VN and VP sweeps and fit, the trigger's thresholds, the decap and fill_dc benches, left-out and bias charge, plots |
 | `yoring/block/` | the block's generated top, the chain's timing against its arcs, the antenna check |
