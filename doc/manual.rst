@@ -1511,9 +1511,9 @@ and the n-channel stops where its gate's end cap keeps Gat.b from that contact's
 poly pad, which sets its top at 1.33. The n-gate's contact sits Cnt.e above the
 n-channel (y = 1.47 to 1.63), and its pad keeps Gat.b from the p-gate's end cap.
 The contact columns alternate between VSS straps, which rise to the p-gates'
-contacts, and VDD straps, which come down to the n-gates' contacts. The p-device
-is given the larger share of the height because its thinner oxide (1.97 nm against
-2.24 nm at tt) gives more capacitance per µm².
+contacts, and VDD straps, which come down to the n-gates' contacts. The 0.73 µm
+that the gap needs between the channels is taken from the n-device, which leaves the
+p-channel at the full height that the well and the pSD band allow.
 
 A gate's capacitance and its tunnelling leakage both grow with its area, so the
 leakage per femtofarad is nearly fixed by the oxide (about 0.021 nA/fF at 27 °C at
@@ -1621,9 +1621,9 @@ it, as a magnitude, for the rows decap_4_capacitance and decap_8_capacitance (at
 most 20 %). The signed figure and each device's terms are written beside it. The
 hand calculation comes out 3.7 % to 7.8 % high at every corner, for yoring's decaps
 and the kit's alike, and it misses most of the small fall of the capacitance with
-temperature. Its tests check it against a card whose NMOS and PMOS differ in every
-term, and check the AC figure against the charge that a 10 mV step of VDD moves, at
-ss.
+temperature. Its tests check it against a small card, worked by hand, whose NMOS
+and PMOS differ in oxide, gate doping, overlaps and corner factor, and check the AC
+figure against the charge that a 10 mV step of VDD moves, at ss.
 
 .. list-table:: The ``decap`` bench on the extracted netlists, written by ``make support`` on the tree of c619cc8
    :header-rows: 1
