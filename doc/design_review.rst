@@ -355,8 +355,9 @@ the step that adds them.
      - Specification rows fill_1_leakage and fill_2_leakage, from the
        ``fill_dc`` bench (``yoring/study/fill_dc.py``), which read 0 nA at
        every corner (``make support`` on the tree of c619cc8). ``tests/test_fill_dc.py``
-       plants a device, rails joined by one node, by a resistor and by a chain
-       of two, and each fails before simulation. Its ngspice case at ss, −40 °C
+       plants a device, and rails joined by one node, by a resistor, by a
+       chain of two, by an inductor and by a source, and each fails before
+       simulation. Its ngspice case at ss, −40 °C
        reads 1.08 nA through a planted 1 GΩ, which is VDD/1 GΩ.
    * - D6
      - low

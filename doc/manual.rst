@@ -1751,8 +1751,9 @@ junction, so a clean fill cell has no DC path, and its figure is the solver's
 floor and excludes the well junction. The bench therefore fails outright, before
 any simulation, when the cell's netlist holds any element other than a wiring
 capacitor or a plain resistor, or joins VDD and VSS through one node, a resistor,
-an inductor or a source. Its tests plant each case, and run ngspice at ss, −40 °C
-on a fill joined through 1 GΩ, which must read VDD/1 GΩ.
+an inductor or a source. Its tests plant a transistor, one node for both rails, a
+resistor, a chain of two resistors, an inductor and a source, and run ngspice at
+ss, −40 °C on a fill joined through 1 GΩ, which must read VDD/1 GΩ.
 
 The Liberty cells carry ``is_filler_cell``, the LEF class is CORE SPACER, and the
 block's ``FILL_CELLS`` names both.

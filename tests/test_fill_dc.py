@@ -31,6 +31,8 @@ def test_a_capacitor_alone_between_the_rails_passes(tmp_path):
 @pytest.mark.parametrize("lines, subckt, found", [
     (["X9 VSS VDD VSS VSS sg13_lv_nmos w=0.42u l=1u"], None, r"fill_1 holds 1 device: X9 \(sg13_lv_nmos\)"),
     (["Rjoin VDD VSS 1e9"], None, "fill_1 joins VDD and VSS through Rjoin"),
+    (["Ljoin VDD VSS 1n"], None, "fill_1 holds 1 device: Ljoin; fill_1 joins VDD and VSS through Ljoin"),
+    (["Vjoin VDD VSS 0"], None, "fill_1 holds 1 device: Vjoin; fill_1 joins VDD and VSS through Vjoin"),
     ([], ".subckt fill_1 VDD VDD", "fill_1 names VDD for two of its ports"),
     (["R1 VDD n1 1k", "R2 n1 VSS 1k"], None, "fill_1 joins VDD and VSS through R1, R2"),
     (["Cw9 VDD"], None, "can't read 'Cw9 VDD' in the .subckt of fill_1"),

@@ -19,7 +19,8 @@ from pathlib import Path
 from yoring import kit
 from yoring.characterise import ngspice
 from yoring.characterise.corners import CornerError
-from yoring.study.vn_sweep import SweepError, batch, corner_of, ports, settings
+from yoring.study.vn_sweep import SweepError, batch, bench_arguments, corner_of, ports, settings
+from yoring.views import netlist as reader
 
 CELLS = ["decap_4", "decap_8"]
 RAILS = ("VDD", "VSS")
@@ -47,9 +48,6 @@ CENTROID_M = 1.0e-9
 # PSP's reference length for its W and L scaling rules
 PSP_LENGTH = 1.0e-6
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.I)
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|[^\s'{]+)")
 BINARY = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 UNARY = {ast.USub: operator.neg, ast.UAdd: operator.pos}
@@ -61,26 +59,11 @@ class DecapError(RuntimeError):
 
 # spice text
 
-def spice_number(text):
-    """A SPICE number with its scale suffix (0.42u, 79.8f, 1meg) in SI units."""
-    match = NUMBER.fullmatch(text.strip())
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
-
-
 def logical_lines(text):
-    """Lines with their + continuations joined and comment lines left out."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
+    try:
+        return [line for _, line in reader.lines(text)]
+    except reader.NetlistError as error:
+        raise DecapError(str(error)) from None
 
 
 def assignments(line):
@@ -91,7 +74,7 @@ def assignments(line):
 def evaluate(expression, scope):
     """An arithmetic model-card expression, its names looked up in scope."""
     try:
-        return spice_number(expression)
+        return reader.value(expression)
     except ValueError:
         pass
     try:
@@ -242,7 +225,7 @@ def wiring_capacitance(words):
     if len(nets) == 1:
         return 0.0
     try:
-        value = spice_number(words[3]) * spice_number(assignments(" ".join(words[4:])).get("m", "1"))
+        value = reader.value(words[3]) * reader.value(assignments(" ".join(words[4:])).get("m", "1"))
     except (IndexError, ValueError):
         raise DecapError(f"{words[0]} has no readable capacitance") from None
     return value
@@ -325,12 +308,12 @@ def hand_capacitance(netlist_text, cell, corner_values, devices, vdd, temp):
         scope = dict(corner_values)
         for parameter, text in defaults.items():
             try:
-                scope[parameter] = spice_number(text)
+                scope[parameter] = reader.value(text)
             except ValueError:
                 continue
         for parameter, text in given.items():
             try:
-                scope[parameter] = spice_number(text)
+                scope[parameter] = reader.value(text)
             except ValueError:
                 raise DecapError(f"{name} has {parameter} = {text}, which is not a number") from None
         for parameter in ("w", "l", "ng", "m", "rfmode"):
@@ -481,12 +464,9 @@ def lef_area(paths, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yoring.study.decap", description=__doc__.splitlines()[0])
-    parser.add_argument("--cell", action="append", help=f"cell to measure, repeatable (default: {' '.join(CELLS)})")
-    parser.add_argument("--corner", help="run outside sign-off at this corner of the limits, on --netlist")
-    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    bench_arguments(parser, CELLS, "build/decap")
     parser.add_argument("--lef", action="append", default=[], metavar="PATH",
                         help="LEF file, {cell} allowed, whose SIZE gives the capacitance per area, repeatable")
-    parser.add_argument("--out", default="build/decap")
     args = parser.parse_args(argv)
     cells = args.cell or CELLS
     try:

@@ -15,7 +15,8 @@ from pathlib import Path
 from yoring import kit
 from yoring.characterise import ngspice
 from yoring.characterise.corners import CornerError
-from yoring.study.vn_sweep import SweepError, batch, corner_of, settings
+from yoring.study.vn_sweep import SweepError, batch, bench_arguments, corner_of, settings
+from yoring.views import netlist as reader
 
 CELLS = ["fill_1", "fill_2"]
 RAILS = ("VDD", "VSS")
@@ -32,18 +33,11 @@ class FillError(RuntimeError):
 
 
 def cards(text):
-    """Logical lines with the number of their first line, comments dropped and continuations joined."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = re.sub(r";.*|\s\$(\s.*)?$", "", line).strip()
-        if not line or line[0] in "*$":
-            continue
-        if line[0] == "+":
-            if not joined:
-                raise FillError(f"line {number} continues no line")
-            joined[-1][1] += " " + line[1:]
-        else:
-            joined.append([number, line])
+    """Logical lines with the number of their first line, and no spaces around '='."""
+    try:
+        joined = reader.lines(text)
+    except reader.NetlistError as error:
+        raise FillError(str(error)) from None
     return [(number, re.sub(r"\s*=\s*", "=", card)) for number, card in joined]
 
 
@@ -225,10 +219,7 @@ def leak_na(folder, kit_path, header, netlist, cell, ports, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yoring.study.fill_dc", description=__doc__.splitlines()[0])
-    parser.add_argument("--cell", action="append", help=f"fill cell, repeatable (default: {' '.join(CELLS)})")
-    parser.add_argument("--corner", help="run outside sign-off at this corner of the limits, on --netlist")
-    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
-    parser.add_argument("--out", default="build/fill_dc")
+    bench_arguments(parser, CELLS, "build/fill_dc")
     args = parser.parse_args(argv)
     try:
         corner = corner_of(args.corner)

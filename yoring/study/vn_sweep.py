@@ -293,15 +293,20 @@ def settings(cell, corner, netlist, out):
     return environ["HEADER"], environ["NETLIST"], folder, vdd
 
 
+def bench_arguments(parser, cells, out):
+    """--cell, --corner, --netlist and --out, which every bench that signoff runs takes."""
+    parser.add_argument("--cell", action="append", help=f"cell to run, repeatable (default: {' '.join(cells)})")
+    parser.add_argument("--corner", help="run outside sign-off at this corner of the limits, on --netlist")
+    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
+    parser.add_argument("--out", default=out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yoring.study.vn_sweep", description=__doc__.splitlines()[0])
-    parser.add_argument("--cell", action="append", help="cell to sweep, repeatable (default: dly_nvc_1)")
+    bench_arguments(parser, ["dly_nvc_1"], "build/vn_sweep")
     parser.add_argument("--lowest", type=float, default=LOWEST_V, help="lowest VN in V")
     parser.add_argument("--fit", action="append", default=[], metavar="CELL",
                         help="also print the fitted a, b, alpha, c and worst error of this cell, repeatable")
-    parser.add_argument("--corner", help="run outside sign-off at this corner of the limits, on --netlist")
-    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
-    parser.add_argument("--out", default="build/vn_sweep")
     args = parser.parse_args(argv)
     cells = args.cell or ["dly_nvc_1"]
     try:

@@ -10,7 +10,7 @@ import sys
 
 from yoring import kit
 from yoring.characterise.corners import CornerError
-from yoring.study.vn_sweep import (CONTROLS, SweepError, check_ports, corner_of, ports, response_pct, reversals,
+from yoring.study.vn_sweep import (CONTROLS, SweepError, bench_arguments, check_ports, corner_of, ports, response_pct, reversals,
                                    settings, sweep, transitions, write_csv)
 
 CELLS = ["dly_npvc_st_1"]
@@ -28,10 +28,7 @@ def figures(cell, pin, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yoring.study.vnvp_sweep", description=__doc__.splitlines()[0])
-    parser.add_argument("--cell", action="append", help=f"cell to sweep, repeatable (default: {' '.join(CELLS)})")
-    parser.add_argument("--corner", help="run outside sign-off at this corner of the limits, on --netlist")
-    parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
-    parser.add_argument("--out", default="build/vnvp_sweep")
+    bench_arguments(parser, CELLS, "build/vnvp_sweep")
     args = parser.parse_args(argv)
     try:
         corner = corner_of(args.corner)
