@@ -608,9 +608,11 @@ stage's output up to about VN less a threshold, so a higher VN weakens the first
 stage's pull-up a little while it strengthens both pull-downs. Of 18 sizes screened
 with the control NMOS as wide as the input NMOS (both stages alike), 12 gave
 reversals near VDD and the other 6 left rise and fall 16 % or more apart at
-VN = VDD. With a narrower control NMOS the search found sizes that gave neither,
-and with the chosen sizes the mean delay falls at every step of VN (see VN sweep
-results).
+VN = VDD. With a narrower control NMOS the search found sizes that gave neither.
+With the chosen sizes the mean delay falls at every step of VN on the sweep's
+bench (0.02 ns into 5 fF) at tt and ss (see VN sweep results). Into 1 fF at ss,
+and in a line of dly_cs_1 at ss, it stops falling over the last step up to VDD
+and rises slightly, so the control gain near VDD can be zero or reversed.
 
 .. list-table::
    :header-rows: 1
