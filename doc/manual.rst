@@ -611,8 +611,9 @@ reversals near VDD and the other 6 left rise and fall 16 % or more apart at
 VN = VDD. With a narrower control NMOS the search found sizes that gave neither.
 With the chosen sizes the mean delay falls at every step of VN on the sweep's
 bench (0.02 ns into 5 fF) at tt and ss (see VN sweep results). Into 1 fF at ss,
-and in a line of dly_cs_1 at ss, it stops falling over the last step up to VDD
-and rises slightly, so the control gain near VDD can be zero or reversed.
+and at ss in a line of dly_cs_1 cells that each drive the next, it stops falling
+over the last step up to VDD and rises slightly, so the control gain near VDD
+can be zero or reversed.
 
 .. list-table::
    :header-rows: 1

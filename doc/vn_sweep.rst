@@ -255,9 +255,9 @@ low VN. The first stage's added PMOS takes its gate from s1, which follows the
 stage's output up to about VN less a threshold, so near VDD a step up in VN
 weakens the first stage's pull-up a little while it strengthens both pull-downs.
 On this bench (0.02 ns into 5 fF) the mean delay still falls at every step at tt
-and ss. Into 1 fF at ss, and in a line of dly_cs_1 at ss, it stops falling over
-the last step up to VDD and rises slightly, so the control gain near VDD can be
-zero or reversed.
+and ss. Into 1 fF at ss, and at ss in a line of dly_cs_1 cells that each drive
+the next, it stops falling over the last step up to VDD and rises slightly, so
+the control gain near VDD can be zero or reversed.
 
 .. list-table:: Standalone runs of the bench on the extracted netlist (python3 -m yoring.study.vn_sweep --cell dly_cs_1 --corner CORNER, on the tree of bf773a0)
    :header-rows: 1
